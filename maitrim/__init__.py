@@ -1,0 +1,1 @@
+"""Model, measurements and trim procedure of the Maitrim DAC."""
