@@ -1,0 +1,120 @@
+"""Waveform readers for the DAC benches"""
+
+from pathlib import Path
+
+import numpy as np
+
+LSB = 1e-6
+
+
+class MeasureError(RuntimeError):
+    """A record that can't give the figure asked of it."""
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform file")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: unreadable number ({error})") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in ["time"] + list(names) if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: columns[name.lower()] for name in ["time"] + list(names)}
+
+
+def settled_value(time, value, end, window=1e-9):
+    """Mean of a record over the window that closes at end."""
+    if end - window < time[0] or end > time[-1]:
+        raise MeasureError(f"window {end - window:.3e} to {end:.3e} s lies outside the record")
+    grid = np.linspace(end - window, end, 101)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def error_lsb(measured, ideal, lsb=LSB):
+    """Largest distance from the ideal values, in LSB."""
+    measured, ideal = np.asarray(measured, float), np.asarray(ideal, float)
+    if measured.shape != ideal.shape or measured.size == 0:
+        raise MeasureError(f"{measured.size} readings against {ideal.size} ideal values")
+    return float(np.max(np.abs(measured - ideal)) / lsb)
+
+
+def fit_error_lsb(codes, measured):
+    """Largest distance from the record's own least-squares line, in that line's LSB."""
+    codes, measured = np.asarray(codes, float), np.asarray(measured, float)
+    if codes.shape != measured.shape or len(set(codes)) < 2:
+        raise MeasureError("a straight line needs readings at two codes or more")
+    slope, offset = np.polyfit(codes, measured, 1)
+    if slope == 0:
+        raise MeasureError("the record does not move with the code")
+    return float(np.max(np.abs(measured - (offset + slope * codes))) / abs(slope))
+
+
+def settle_time(time, value, edge, end, band, window=0.5e-9):
+    """Time from edge to the last saved point outside band of the final value, 0 if none."""
+    if not time[0] <= edge < end <= time[-1]:
+        raise MeasureError(f"step window {edge:.3e} to {end:.3e} s lies outside the record")
+    final = settled_value(time, value, end, window)
+    inside = (time > edge) & (time <= end)
+    outside = inside & (np.abs(value - final) > band)
+    if not np.any(outside):
+        return 0.0
+    return float(time[outside][-1] - edge)
+
+
+def correctable_range(gains, middle=16, tolerance=0.01):
+    """Ends of the contiguous range of untrimmed error that some trim code brings within tolerance.
+
+    gains holds the full scale at each trim code; an error e is correctable when some code k
+    gives |(1 + e) gains[k] / gains[middle] - 1| <= tolerance.
+    """
+    gains = np.asarray(gains, float)
+    if gains.ndim != 1 or gains.size <= middle or np.any(gains <= 0):
+        raise MeasureError(f"a trim table needs {middle + 1} positive entries or more")
+    ratio = gains / gains[middle]
+    intervals = sorted(((1 - tolerance) / r - 1, (1 + tolerance) / r - 1) for r in ratio)
+    low, high = None, None
+    for start, stop in intervals:
+        if start <= 0 <= stop and low is None:
+            low, high = start, stop
+    if low is None:
+        raise MeasureError("no trim code corrects an error of zero")
+
+    # Grow both ends while the intervals overlap
+    grown = True
+    while grown:
+        grown = False
+        for start, stop in intervals:
+            if start <= high and stop > high:
+                high, grown = stop, True
+            if stop >= low and start < low:
+                low, grown = start, True
+    return low, high
+
+
+def nearest_code(values, target):
+    """Index of the value nearest the target."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite readings to choose from")
+    return int(np.argmin(np.abs(values - target)))

@@ -1,0 +1,84 @@
+"""Randomized thermometer coding (RTC) rule of the encoder."""
+
+from dataclasses import dataclass
+
+LSB_BITS = 5
+PERIOD = 4
+LFSR_BITS = 16
+DEFAULT_SEED = 0xACE1
+
+
+def lfsr_step(state):
+    """Return the next state of the x^16 + x^14 + x^13 + x^11 + 1 LFSR.
+
+    The register shifts right and the feedback enters at bit 15, as in the RTL.
+    """
+    if not 0 < state < 1 << LFSR_BITS:
+        raise ValueError(f"LFSR state {state:#x} is outside 1..0xffff")
+    feedback = (state ^ (state >> 2) ^ (state >> 3) ^ (state >> 5)) & 1
+    return (state >> 1) | (feedback << (LFSR_BITS - 1))
+
+
+def selected_units(count, pointer, units):
+    """Return the units that a thermometer count selects from the pointer, round the ring."""
+    return [(pointer + offset) % units for offset in range(count)]
+
+
+def unit_mask(count, pointer, units):
+    """Return the selection as an integer with bit i set when unit i is on."""
+    mask = 0
+    for unit in selected_units(count, pointer, units):
+        mask |= 1 << unit
+    return mask
+
+
+@dataclass
+class Output:
+    unit_on: int
+    bin_on: int
+
+
+class RtcEncoder:
+    """One encoder as a sequence of samples, without the register latency."""
+
+    def __init__(self, units=32, seed=DEFAULT_SEED):
+        if units < 2 or units & (units - 1):
+            raise ValueError(f"ring of {units} units is not a power of two")
+        if not 0 < seed < 1 << LFSR_BITS:
+            raise ValueError(f"seed {seed:#x} is outside 1..0xffff")
+        self.units = units
+        self.seed = seed
+        self.reset()
+
+    def reset(self):
+        self.pointer = 0
+        self.count = 0
+        self.lfsr = self.seed
+
+    def encode(self, code, rtc_en=True, test_en=False, test_sel=0):
+        """Return the outputs for one sample and advance the pointer schedule."""
+        if not 0 <= code < self.units << LSB_BITS:
+            raise ValueError(f"code {code} is out of range")
+        count = code >> LSB_BITS
+        lsbs = code & ((1 << LSB_BITS) - 1)
+
+        # Test mode selects one unit and restarts the period afterwards
+        if test_en:
+            if not 0 <= test_sel < self.units:
+                raise ValueError(f"test_sel {test_sel} is out of range")
+            self.count = 0
+            return Output(1 << test_sel, 0)
+
+        # Plain thermometer coding from unit 0, LFSR held
+        if not rtc_en:
+            self.pointer = 0
+            self.count = 0
+            return Output(unit_mask(count, 0, self.units), lsbs)
+
+        # Take a new pointer once a period is complete
+        if self.count == PERIOD:
+            self.pointer = self.lfsr % self.units
+            self.lfsr = lfsr_step(self.lfsr)
+            self.count = 0
+        self.count += 1
+        return Output(unit_mask(count, self.pointer, self.units), lsbs)
