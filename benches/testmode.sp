@@ -1,0 +1,55 @@
+* Maitrim test-mode bench
+
+.include spice/cell_array.sp
+.include spice/maitrim_dac.sp
+.include benches/dac_harness.sp
+
+* Each unit alone in test mode
+.model player d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+codes=$ROOT/tests/cases/testmode.hex"]
+
+* Supplies, the logic's own apart
+VAVDD avdd 0 {vdd}
+VDVDD dvdd 0 {dvdd}
+VBDVDD bdvdd 0 {dvdd}
+
+* Output current sense outside the IP
+VSENSEP avdd rtopp 0
+VSENSEN avdd rtopn 0
+
+* Reference current, like a cascoded PMOS mirror
+IREF avdd iref 32u
+RREF avdd iref 1g
+CREF avdd iref 1p
+
+* Clock and reset
+VCLK clksrc 0 pulse(0 {dvdd} 49.95n 100p 100p 9.9n 20n)
+XBCLK clk clksrc bdvdd 0 sg13g2_buf_2
+VRST rstsrc 0 pwl(0 0 30n 0 30.1n {dvdd})
+XBRST rst_n rstsrc bdvdd 0 sg13g2_buf_2
+
+* Trim code from the trim search
+.param trim_code=16
+VT4 trimsrc4 0 {dvdd*(floor(trim_code/16)-2*floor(trim_code/32))}
+VT3 trimsrc3 0 {dvdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+VT2 trimsrc2 0 {dvdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+VT1 trimsrc1 0 {dvdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+VT0 trimsrc0 0 {dvdd*(trim_code-2*floor(trim_code/2))}
+XBT4 trim4 trimsrc4 bdvdd 0 sg13g2_buf_2
+XBT3 trim3 trimsrc3 bdvdd 0 sg13g2_buf_2
+XBT2 trim2 trimsrc2 bdvdd 0 sg13g2_buf_2
+XBT1 trim1 trimsrc1 bdvdd 0 sg13g2_buf_2
+XBT0 trim0 trimsrc0 bdvdd 0 sg13g2_buf_2
+
+* DAC with 1 pF on each output
+XH avdd dvdd bdvdd iref clk rst_n trim4 trim3 trim2 trim1 trim0 outp outn rtopp rtopn dac_harness
+XCP outp 0 cap_cmim w=25.8u l=25.8u
+XCN outn 0 cap_cmim w=25.8u l=25.8u
+
+.control
+save i(vsensep) i(vsensen)
+tran 20p 1480n
+set wr_singlescale
+set wr_vecnames
+wrdata testmode.txt i(vsensep) i(vsensen)
+.endc
+.end

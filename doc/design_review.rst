@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand against
+the specification and the locked rows. A second review of the plan added two cases (rows 11 and 12). Each case
+that held is listed here with its fix and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With CLK low at the operating point every master latch sits at its balanced point, GP and GN rest near
+       1.5 V, S falls below 0.7 V and the array follows no code. Reset reached only the encoder.
+     - Breaks trim, testmode and agreement
+     - Every latch driver clears asynchronously on RST_N (all to OUTN). Benches hold RST_N low through the
+       operating point and release it before the first CLK rising edge.
+     - function bench: reset_outp_ua with RST_N low, and the first code after release (16) counts in
+       error_lsb. driver bench: reset_outp_ua.
+   * - 2
+     - With one AVDD port for both loads only OUTP + OUTN (1055 uA) could be sensed, and V(OUTP) over a
+       nominal 250 ohm is 10% wrong at the resistor corners.
+     - Blocks every current row
+     - The load tops are pins RTOPP and RTOPN. Benches read i(VSENSEP) and i(VSENSEN) in series with them.
+     - Every DAC bench; tests/test_measure.py reads a record with a known current.
+   * - 3
+     - Steps of 1.8% of g(16) met the old trim budget, yet leave a gap near +13.25% untrimmed error.
+     - Breaks trim_reach_high
+     - Each step g(k+1)/g(k) at most 1.015, g(0) at most 0.86 and g(31) at least 1.18 of g(16).
+     - trim rows at every corner; bias bench gain_low, gain_high and step_max_pct;
+       tests/test_measure.py with a linear table and with a 1.8% table.
+   * - 4
+     - A 50 Mohm shunt on IREF takes 0.10 to 0.15% of 32 uA, 1 to 1.5 LSB of the 2 LSB budget at typical.
+     - Breaks function_typical
+     - The bench reference has 1 Gohm and 1 pF in parallel.
+     - function_typical at tt.
+   * - 5
+     - The 511 to 512 step moves 1 uA against a 1.023 uA band, so a crossing measure finds nothing, and a linear
+       fit to that record is mostly glitch.
+     - Wrong measure
+     - settle_ns is the time of the last saved point outside the band, 0 when there is none. A full-scale step
+       gives settle_full_ns for the later linear fit.
+     - step rows; tests/test_measure.py on a known exponential, both directions, and a record that stays in
+       the band.
+   * - 6
+     - Body effect raises the switch threshold by about 0.4 V at S = 1.9 V, so at a 70% crossing S drops to
+       about 0.85 V at the slow corner.
+     - Degrades settling at slow
+     - Gates cross at 80% of the swing or higher, switch overdrive about 0.15 V, and the transient minimum of S
+       is printed.
+     - step.s_min_v at every corner (at least 0.9 V at slow), driver bench crossing_pct.
+   * - 7
+     - The LSB matching budget needed 9.9 um2 for 1%, which one device of at most 10 um cannot reach.
+     - Degrades a margin
+     - Budget of 1.2% for one LSB source, two devices in series where needed, array gate area at most
+       14,000 um2.
+     - bias bench gate_area_um2; linearity rows once the mismatch bench exists (pending).
+   * - 8
+     - The CPU budget left out the planted faults and the drawn array.
+     - Degrades the CI time aim
+     - Faults aim at short benches (trim, linearity, LVS, encoder), and measured times are recorded.
+     - The bench time table in the README.
+   * - 9
+     - The binary cells, which RTC never randomizes, cap SFDR near 80 dB on some seeds that already reach it
+       with plain thermometer coding, so rtc_gain can be near 0 dB.
+     - Stretch row only
+     - No change. The expectation is written down.
+     - spectrum.rtc_gain_db, printed (pending until the model exists).
+   * - 10
+     - correctable_low_pct has a lone negative maximum, which a sign test could refuse.
+     - None
+     - The trim bench lists it under as_printed.
+     - trim_reach_low.
+   * - 11
+     - The trim and testmode benches read current with sense sources that the production tester does not have,
+       since RTOPP is tied to AVDD on chip. Trimming V(OUTP) to 0.256 V at the slow resistor corner
+       (286 ohm) leaves the current 12.6% low.
+     - Breaks fs_trimmed on silicon
+     - The trim search measures the load first: at code 0 the tester draws 1 mA from OUTP and reads the change of
+       V(OUTP). It then reads the full-scale current from V(OUTP) through that load. The sense sources only
+       judge the result.
+     - trim and testmode benches (load_ohm and the chosen trim_code are printed), fs_trimmed at every corner.
+   * - 12
+     - Only the sources and cascodes were to be drawn, so the switch pairs, their gate wires and the output nets,
+       which make the major-carry glitch, would never be extracted.
+     - Settling on extracted transistors unproven
+     - The drawn core is the whole cell array: sources, cascodes, the 37 switch pairs and the output nets.
+     - Not built yet. The drawn array and the extracted settling row stand on signoff/pending.
