@@ -19,3 +19,12 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Main job: the whole DAC at typical
+.PHONY: setup function
+setup:
+	$(PYTHON) -m pip install -q -e ".[test]"
+
+function: all
+	signoff sim signoff/maitrim.toml function --corner tt
+	$(PYTHON) -m maitrim.plot function build/signoff/maitrim.sim.function/spec/function/tt doc/plots/function_tt.png

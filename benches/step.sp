@@ -5,7 +5,9 @@
 .include benches/dac_harness.sp
 
 * Major-carry and full-scale steps, RTC off
-.model player d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+codes=$ROOT/tests/cases/step.hex"]
+* The stimulus file goes as +stimulus:FILE, since numparam would evaluate a path after an equals sign.
+.model player d_cosim(simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+stimulus:$ROOT/tests/cases/step.hex"])
 
 * Supplies, the logic's own apart
 VAVDD avdd 0 {vdd}

@@ -5,7 +5,9 @@
 .include benches/dac_harness.sp
 
 * Each unit alone in test mode
-.model player d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+codes=$ROOT/tests/cases/testmode.hex"]
+* The stimulus file goes as +stimulus:FILE, since numparam would evaluate a path after an equals sign.
+.model player d_cosim(simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+stimulus:$ROOT/tests/cases/testmode.hex"])
 
 * Supplies, the logic's own apart
 VAVDD avdd 0 {vdd}

@@ -69,13 +69,13 @@ class RtcEncoder:
             self.count = 0
             return Output(1 << test_sel, 0)
 
-        # Plain thermometer coding from unit 0, LFSR held
+        # Plain thermometer coding from unit 0, count cleared, LFSR held
         if not rtc_en:
             self.pointer = 0
             self.count = 0
             return Output(unit_mask(count, 0, self.units), lsbs)
 
-        # Take a new pointer once a period is complete
+        # Take a new pointer once a period is complete, then step the LFSR
         if self.count == PERIOD:
             self.pointer = self.lfsr % self.units
             self.lfsr = lfsr_step(self.lfsr)
