@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
 .PHONY: all test signoff clean

@@ -1,0 +1,6 @@
+# Latch driver sizing tables
+
+.PHONY: delay-tables
+
+delay-tables:
+	$(PYTHON) sizing/delay.py
