@@ -3,7 +3,9 @@
 .subckt dac_harness AVDD DVDD BDVDD IREF CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN RTOPP RTOPN
 
 * Encoder in Icarus, clocked by the DAC's own clock pin
-.model logic_in adc_bridge(in_low=0.4 in_high=0.8 rise_delay=10p fall_delay=10p)
+* One threshold for both levels, since a pass through the unknown state would give
+* Verilog two rising edges on every clock edge.
+.model logic_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p)
 ASAMPLE [CLK RST_N] [DCLK DRST_N] logic_in
 APLAYER [DRST_N DCLK] [ DU31 DU30 DU29 DU28 DU27 DU26 DU25 DU24 DU23 DU22 DU21 DU20 DU19 DU18 DU17
 + DU16 DU15 DU14 DU13 DU12 DU11 DU10 DU9 DU8 DU7 DU6 DU5 DU4 DU3 DU2 DU1 DU0 DB4 DB3 DB2 DB1 DB0

@@ -42,7 +42,10 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save i(vsensep) i(vsensen)
-tran 20p 2730n
+* Trapezoidal integration: Gear stalled with a time step too small where a trim level
+* shifter flips, and the trapezoidal rule also takes fewer steps at the clock edges.
+option method=trap
+tran 0.5n 2730n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt i(vsensep) i(vsensen)

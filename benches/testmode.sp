@@ -49,7 +49,10 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save i(vsensep) i(vsensen)
-tran 20p 1480n
+* Trapezoidal integration: Gear stalled with a time step too small where a trim level
+* shifter flips, and the trapezoidal rule also takes fewer steps at the clock edges.
+option method=trap
+tran 0.5n 1480n
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.txt i(vsensep) i(vsensen)

@@ -4,7 +4,7 @@
 .include spice/maitrim_dac.sp
 .include benches/dac_harness.sp
 
-* Code 0 while the load is measured, then code 1023
+* Code 1023 once reset is released
 * The stimulus file goes as +stimulus:FILE, since numparam would evaluate a path after an equals sign.
 .model player d_cosim(simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+stimulus:$ROOT/tests/cases/trim.hex"])
@@ -23,10 +23,10 @@ IREF avdd iref 32u
 RREF avdd iref 1g
 CREF avdd iref 1p
 
-* Clock for 1.2 us, then parked low
-VCLK clksrc 0 pulse(0 {dvdd} 49.95n 100p 100p 9.9n 20n 60)
+* Reset through the load measurement, then five clocks, then CLK parked low
+VCLK clksrc 0 pulse(0 {dvdd} 549.95n 100p 100p 9.9n 20n 5)
 XBCLK clk clksrc bdvdd 0 sg13g2_buf_2
-VRST rstsrc 0 pwl(0 0 30n 0 30.1n {dvdd})
+VRST rstsrc 0 pwl(0 0 500n 0 500.1n {dvdd})
 XBRST rst_n rstsrc bdvdd 0 sg13g2_buf_2
 
 * Trim code counts 0 to 31 from 1.5 us, 1.5 us a code, so VBN settles at each
@@ -41,8 +41,8 @@ XBT2 trim2 trimsrc2 bdvdd 0 sg13g2_buf_2
 XBT1 trim1 trimsrc1 bdvdd 0 sg13g2_buf_2
 XBT0 trim0 trimsrc0 bdvdd 0 sg13g2_buf_2
 
-* Tester's load measurement: 1 mA drawn from OUTP at code 0
-ITEST outp 0 pwl(0 0 500n 0 510n 1m 900n 1m 910n 0)
+* Tester's load measurement: 1 mA drawn from OUTP while reset holds every cell on OUTN
+ITEST outp 0 pwl(0 0 100n 0 110n 1m 400n 1m 410n 0)
 
 * DAC with 1 pF on each output
 XH avdd dvdd bdvdd iref clk rst_n trim4 trim3 trim2 trim1 trim0 outp outn rtopp rtopn dac_harness
@@ -51,7 +51,10 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save i(vsensep) i(vsensen) v(outp)
-tran 1n 49.5u
+* Trapezoidal integration: Gear stalled with a time step too small where a trim level
+* shifter flips, and the trapezoidal rule also takes fewer steps at the clock edges.
+option method=trap
+tran 20n 49.5u
 set wr_singlescale
 set wr_vecnames
 wrdata trim.txt i(vsensep) i(vsensen) v(outp)

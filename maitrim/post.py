@@ -21,8 +21,8 @@ TRIM_START = 1.5e-6
 TRIM_WINDOW = 1.5e-6
 TRIM_MIDDLE = 16
 TEST_CURRENT = 1e-3
-LOAD_OFF_AT = 450e-9
-LOAD_ON_AT = 850e-9
+LOAD_OFF_AT = 90e-9
+LOAD_ON_AT = 390e-9
 
 
 def switch_edge(index):

@@ -40,9 +40,9 @@ def step_words():
     return [word(code) for code in step_codes()]
 
 
-def trim_words(load_cycles=50):
-    """Code 0 while the load is measured, then full scale held."""
-    return [word(0)] * load_cycles + [word(FULL_SCALE)]
+def trim_words():
+    """Full scale, held while the trim code steps."""
+    return [word(FULL_SCALE)]
 
 
 def testmode_words(hold=2):
