@@ -142,7 +142,7 @@ let const.vmid_v = v(xarray.mid0a)
 let const.ibias_ua = (i(vsensebias) + i(vsenseref)) * 1e6
 destroy
 
-* drain voltage sensitivity of one unit
+* move the drain of one unit
 alterparam vdrain = 1.0
 reset
 op
@@ -154,7 +154,7 @@ op
 let const.unit_high = i(vsense0)
 destroy
 
-* headroom at the lowest drain voltage a switch crossing leaves
+* measure headroom at the lowest drain voltage a switch crossing leaves
 alterparam vdrain = 0.9
 reset
 op
@@ -183,7 +183,7 @@ if error > worst
 end
 let const.trim_settle_pct = 100 * worst
 
-* figures
+* compute the figures
 setplot const
 let gain = fs / fs[16]
 let ratio = fs[1,31] / fs[0,30]
@@ -197,7 +197,9 @@ let unit_spread_pct = (vecmax(unit) - vecmin(unit)) / mean(unit) * 100
 let unit_rout_pct = (unit_high - unit_low) / unit[0] * 100
 let unit_headroom_pct = (unit[0] - unit_floor) / unit[0] * 100
 
-* gate area of the array: 0.33 um fingers, 9 um source and 1 um cascode
+* count the array's gate area, dummies included
+* Keep these finger counts in step with the source array: 128 unit parts, the
+* binary sources and filler, 24 dummy parts and 26 dummy row ends.
 let fingers = 128*24 + 31*3 + 3 + 24*24 + 26*3
 let gate_area_um2 = fingers * 0.33 * (9 + 1)
 

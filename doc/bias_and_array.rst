@@ -93,7 +93,7 @@ Source finger       0.33 / 9 um      Three fingers give 8.9 um2 for 1 uA at 0.47
 Cascode finger      0.33 / 1 um      Same width as the source for an exact
                                      ratio, near weak inversion, saturation
                                      voltage 0.11 to 0.18 V.
-Triode device       6 fingers        Sets the source drain to 0.59 to 0.71 V.
+Triode device       6 fingers        Sets the source drain to 0.57 to 0.73 V.
 PMOS mirror         4 / 2 um         About 8 uA at 0.5 V overdrive.
 Trim switches       0.3 / 0.45 um    Steer a gate only.
 Shifter NMOS        2 / 0.45 um      Four times the current of the PMOS load at
@@ -143,8 +143,8 @@ the array's sit at 1.7 V.
 VBN carries about 40 pF of array gates and is driven by the diode alone, with a
 time constant of about 0.3 us at tt and 0.35 us at fast. A step of one trim code
 (1.2 %) is settled far below 0.01 % after 1.5 us, but a jump across the whole
-range (code 0 to 31) leaves 0.14 % at tt and 0.27 % at fast after 1.5 us, so a
-trim search that jumps must wait about 4 us.
+range (code 0 to 31) leaves 0.14 % at tt and up to 0.29 % hot after 1.5 us, so
+a trim search that jumps must wait about 4 us.
 
 Crossings
 ---------
@@ -154,17 +154,17 @@ The sf, fs and rppd runs used the deck that ``signoff sim`` wrote at tt, with
 its model sections changed by hand, since the configuration has no such
 corners.
 
-==================================  ========  =========  ========  =============
-Case                                fs_ua     gain_low   vmid_v    settle_pct
-==================================  ========  =========  ========  =============
-ss, 105 C, AVDD 3.0 V               CROSS1
-ff, -40 C, AVDD 3.6 V               CROSS2
-ss, -40 C, DVDD 1.08 V, AVDD 3.6 V  CROSS3
-sf, 27 C, 3.3 V                     CROSS4
-fs, 27 C, 3.3 V                     CROSS5
-tt, rppd wcs                        CROSS6
-tt, rppd bcs                        CROSS7
-==================================  ========  =========  ========  =============
+==================================  ========  =========  ========  ===============
+Case                                fs_ua     gain_low   vmid_v    trim_settle_pct
+==================================  ========  =========  ========  ===============
+ss, 105 C, AVDD 3.0 V               1023.4    0.8572     0.730     0.29
+ff, -40 C, AVDD 3.6 V               1023.6    0.8572     0.574     0.07
+ss, -40 C, DVDD 1.08 V, AVDD 3.6 V  1023.5    0.8572     0.594     0.07
+sf, 27 C, 3.3 V                     1023.5    0.8572     0.642     0.14
+fs, 27 C, 3.3 V                     1023.5    0.8572     0.630     0.14
+tt, rppd wcs                        1023.5    0.8572     0.636     0.14
+tt, rppd bcs                        1023.5    0.8572     0.636     0.13
+==================================  ========  =========  ========  ===============
 
 The level shifters flip in both directions in the transient of every case,
 including the contention case, because the stepped currents match the
@@ -174,8 +174,19 @@ Matching
 --------
 
 A Monte Carlo run of one 1 uA source (three fingers and its cascode) on the
-bias mirror, with the kit's mismatch models at tt, MONTECARLO. It was run
-outside CI with plain ngspice.
+bias mirror, with the kit's mismatch models at tt on every device, gave
+sigma(I)/I of 1.05 % over 400 samples (mean 1.0002 uA, range 0.966 to 1.030
+uA). The bias mirror's own mismatch is included, so the source alone is a
+little better. It was run outside CI with plain ngspice, and every sample
+converged.
+
+Start-up
+--------
+
+A transient from zero with AVDD, DVDD and IREF ramped together over 10 us (ss,
+-40 C, AVDD 3.0 V, rppd wcs, 40 pF on VBN and 5 pF on VCASN) ends at VBN 1.128
+V and VCASN 1.526 V, the values of the operating point at the slow corner. It
+was run outside CI with plain ngspice.
 
 Design failures
 ---------------

@@ -2,8 +2,6 @@
 
 .PHONY: gmid-tables bias-sim bias-crossings
 
-all: gmid-tables
-
 # Regenerate the gm/ID tables from ngspice sweeps
 gmid-tables:
 	$(PYTHON) sizing/gmid.py
