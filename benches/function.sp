@@ -42,8 +42,8 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save i(vsensep) i(vsensen)
-* Trapezoidal integration: Gear stalled with a time step too small where a trim level
-* shifter flips, and the trapezoidal rule also takes fewer steps at the clock edges.
+* Trapezoidal integration takes fewer steps at the clock edges than Gear, and got through
+* the trim steps at tt where Gear stopped with a time step too small.
 option method=trap
 tran 0.5n 2730n
 set wr_singlescale

@@ -53,7 +53,37 @@ The two parents are written by `scripts/parents.py`. The gm/ID and delay tables 
 
 ## Results
 
-RESULTS
+Every figure below comes from the run of `.ci/run` on a clean clone (`signoff run signoff/maitrim.toml`, one
+ngspice thread a run) and is measured on schematic transistors, with junction areas and estimated wire loads.
+No row has been judged on an extracted layout or on the model yet. Rows marked pending are listed, with their
+reasons, in `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | From |
+|---|---|---|---|---|---|
+| function_typical (error_lsb) | at most 2 LSB | 0.76 | | | schematic, function bench |
+| function_corners (fit_error_lsb) | at most 2 LSB | 0.013 | not finished | 0.011 | schematic, function bench |
+| fs_trimmed (fs_trimmed_error_pct) | -1 to 1 % | 0.065 | pending | pending | schematic, trim bench |
+| trim_reach_low (correctable_low_pct) | at most -15 % | -16.46 | pending | pending | schematic, trim bench |
+| trim_reach_high (correctable_high_pct) | at least 15 % | 17.82 | pending | pending | schematic, trim bench |
+| fs_untrimmed (stretch) | -5 to 5 % | 0.065 | pending | pending | schematic, trim bench |
+| test_unit (unit_lsb, all 32 units) | 30.4 to 33.6 LSB | 32.02 to 32.02 | pending | pending | schematic, testmode bench |
+| settling (settle_ns) | at most 15 ns | 2.63 | time-out | 2.58 | schematic, step bench |
+| power (total_mw) | at most 12 mW | 3.96 | | | schematic with the synthesised encoder, power bench |
+| dnl, inl, sfdr, rtc_gain, model_agreement | | pending | | | model, not built yet |
+| encoder_failures, encoder_checks, encoder_reset | 0, at least 1000, 0 | 0, 4326, 0 | | | Icarus, encoder bench |
+| flow_violations, flow_setup, flow_hold | | pending | | | OpenROAD flow, not built yet |
+| driver_delay (own row) | at most 1.5 ns | 0.61 | 0.86 | 0.52 | schematic, driver bench |
+| driver_crossing (own row) | at least 80 % | 94.9 | 93.7 | 95.9 | schematic, driver bench |
+
+Other figures of the same run: the step bench gives settle_full_ns of 3.23 (tt) and 3.00 (fast) and s_min_v of
+2.14 V (tt) and 2.49 V (fast), against at least 0.9 V at slow; the trim search measures a load of 250.16 ohm
+at tt and picks trim code 16; the function bench reads 4.4e-7 uA (tt) and 3.3e-6 uA (fast) on OUTP with RST_N held low; the power
+bench gives 3.76 mW from AVDD and 0.20 mW from DVDD. The planted encoder fault
+(`tests/faults/pointer_period_3.patch`) turns encoder_failures from 0 to 2097 in a copy of the tree.
+
+In that run the slow corner of the function bench had not finished when this table was written, and the
+step bench at slow was stopped at its limit of 30 minutes, which is now 60 minutes. Their figures are not
+known yet. Nothing of the slow corner is claimed here.
 
 ## Using it
 
@@ -85,10 +115,26 @@ While you work on one bench, run it at one corner:
 
 ## Benches
 
-BENCHES
+Plain ngspice decks are in `benches/`, the readers that turn their records into figures in `maitrim/post.py`,
+and the command benches in `maitrim/testmode.py` and `maitrim/power.py`. `doc/bench_notes.rst` describes the
+shared harness, the timing of a reading and the failures met.
+
+| Bench | What it runs | Wall time of one run (one thread, eight runs side by side) |
+|---|---|---|
+| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 60 to 63 min at tt and fast, over 80 min at slow |
+| step | 511 to 512 and back twice, then 0 to 1023 and back twice, RTC off | about 10 min at tt, over 30 min at slow |
+| trim | load measured with 1 mA during reset, code 1023, trim code stepped 0 to 31 every 1.5 us | about 11 min at tt, over 30 min at slow |
+| testmode | the trim search, then each unit alone in test mode | about 41 min at tt, over 60 min at slow |
+| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | about 11 min at tt |
+| driver | one latch driver on its switch pair with the loads | about 2 min |
+| bias | the bias mirror and source array, every trim code | about 2 min |
+| encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | about 1 min |
+
+These are far over the plan's CPU budget. Most of the time goes into the clock edges, where ngspice takes steps of
+about 10 ps for all 2,100 PSP devices, since it sets trtol to 1 whenever XSPICE devices are present.
 
 ## What is not done
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The Python model
 and its rows (linearity, spectrum, agreement), the encoder's OpenROAD flow, the drawn and extracted cell array,
-the datasheet and three of the four planted faults come later.
+the datasheet and three of the four planted faults come later. No package has been substituted.
