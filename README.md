@@ -61,7 +61,7 @@ reasons, in `signoff/pending`.
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | function_typical (error_lsb) | at most 2 LSB | 0.76 | | | schematic, function bench |
-| function_corners (fit_error_lsb) | at most 2 LSB | 0.013 | not finished | 0.011 | schematic, function bench |
+| function_corners (fit_error_lsb) | at most 2 LSB | 0.013 | pending | 0.011 | schematic, function bench |
 | fs_trimmed (fs_trimmed_error_pct) | -1 to 1 % | 0.065 | pending | pending | schematic, trim bench |
 | trim_reach_low (correctable_low_pct) | at most -15 % | -16.46 | pending | pending | schematic, trim bench |
 | trim_reach_high (correctable_high_pct) | at least 15 % | 17.82 | pending | pending | schematic, trim bench |
@@ -81,9 +81,9 @@ at tt and picks trim code 16; the function bench reads 4.4e-7 uA (tt) and 3.3e-6
 bench gives 3.76 mW from AVDD and 0.20 mW from DVDD. The planted encoder fault
 (`tests/faults/pointer_period_3.patch`) turns encoder_failures from 0 to 2097 in a copy of the tree.
 
-In that run the slow corner of the function bench had not finished when this table was written, and the
-step bench at slow was stopped at its limit of 30 minutes, which is now 60 minutes. Their figures are not
-known yet. Nothing of the slow corner is claimed here.
+In that run the slow corner of the function bench was stopped at its limit of 90 minutes, the trim and testmode
+benches at slow at theirs, and the step bench at slow at its limit of 30 minutes, which is now 60 minutes. No
+figure of the slow corner is known yet, and none is claimed here.
 
 ## Using it
 
