@@ -7,6 +7,16 @@ PERIOD = 4
 LFSR_BITS = 16
 DEFAULT_SEED = 0xACE1
 
+# Seed of the 8-unit selection example: its first leap gives pointer 6
+RING8_SEED = 0xACF1
+
+
+def ring_bits(units):
+    """Return W, the pointer width of a ring of units, a power of two."""
+    if units < 2 or units & (units - 1):
+        raise ValueError(f"ring of {units} units is not a power of two")
+    return units.bit_length() - 1
+
 
 def lfsr_step(state):
     """Return the next state of the x^16 + x^14 + x^13 + x^11 + 1 LFSR.
@@ -17,6 +27,18 @@ def lfsr_step(state):
         raise ValueError(f"LFSR state {state:#x} is outside 1..0xffff")
     feedback = (state ^ (state >> 2) ^ (state >> 3) ^ (state >> 5)) & 1
     return (state >> 1) | (feedback << (LFSR_BITS - 1))
+
+
+def lfsr_leap(state, steps):
+    """Return the state after the given number of steps, which the RTL takes in one clock."""
+    for step in range(steps):
+        state = lfsr_step(state)
+    return state
+
+
+def first_pointer(seed, units):
+    """Return the pointer that the first regeneration after reset takes from the seed."""
+    return lfsr_leap(seed, ring_bits(units)) % units
 
 
 def selected_units(count, pointer, units):
@@ -42,8 +64,7 @@ class RtcEncoder:
     """One encoder as a sequence of samples, without the register latency."""
 
     def __init__(self, units=32, seed=DEFAULT_SEED):
-        if units < 2 or units & (units - 1):
-            raise ValueError(f"ring of {units} units is not a power of two")
+        self.width = ring_bits(units)
         if not 0 < seed < 1 << LFSR_BITS:
             raise ValueError(f"seed {seed:#x} is outside 1..0xffff")
         self.units = units
@@ -75,10 +96,10 @@ class RtcEncoder:
             self.count = 0
             return Output(unit_mask(count, 0, self.units), lsbs)
 
-        # Take a new pointer once a period is complete, then step the LFSR
+        # Leap the LFSR W steps once a period is complete, take the new pointer
         if self.count == PERIOD:
+            self.lfsr = lfsr_leap(self.lfsr, self.width)
             self.pointer = self.lfsr % self.units
-            self.lfsr = lfsr_step(self.lfsr)
             self.count = 0
         self.count += 1
         return Output(unit_mask(count, self.pointer, self.units), lsbs)

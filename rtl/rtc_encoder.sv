@@ -51,13 +51,26 @@ module rtc_encoder #(
   logic [15:0]                   lfsr;
   logic                          regenerate;
   logic [W-1:0]                  start;
-  logic [15:0]                   lfsr_next;
+  logic [15:0]                   lfsr_leap;
 
-  // Step x^16 + x^14 + x^13 + x^11 + 1, shifting right. The new pointer is
-  // taken from the state before the step, so SEED sets the first one.
-  assign lfsr_next  = {lfsr[0] ^ lfsr[2] ^ lfsr[3] ^ lfsr[5], lfsr[15:1]};
+  // Step x^16 + x^14 + x^13 + x^11 + 1 once, shifting right
+  function automatic logic [15:0] lfsr_step(input logic [15:0] state);
+    return {state[0] ^ state[2] ^ state[3] ^ state[5], state[15:1]};
+  endfunction
+
+  // Leap W steps in one clock. Each pointer then takes W fresh bits of the
+  // sequence, where a single step would shift the old pointer by one bit.
+  function automatic logic [15:0] leap(input logic [15:0] state);
+    for (int step = 0; step < W; step++)
+      state = lfsr_step(state);
+    return state;
+  endfunction
+
+  // Take the new pointer from the state after the leap, that is from bits
+  // 2W-1 to W of the state before it, so SEED sets the first pointer there.
+  assign lfsr_leap  = leap(lfsr);
   assign regenerate = rtc_q && !test_q && count == PERIOD;
-  assign start      = !rtc_q ? '0 : regenerate ? lfsr[W-1:0] : pointer;
+  assign start      = !rtc_q ? '0 : regenerate ? lfsr_leap[W-1:0] : pointer;
 
   // A test sample clears the count, so the next RTC sample opens a full
   // period on the pointer that stands. A thermometer sample (rtc_en low) also
@@ -76,7 +89,7 @@ module rtc_encoder #(
       pointer <= start;
       count   <= regenerate ? 1 : count + 1'b1;
       if (regenerate)
-        lfsr <= lfsr_next;
+        lfsr <= lfsr_leap;
     end
   end
 

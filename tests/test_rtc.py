@@ -1,11 +1,20 @@
 """RTC rule tests."""
 
+from collections import Counter
+
 import pytest
 
-from maitrim.rtc import PERIOD, RtcEncoder, lfsr_step, selected_units, unit_mask
-
-# Seed whose three low bits give the first new pointer 6 on an 8-unit ring
-SEED_RING8 = 0xACE6
+from maitrim.rtc import (
+    DEFAULT_SEED,
+    PERIOD,
+    RING8_SEED,
+    RtcEncoder,
+    first_pointer,
+    lfsr_leap,
+    lfsr_step,
+    selected_units,
+    unit_mask,
+)
 
 
 def units_on(output):
@@ -13,7 +22,7 @@ def units_on(output):
 
 
 def test_paper_sequence_ring8():
-    encoder = RtcEncoder(units=8, seed=SEED_RING8)
+    encoder = RtcEncoder(units=8, seed=RING8_SEED)
     expected = {
         7: [0, 1, 2, 3, 4, 5, 6],
         4: [0, 1, 2, 3],
@@ -58,6 +67,77 @@ def test_lfsr_full_period_never_zero():
     assert len(seen) == 65535
 
 
+def test_leap_takes_fresh_bits():
+    for state in (0xACE1, 0x0001, 0x8000, 0xFFFF, 0x1234):
+        assert lfsr_leap(state, 0) == state
+        assert lfsr_leap(state, 1) == lfsr_step(state)
+        assert lfsr_leap(state, 5) == lfsr_step(lfsr_step(lfsr_step(lfsr_step(lfsr_step(state)))))
+
+        # The new low W bits are the W bits above the old ones
+        assert lfsr_leap(state, 5) % 32 == state >> 5 & 31
+        assert lfsr_leap(state, 3) % 8 == state >> 3 & 7
+
+
+def test_ring8_seed_gives_pointer_6():
+    assert first_pointer(RING8_SEED, 8) == 6
+
+    # The seed of the single-step rule leads elsewhere under the leap
+    assert first_pointer(0xACE6, 8) == 4
+    assert first_pointer(DEFAULT_SEED, 32) == 7
+
+
+def pointer_sequence(units, seed, steps):
+    """Return the pointers of one whole LFSR sequence, the state leaping the given steps a period."""
+    # Override the leap, so that steps=1 gives the rule of one step a period
+    encoder = RtcEncoder(units=units, seed=seed)
+    encoder.width = steps
+    pointers = []
+    states = set()
+
+    # Pass the first period on pointer 0, then take one pointer a period
+    for sample in range(PERIOD):
+        encoder.encode(1 << 5)
+    while True:
+        for sample in range(PERIOD):
+            encoder.encode(1 << 5)
+        assert encoder.lfsr != 0
+        states.add(encoder.lfsr)
+        pointers.append(encoder.pointer)
+        if encoder.lfsr == seed:
+            break
+    assert len(states) == len(pointers)
+    return pointers
+
+
+def successors(pointers):
+    """Return the set of pointers that follow each pointer, round the sequence."""
+    following = {}
+    for pointer, successor in zip(pointers, pointers[1:] + pointers[:1]):
+        following.setdefault(pointer, set()).add(successor)
+    return following
+
+
+def test_every_pointer_can_follow_every_pointer_ring32():
+    pointers = pointer_sequence(32, DEFAULT_SEED, steps=5)
+    following = successors(pointers)
+    pairs = Counter(zip(pointers, pointers[1:] + pointers[:1]))
+    counts = [len(following.get(pointer, ())) for pointer in range(32)]
+    print(f"{len(pointers)} regenerations of 5 steps bring the LFSR back to its seed")
+    print(f"distinct successors of pointers 0 to 31: {counts}")
+    print(f"each pointer pair occurs {min(pairs.values())} to {max(pairs.values())} times in {len(pairs)} pairs")
+    assert len(pointers) * 5 == 65535
+    assert counts == [32] * 32
+    assert len(pairs) == 32 * 32
+
+
+def test_single_step_leaves_two_successors_ring32():
+    pointers = pointer_sequence(32, DEFAULT_SEED, steps=1)
+    counts = [len(successors(pointers)[pointer]) for pointer in range(32)]
+    print(f"one step a period, distinct successors of pointers 0 to 31: {counts}")
+    assert len(pointers) == 65535
+    assert counts == [2] * 32
+
+
 def test_lfsr_rejects_zero():
     with pytest.raises(ValueError):
         lfsr_step(0)
@@ -77,7 +157,10 @@ def test_pointer_holds_one_period():
     for start in range(0, len(pointers), PERIOD):
         assert len(set(pointers[start:start + PERIOD])) == 1
     assert pointers[0] == 0
-    assert pointers[PERIOD] == 0xACE1 % 32
+
+    # Bits 9 to 5 and then 14 to 10 of the seed 0xACE1
+    assert pointers[PERIOD] == 7
+    assert pointers[2 * PERIOD] == 11
 
 
 def test_test_mode_exit_restarts_period():
@@ -94,7 +177,7 @@ def test_test_mode_exit_restarts_period():
     pointers = [pointer_after(encoder) for sample in range(PERIOD + 1)]
     print(f"held {held}, after test mode {pointers}")
     assert pointers[:PERIOD] == [held] * PERIOD
-    assert pointers[PERIOD] == lfsr % 32
+    assert pointers[PERIOD] == lfsr_leap(lfsr, 5) % 32
 
 
 def test_thermometer_mode_starts_at_unit_zero():
@@ -110,11 +193,11 @@ def test_thermometer_mode_starts_at_unit_zero():
 
 
 def test_reset_restores_seed_and_pointer():
-    encoder = RtcEncoder(units=8, seed=SEED_RING8)
+    encoder = RtcEncoder(units=8, seed=RING8_SEED)
     for sample in range(PERIOD + 2):
         encoder.encode(4 << 5)
     encoder.reset()
-    assert (encoder.pointer, encoder.count, encoder.lfsr) == (0, 0, SEED_RING8)
+    assert (encoder.pointer, encoder.count, encoder.lfsr) == (0, 0, RING8_SEED)
 
 
 def test_out_of_range_inputs_fail():

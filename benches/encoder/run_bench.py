@@ -18,13 +18,10 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 
 from cocotb_tools.runner import get_runner  # noqa: E402
 
-from maitrim.rtc import DEFAULT_SEED  # noqa: E402
-
-# Seed whose three low bits give the first new pointer 6 on the 8-unit ring
-SEED_RING8 = 0xACE6
+from maitrim.rtc import DEFAULT_SEED, RING8_SEED, first_pointer  # noqa: E402
 
 INSTANCES = [
-    ("ring8", {"N": 8, "SEED": SEED_RING8}, ["paper_sequence", "random_ring8"]),
+    ("ring8", {"N": 8, "SEED": RING8_SEED}, ["paper_sequence", "random_ring8"]),
     ("ring32", {}, ["random_rtc_on", "random_rtc_off", "random_mixed",
                     "full_scale", "test_mode", "reset_mid_period"]),
 ]
@@ -133,6 +130,14 @@ def main():
     try:
         if not source.exists():
             raise BenchError(f"{source} does not exist")
+
+        # Check that the 8-unit seed leads to the example's pointer 6
+        if not args.netlist:
+            pointer = first_pointer(RING8_SEED, 8)
+            say(f"8-unit seed {RING8_SEED:#06x} gives the first new pointer {pointer}")
+            if pointer != 6:
+                raise BenchError("the 8-unit seed does not give the first new pointer 6")
+
         for name, parameters, tests in instances:
             instance_checks, instance_failures = run_cocotb(name, parameters, tests, source, build_root)
             checks += instance_checks
