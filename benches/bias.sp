@@ -33,6 +33,7 @@ vtrim0 trimsource0 0 pwl(0 {dvdd*bit(trimcode, 0)} 1.5u {dvdd*bit(trimcode, 0)} 
 rtrim0 trimsource0 trim0 1k
 
 xbias avddbias 0 dvdd 0 iref trim4 trim3 trim2 trim1 trim0 vbn vcasn bias_mirror
+.include spice/source_array.sp
 xarray vbn vcasn 0 d31 d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + db4 db3 db2 db1 db0 source_array
 
@@ -197,11 +198,9 @@ let unit_spread_pct = (vecmax(unit) - vecmin(unit)) / mean(unit) * 100
 let unit_rout_pct = (unit_high - unit_low) / unit[0] * 100
 let unit_headroom_pct = (unit[0] - unit_floor) / unit[0] * 100
 
-* count the array's gate area, dummies included
-* Keep these finger counts in step with the source array: 128 unit parts, the
-* binary sources and filler, 24 dummy parts and 26 dummy row ends.
-let fingers = 128*24 + 31*3 + 3 + 24*24 + 26*3
-let gate_area_um2 = fingers * 0.33 * (9 + 1)
+* count the array's gate area without the layout's dummy ring
+* Keep these widths in step with the source array: 130 parts and the 4, 2 and 1 uA sources.
+let gate_area_um2 = (130 * 7.92 + 4.07 + 2.11 + 1.11) * (9 + 1)
 
 print gain_low gain_high step_max_pct step_min_pct fs_ua unit_ua unit_spread_pct
 print unit_rout_pct unit_headroom_pct vbn_v vcasn_v vmid_v ibias_ua trim_settle_pct gate_area_um2

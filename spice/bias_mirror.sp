@@ -6,57 +6,60 @@
 xlinkvbn IREF VBN AVSS rppd w=1u l=1u b=0
 xlinkvcasn casbias VCASN AVSS rppd w=1u l=1u b=0
 
-* Diode fingers match the array's (0.33 um by 9 um source, 0.33 um by 1 um
-* cascode). 96 fingers carry IREF at code 16, three per 1 uA of the array.
-* fixed part, 81 fingers in three devices
-xsrcfixa midfixa IREF AVSS AVSS sg13_hv_nmos w=8.91u l=9u ng=27 as=1.742p ad=1.742p ps=19.8u pd=19.8u
-xcasfixa IREF casbias midfixa AVSS sg13_hv_nmos w=8.91u l=1u ng=27 as=1.742p ad=1.742p ps=19.8u pd=19.8u
-xsrcfixb midfixb IREF AVSS AVSS sg13_hv_nmos w=8.91u l=9u ng=27 as=1.742p ad=1.742p ps=19.8u pd=19.8u
-xcasfixb IREF casbias midfixb AVSS sg13_hv_nmos w=8.91u l=1u ng=27 as=1.742p ad=1.742p ps=19.8u pd=19.8u
-xsrcfixc midfixc IREF AVSS AVSS sg13_hv_nmos w=8.91u l=9u ng=27 as=1.742p ad=1.742p ps=19.8u pd=19.8u
-xcasfixc IREF casbias midfixc AVSS sg13_hv_nmos w=8.91u l=1u ng=27 as=1.742p ad=1.742p ps=19.8u pd=19.8u
+* The diode is made like the array's parts (one wide finger, 9 um source,
+* 1 um cascode) and counts in 24ths of a part. It holds 112 - k 24ths at trim
+* code k, so 96, four parts, carry IREF at code 16. Widths are corrected for
+* the narrow-finger current loss (sizing/tables/width_hv_nmos_tt.csv).
+* fixed part, 81 24ths in three fingers of 27 (8.91 um nominal)
+xsrcfixa midfixa IREF AVSS AVSS sg13_hv_nmos w=8.88u l=9u ng=1 as=3.019p ad=3.019p ps=18.44u pd=18.44u
+xcasfixa IREF casbias midfixa AVSS sg13_hv_nmos w=8.88u l=1u ng=1 as=3.019p ad=3.019p ps=18.44u pd=18.44u
+xsrcfixb midfixb IREF AVSS AVSS sg13_hv_nmos w=8.88u l=9u ng=1 as=3.019p ad=3.019p ps=18.44u pd=18.44u
+xcasfixb IREF casbias midfixb AVSS sg13_hv_nmos w=8.88u l=1u ng=1 as=3.019p ad=3.019p ps=18.44u pd=18.44u
+xsrcfixc midfixc IREF AVSS AVSS sg13_hv_nmos w=8.88u l=9u ng=1 as=3.019p ad=3.019p ps=18.44u pd=18.44u
+xcasfixc IREF casbias midfixc AVSS sg13_hv_nmos w=8.88u l=1u ng=1 as=3.019p ad=3.019p ps=18.44u pd=18.44u
 
-* trim segments, 2^j fingers each, removed from the diode while TRIMj is high.
+* trim segments of 2^j 24ths (16/24 of 7.92 um is 5.28 um, and so on), removed
+* from the diode while TRIMj is high.
 * The switches only steer a gate, so they carry no current and add no error.
 * segment 4
-xsrctrim4 midtrim4 gate4 AVSS AVSS sg13_hv_nmos w=5.28u l=9u ng=16 as=1.102p ad=1.003p ps=12.62u pd=11.36u
-xcastrim4 IREF casbias midtrim4 AVSS sg13_hv_nmos w=5.28u l=1u ng=16 as=1.102p ad=1.003p ps=12.62u pd=11.36u
+xsrctrim4 midtrim4 gate4 AVSS AVSS sg13_hv_nmos w=5.36u l=9u ng=1 as=1.822p ad=1.822p ps=11.4u pd=11.4u
+xcastrim4 IREF casbias midtrim4 AVSS sg13_hv_nmos w=5.36u l=1u ng=1 as=1.822p ad=1.822p ps=11.4u pd=11.4u
 xpass4 gate4 trimlow4 IREF AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpull4 gate4 trimhigh4 AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * segment 3
-xsrctrim3 midtrim3 gate3 AVSS AVSS sg13_hv_nmos w=2.64u l=9u ng=8 as=0.6006p ad=0.5016p ps=6.94u pd=5.68u
-xcastrim3 IREF casbias midtrim3 AVSS sg13_hv_nmos w=2.64u l=1u ng=8 as=0.6006p ad=0.5016p ps=6.94u pd=5.68u
+xsrctrim3 midtrim3 gate3 AVSS AVSS sg13_hv_nmos w=2.77u l=9u ng=1 as=0.9418p ad=0.9418p ps=6.22u pd=6.22u
+xcastrim3 IREF casbias midtrim3 AVSS sg13_hv_nmos w=2.77u l=1u ng=1 as=0.9418p ad=0.9418p ps=6.22u pd=6.22u
 xpass3 gate3 trimlow3 IREF AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpull3 gate3 trimhigh3 AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * segment 2
-xsrctrim2 midtrim2 gate2 AVSS AVSS sg13_hv_nmos w=1.32u l=9u ng=4 as=0.3498p ad=0.2508p ps=4.1u pd=2.84u
-xcastrim2 IREF casbias midtrim2 AVSS sg13_hv_nmos w=1.32u l=1u ng=4 as=0.3498p ad=0.2508p ps=4.1u pd=2.84u
+xsrctrim2 midtrim2 gate2 AVSS AVSS sg13_hv_nmos w=1.45u l=9u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
+xcastrim2 IREF casbias midtrim2 AVSS sg13_hv_nmos w=1.45u l=1u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 xpass2 gate2 trimlow2 IREF AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpull2 gate2 trimhigh2 AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * segment 1
-xsrctrim1 midtrim1 gate1 AVSS AVSS sg13_hv_nmos w=0.66u l=9u ng=2 as=0.2244p ad=0.1254p ps=2.68u pd=1.42u
-xcastrim1 IREF casbias midtrim1 AVSS sg13_hv_nmos w=0.66u l=1u ng=2 as=0.2244p ad=0.1254p ps=2.68u pd=1.42u
+xsrctrim1 midtrim1 gate1 AVSS AVSS sg13_hv_nmos w=0.76u l=9u ng=1 as=0.2584p ad=0.2584p ps=2.2u pd=2.2u
+xcastrim1 IREF casbias midtrim1 AVSS sg13_hv_nmos w=0.76u l=1u ng=1 as=0.2584p ad=0.2584p ps=2.2u pd=2.2u
 xpass1 gate1 trimlow1 IREF AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpull1 gate1 trimhigh1 AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * segment 0
-xsrctrim0 midtrim0 gate0 AVSS AVSS sg13_hv_nmos w=0.33u l=9u ng=1 as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
-xcastrim0 IREF casbias midtrim0 AVSS sg13_hv_nmos w=0.33u l=1u ng=1 as=0.1122p ad=0.1122p ps=1.34u pd=1.34u
+xsrctrim0 midtrim0 gate0 AVSS AVSS sg13_hv_nmos w=0.38u l=9u ng=1 as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
+xcastrim0 IREF casbias midtrim0 AVSS sg13_hv_nmos w=0.38u l=1u ng=1 as=0.1292p ad=0.1292p ps=1.44u pd=1.44u
 xpass0 gate0 trimlow0 IREF AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpull0 gate0 trimhigh0 AVSS AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* Cascode bias: a copy of 24 fingers (about 8 uA) is mirrored by PMOS into a
-* cascode replica of 24 fingers over a triode device of 6 source fingers. The
+* Cascode bias: a copy of one part (about 8 uA) is mirrored by PMOS into a
+* cascode replica of one part over a triode source of a quarter part. The
 * replica runs at the array's density, so the array's source drains sit at the
 * triode drop, 0.25 to 0.3 V above their saturation voltage at every corner.
-xcopy mirror IREF AVSS AVSS sg13_hv_nmos w=7.92u l=9u ng=24 as=1.604p ad=1.505p ps=18.3u pd=17.04u
+xcopy mirror IREF AVSS AVSS sg13_hv_nmos w=7.92u l=9u ng=1 as=2.693p ad=2.693p ps=16.52u pd=16.52u
 xmirrorin mirror mirror AVDD AVDD sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmirrorout casbias mirror AVDD AVDD sg13_hv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xreplica casbias casbias replica AVSS sg13_hv_nmos w=7.92u l=1u ng=24 as=1.604p ad=1.505p ps=18.3u pd=17.04u
-xtriode replica casbias AVSS AVSS sg13_hv_nmos w=1.98u l=9u ng=6 as=0.4752p ad=0.3762p ps=5.52u pd=4.26u
+xreplica casbias casbias replica AVSS sg13_hv_nmos w=7.92u l=1u ng=1 as=2.693p ad=2.693p ps=16.52u pd=16.52u
+xtriode replica casbias AVSS AVSS sg13_hv_nmos w=2.11u l=9u ng=1 as=0.7174p ad=0.7174p ps=4.9u pd=4.9u
 
 * Level shifters, 1.2 V to AVDD. trimhigh follows TRIMj and trimlow is its
 * complement. Input NMOS 2 um / 0.45 um against a 0.3 um / 2 um PMOS keeps a
