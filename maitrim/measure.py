@@ -43,6 +43,32 @@ def read_columns(path, names):
     return {name: columns[name.lower()] for name in ["time"] + list(names)}
 
 
+def read_print_table(path, names, rows):
+    """Read vectors that ngspice's print wrote to a file, one row an index."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    header, values = None, []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == "Index":
+            header = [name.lower() for name in fields[1:]]
+        elif header and fields and fields[0].isdigit():
+            if int(fields[0]) != len(values) or len(fields) != len(header) + 1:
+                raise MeasureError(f"{path}: row '{line.strip()}' is out of order or incomplete")
+            try:
+                values.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable row '{line.strip()}'") from None
+    if header is None or len(values) != rows:
+        raise MeasureError(f"{path}: {len(values)} rows where {rows} are expected")
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    data = np.array(values)
+    return {name: data[:, header.index(name.lower())] for name in names}
+
+
 def settled_value(time, value, end, window=1e-9):
     """Mean of a record over the window that closes at end."""
     if end - window < time[0] or end > time[-1]:

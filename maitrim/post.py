@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from maitrim import measure, stimulus
+from maitrim import measure, stimulus, trim
 from maitrim.measure import MeasureError
 
 PERIOD = 20e-9
@@ -17,12 +17,6 @@ LATENCY = 2
 ARRAY_UA = 32 * 32 + 31
 FULL_SCALE_A = 1023e-6
 BAND_A = 1.023e-6
-TRIM_START = 1.5e-6
-TRIM_WINDOW = 1.5e-6
-TRIM_MIDDLE = 16
-TEST_CURRENT = 1e-3
-LOAD_OFF_AT = 90e-9
-LOAD_ON_AT = 390e-9
 
 
 def switch_edge(index):
@@ -93,32 +87,27 @@ def step_figures(folder):
 
 def trim_table(folder):
     """True and tester's full-scale currents at each trim code, with the load the tester measured."""
-    data = measure.read_columns(Path(folder) / "trim.txt", ["i(vsensep)", "v(outp)"])
-    time, current, voltage = data["time"], data["i(vsensep)"], data["v(outp)"]
-    idle = measure.settled_value(time, voltage, LOAD_OFF_AT, 40e-9)
-    loaded = measure.settled_value(time, voltage, LOAD_ON_AT, 40e-9)
-    load = (idle - loaded) / TEST_CURRENT
-    if not 100 < load < 1000:
-        raise MeasureError(f"measured load of {load:.1f} ohm is no rppd load")
-    ends = [TRIM_START + (code + 1) * TRIM_WINDOW - 10e-9 for code in range(32)]
-    true = np.array([measure.settled_value(time, current, end, 50e-9) for end in ends])
-    tester = np.array([(idle - measure.settled_value(time, voltage, end, 50e-9)) / load for end in ends])
-    return true, tester, load
+    load = measure.read_print_table(Path(folder) / "load.txt", ["load"], 2)["load"]
+    table = measure.read_print_table(Path(folder) / "trim.txt", ["current", "voltage"], trim.CODES)
+    idle, loaded = load
+    resistance = trim.load_ohm(idle, loaded)
+    return table["current"], (idle - table["voltage"]) / resistance, resistance
 
 
 def trim_figures(folder):
     true, tester, load = trim_table(folder)
-    chosen = measure.nearest_code(tester, FULL_SCALE_A)
-    low, high = measure.correctable_range(true, TRIM_MIDDLE)
+    chosen, readings = trim.choose_code(lambda code: tester[code])
+    low, high = measure.correctable_range(true, trim.MIDDLE)
     return {
         "fs_trimmed_error_pct": (true[chosen] / FULL_SCALE_A - 1) * 100,
-        "fs_untrimmed_error_pct": (true[TRIM_MIDDLE] / FULL_SCALE_A - 1) * 100,
+        "fs_untrimmed_error_pct": (true[trim.MIDDLE] / FULL_SCALE_A - 1) * 100,
         "correctable_low_pct": low * 100,
         "correctable_high_pct": high * 100,
         "trim_code": chosen,
+        "trim_readings": len(readings),
         "load_ohm": load,
-        "gain_low": true[0] / true[TRIM_MIDDLE],
-        "gain_high": true[31] / true[TRIM_MIDDLE],
+        "gain_low": true[0] / true[trim.MIDDLE],
+        "gain_high": true[31] / true[trim.MIDDLE],
     }
 
 

@@ -56,17 +56,20 @@ def test_function_record_one_cycle_late_is_caught(tmp_path):
     assert post.function_figures(tmp_path)["error_lsb"] > 10
 
 
+def print_table(path, columns):
+    """Write vectors as ngspice's print writes them to a file."""
+    names = list(columns)
+    lines = ["                                Constant values", "-" * 80, "Index   " + "  ".join(names), "-" * 80]
+    for index in range(len(columns[names[0]])):
+        lines.append("\t".join([str(index)] + [f"{columns[name][index]:.10e}" for name in names]) + "\t")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def trim_record(folder, error=0.0, load=260.0, supply=3.3):
     gains = np.array([96 / (112 - k) for k in range(32)])
     currents = post.FULL_SCALE_A * (1 + error) * gains
-    time = np.arange(0, post.TRIM_START + 32 * post.TRIM_WINDOW, 2e-9)
-    current = np.zeros_like(time)
-    current[(time > 110e-9) & (time < 400e-9)] = post.TEST_CURRENT
-    for code, value in enumerate(currents):
-        start = post.TRIM_START + code * post.TRIM_WINDOW
-        current[(time >= start) & (time < start + post.TRIM_WINDOW)] = value
-    write(folder / "trim.txt", {"time": time, "i(vsensep)": current, "i(vsensen)": 1.055e-3 - current,
-                                "v(outp)": supply - load * current})
+    print_table(folder / "load.txt", {"load": [supply, supply - load * 1e-3]})
+    print_table(folder / "trim.txt", {"current": currents, "voltage": supply - load * currents})
     return currents
 
 
@@ -92,6 +95,14 @@ def test_trim_corrects_a_low_part_upwards(tmp_path):
 def test_trim_refuses_an_implausible_load(tmp_path):
     trim_record(tmp_path, load=5.0)
     with pytest.raises(MeasureError, match="load"):
+        post.trim_table(tmp_path)
+
+
+def test_trim_refuses_a_short_table(tmp_path):
+    trim_record(tmp_path)
+    text = (tmp_path / "trim.txt").read_text().splitlines()
+    (tmp_path / "trim.txt").write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(MeasureError, match="rows"):
         post.trim_table(tmp_path)
 
 
