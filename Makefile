@@ -1,17 +1,30 @@
 # Maitrim build and test targets
 
-PYTHON ?= python3
+VENV := build/venv
+BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff clean setup function
 
-all:
+all: setup
 
 include $(wildcard mk/*.mk)
 
-test:
+# Python environment, made on first use
+# A venv keeps the project's packages away from a system Python that refuses pip (PEP 668).
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+test: $(VENV)/.installed
 	$(PYTHON) -m pytest -q
 
 signoff: all
@@ -21,10 +34,6 @@ clean:
 	rm -rf build
 
 # Main job: the whole DAC at typical
-.PHONY: setup function
-setup:
-	$(PYTHON) -m pip install -q -e ".[test]"
-
-function: all
+function: $(VENV)/.installed all
 	signoff sim signoff/maitrim.toml function --corner tt
 	$(PYTHON) -m maitrim.plot function build/signoff/maitrim.sim.function/spec/function/tt doc/plots/function_tt.png

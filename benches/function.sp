@@ -1,6 +1,5 @@
 * Maitrim function bench
 
-.include spice/cell_array.sp
 .include spice/maitrim_dac.sp
 .include benches/dac_harness.sp
 
@@ -42,10 +41,12 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
 save i(vsensep) i(vsensen)
-* Trapezoidal integration takes fewer steps at the clock edges than Gear, and got through
-* the trim steps at tt where Gear stopped with a time step too small.
-option method=trap
-tran 0.5n 2730n
+* Restore trtol, which ngspice cuts to 1 whenever XSPICE devices are present, and
+* loosen reltol. KLU made this deck slower here, so SPARSE stays (bench notes,
+* run-time settings).
+set xtrtol=7
+option method=trap reltol=1e-3
+tran 2n 2730n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt i(vsensep) i(vsensen)

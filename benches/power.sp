@@ -1,6 +1,5 @@
 * Maitrim power bench
 
-.include spice/cell_array.sp
 .include spice/maitrim_dac.sp
 
 * Synthesised encoder and the kit cells that it needs

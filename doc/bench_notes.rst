@@ -1,15 +1,69 @@
 Bench notes
 ===========
 
-The full-DAC benches (function, step, trim and testmode) share ``benches/dac_harness.sp``. It runs the RTC
-encoder with its stimulus player in Icarus through XSPICE d_cosim, clocked by the DAC's own CLK pin, and drives
-the 37 latch driver inputs through sg13g2_buf_2 cells on a separate bench logic supply. Each bench reads the
-output currents through the 0 V sources VSENSEP and VSENSEN between AVDD and RTOPP and RTOPN.
+The full-DAC benches (function, step, testmode) share ``benches/dac_harness.sp``. It runs the RTC encoder with
+its stimulus player in Icarus through XSPICE d_cosim, clocked by the DAC's own CLK pin, and drives the 37 latch
+driver inputs through sg13g2_buf_2 cells on a separate bench logic supply. Each bench reads the output currents
+through the 0 V sources VSENSEP and VSENSEN between AVDD and RTOPP and RTOPN.
 
 The player applies one word of the bench's file in ``tests/cases/`` at every CLK rising edge after reset. The
 encoder captures it at the next rising edge and registers its outputs at the one after, and the latch drivers
-move the switches at the following CLK falling edge, 2.5 periods after the word was applied. The readers in
-``maitrim/post.py`` read each settled output 0.2 ns before the next switching edge, averaged over 1 ns.
+move the switches at the following CLK falling edge, 2.5 periods after the word was applied and 1.5 periods
+after the encoder captured it. The readers in ``maitrim/post.py`` read each settled output 0.2 ns before the
+next switching edge, averaged over 1 ns.
+
+The trim bench is a static deck. It holds the switch gates at AVDD and AVSS as the latch drivers hold them at
+code 1023 (units 0 to 30 and every binary cell on OUTP, unit 31 on OUTN), and takes one operating point for
+each trim code, after two for the load measurement with every cell on OUTN. The tester's procedure
+(``maitrim/trim.py``) then chooses the code from that table, reading only the codes that it asks for. The
+testmode command runs the same deck and procedure, and then the test-mode transient at the chosen code.
+
+Run-time settings
+-----------------
+
+Every full-DAC transient runs with ``set xtrtol=7`` (ngspice cuts trtol to 1 whenever XSPICE devices are
+present), reltol=1e-3 and trapezoidal integration. The function and testmode decks limit the time step to 2 ns
+and the step deck to 0.1 ns, which its settling reader needs. KLU, which helped on the function deck where the
+plan measured it, made both decks slower here, so SPARSE stays. The power deck has no XSPICE device and keeps
+its own settings.
+
+The comparisons below were run at tt on the schematic, one ngspice thread a run, with up to eight runs side
+by side (``signoff sim signoff/maitrim.toml BENCH --corner tt`` with the deck's settings changed). Wall times
+vary with the load on the machine.
+
+======================================================  ===========  ============  =============================
+Deck and settings                                       Record       Wall time     Figures
+======================================================  ===========  ============  =============================
+step, trap, reltol=1e-4, trtol 1, 0.1 ns               360 ns       5 min 47 s    settle_ns 2.4871, settle_full_ns
+                                                                                  3.068, s_min_v 2.1316
+step, xtrtol=7, reltol=1e-3, KLU, 0.1 ns               360 ns       18 min 31 s   settle_ns 2.4893, settle_full_ns
+                                                                                  2.987, s_min_v 2.1336
+step, xtrtol=7, reltol=1e-3, 0.1 ns (chosen)           360 ns       3 min 11 s    as with KLU
+step, trap, trtol 1, reltol=1e-4                       150 ns       1 min 47 s
+step, xtrtol=7                                         150 ns       1 min 26 s
+step, xtrtol=7, reltol=1e-3                            150 ns       1 min 9 s
+step, xtrtol=7, reltol=1e-3, KLU                       150 ns       over 5 min    stopped
+function, xtrtol=7, reltol=1e-3, 2 ns                  250 ns       1 min 2 s
+function, xtrtol=7, reltol=1e-3, KLU, 2 ns             250 ns       over 2 min    stopped
+function, trap, reltol=1e-4, trtol 1, 0.5 ns           2730 ns      35 min 55 s   error_lsb 0.3267, fit_error_lsb
+                                                                                  0.0276, fs_outp_ua 1023.3
+function, xtrtol=7, reltol=1e-3, KLU, 2 ns             2730 ns      23 min 41 s   error_lsb 0.3205, fit_error_lsb
+                                                                                  0.0271, fs_outp_ua 1023.3
+function, xtrtol=7, reltol=1e-3, 2 ns (chosen)         2730 ns      11 min 9 s    error_lsb 0.3262, fit_error_lsb
+                                                                                  0.0272, fs_outp_ua 1023.3
+======================================================  ===========  ============  =============================
+
+Between the first and the chosen settings of the function deck, the 128 settled readings of each output move
+by at most 0.0029 uA (OUTP) and 0.0012 uA (OUTN), and error_lsb by 0.0005 LSB. The step figures move by 0.002
+ns (settle_ns) and 2 mV (s_min_v). The full-scale settling time moves by 0.08
+ns, because the looser tolerance moves the last point outside the 0.1 % band. That figure serves only the
+model's linear fit and is judged by no row.
+
+The static trim deck was compared with the former trim transient (code 1023 clocked in, then the trim code
+stepped 0 to 31 every 1.5 us) run at tt with xtrtol=7, reltol=1e-3 and xmu=0.45, which took 2 min 26 s. The
+full-scale currents of all 32 codes agree within 0.0036 %, the load within 0.001 ohm, the reach within 0.005
+percentage points (-16.457 and 17.834 % static, -16.458 and 17.830 % transient), and both choose code 16.
+The static deck takes about 50 s for its 34 operating points at any corner, where KLU saves about 15 %.
 
 Design failures
 ---------------
@@ -22,36 +76,38 @@ Two encoder steps a clock
 
 A 20 ps step limit
    A ``tran 20p`` line caps the time step at 20 ps in ngspice, and 400 ns of the full DAC took more than 18
-   minutes. The benches now give steps of 0.5 ns (0.1 ns for the step bench, where the settling time is read
-   from the saved points). The integrator still takes steps of about 10 ps at every clock edge, since ngspice
-   sets trtol to 1 whenever XSPICE devices are present.
+   minutes. The benches now give steps of 2 ns (0.1 ns for the step bench, where the settling time is read
+   from the saved points).
 
-Time step collapse at the trim bit 0 level shifter (open)
-   The trim bench counts the trim code from 0 to 31 in one transient. At some corners ngspice stops where
-   TRIM0 rises, with a time step too small at ``xh.xdac.xbias.trimlow0``, the output node of the bit 0 level
-   shifter in the bias mirror. The attempts, each a whole trim deck:
+Full-DAC runs too slow to judge the slow corner
+   With trtol 1 (forced by the XSPICE devices), reltol=1e-4 and a 0.5 ns step limit, the function bench took an
+   hour a corner and did not finish at slow in 90 minutes. The settings above fix it.
 
-   ==============================================  =======================================================
-   Settings                                        Result
-   ==============================================  =======================================================
-   Gear, 20 ns step limit, tt                      stopped at 21 us (code 12 to 13)
-   Trapezoidal, 20 ns step limit, tt               ran through, fs_trimmed_error_pct 0.065
-   Trapezoidal, 20 ns step limit, fast             stopped at 33 us (code 20 to 21)
-   Trapezoidal with rshunt 1e12, fast              stopped at 33 us
-   Gear with rshunt 1e12, fast                     stopped at 33 us
-   Trapezoidal, 2 ns step limit, fast              stopped at 21 us
-   ==============================================  =======================================================
+Time step collapse in the trim transient
+   The first trim bench stepped the trim code 0 to 31 in one 49.5 us transient. At fast it stopped where TRIM0
+   rose at 33 us, with a time step of 2.5e-20 s at the bit 0 level shifter of the bias mirror, and at slow it
+   did not finish in 30 minutes. These attempts were recorded, each a whole trim deck:
 
-   Every stop is at a rising edge of TRIM0 alone, so the cause lies in the bit 0 segment of the bias mirror (its
-   level shifter, pass and pull switches, or the one-finger segment whose source drain floats once its gate is
-   pulled to AVSS), not in the integration settings. The block bench steps the code 16, 0, 31, 16 and never
-   raises TRIM0 alone, which is why it passes. The full-DAC decks keep trapezoidal integration, which passed at
-   tt and takes fewer steps at the clock edges. The trim and testmode rows at fast stand on the pending list.
+   ==================================================  ===================================================
+   Settings                                            Result
+   ==================================================  ===================================================
+   Gear, 20 ns step limit, tt                          stopped at 21 us (code 12 to 13)
+   Trapezoidal, 20 ns step limit, tt                   ran through, fs_trimmed_error_pct 0.065
+   Trapezoidal, 20 ns step limit, fast                 stopped at 33 us (code 20 to 21)
+   Trapezoidal with rshunt 1e12, fast                  stopped at 33 us
+   Gear with rshunt 1e12, fast                         stopped at 33 us
+   Trapezoidal, 2 ns step limit, fast                  stopped at 21 us
+   Trapezoidal, 20 ns, tt, wide-finger array           stopped at 21 us, at the segment 3 gate
+   Trapezoidal, xtrtol=7, reltol=1e-3, xmu=0.45, tt    ran through in 2 min 26 s
+   ==================================================  ===================================================
 
-Trim search too slow at the slow corner
-   At ss and -40 C the 49.5 us trim transient did not finish within the trim bench's 30 minutes in the CI run
-   with eight runs side by side. The trim rows at slow stand on the pending list until the trim search is made
-   shorter, for example by a search over fewer codes in a command bench.
+   The cause is in the integration, not in the circuit. Once the time steps far exceed the time constants of
+   the segment gates and level shifter nodes, trapezoidal integration rings there, with the sign changing on
+   every point, and the tight tolerances turned that into a stop. An operating point at code 31 and at code 0
+   at fast shows that every node has a DC path. A removed segment has its source gate pulled to AVSS, and its
+   cascode, with its gate at the cascode bias and no current, holds the node between the two at the diode node
+   voltage (0.997 V at fast, code 31). The trim bench is now the static deck, which has no time steps at all
+   and gives the whole table in about a minute at every corner.
 
 Findings against the plan
 -------------------------
@@ -60,11 +116,6 @@ The following were measured here and differ from the figures that the plan assum
 
 - The switch threshold rises by about 0.25 V at a source of 1.5 V (``sizing/tables/delay_switch.csv``), not 0.4 V
   at 1.9 V, and the transient minimum of S is 1.75 V at the slow corner in the driver bench.
-- VBN carries about 40 pF rather than 26 pF, with a time constant of about 0.3 us. One trim code a step is
-  settled after 1.5 us, but a jump across the whole range needs about 4 us. The trim and testmode benches step
-  the code in order, one code every 1.5 us.
-- The LFSR steps once a randomization period and the pointer takes its low five bits, so each new pointer is the
-  previous one shifted by one bit with one new bit, and only two next pointers are possible. The model must
-  reproduce this when it estimates the spectrum with RTC on.
+- VBN carries about 40 pF rather than 26 pF, with a time constant of about 0.3 us.
 - With every bit toggling on every sample, the 37 latch drivers draw 0.21 mA from AVDD against a budget of
   0.15 mA, nearly all of it the charge of the switch gates. The power row still has a wide margin.

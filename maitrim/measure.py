@@ -136,11 +136,3 @@ def correctable_range(gains, middle=16, tolerance=0.01):
             if stop >= low and start < low:
                 low, grown = start, True
     return low, high
-
-
-def nearest_code(values, target):
-    """Index of the value nearest the target."""
-    values = np.asarray(values, float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasureError("no finite readings to choose from")
-    return int(np.argmin(np.abs(values - target)))

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from maitrim import measure, post, stimulus
+from maitrim import measure, post, stimulus, trim
 from maitrim.measure import MeasureError
 from maitrim.ngspice import ROOT, SimulationError, environment, deck_body, run
 
@@ -30,8 +30,9 @@ def main():
         print("trim search", flush=True)
         run("trim", "* Maitrim trim search", deck_body(ROOT / "benches/trim.sp"), env)
         true, tester, load = post.trim_table(env["folder"])
-        code = measure.nearest_code(tester, post.FULL_SCALE_A)
-        print(f"load {load:.2f} ohm, trim code {code}, full scale {true[code] * 1e6:.2f} uA", flush=True)
+        code, readings = trim.choose_code(lambda k: tester[k])
+        print(f"load {load:.2f} ohm, trim code {code} after {len(readings)} readings, "
+              f"full scale {true[code] * 1e6:.2f} uA", flush=True)
 
         # Select each unit at that code
         print("test mode", flush=True)

@@ -139,10 +139,3 @@ def test_correctable_range_breaks_at_a_coarse_step():
 def test_correctable_range_fails_without_middle_code():
     with pytest.raises(MeasureError):
         measure.correctable_range([1.0, 1.01])
-
-
-def test_nearest_code_picks_closest_in_both_orders():
-    assert measure.nearest_code([1.00e-3, 1.020e-3, 1.030e-3], 1.023e-3) == 1
-    assert measure.nearest_code([1.030e-3, 1.020e-3, 1.00e-3], 1.023e-3) == 1
-    with pytest.raises(MeasureError):
-        measure.nearest_code([], 1.0)
