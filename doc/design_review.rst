@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand against
-the specification and the locked rows. A second review of the plan added two cases (rows 11 and 12). Each case
+the specification and the locked rows. A second review of the plan added two cases (rows 11 and 12), and a review of the first cut added rows 13 to 18. Each case
 that held is listed here with its fix and the test or run that now covers it.
 
 .. list-table::
@@ -91,3 +91,48 @@ that held is listed here with its fix and the test or run that now covers it.
      - Settling on extracted transistors unproven
      - The drawn core is the whole cell array: sources, cascodes, the 37 switch pairs and the output nets.
      - Not built yet. The drawn array and the extracted settling row stand on signoff/pending.
+   * - 13
+     - The whole CI run took 94 minutes, the function bench an hour a corner, and the slow corner never
+       finished, so no slow figure existed. ngspice forces trtol to 1 with XSPICE devices present, and the
+       decks ran reltol=1e-4 with a 0.5 ns step limit.
+     - Leaves rows unjudged
+     - Full-DAC decks run with xtrtol=7, reltol=1e-3 and a 2 ns step limit (0.1 ns for the step deck). KLU
+       was tried and dropped, since it slowed these decks here.
+     - The comparison on full records at tt in doc/bench_notes.rst (function 35.9 to 11.1 minutes, settled
+       readings within 0.003 uA); bench times in the README.
+   * - 14
+     - The trim transient stopped at fast with a time step too small where TRIM0 rose, and did not finish at
+       slow. The cause is trapezoidal ringing on the stiff nodes of the trim segments once the steps far exceed
+       their time constants. A 49.5 us transient at a 2 ns step limit would need 24,750 points.
+     - Leaves the trim and testmode rows unjudged at slow and fast
+     - The trim bench is a static deck, one operating point for each trim code, and the tester's procedure in
+       ``maitrim/trim.py`` chooses the code from a few readings. An operating point at fast shows a DC path at
+       every node of a removed segment.
+     - trim rows at every corner; the static deck agrees with a transient within 0.0036 % at tt;
+       tests/test_trim.py.
+   * - 15
+     - The LFSR stepped once a randomization period, so each new pointer was the old one shifted by one bit
+       and only two units could follow any pointer.
+     - Degrades the RTC gain and SFDR
+     - The LFSR steps W times at each new pointer in one clock (leap-forward).
+     - tests/test_rtc.py counts all 32 successors of every pointer over one LFSR sequence; the encoder bench.
+   * - 16
+     - Magic extracts one transistor for every drawn finger. The 0.33 um source fingers would give about
+       7,100 devices and make every full-DAC bench about four times longer.
+     - Breaks the extracted rows by time-out
+     - Every part is one wide finger (7.92 um by 9 um source, 7.92 um by 1 um cascode), and the bias diode is
+       made the same way, with widths corrected for the narrow-finger current loss from a width sweep.
+     - The extracted device count in doc/layout.rst; bench times in the README.
+   * - 17
+     - A one-finger slip in the 1 uA cell moves DNL by only 0.33 LSB, which 20 samples would not show as a
+       failure, and once the array is extracted a patch to its schematic reaches only LVS.
+     - The model fault would not be caught
+     - The model fault gives the 2 uA cell the width of the 1 uA cell (DNL near -1 LSB at the major binary
+       carries), planted in the netlist that the linearity bench simulates.
+     - The fault entry aimed at the dnl row.
+   * - 18
+     - The README gave the output 2.5 periods after the capture edge. The RTL captures CODE at one rising edge,
+       registers the unit controls at the next, and the latch drivers switch at the falling edge after that.
+     - Wrong datasheet timing
+     - The README states 1.5 periods after the capture edge.
+     - The README's pin table; the bench notes count 2.5 periods from the word that the player applies.
