@@ -1,0 +1,170 @@
+"""Linearity bench: mismatch deck and static assembly"""
+
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from maitrim import model
+from maitrim.model import ModelError
+from maitrim.ngspice import ROOT, SimulationError, deck_body, environment, run
+
+DECK = ROOT / "benches/mismatch.sp"
+SOURCES = ROOT / "spice/source_array.sp"
+RECORD = "mismatch.txt"
+
+# Checks on every sample
+PELGROM_FACTOR = 1.5
+EQUAL_SPREAD = 1e-5
+REPEAT_TOLERANCE = 1e-6
+BALANCE_TOLERANCE = 1e-5
+UNIT_NOMINAL_A = 32e-6
+UNIT_RANGE = 0.25
+
+# ngspice lines that void an operating point
+FAILURES = ("could not be simulated", "Transient op", "DC solution failed")
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix, in SI units."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
+    if match is None:
+        raise ModelError(f"unreadable SPICE number '{text}'")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def source_parts(path=SOURCES):
+    """Width and length in um of each cell's source devices, keyed by the array port (D0, DB4)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such netlist")
+    devices, ports = [], None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == "source_array":
+            ports = []
+        elif ports is not None and words and words[0].lower() == ".ends":
+            break
+        elif ports is not None and words and words[0].lower().startswith("x") and "sg13_hv_nmos" in words:
+            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            devices.append((words[1:5], number(sizes["w"]) * 1e6, number(sizes["l"]) * 1e6))
+    if not devices:
+        raise ModelError(f"{path}: no sg13_hv_nmos in subcircuit source_array")
+
+    # Follow each cascode from its drain port down to the source device under it
+    parts = {}
+    sources = {nodes[0]: (width, length) for nodes, width, length in devices if nodes[1].upper() == "VBN"}
+    for nodes, width, length in devices:
+        if nodes[1].upper() == "VCASN":
+            if nodes[2] not in sources:
+                raise ModelError(f"{path}: no source device under the cascode on {nodes[2]}")
+            parts.setdefault(nodes[0].upper(), []).append(sources[nodes[2]])
+    return parts
+
+
+def check_log(path):
+    """Fail on an operating point that ngspice did not solve as a DC problem."""
+    text = Path(path).read_text(errors="replace")
+    for failure in FAILURES:
+        if failure.lower() in text.lower():
+            raise SimulationError(f"{path}: '{failure}' in the ngspice log")
+
+
+def main():
+    try:
+        env = environment()
+        folder = env["folder"]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / RECORD).unlink(missing_ok=True)
+
+        # Run the mismatch deck
+        print(f"mismatch deck: {model.UNITS} units and {model.BINARY_BITS} binary cells alone on OUTP, "
+              f"trim code 16", flush=True)
+        before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
+        run("mismatch", "* Maitrim mismatch", deck_body(DECK), env)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        print(f"ngspice took {cpu:.1f} s of CPU, {time.monotonic() - start:.1f} s in all", flush=True)
+        check_log(folder / "mismatch.log")
+
+        # Read the cell currents
+        points = model.read_record(folder / RECORD)
+        cells = model.cells_from_record(points)
+        off, repeat = points[model.ALL_OFF], points.get("repeat")
+        if repeat is None or "raised" not in points:
+            raise ModelError(f"{folder / RECORD}: no repeat or raised point")
+        print(f"every cell on OUTN: {off['outn'] * 1e6:.3f} uA, OUTP {off['outp'] * 1e9:.4f} nA, "
+              f"VBN {off['bias']:.5f} V", flush=True)
+
+        # Check the readings against the design
+        drift = abs(repeat["outn"] / off["outn"] - 1)
+        print(f"repeated reading differs by {drift:.2e} of full scale", flush=True)
+        if drift > REPEAT_TOLERANCE:
+            raise ModelError(f"the repeated reading moved by {drift:.2e}; the mismatch changed within the run")
+        balance = model.current_balance(points)
+        print(f"OUTP plus OUTN within {balance:.2e} of full scale at every point", flush=True)
+        if balance > BALANCE_TOLERANCE:
+            raise ModelError(f"OUTP plus OUTN strays by {balance:.2e} of full scale at a point; "
+                             f"the operating point was not solved")
+        stray = np.abs(cells.units / UNIT_NOMINAL_A - 1)
+        if np.any(stray > UNIT_RANGE):
+            worst = int(np.argmax(stray))
+            raise ModelError(f"unit {worst} carries {cells.units[worst] * 1e6:.3f} uA, "
+                             f"more than {UNIT_RANGE:.0%} from {UNIT_NOMINAL_A * 1e6:.0f} uA")
+
+        # Estimate the spread from the kit's coefficients
+        ratio = model.gm_over_id(off, points["raised"])
+        parts = source_parts()
+        if "D0" not in parts or any(f"DB{bit}" not in parts for bit in range(model.BINARY_BITS)):
+            raise ModelError(f"{SOURCES}: no source devices for D0 or a binary cell")
+        estimate = model.cell_sigma(parts["D0"], ratio)
+        binary_estimates = [model.cell_sigma(parts[f"DB{bit}"], ratio) for bit in range(model.BINARY_BITS)]
+        print(f"array gm/ID {ratio:.3f} /V (overdrive 2 ID/gm {2 / ratio * 1e3:.0f} mV), "
+              f"unit of {len(parts['D0'])} parts of {parts['D0'][0][0]:g} um x {parts['D0'][0][1]:g} um", flush=True)
+
+        # Assemble the static transfer with RTC off
+        curve = model.static_transfer(cells)
+        dnl, inl = model.dnl(curve), model.inl(curve)
+        lsb = model.endpoint_lsb(curve)
+        sigma = model.unit_sigma(cells)
+        errors = model.binary_errors(cells)
+
+        # Report the cells
+        print(f"units: mean {np.mean(cells.units) * 1e6:.4f} uA, lowest {np.min(cells.units) * 1e6:.4f} uA "
+              f"(unit {np.argmin(cells.units)}), highest {np.max(cells.units) * 1e6:.4f} uA "
+              f"(unit {np.argmax(cells.units)})", flush=True)
+        print("binary cell  current uA  off share %  Pelgrom sigma %", flush=True)
+        for bit in range(model.BINARY_BITS):
+            print(f"bit {bit}        {cells.binary[bit] * 1e6:10.4f}  {errors[bit] * 100:+11.3f}  "
+                  f"{binary_estimates[bit] * 100:15.3f}", flush=True)
+        print(f"endpoint LSB {lsb * 1e6:.5f} uA, full scale {curve[-1] * 1e6:.3f} uA untrimmed", flush=True)
+        print(f"worst DNL {dnl[np.argmax(np.abs(dnl))]:+.4f} LSB into code {np.argmax(np.abs(dnl)) + 1}, "
+              f"worst INL {inl[np.argmax(np.abs(inl))]:+.4f} LSB at code {np.argmax(np.abs(inl))}", flush=True)
+        print(f"unit sigma {sigma * 100:.4f}%, Pelgrom estimate {estimate * 100:.4f}%", flush=True)
+
+        # Refuse a sample without mismatch or far from the estimate
+        spread = (np.max(cells.units) - np.min(cells.units)) / np.mean(cells.units)
+        if spread < EQUAL_SPREAD:
+            raise ModelError(f"the units differ by {spread:.1e} of their mean: no mismatch was applied")
+        if not 1 / PELGROM_FACTOR <= sigma / estimate <= PELGROM_FACTOR:
+            raise ModelError(f"unit sigma {sigma * 100:.4f}% is {sigma / estimate:.2f} times the Pelgrom "
+                             f"estimate {estimate * 100:.4f}%, outside a factor of {PELGROM_FACTOR}")
+    except (ModelError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"dnl_lsb = {model.worst(dnl):.5g}")
+    print(f"inl_lsb = {model.worst(inl):.5g}")
+    print(f"unit_sigma_pct = {sigma * 100:.5g}")
+    print(f"pelgrom_sigma_pct = {estimate * 100:.5g}")
+    for bit in range(model.BINARY_BITS):
+        print(f"binary{bit}_error_pct = {errors[bit] * 100:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
