@@ -49,10 +49,11 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 .control
 save i(vsensep) i(vsensen)
 * Restore trtol, which ngspice cuts to 1 whenever XSPICE devices are present, and
-* loosen reltol. KLU made this deck slower here, so SPARSE stays (bench notes,
-* run-time settings).
+* loosen reltol. KLU made this deck slower here, so SPARSE stays. At the slow corner
+* SPARSE chose pivots that cost 70 times the factor time of tt, and 1 Tohm from every
+* node to ground (3 pA at most) keeps the diagonal usable (bench notes, run-time settings).
 set xtrtol=7
-option method=trap reltol=1e-3
+option method=trap reltol=1e-3 rshunt=1e12
 tran 2n 1480n
 set wr_singlescale
 set wr_vecnames

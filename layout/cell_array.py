@@ -1,0 +1,597 @@
+# Cell array layout
+
+import math
+import os
+import subprocess
+import sys
+import struct
+import zlib
+
+import gdstk
+import numpy
+
+# Size every device here (um: width, length, fingers)
+DEVICES = {
+    "source": (7.92, 9.0, 1),
+    "cascode": (7.92, 1.0, 1),
+    "source_b2": (4.07, 9.0, 1),
+    "cascode_b2": (4.07, 1.0, 1),
+    "source_b1": (2.11, 9.0, 1),
+    "cascode_b1": (2.11, 1.0, 1),
+    "source_b0": (1.11, 9.0, 1),
+    "cascode_b0": (1.11, 1.0, 1),
+    "switch": (10.0, 0.45, 2),
+}
+
+# Name the outputs
+GDS_PATH = "build/layout/cell_array.gds"
+PCELL_DIR = "build/layout/pcells"
+PNG_PATH = "doc/plots/cell_array_layout.png"
+
+# Map the kit's layers (number, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+THICKGATEOX = (44, 0)
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+
+# Size the matrix of part slots, dummy ring excluded
+COLUMNS = 12
+ROWS = 11
+SLOT_PITCH_X = 12.0
+SLOT_PITCH_Y = 10.8
+PART_OFFSET_X = 0.47
+
+# Place part features (um from the source's Activ corner)
+# The binary stack leaves 0.25 um between its devices, so that each binary
+# width can still grow by about 40 nm within a part's height.
+GAP_BINARY = 0.25
+TRACK_FIRST = 0.30
+TRACK_PITCH = 0.52
+TRACK_WIDTH = 0.28
+TAP_BOTTOM = -1.60
+PAD = 0.145
+VIA = 0.19
+CONTACT = 0.16
+
+# Place the switch row
+SWITCH_PITCH = 4.5
+SWITCH_Y = -9.0
+GATE_WIRE_LENGTH = 3.5
+
+# Place the straps beside the matrix
+MATRIX_WIDTH = (COLUMNS + 2) * SLOT_PITCH_X
+AVSS_LEFT = (-6.0, -4.5)
+VBN_LEFT = (-3.5, -2.5)
+VCASN_RIGHT = (MATRIX_WIDTH + 2.5, MATRIX_WIDTH + 3.5)
+AVSS_RIGHT = (MATRIX_WIDTH + 4.5, MATRIX_WIDTH + 6.0)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, half):
+    rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def via_stack(cell, x, y, bottom, top):
+    """Stack vias and pads from metal level bottom up to level top at (x, y)."""
+    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
+    vias = [VIA1, VIA2, VIA3, VIA4]
+    for level in range(bottom, top + 1):
+        square(cell, metals[level - 1], x, y, PAD)
+
+    # Lengthen inner pads to the 0.144 um2 minimum area
+    for level in range(bottom + 1, top):
+        rect(cell, metals[level - 1], x - PAD, y - 0.26, x + PAD, y + 0.26)
+    for level in range(bottom, top):
+        square(cell, vias[level - 1], x, y, VIA / 2)
+
+
+def contact_row(cell, x0, x1, y0, y1):
+    """Fill a poly or diffusion band with contacts at the 0.36 um pitch."""
+    pitch = 0.36
+    count = max(1, int((x1 - x0 - CONTACT) / pitch) + 1)
+    start = (x0 + x1) / 2 - ((count - 1) * pitch + CONTACT) / 2
+    for index in range(count):
+        x = start + index * pitch
+        rect(cell, CONT, x, y0, x + CONTACT, y1)
+
+
+def label(cell, layer, text, x, y):
+    number, purpose = LABEL[layer]
+    cell.add(gdstk.Label(text, (x, y), layer=number, texttype=purpose))
+
+
+# PCell generation
+
+# The kit's PCells need the klayout module, so they run in the kit's Python
+PCELL_SCRIPT = """
+import sys, os
+kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(kit, "python"), os.path.join(kit, "python", "pycell4klayout-api", "source", "python")]
+import klayout.db as db
+import sg13g2_pycell_lib
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell("nmosHV", "SG13_dev", {"w": sys.argv[1], "l": sys.argv[2], "ng": sys.argv[3]})
+top = layout.create_cell(sys.argv[5])
+top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+top.flatten(True)
+layout.write(sys.argv[4])
+"""
+
+
+def make_pcells():
+    """Draw each device once with the kit's PCell, one KLayout run at a time."""
+    os.makedirs(PCELL_DIR, exist_ok=True)
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    script = os.path.join(PCELL_DIR, "make_pcell.py")
+    with open(script, "w") as handle:
+        handle.write(PCELL_SCRIPT)
+    cells = {}
+    for name, (width, length, fingers) in DEVICES.items():
+        path = os.path.join(PCELL_DIR, name + ".gds")
+        print(f"  pcell {name}: w={width}u l={length}u ng={fingers}", flush=True)
+        subprocess.run([python, script, f"{width}e-6", f"{length}e-6", str(fingers), path,
+                        "nmos_" + name], check=True)
+        library = gdstk.read_gds(path)
+        source = [c for c in library.cells if c.name == "nmos_" + name][0]
+        cell = gdstk.Cell("nmos_" + name)
+        for polygon in source.polygons:
+            cell.add(polygon.copy())
+        cells[name] = cell
+    return cells
+
+
+def layer_boxes(cell, layer):
+    boxes = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(boxes)
+
+
+def device_geometry(cell):
+    """Return the Activ box, the gate x ranges and the Metal1 column centres."""
+    activ = max(layer_boxes(cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    gates = sorted({(b[0], b[2]) for b in layer_boxes(cell, GATPOLY)})
+    columns = sorted({round((b[0] + b[2]) / 2, 3) for b in layer_boxes(cell, METAL1)})
+    return activ, gates, columns
+
+
+# Source and cascode parts
+
+def draw_stack(cell, pcells, names, y_offsets):
+    """Place source and cascode pairs that share the mid diffusion, stacked in y."""
+    source_activ, source_gates, source_columns = device_geometry(pcells[names[0][0]])
+    cascode_activ, cascode_gates, cascode_columns = device_geometry(pcells[names[0][1]])
+    cascode_x = source_columns[-1] - cascode_columns[0]
+    for (source, cascode), y in zip(names, y_offsets):
+        cell.add(gdstk.Reference(pcells[source], (0, y)))
+        cell.add(gdstk.Reference(pcells[cascode], (cascode_x, y)))
+    geometry = {
+        "source_gate": source_gates[0],
+        "cascode_gate": (cascode_gates[0][0] + cascode_x, cascode_gates[0][1] + cascode_x),
+        "avss_x": source_columns[0],
+        "mid_x": source_columns[-1],
+        "drain_x": cascode_columns[-1] + cascode_x,
+        "width": cascode_x + cascode_activ[2],
+    }
+    return geometry
+
+
+def draw_gates(cell, geometry, top, active, activ_top):
+    """Contact both gates: the source at the top, the cascode at the bottom."""
+    # Contact the source gate above the Activ
+    x0, x1 = geometry["source_gate"]
+    rect(cell, GATPOLY, x0, activ_top, x1, top + 0.70)
+    contact_row(cell, x0 + 0.10, x1 - 0.10, top + 0.44, top + 0.60)
+    rect(cell, METAL1, x0 + 0.05, top + 0.36, x1 - 0.05, top + 0.68)
+
+    # Contact the cascode gate below the Activ
+    x0, x1 = geometry["cascode_gate"]
+    rect(cell, GATPOLY, x0, -0.70, x1, 0.0)
+    contact_row(cell, x0 + 0.10, x1 - 0.10, -0.60, -0.44)
+    rect(cell, METAL1, x0 + 0.05, -0.68, x1 - 0.05, -0.36)
+
+    # Tie the source column to the row's substrate tap
+    avss = geometry["avss_x"]
+    rect(cell, METAL1, avss - 0.08, TAP_BOTTOM + 0.32, avss + 0.08, 0.0)
+
+    if active:
+        # Drop vias onto the VBN and VCASN buses
+        source_centre = sum(geometry["source_gate"]) / 2
+        cascode_centre = sum(geometry["cascode_gate"]) / 2
+        for offset in (-2.0, 0.0, 2.0):
+            square(cell, VIA1, source_centre + offset, top + 0.52, VIA / 2)
+        square(cell, VIA1, cascode_centre, -0.52, VIA / 2)
+    else:
+        # Strap gates, mid and drain of a dummy to AVSS
+        x0 = geometry["source_gate"][0]
+        rect(cell, METAL1, avss - 0.08, 0.0, avss + 0.08, top + 0.68)
+        rect(cell, METAL1, avss - 0.08, top + 0.36, x0 + 0.05, top + 0.68)
+        mid = geometry["mid_x"]
+        drain = geometry["drain_x"]
+        rect(cell, METAL1, mid - 0.08, TAP_BOTTOM + 0.20, drain + 0.08, -0.36)
+        rect(cell, METAL1, mid - 0.08, -0.36, mid + 0.08, 0.0)
+        rect(cell, METAL1, drain - 0.08, -0.36, drain + 0.08, 0.0)
+
+
+def make_parts(pcells):
+    """Build the unit part, the dummy part and the binary stack."""
+    parts = {}
+    height = DEVICES["source"][0]
+
+    # Build the unit part of 8 uA
+    cell = gdstk.Cell("part_unit")
+    geometry = draw_stack(cell, pcells, [("source", "cascode")], [0.0])
+    draw_gates(cell, geometry, height, True, height)
+    parts["unit"] = (cell, geometry, [(0.0, height)])
+
+    # Build the dummy part, every terminal on AVSS
+    cell = gdstk.Cell("part_dummy")
+    draw_stack(cell, pcells, [("source", "cascode")], [0.0])
+    draw_gates(cell, geometry, height, False, height)
+    parts["dummy"] = (cell, geometry, [(0.0, height)])
+
+    # Stack the 4, 2 and 1 uA sources under shared gates
+    cell = gdstk.Cell("part_binary")
+    names = [("source_b2", "cascode_b2"), ("source_b1", "cascode_b1"), ("source_b0", "cascode_b0")]
+    spans = []
+    y = 0.0
+    for source, _ in names:
+        spans.append((y, y + DEVICES[source][0]))
+        y += DEVICES[source][0] + GAP_BINARY
+    top = spans[-1][1]
+    if top > height:
+        sys.exit(f"binary stack is {top:.2f} um tall, more than a part")
+    stack = draw_stack(cell, pcells, names, [span[0] for span in spans])
+    avss = stack["avss_x"]
+    for (_, upper), (lower, _) in zip(spans[:-1], spans[1:]):
+        rect(cell, METAL1, avss - 0.08, upper, avss + 0.08, lower)
+    draw_gates(cell, stack, height, True, top)
+    parts["binary"] = (cell, stack, spans)
+    return parts
+
+
+# Common-centroid assignment
+
+def assign_slots():
+    """Give each unit two point-symmetric slot pairs, one on each diagonal."""
+    centre = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
+    middle = ROWS // 2
+    binary = {(4, middle): ("DB4", 0), (5, middle): ("DB3", 0), (6, middle): ("BSTACK", 0),
+              (7, middle): ("DB4", 1)}
+
+    # Pair each slot with its mirror through the centre
+    left, right = [], []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if (column, row) in binary:
+                continue
+            mirror = (COLUMNS - 1 - column, ROWS - 1 - row)
+            if row < middle or (row == middle and column > mirror[0]):
+                continue
+            distance = math.hypot(column - centre[0], row - centre[1])
+            pair = ((column, row), mirror, distance)
+            if row == middle:
+                (left if column < 2 else right).append(pair)
+            elif column < COLUMNS // 2:
+                left.append(pair)
+            else:
+                right.append(pair)
+    if len(left) != 32 or len(right) != 32:
+        sys.exit(f"slot pairs do not split evenly: {len(left)} and {len(right)}")
+
+    # Match near left pairs with far right pairs
+    left.sort(key=lambda p: p[2])
+    right.sort(key=lambda p: -p[2])
+
+    # Keep no unit wholly in the middle row
+    def in_middle(pair):
+        return pair[0][1] == middle
+
+    for unit in range(32):
+        if in_middle(left[unit]) and in_middle(right[unit]):
+            other = min((u for u in range(32) if not in_middle(left[u]) and not in_middle(right[u])),
+                        key=lambda u: abs(u - unit))
+            right[unit], right[other] = right[other], right[unit]
+    slots = dict(binary)
+    for unit in range(32):
+        for pair, part in ((left[unit], 0), (right[unit], 2)):
+            slots[pair[0]] = (f"D{unit}", part)
+            slots[pair[1]] = (f"D{unit}", part + 1)
+    return slots
+
+
+def check_centroids(slots):
+    """Report the centroid of every unit against the matrix centre."""
+    centre = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
+    worst = 0.0
+    for unit in range(32):
+        places = [slot for slot, (net, _) in slots.items() if net == f"D{unit}"]
+        if len(places) != 4:
+            sys.exit(f"unit {unit} has {len(places)} parts")
+        x = sum(p[0] for p in places) / 4 - centre[0]
+        y = sum(p[1] for p in places) / 4 - centre[1]
+        worst = max(worst, math.hypot(x, y))
+    print(f"  common centroid: worst unit offset {worst:.3f} slots", flush=True)
+    if worst > 1e-9:
+        sys.exit("a unit is off the common centroid")
+
+
+# Switch pairs
+
+def make_switch(pcells):
+    """Build one switch pair: OUTP device, shared S diffusion, OUTN device."""
+    cell = gdstk.Cell("switch_pair")
+    activ, gates, columns = device_geometry(pcells["switch"])
+    shift = columns[-1] - columns[0]
+    cell.add(gdstk.Reference(pcells["switch"], (0, 0)))
+    cell.add(gdstk.Reference(pcells["switch"], (shift, 0)))
+    height = activ[3]
+    source_columns = [columns[0], columns[-1], columns[-1] + shift]
+    drain_p = columns[1]
+    drain_n = columns[1] + shift
+
+    # Join the S columns above the Activ
+    for x in source_columns:
+        rect(cell, METAL1, x - 0.08, height, x + 0.08, height + 0.30)
+    rect(cell, METAL1, source_columns[0] - 0.08, height + 0.30, source_columns[-1] + 0.08,
+         height + 0.62)
+    via_stack(cell, source_columns[1], height + 0.46, 1, 4)
+
+    # Tie the drains to the OUTP and OUTN buses
+    via_stack(cell, drain_p, 1.5, 1, 2)
+    via_stack(cell, drain_n, 3.5, 1, 2)
+
+    # Join each device's fingers below the Activ and contact them
+    gate_x = []
+    for offset in (0.0, shift):
+        x0, x1 = gates[0][0] + offset, gates[-1][1] + offset
+        rect(cell, GATPOLY, x0, -0.70, x1, -0.18)
+        contact_row(cell, x0 + 0.10, x1 - 0.10, -0.60, -0.44)
+        rect(cell, METAL1, x0 + 0.11, -0.68, x1 - 0.11, -0.36)
+        centre = (x0 + x1) / 2
+        square(cell, VIA1, centre, -0.52, VIA / 2)
+        square(cell, METAL2, centre, -0.52, PAD)
+        gate_x.append(centre)
+
+    # Run equal gate wires down to the pins
+    for x in gate_x:
+        rect(cell, METAL2, x - 0.15, -0.52 - GATE_WIRE_LENGTH, x + 0.15, -0.375)
+    geometry = {"s_x": source_columns[1], "s_y": height + 0.46, "gates": gate_x,
+                "width": activ[2] + shift, "height": height}
+    return cell, geometry
+
+
+# Top cell
+
+def tap_row(cell, y, x0, x1, grid):
+    """Draw a substrate tap strip, its Metal1 and its vias to AVSS."""
+    rect(cell, ACTIV, x0, y, x1, y + 0.30)
+    rect(cell, PSD, x0 - 0.10, y - 0.10, x1 + 0.10, y + 0.40)
+    contact_row(cell, x0 + 0.10, x1 - 0.10, y + 0.07, y + 0.23)
+    rect(cell, METAL1, x0, y - 0.02, x1, y + 0.32)
+    for strap in (AVSS_LEFT, AVSS_RIGHT):
+        for index in range(3):
+            x = strap[0] + 0.35 + index * 0.45
+            square(cell, VIA1, x, y + 0.15, VIA / 2)
+    if not grid:
+        return
+
+    # Double the strip with a Metal2 bus and climb to the Metal5 grid
+    rect(cell, METAL2, x0, y - 0.15, x1, y + 0.45)
+    x = AVSS_LEFT[1] + 1.0
+    while x < AVSS_RIGHT[0] - 1.0:
+        square(cell, VIA1, x, y + 0.15, VIA / 2)
+        x += 2.0
+    for x in grid:
+        via_stack(cell, x, y + 0.15, 2, 5)
+
+
+def track_y(track):
+    return TRACK_FIRST + TRACK_PITCH * track
+
+
+def build():
+    """Draw the cell array and write its GDS."""
+    print("cell_array: drawing kit PCells", flush=True)
+    pcells = make_pcells()
+    parts = make_parts(pcells)
+    switch, switch_geometry = make_switch(pcells)
+    slots = assign_slots()
+    check_centroids(slots)
+
+    library = gdstk.Library("maitrim", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("cell_array")
+
+    # Order the switch pairs: units 31..16, binaries, units 15..0
+    nets = [f"D{u}" for u in range(31, 15, -1)] + [f"DB{b}" for b in range(4, -1, -1)] + \
+           [f"D{u}" for u in range(15, -1, -1)]
+    switch_x0 = (MATRIX_WIDTH - len(nets) * SWITCH_PITCH) / 2 + \
+        (SWITCH_PITCH - switch_geometry["width"]) / 2
+    track_x = {}
+    for index, net in enumerate(nets):
+        x = switch_x0 + index * SWITCH_PITCH
+        top.add(gdstk.Reference(switch, (x, SWITCH_Y)))
+        track_x[net] = x + switch_geometry["s_x"]
+        gate = "GPB" if net.startswith("DB") else "GP"
+        number = net[2:] if net.startswith("DB") else net[1:]
+        pin_y = SWITCH_Y - 0.52 - GATE_WIRE_LENGTH + 0.2
+        label(top, METAL2, f"{gate}{number}", x + switch_geometry["gates"][0], pin_y)
+        label(top, METAL2, f"{gate.replace('P', 'N')}{number}", x + switch_geometry["gates"][1],
+              pin_y)
+    print(f"  switch row: {len(nets)} pairs at {SWITCH_PITCH} um pitch", flush=True)
+
+    # Place AVSS grid lines midway between every other pair of S lines
+    lines = sorted(track_x.values())
+    grid = [(lines[i] + lines[i + 1]) / 2 for i in range(0, len(lines) - 1, 2)]
+
+    # Draw the output buses over the switch row
+    bus_x0 = switch_x0 - 0.5
+    bus_x1 = switch_x0 + (len(nets) - 1) * SWITCH_PITCH + switch_geometry["width"] + 0.5
+    rect(top, METAL2, bus_x0, SWITCH_Y + 0.8, bus_x1, SWITCH_Y + 2.2)
+    rect(top, METAL2, bus_x0, SWITCH_Y + 2.8, bus_x1, SWITCH_Y + 4.2)
+    label(top, METAL2, "OUTP", bus_x0 + 0.5, SWITCH_Y + 1.5)
+    label(top, METAL2, "OUTN", bus_x0 + 0.5, SWITCH_Y + 3.5)
+
+    # Place parts in the matrix with its dummy ring
+    unit_cell, unit_geometry, _ = parts["unit"]
+    binary_cell, binary_geometry, binary_spans = parts["binary"]
+    dummy_cell = parts["dummy"][0]
+    middle = ROWS // 2
+    devices = 0
+    dummies = 0
+    for row in range(ROWS + 2):
+        y = row * SLOT_PITCH_Y
+        used_tracks = set()
+        for column in range(COLUMNS + 2):
+            x = column * SLOT_PITCH_X + PART_OFFSET_X
+            slot = (column - 1, row - 1)
+            if slot not in slots:
+                top.add(gdstk.Reference(dummy_cell, (x, y)))
+                dummies += 1
+                devices += 2
+                continue
+            net, _ = slots[slot]
+            if net == "BSTACK":
+                top.add(gdstk.Reference(binary_cell, (x, y)))
+                devices += 6
+                drains = [("DB2", 6, binary_spans[0]), ("DB1", 9, binary_spans[1]),
+                          ("DB0", 13, binary_spans[2])]
+                drain_x = binary_geometry["drain_x"]
+            else:
+                top.add(gdstk.Reference(unit_cell, (x, y)))
+                devices += 2
+                track = slot[0]
+
+                # Skip tracks 9 and 13 in the middle row, where the binary stack has them
+                if row - 1 == middle and slot[0] > 7:
+                    track = {8: 8, 9: 10, 10: 11, 11: 12}[slot[0]]
+                drains = [(net, track, (0.0, DEVICES["source"][0]))]
+                drain_x = unit_geometry["drain_x"]
+
+            # Run each drain on its own Metal3 track to its S line
+            for drain_net, track, span in drains:
+                ty = track_y(track)
+                if track in used_tracks or ty - PAD < span[0] or ty + PAD > span[1]:
+                    sys.exit(f"track {track} does not fit {drain_net} in row {row}")
+                used_tracks.add(track)
+                xd = x + drain_x
+                xs = track_x[drain_net]
+                via_stack(top, xd, y + ty, 1, 3)
+                rect(top, METAL3, min(xd, xs) - PAD, y + ty - TRACK_WIDTH / 2,
+                     max(xd, xs) + PAD, y + ty + TRACK_WIDTH / 2)
+                square(top, VIA3, xs, y + ty, VIA / 2)
+
+        # Draw the row's buses and substrate tap
+        tap_row(top, y + TAP_BOTTOM, AVSS_LEFT[0], AVSS_RIGHT[1], grid)
+        part_top = DEVICES["source"][0]
+        rect(top, METAL2, VBN_LEFT[0], y + part_top + 0.34, MATRIX_WIDTH, y + part_top + 0.70)
+        rect(top, METAL2, 0.0, y - 0.70, VCASN_RIGHT[1], y - 0.34)
+        for index in range(2):
+            square(top, VIA2, VBN_LEFT[0] + 0.3 + 0.45 * index, y + part_top + 0.52, VIA / 2)
+            square(top, VIA2, VCASN_RIGHT[0] + 0.3 + 0.45 * index, y - 0.52, VIA / 2)
+
+    # Keep the switch row tap on Metal1, under the gate wires
+    tap_row(top, SWITCH_Y - 1.90, AVSS_LEFT[0], AVSS_RIGHT[1], [])
+    devices += 4 * len(nets)
+    print(f"  matrix: {(COLUMNS + 2) * (ROWS + 2)} slots, {dummies} dummy parts", flush=True)
+    print(f"  drawn transistor fingers: {devices} (limit 700)", flush=True)
+    if devices > 700:
+        sys.exit("too many devices for the simulated array")
+
+    # Run the S lines down to the switch row
+    matrix_top = (ROWS + 1) * SLOT_PITCH_Y + DEVICES["source"][0]
+    for net, x in track_x.items():
+        rect(top, METAL4, x - 0.15, SWITCH_Y + switch_geometry["s_y"] - PAD, x + 0.15, matrix_top)
+
+    # Draw the AVSS, VBN and VCASN straps
+    bottom = SWITCH_Y - 2.0
+    rect(top, METAL2, AVSS_LEFT[0], bottom, AVSS_LEFT[1], matrix_top + 1.0)
+    rect(top, METAL2, AVSS_RIGHT[0], bottom, AVSS_RIGHT[1], matrix_top + 1.0)
+    rect(top, METAL3, VBN_LEFT[0], -1.0, VBN_LEFT[1], matrix_top + 1.0)
+    rect(top, METAL3, VCASN_RIGHT[0], -1.0, VCASN_RIGHT[1], matrix_top + 1.0)
+    label(top, METAL2, "AVSS", sum(AVSS_LEFT) / 2, bottom + 0.5)
+    label(top, METAL3, "VBN", sum(VBN_LEFT) / 2, -0.5)
+    label(top, METAL3, "VCASN", sum(VCASN_RIGHT) / 2, -0.5)
+
+    # Run the AVSS grid over the matrix, between the S lines
+    for x in grid:
+        rect(top, METAL5, x - 0.75, TAP_BOTTOM - 0.5, x + 0.75, matrix_top + 1.0)
+
+    # Cover every device with one thick-oxide region
+    rect(top, THICKGATEOX, -1.0, SWITCH_Y - 1.0, MATRIX_WIDTH + 1.0, matrix_top + 2.0)
+
+    # Write the GDS
+    for cell in list(pcells.values()) + [p[0] for p in parts.values()] + [switch, top]:
+        library.add(cell)
+    os.makedirs(os.path.dirname(GDS_PATH), exist_ok=True)
+    library.write_gds(GDS_PATH)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"  wrote {GDS_PATH}: {x1 - x0:.1f} um x {y1 - y0:.1f} um", flush=True)
+    return top
+
+
+# Layout picture
+
+def write_png(path, image):
+    """Write an RGB array as a PNG with zlib alone."""
+    height, width, _ = image.shape
+    raw = b"".join(b"\x00" + image[row].tobytes() for row in range(height))
+
+    def chunk(kind, data):
+        body = kind + data
+        return struct.pack(">I", len(data)) + body + struct.pack(">I", zlib.crc32(body) & 0xFFFFFFFF)
+
+    header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
+    with open(path, "wb") as handle:
+        handle.write(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) +
+                     chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b""))
+
+
+def draw_picture(top):
+    """Rasterise the main layers at a few pixels a micrometre."""
+    colours = [(ACTIV, (60, 170, 60), 0.8), (PSD, (200, 200, 60), 0.5), (GATPOLY, (200, 50, 50), 0.8),
+               (METAL1, (60, 90, 220), 0.45), (METAL2, (150, 150, 150), 0.45),
+               (METAL3, (220, 140, 40), 0.45), (METAL4, (170, 60, 200), 0.5),
+               (METAL5, (40, 40, 40), 0.2)]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    scale = 4.0
+    width = int((x1 - x0) * scale) + 1
+    height = int((y1 - y0) * scale) + 1
+    image = numpy.full((height, width, 3), 255.0)
+    flat = top.copy("flat").flatten()
+    for layer, colour, alpha in colours:
+        mask = numpy.zeros((height, width), dtype=bool)
+        for polygon in flat.polygons:
+            if (polygon.layer, polygon.datatype) != layer:
+                continue
+            (a, b), (c, d) = polygon.bounding_box()
+            i0, i1 = int((a - x0) * scale), int(math.ceil((c - x0) * scale))
+            j0, j1 = int((y1 - d) * scale), int(math.ceil((y1 - b) * scale))
+            mask[j0:j1, i0:i1] = True
+        image[mask] = image[mask] * (1 - alpha) + numpy.array(colour) * alpha
+    os.makedirs(os.path.dirname(PNG_PATH), exist_ok=True)
+    write_png(PNG_PATH, image.astype(numpy.uint8))
+    size = os.path.getsize(PNG_PATH) // 1024
+    print(f"  wrote {PNG_PATH}: {width} x {height} px, {size} kB", flush=True)
+
+
+if __name__ == "__main__":
+    top = build()
+    draw_picture(top)
