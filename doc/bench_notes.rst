@@ -22,7 +22,7 @@ Run-time settings
 -----------------
 
 Every full-DAC transient runs with ``set xtrtol=7`` (ngspice cuts trtol to 1 whenever XSPICE devices are
-present), reltol=1e-3 and trapezoidal integration. The function and testmode decks limit the time step to 2 ns
+present), reltol=1e-3, rshunt=1e12 and trapezoidal integration. The function and testmode decks limit the time step to 2 ns
 and the step deck to 0.1 ns, which its settling reader needs. KLU, which helped on the function deck where the
 plan measured it, made both decks slower here, so SPARSE stays. The power deck has no XSPICE device and keeps
 its own settings.
@@ -81,7 +81,15 @@ A 20 ps step limit
 
 Full-DAC runs too slow to judge the slow corner
    With trtol 1 (forced by the XSPICE devices), reltol=1e-4 and a 0.5 ns step limit, the function bench took an
-   hour a corner and did not finish at slow in 90 minutes. The settings above fix it.
+   hour a corner and did not finish at slow in 90 minutes. With xtrtol=7 and reltol=1e-3 the function and step
+   benches still ran out of their 20 minutes at slow, while tt and fast took 11 and 10 minutes (function) and
+   3 minutes (step). ngspice's resource report on 100 ns of the step deck at slow gave 333 s of matrix
+   factoring out of 418 s, against 8 s out of 69 s for 150 ns at tt, with about the same number of time
+   points. At -40 C the off devices leave near-zero diagonal entries, and SPARSE took pivots with far more
+   fill-in. Gear and xmu=0.45 did not help (435 and 439 s), and KLU had not finished after 5 minutes.
+   rshunt=1e12 puts 1 Tohm from every node to ground, at most 3 pA, and the same 100 ns then took 47 s with
+   5 s of factoring. The step deck at slow now takes under 3 minutes, and its figures at tt did not move in
+   the fourth digit.
 
 Time step collapse in the trim transient
    The first trim bench stepped the trim code 0 to 31 in one 49.5 us transient. At fast it stopped where TRIM0
