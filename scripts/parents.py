@@ -52,9 +52,7 @@ def dac_top():
     lines += wrap(".subckt maitrim_dac", ports)
 
     lines += ["", "* Bias",
-              "XBIAS AVDD AVSS DVDD DVSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VCASN bias_mirror",
-              "* VBN and VCASN run across the whole matrix.",
-              "CWVBN VBN AVSS 200f", "CWVCASN VCASN AVSS 200f"]
+              "XBIAS AVDD AVSS DVDD DVSS IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VCASN bias_mirror"]
 
     lines += ["", "* Clock and reset distribution",
               "* One strong buffer drives every latch driver from a single net, so the drivers see no",
