@@ -48,6 +48,92 @@ devices.
 Ports
 -----
 
+=====================  ========  ===============================================
+Port                   Label on  Place
+=====================  ========  ===============================================
+VBN                    Metal3    Left strap, bottom end
+VCASN                  Metal3    Right strap, bottom end
+AVSS                   Metal2    Left strap, bottom end
+GP31 to GP0            Metal2    Gate wire ends at the bottom edge
+GN31 to GN0            Metal2    Gate wire ends at the bottom edge
+GPB4 to GPB0           Metal2    Gate wire ends at the bottom edge
+GNB4 to GNB0           Metal2    Gate wire ends at the bottom edge
+OUTP, OUTN             Metal2    Left end of the output buses
+=====================  ========  ===============================================
+
+The switch pairs are ordered, from left to right, as units 31 to 16, the
+binary cells 4 to 0, and units 15 to 0.
+
+Common-centroid assignment
+--------------------------
+
+The binary sources sit in the middle row of the inner matrix. The 16 uA source
+has its two parts in columns 4 and 7, which are symmetric about the centre, the
+8 uA source is in column 5, and column 6 holds the 4, 2 and 1 uA sources
+stacked in one slot with shared gates. The binary cells are not in common
+centroid.
+
+The other 128 slots form 64 pairs, each a slot and its mirror through the
+centre of the matrix. Every unit gets two pairs, so its centroid is exactly the
+centre, and the script checks this on every build. One pair comes from the top
+left and bottom right quadrants and the other from the top right and bottom
+left, so that a unit has a part in every quadrant. Units 13, 21, 22 and 27
+have one of their pairs in the middle row instead. The pairs near the centre
+are matched with pairs far from it, which evens out a quadratic gradient, and
+no unit has all four parts in the middle row. The map below gives the unit number
+in each slot, with the top row first.
+
+::
+
+    31  29  27  24  19  18  12  11   8   4   2   0
+    30  26  20  16  12  11  19  17  14  10   5   1
+    28  21  15   9   7   5  25  23  20  16   9   3
+    25  17  10   6   3   2  29  28  24  18  13   6
+    23  14   8   4   1   0  31  30  26  22  15   7
+    22  13  21  27  B4  B3  B*  B4  27  21  13  22
+     7  15  22  26  30  31   0   1   4   8  14  23
+     6  13  18  24  28  29   2   3   6  10  17  25
+     3   9  16  20  23  25   5   7   9  15  21  28
+     1   5  10  14  17  19  11  12  16  20  26  30
+     0   2   4   8  11  12  18  19  24  27  29  31
+
+B4 and B3 are the 16 and 8 uA sources, and B* is the stack of the 4, 2 and
+1 uA sources.
+
+Device count
+------------
+
+Magic keeps one transistor for every drawn finger. The extracted netlist holds
+516 devices, against the 700 that the full-DAC benches allow.
+
+===========================  ===========  =========
+Group                        Drawn        Devices
+===========================  ===========  =========
+Unit parts                   128 parts    256
+Binary sources               6 parts      12
+Dummy parts                  50 parts     100
+Switch pairs                 37 pairs     148
+Total                                     516
+===========================  ===========  =========
+
+LVS merges the two fingers of each switch and drops the 100 shorted dummies,
+so it compares 342 devices with the schematic.
+
+Sign-off
+--------
+
+The configuration ``signoff/cell_array.toml`` judges the drawn array alone. The
+bench ``benches/array.sp`` biases it with the bias mirror at trim code 16 and
+loads it with the load resistors. Those two blocks have no layout, and listed
+as cells with ``layout = ""`` they made the unit current row fail as met on the
+schematic only. They therefore enter every simulation as fixtures through
+``[spice] include``, and the row is judged on the extracted array. The bench
+runs one operating point for each unit, with that unit alone on OUTP.
+
+The results below come from the last full run, ``signoff run -j 1
+signoff/cell_array.toml``. With ``-j 1`` the checks share one core, so the DRC
+time of that run includes waiting for the simulations.
+
 ==================  ===================================  ==========
 Check               Result                               Time
 ==================  ===================================  ==========
