@@ -90,7 +90,7 @@ that held is listed here with its fix and the test or run that now covers it.
        which make the major-carry glitch, would never be extracted.
      - Settling on extracted transistors unproven
      - The drawn core is the whole cell array: sources, cascodes, the 37 switch pairs and the output nets.
-     - Not built yet. The drawn array and the extracted settling row stand on signoff/pending.
+     - cell_array DRC and LVS (signoff/cell_array.toml); every full-DAC bench simulates the extraction.
    * - 13
      - The whole CI run took 94 minutes, the function bench an hour a corner, and the slow corner never
        finished, so no slow figure existed. ngspice forces trtol to 1 with XSPICE devices present, and the
@@ -122,14 +122,15 @@ that held is listed here with its fix and the test or run that now covers it.
      - Breaks the extracted rows by time-out
      - Every part is one wide finger (7.92 um by 9 um source, 7.92 um by 1 um cascode), and the bias diode is
        made the same way, with widths corrected for the narrow-finger current loss from a width sweep.
-     - The extracted device count in doc/layout.rst; bench times in the README.
+     - The extraction holds 516 devices with the dummy ring (doc/layout.rst); bench times in the README.
    * - 17
      - A one-finger slip in the 1 uA cell moves DNL by only 0.33 LSB, which 20 samples would not show as a
        failure, and once the array is extracted a patch to its schematic reaches only LVS.
      - The model fault would not be caught
-     - The model fault gives the 2 uA cell the width of the 1 uA cell (DNL near -1 LSB at the major binary
-       carries), planted in the netlist that the linearity bench simulates.
-     - The fault entry aimed at the dnl row.
+     - The model fault is planted in the layout, whose extraction the linearity bench simulates: the slot
+       table gives the second part of the 16 uA cell to the 8 uA cell, a DNL near -16 LSB. A width slip in
+       the binary stack would stop the layout script, whose drain tracks must fit each device.
+     - The fault entry aimed at the dnl row (DNL 15.9 to 16.0 LSB on two samples in a copy of the tree).
    * - 18
      - The README gave the output 2.5 periods after the capture edge. The RTL captures CODE at one rising edge,
        registers the unit controls at the next, and the latch drivers switch at the falling edge after that.
