@@ -107,7 +107,10 @@ Shifter NMOS        2 / 0.45 um      Four times the current of the PMOS load at
 Shifter PMOS        0.3 / 2 um       Weak load, flips from a 1.08 V input.
 ==================  ===============  ===========================================
 
-The gate area of the array without its dummy ring is 10,369 um2.
+The gate area of the array without its dummy ring is 10,369 um2, and the
+layout's ring of 50 dummy parts adds 3,960 um2. That is 14,329 um2 in all, 2 %
+over the plan's 14,000 um2, whose reason was the load on VBN. The dummy gates
+sit on AVSS, so VBN sees only the 10,369 um2.
 
 Results
 -------

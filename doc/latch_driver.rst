@@ -111,7 +111,9 @@ fs, -40 C, AVDD 3.6 V, DVDD 1.08 V        0.628  92.5      2.38   6.39    2.02
 ========================================  =====  ========  =====  ======  =====
 
 With RST_N low at ss, -40 C, AVDD 3.6 V and DVDD 1.08 V, the driver draws
-19 fA from AVDD and 24 pA from DVDD.
+19 fA from AVDD and 24 pA from DVDD. ``make crossings`` runs the same bench at
+the standard set of crossings with the current design, and its figures are in
+``doc/crossings.rst``.
 
 Power
 -----
