@@ -130,7 +130,7 @@ failures met. Every full-DAC bench and the linearity bench simulate the extracte
 |---|---|---|
 | function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 10 to 12 min a corner |
 | step | 511 to 512 and back twice, then 0 to 1023 and back twice, RTC off | about 3 min a corner |
-| trim | static deck: the load measured with 1 mA, then code 1023 at each trim code, one operating point each | about 1 min |
+| trim | static deck: the load measured with 1 mA, then code 1023 at each trim code, one operating point each | 1.5 min at tt and fast, 5 min at slow |
 | testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 6 min at tt and fast, 10 min at slow |
 | power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | about 6 min at tt |
 | linearity | the mismatch deck (every cell alone on OUTP, one operating point each), then the model's DNL and INL | about 50 s a sample, 20 samples at tt |
@@ -139,7 +139,7 @@ failures met. Every full-DAC bench and the linearity bench simulate the extracte
 | encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | about 1 min |
 | array | signoff/cell_array.toml: each unit alone on the extracted array, with DRC and LVS | about 5 min in all |
 
-The times come from the `signoff sim` runs recorded in `doc/bench_notes.rst` and `doc/layout.rst`.
+The times are those of the clean-clone run above, where signoff ran up to eight runs side by side.
 
 ## What is not done
 
