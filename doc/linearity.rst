@@ -89,8 +89,13 @@ than 1/1.5 of it.
 Results
 -------
 
-The figures come from ``signoff sim signoff/maitrim.toml linearity --corner tt
---samples 20 -j 1`` on the schematic, at 3.3 V and 27 C. gm/ID of the array is
+Since the cell array was drawn, the bench simulates its extraction. In the
+clean-clone CI run of 22 December 2026 on the extracted array, the worst of the
+20 samples is a DNL of 0.309 LSB (sample 16) and an INL of 0.504 LSB (sample 13),
+with a unit sigma of 0.145 to 0.249 % against the Pelgrom estimate of 0.193 %.
+The table below is older. Its figures come from ``signoff sim
+signoff/maitrim.toml linearity --corner tt --samples 20 -j 1`` on the schematic
+array, before the layout existed, at 3.3 V and 27 C. gm/ID of the array is
 4.56 /V (2 ID/gm of 438 to 439 mV) in every sample.
 
 ======================  ===========  ===========  ===========  ==================

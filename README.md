@@ -134,8 +134,8 @@ failures met. Every full-DAC bench and the linearity bench simulate the extracte
 | testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 6 min at tt and fast, 10 min at slow |
 | power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | about 6 min at tt |
 | linearity | the mismatch deck (every cell alone on OUTP, one operating point each), then the model's DNL and INL | about 50 s a sample, 20 samples at tt |
-| driver | one latch driver on its switch pair with the loads | about 2 min |
-| bias | the bias mirror and source array, every trim code | about 1 min |
+| driver | one latch driver on its switch pair with the loads | about 20 s |
+| bias | the bias mirror and source array, every trim code (no row, so outside `signoff run`) | about 1 min |
 | encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | about 1 min |
 | array | signoff/cell_array.toml: each unit alone on the extracted array, with DRC and LVS | about 5 min in all |
 
