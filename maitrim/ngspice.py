@@ -8,6 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
+# Log lines of an operating point that ngspice did not solve as a DC problem
+OP_FAILURES = ("could not be simulated", "Transient op", "DC solution failed")
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left no record."""
@@ -53,4 +56,9 @@ def run(name, title, body, env):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text and "doAnalyses" in text:
         raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+
+    # Refuse an operating point that fell back to a transient, which leaves latches undefined
+    for failure in OP_FAILURES:
+        if failure.lower() in text.lower():
+            raise SimulationError(f"{log}: '{failure}' in the ngspice log")
     return folder
