@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all test signoff clean setup function
+.PHONY: all test signoff clean setup function plots
 
 all: setup
 
@@ -37,3 +37,9 @@ clean:
 function: $(VENV)/.installed all
 	signoff sim signoff/maitrim.toml function --corner tt
 	$(PYTHON) -m maitrim.plot function build/signoff/maitrim.sim.function/spec/function/tt doc/plots/function_tt.png
+
+# Datasheet plots from the last signoff run of the DAC
+PLOT_RUN ?= build/signoff/maitrim
+
+plots: $(VENV)/.installed
+	$(PYTHON) -m maitrim.plot all $(PLOT_RUN) doc/plots

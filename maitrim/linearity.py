@@ -1,28 +1,20 @@
 """Linearity bench: mismatch deck and static assembly"""
 
 import re
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from maitrim import model
+from maitrim import blocks, model
 from maitrim.model import ModelError
-from maitrim.ngspice import ROOT, SimulationError, deck_body, environment, run
+from maitrim.ngspice import ROOT, SimulationError, environment
 
-DECK = ROOT / "benches/mismatch.sp"
 SOURCES = ROOT / "spice/source_array.sp"
-RECORD = "mismatch.txt"
 
 # Checks on every sample
 PELGROM_FACTOR = 1.5
 EQUAL_SPREAD = 1e-5
-REPEAT_TOLERANCE = 1e-6
-BALANCE_TOLERANCE = 1e-5
-UNIT_NOMINAL_A = 32e-6
-UNIT_RANGE = 0.25
 
 
 def number(text):
@@ -63,46 +55,18 @@ def source_parts(path=SOURCES):
     return parts
 
 
+def write_transfer(path, transfer, dnl, inl):
+    """Save the OUTP current, DNL and INL of every code for the plots; DNL of code 0 is written as 0."""
+    columns = np.column_stack([np.arange(transfer.size), transfer, np.concatenate([[0.0], dnl]), inl])
+    np.savetxt(path, columns, header="code outp_a dnl_lsb inl_lsb", fmt=["%d", "%.10e", "%.6f", "%.6f"])
+
+
 def main():
     try:
         env = environment()
-        folder = env["folder"]
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / RECORD).unlink(missing_ok=True)
-
-        # Run the mismatch deck
-        print(f"mismatch deck: {model.UNITS} units and {model.BINARY_BITS} binary cells alone on OUTP, "
-              f"trim code 16", flush=True)
-        before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
-        run("mismatch", "* Maitrim mismatch", deck_body(DECK), env)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        print(f"ngspice took {cpu:.1f} s of CPU, {time.monotonic() - start:.1f} s in all", flush=True)
-
-        # Read the cell currents
-        points = model.read_record(folder / RECORD)
-        cells = model.cells_from_record(points)
-        off, repeat = points[model.ALL_OFF], points.get("repeat")
-        if repeat is None or "raised" not in points:
-            raise ModelError(f"{folder / RECORD}: no repeat or raised point")
-        print(f"every cell on OUTN: {off['outn'] * 1e6:.3f} uA, OUTP {off['outp'] * 1e9:.4f} nA, "
-              f"VBN {off['bias']:.5f} V", flush=True)
-
-        # Check the readings against the design
-        drift = abs(repeat["outn"] / off["outn"] - 1)
-        print(f"repeated reading differs by {drift:.2e} of full scale", flush=True)
-        if drift > REPEAT_TOLERANCE:
-            raise ModelError(f"the repeated reading moved by {drift:.2e}; the mismatch changed within the run")
-        balance = model.current_balance(points)
-        print(f"OUTP plus OUTN within {balance:.2e} of full scale at every point", flush=True)
-        if balance > BALANCE_TOLERANCE:
-            raise ModelError(f"OUTP plus OUTN strays by {balance:.2e} of full scale at a point; "
-                             f"the operating point was not solved")
-        stray = np.abs(cells.units / UNIT_NOMINAL_A - 1)
-        if np.any(stray > UNIT_RANGE):
-            worst = int(np.argmax(stray))
-            raise ModelError(f"unit {worst} carries {cells.units[worst] * 1e6:.3f} uA, "
-                             f"more than {UNIT_RANGE:.0%} from {UNIT_NOMINAL_A * 1e6:.0f} uA")
+        points, cells = blocks.run_cells(env)
+        curve = blocks.run_output_curve(env)
+        off = points[model.ALL_OFF]
 
         # Estimate the spread from the kit's coefficients
         ratio = model.gm_over_id(off, points["raised"])
@@ -114,12 +78,13 @@ def main():
         print(f"array gm/ID {ratio:.3f} /V (overdrive 2 ID/gm {2 / ratio * 1e3:.0f} mV), "
               f"unit of {len(parts['D0'])} parts of {parts['D0'][0][0]:g} um x {parts['D0'][0][1]:g} um", flush=True)
 
-        # Assemble the static transfer with RTC off
-        curve = model.static_transfer(cells)
-        dnl, inl = model.dnl(curve), model.inl(curve)
-        lsb = model.endpoint_lsb(curve)
+        # Assemble the static transfer with RTC off, through the output curve
+        transfer = model.static_transfer(cells, curve=curve, leakage_a=off["outp"])
+        dnl, inl = model.dnl(transfer), model.inl(transfer)
+        lsb = model.endpoint_lsb(transfer)
         sigma = model.unit_sigma(cells)
         errors = model.binary_errors(cells)
+        write_transfer(env["folder"] / "transfer.txt", transfer, dnl, inl)
 
         # Report the cells
         print(f"units: mean {np.mean(cells.units) * 1e6:.4f} uA, lowest {np.min(cells.units) * 1e6:.4f} uA "
@@ -129,7 +94,8 @@ def main():
         for bit in range(model.BINARY_BITS):
             print(f"bit {bit}        {cells.binary[bit] * 1e6:10.4f}  {errors[bit] * 100:+11.3f}  "
                   f"{binary_estimates[bit] * 100:15.3f}", flush=True)
-        print(f"endpoint LSB {lsb * 1e6:.5f} uA, full scale {curve[-1] * 1e6:.3f} uA untrimmed", flush=True)
+        print(f"endpoint LSB {lsb * 1e6:.5f} uA, full scale {transfer[-1] * 1e6:.3f} uA untrimmed, "
+              f"OUTP at {curve.supply_v - curve.load_p_ohm * transfer[-1]:.4f} V", flush=True)
         print(f"worst DNL {dnl[np.argmax(np.abs(dnl))]:+.4f} LSB into code {np.argmax(np.abs(dnl)) + 1}, "
               f"worst INL {inl[np.argmax(np.abs(inl))]:+.4f} LSB at code {np.argmax(np.abs(inl))}", flush=True)
         print(f"unit sigma {sigma * 100:.4f}%, Pelgrom estimate {estimate * 100:.4f}%", flush=True)

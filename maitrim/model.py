@@ -12,6 +12,7 @@ from maitrim import rtc
 UNITS = 32
 BINARY_BITS = rtc.LSB_BITS
 CODES = UNITS << BINARY_BITS
+PERIOD_S = 20e-9
 
 # Kit mismatch of sg13_hv_nmos, per square root of gate area, and absolute on W and L
 VT_SIGMA_V_UM = 7e-3
@@ -110,19 +111,167 @@ def current_balance(points):
     return max(abs((points[label]["outp"] + points[label]["outn"]) / total - 1) for label in labels)
 
 
-# Static transfer
+# Output curve
 
-def output_current(cells, selection):
-    """OUTP current for one encoder output."""
-    units = sum(cells.units[unit] for unit in range(UNITS) if selection.unit_on >> unit & 1)
-    binary = sum(cells.binary[bit] for bit in range(BINARY_BITS) if selection.bin_on >> bit & 1)
-    return units + binary
+@dataclass
+class OutputCurve:
+    """OUTP current of the units together and of the binary cells together against the OUTP voltage.
+
+    Each cell's current at another output voltage follows its group's curve, which carries the
+    code-dependent output conductance of the sources, cascodes and switches.
+    """
+
+    units_v: np.ndarray
+    units_a: np.ndarray
+    binary_v: np.ndarray
+    binary_a: np.ndarray
+    supply_v: float
+    load_p_ohm: float
+    load_n_ohm: float
+
+    def __post_init__(self):
+        for name in ("units", "binary"):
+            voltage = np.asarray(getattr(self, f"{name}_v"), float)
+            current = np.asarray(getattr(self, f"{name}_a"), float)
+            if voltage.ndim != 1 or voltage.size < 3 or voltage.shape != current.shape:
+                raise ModelError(f"the {name} curve has {voltage.size} voltages and {current.size} currents")
+            if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current)) and np.all(current > 0)):
+                raise ModelError(f"the {name} curve holds a current that is not a positive number")
+            order = np.argsort(voltage)
+            if np.any(np.diff(voltage[order]) <= 0):
+                raise ModelError(f"the {name} curve repeats an output voltage")
+            setattr(self, f"{name}_v", voltage[order])
+            setattr(self, f"{name}_a", current[order])
+        for name in ("load_p_ohm", "load_n_ohm"):
+            if not 100 < getattr(self, name) < 1000:
+                raise ModelError(f"{name} of {getattr(self, name):.1f} ohm is no rppd load")
+
+    def current(self, group, voltage):
+        """The group's current at each output voltage, refused outside the swept range."""
+        voltages, currents = getattr(self, f"{group}_v"), getattr(self, f"{group}_a")
+        voltage = np.asarray(voltage, float)
+        if np.any(voltage < voltages[0]) or np.any(voltage > voltages[-1]):
+            raise ModelError(f"output voltage {np.min(voltage):.4f} to {np.max(voltage):.4f} V is outside "
+                             f"the {group} curve's {voltages[0]:.4f} to {voltages[-1]:.4f} V")
+        return np.interp(voltage, voltages, currents)
+
+    def conductance(self, group, voltage):
+        """The group's output conductance at an output voltage, from the curve's slope."""
+        voltages, currents = getattr(self, f"{group}_v"), getattr(self, f"{group}_a")
+        return float(np.interp(voltage, voltages, np.gradient(currents, voltages)))
 
 
-def static_transfer(cells, rtc_on=False):
+def read_output_curve(folder):
+    """Read the output curve deck's two sweeps."""
+    from maitrim.measure import MeasureError, read_print_table
+    names = ["voltage", "current", "top", "supply", "outn_voltage", "outn_current"]
+    sweeps = {}
+    for group in ("units", "binary"):
+        path = Path(folder) / f"curve_{group}.txt"
+        try:
+            rows = sum(1 for line in path.read_text().splitlines()
+                       if line.split() and line.split()[0].isdigit()) if path.is_file() else 0
+            sweeps[group] = read_print_table(path, names, rows)
+        except MeasureError as error:
+            raise ModelError(str(error)) from None
+        if rows < 3:
+            raise ModelError(f"{path}: {rows} points in the sweep")
+    units, binary = sweeps["units"], sweeps["binary"]
+
+    # Loads at about full-scale current, OUTP from its own sweep and OUTN while the units sit on it
+    supply = float(np.median(units["supply"]))
+    load_p = float(np.median((units["top"] - units["voltage"]) / units["current"]))
+    load_n = float(np.median((binary["supply"] - binary["outn_voltage"]) / binary["outn_current"]))
+    return OutputCurve(units["voltage"], units["current"], binary["voltage"], binary["current"],
+                       supply, load_p, load_n)
+
+
+# Static output
+
+class Dac:
+    """The array's output currents for any selection of cells, with the output conductance."""
+
+    ITERATIONS = 8
+
+    def __init__(self, cells, curve=None, leakage_a=0.0):
+        self.cells, self.curve, self.leakage_a = cells, curve, leakage_a
+        if curve is None:
+            self.unit_weights, self.binary_weights = cells.units, cells.binary
+            return
+
+        # Refer each cell to its group curve at the OUTP voltage of its own reading
+        unit_voltage = curve.supply_v - curve.load_p_ohm * (cells.units + leakage_a)
+        binary_voltage = curve.supply_v - curve.load_p_ohm * (cells.binary + leakage_a)
+        self.unit_weights = cells.units / curve.current("units", unit_voltage)
+        self.binary_weights = cells.binary / curve.current("binary", binary_voltage)
+
+    def _settle(self, units_sum, binary_sum, load, leakage):
+        """Solve I = leakage + sum of cells at V, with V = supply - load I."""
+        units_sum, binary_sum = np.asarray(units_sum, float), np.asarray(binary_sum, float)
+        if self.curve is None:
+            return leakage + units_sum + binary_sum
+        current = leakage + (units_sum * self.curve.current("units", self.curve.supply_v)
+                             + binary_sum * self.curve.current("binary", self.curve.supply_v))
+        for _ in range(self.ITERATIONS):
+            voltage = self.curve.supply_v - load * current
+            current = leakage + (units_sum * self.curve.current("units", voltage)
+                                 + binary_sum * self.curve.current("binary", voltage))
+        return current
+
+    def cell_currents(self):
+        """Each unit's and binary cell's current with OUTP at the supply."""
+        if self.curve is None:
+            return self.unit_weights, self.binary_weights
+        return (self.unit_weights * self.curve.current("units", self.curve.supply_v),
+                self.binary_weights * self.curve.current("binary", self.curve.supply_v))
+
+    def currents(self, units_on, binary_on):
+        """OUTP and OUTN currents for rows of unit and binary selections (booleans)."""
+        units_on = np.atleast_2d(np.asarray(units_on, bool))
+        binary_on = np.atleast_2d(np.asarray(binary_on, bool))
+        load_p = self.curve.load_p_ohm if self.curve else 0.0
+        load_n = self.curve.load_n_ohm if self.curve else 0.0
+        outp = self._settle(units_on @ self.unit_weights, binary_on @ self.binary_weights, load_p, self.leakage_a)
+        outn = self._settle(~units_on @ self.unit_weights, ~binary_on @ self.binary_weights, load_n, 0.0)
+        return outp, outn
+
+
+def unit_selection(counts, pointers, units=UNITS):
+    """Rows of unit selections: count units round the ring from each pointer."""
+    offsets = (np.arange(units)[None, :] - np.asarray(pointers)[:, None]) % units
+    return offsets < np.asarray(counts)[:, None]
+
+
+def binary_selection(codes):
+    """Rows of binary cell selections, bit 0 first."""
+    return (np.asarray(codes)[:, None] >> np.arange(BINARY_BITS)[None, :] & 1).astype(bool)
+
+
+def pointer_sequence(samples, rtc_on=True, seed=rtc.DEFAULT_SEED):
+    """The encoder's pointer at each sample from reset, by its own rule."""
+    if not rtc_on:
+        return np.zeros(samples, int)
+    encoder = rtc.RtcEncoder(units=UNITS, seed=seed)
+    pointers = np.empty(samples, int)
+    for sample in range(samples):
+        encoder.encode(0)
+        pointers[sample] = encoder.pointer
+    return pointers
+
+
+def selections(codes, rtc_on=False, seed=rtc.DEFAULT_SEED):
+    """Unit and binary selections of a code sequence from reset."""
+    codes = np.asarray(codes, int)
+    if np.any(codes < 0) or np.any(codes >= CODES):
+        raise ModelError("a code is out of range")
+    pointers = pointer_sequence(codes.size, rtc_on, seed)
+    return unit_selection(codes >> BINARY_BITS, pointers), binary_selection(codes & ((1 << BINARY_BITS) - 1))
+
+
+def static_transfer(cells, rtc_on=False, curve=None, leakage_a=0.0):
     """OUTP current at every code, in code order, from one pass of the encoder."""
-    encoder = rtc.RtcEncoder(units=UNITS)
-    return np.array([output_current(cells, encoder.encode(code, rtc_en=rtc_on)) for code in range(CODES)])
+    units_on, binary_on = selections(np.arange(CODES), rtc_on)
+    return Dac(cells, curve, leakage_a).currents(units_on, binary_on)[0]
 
 
 def endpoint_lsb(curve):
@@ -198,3 +347,84 @@ def gm_over_id(low, high):
         raise ModelError(f"raising the reference moved the full scale by a ratio of {current_ratio:.6f} "
                          f"and VBN by {step * 1e3:.4f} mV; both must rise")
     return math.log(current_ratio) / step
+
+
+# Switching
+
+@dataclass
+class Switching:
+    """Charge that one toggled cell adds to its clock period, against an instant step.
+
+    A cell turned onto OUTP delivers its current late, by the start of a single pole that reaches
+    50% at the measured delay plus its time constant, so OUTP misses current times that time and
+    OUTN keeps it as long. The glitch charges of the switch pair come on top, the same for every
+    pair, while the delayed share scales with the cell's current.
+    """
+
+    late_on_s: float
+    late_off_s: float
+    glitch_on_p_c: float
+    glitch_off_p_c: float
+    glitch_on_n_c: float
+    glitch_off_n_c: float
+
+    def __post_init__(self):
+        values = [self.late_on_s, self.late_off_s, self.glitch_on_p_c, self.glitch_off_p_c,
+                  self.glitch_on_n_c, self.glitch_off_n_c]
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError("a switching term is not a number")
+        if not (0 <= self.late_on_s < PERIOD_S and 0 <= self.late_off_s < PERIOD_S):
+            raise ModelError(f"a cell settles {self.late_on_s * 1e9:.2f} and {self.late_off_s * 1e9:.2f} ns late, "
+                             f"outside one clock period")
+
+    @classmethod
+    def from_response(cls, response):
+        """Terms from one unit's step through its latch driver."""
+        from maitrim.response import late_time
+        late_on = late_time(response.delay_rise_s, response.tau_rise_s)
+        late_off = late_time(response.delay_fall_s, response.tau_fall_s)
+        unit = response.unit_a
+        return cls(late_on, late_off,
+                   response.charge_on_c + unit * late_on, response.charge_off_c - unit * late_off,
+                   response.charge_on_n_c - unit * late_on, response.charge_off_n_c + unit * late_off)
+
+
+def switching_currents(switching, unit_currents, binary_currents, units_on, binary_on):
+    """Mean extra OUTP and OUTN current of each period from the cells toggled at its start."""
+    units_on = np.asarray(units_on, bool)
+    binary_on = np.asarray(binary_on, bool)
+    cells_on = np.concatenate([units_on, binary_on], axis=1)
+    currents = np.concatenate([unit_currents, binary_currents])
+
+    # Compare each period's selection with the one before, the last standing before the first
+    before = np.roll(cells_on, 1, axis=0)
+    turned_on = cells_on & ~before
+    turned_off = before & ~cells_on
+
+    # Delayed current of the toggled cells, then the glitch of each toggled pair
+    late = (turned_off @ currents) * switching.late_off_s - (turned_on @ currents) * switching.late_on_s
+    count_on, count_off = turned_on.sum(axis=1), turned_off.sum(axis=1)
+    outp = late + count_on * switching.glitch_on_p_c + count_off * switching.glitch_off_p_c
+    outn = -late + count_on * switching.glitch_on_n_c + count_off * switching.glitch_off_n_c
+    return outp / PERIOD_S, outn / PERIOD_S
+
+
+# Sampled output
+
+def output_sequence(dac, codes, rtc_on, switching=None, noise_rms_a=0.0, rng=None, seed=rtc.DEFAULT_SEED):
+    """Mean differential output current (OUTP less OUTN) of each clock period, and OUTP alone.
+
+    Noise is drawn as white samples of the given rms, an estimate from .noise of the held circuit.
+    """
+    units_on, binary_on = selections(codes, rtc_on, seed)
+    outp, outn = dac.currents(units_on, binary_on)
+    if switching is not None:
+        unit_currents, binary_currents = dac.cell_currents()
+        extra_p, extra_n = switching_currents(switching, unit_currents, binary_currents, units_on, binary_on)
+        outp, outn = outp + extra_p, outn + extra_n
+    difference = outp - outn
+    if noise_rms_a:
+        if rng is None:
+            raise ModelError("noise needs a seeded generator")
+        difference = difference + rng.normal(0.0, noise_rms_a, difference.size)
+    return difference, outp

@@ -40,8 +40,8 @@ def step_words():
     return [word(code) for code in step_codes()]
 
 
-def trim_words():
-    """Full scale, held while the trim code steps."""
+def fullscale_words():
+    """Full scale, held."""
     return [word(FULL_SCALE)]
 
 
@@ -56,7 +56,7 @@ def testmode_words(hold=2):
 SEQUENCES = {
     "function": function_words,
     "step": step_words,
-    "trim": trim_words,
+    "fullscale": fullscale_words,
     "testmode": testmode_words,
 }
 
