@@ -137,3 +137,80 @@ that held is listed here with its fix and the test or run that now covers it.
      - Wrong datasheet timing
      - The README states 1.5 periods after the capture edge.
      - The README's pin table; the bench notes count 2.5 periods from the word that the player applies.
+
+Review of the model and the flow
+--------------------------------
+
+One independent read of the model, its block decks and the encoder's flow, together with the run folders of the
+spectrum, agreement and flow benches, gave rows 20 to 27. The first runs of the cell step deck gave row 19. Each
+finding is listed with its fix and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The glitch was the toggle's charge less the cell current times the delay plus the time constant, with
+       the delay read at 50%. An exact single pole then reads a glitch of a tau ln 2, 6.2 fC for a unit at tt,
+       and the model gave that unit-sized share to every 1 uA binary pair.
+     - Wrong model figure
+     - The linear part is the cell current times the delay plus tau (1 - ln 2), the charge of a single pole
+       that reaches 50% at the delay. An exact pole reads no glitch.
+     - tests/test_response.py (a single pole reads zero glitch, added pulses read back).
+   * - 20
+     - The clock root of the routed encoder drove 16 leaf buffers against Liberty's fanout limit of 8, and the
+       flow bench counted only routing DRC and antenna violations, so it printed violations = 0.
+     - Wrong figure on flow_violations
+     - FLOW_FIX_20
+     - The flow bench's violations, now with max slew, capacitance and fanout violators at both corners.
+   * - 21
+     - The flow bench reused earlier results whenever 6_final.odb was newer than the configuration, and ORFS
+       writes that file before its last report step, so a flow that failed late, or a change of tool, could
+       pass on old figures.
+     - False pass on three rows
+     - The bench runs the whole flow every time (about 2.5 minutes) and fails if a final output is missing.
+     - The flow bench; tests/test_flow.py.
+   * - 22
+     - The flow bench printed constraint_gaps without judging it, and read slack with float(), so the INF that
+       OpenSTA prints for an unconstrained design passed the slack rows.
+     - Silent pass
+     - The bench fails on any constraint gap and on a slack that is not finite.
+     - tests/test_flow.py (INF slack, gaps, garbled and missing reports).
+   * - 23
+     - The spectrum bench did not check that mismatch was applied. Without it RTC on reads the codes' own
+       81.8 dB and the sfdr row passes on equal units.
+     - Silent pass
+     - The spectrum bench refuses a sample with equal units or a unit sigma outside 1.5 times the Pelgrom
+       estimate, as the linearity bench does.
+     - Every spectrum sample prints its unit sigma against the estimate.
+   * - 24
+     - The agreement row at code 1023 sees every binary cell and 31 units on with RTC off, so it is met within
+       0.001 % with the output conductance taken out, and says nothing of the binary weights or unit order.
+     - Misleading figure
+     - The agreement deck goes on to codes 512, 511, 341 and 682, and the bench prints the largest
+       difference as code_error_lsb. doc/model.rst says what the row covers and that no bench compares the
+       switching, RTC and noise terms with transistors.
+     - The agreement bench; tests/test_agreement.py.
+   * - 25
+     - The noise deck feeds IREF from an ideal source, so the reference's noise, which the mirror passes on
+       with a gain of about 33, is not in the estimate.
+     - Misleading figure
+     - doc/noise.rst, doc/model.rst and the datasheet say so, and ask you to add your reference's noise.
+     - Documentation only.
+   * - 26
+     - The binary pairs get the unit's glitch and the unit's delay scaled by current, but their S nodes settle
+       more slowly (about 1.1 ns for 1 uA against 75 ps for a unit).
+     - Model accuracy
+     - Stated as a limit of the model. The binary cells' step was not simulated.
+     - Not covered.
+   * - 27
+     - The output curve reader expected as many points as it had just counted, so a truncated sweep passed, and
+       the noise bench checked the loads' thermal noise only when run alone, not inside the spectrum bench.
+     - Silent pass
+     - The reader expects the deck's 101 and 91 points, and the thermal check runs in run_noise.
+     - tests/test_spectrum.py (a sweep of the wrong length fails); the spectrum bench.

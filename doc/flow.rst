@@ -12,12 +12,20 @@ they are installed, and every result lands in ``build/flow``.
 Running the flow
 ----------------
 
-You run the flow afresh with ``make flow``, which empties the work folder and
-calls ``flow/run.py flow``. ``make -s flow-bench`` is what the sign-off bench
-calls. It runs the flow only when ``6_final.odb`` is missing or older than the
-configuration or the RTL, then measures the routed layout and prints its
-figures. Each step of the flow is echoed as it starts, and the full output goes
-to ``build/flow/flow.log``. ORFS runs with ``NUM_CORES=2``.
+You run the flow with ``make flow``, which empties the work folder and calls
+``flow/run.py flow``. ``make -s flow-bench`` is what the sign-off bench calls.
+It also runs the whole flow afresh, every time, and then measures the routed
+layout and prints its figures. Results left on disk are never reused, because
+ORFS writes ``6_final.odb`` and ``6_final.spef`` before its last report step
+ends, and a change of tool or environment leaves no newer file behind. Each
+step of the flow is echoed as it starts, and the full output goes to
+``build/flow/flow.log``. ORFS runs with ``NUM_CORES=2``.
+
+After the run, the bench requires every output that it reads or that marks the
+end of the flow to exist and to be newer than the start of the run:
+``6_final.odb``, ``6_final.spef`` and ``6_final.gds`` among the results,
+``5_route_drc.rpt``, ``drt_antennas.log`` and ``6_finish.rpt`` among the
+reports, and the logs ``5_2_route.log`` and ``6_report.log``.
 
 ==========================  ===================================================
 File                        Contents
@@ -27,8 +35,9 @@ File                        Contents
 ``flow/post_cts.tcl``       timing repair after the clock tree
 ``flow/tracks.tcl``         routing tracks (``MAKE_TRACKS``)
 ``flow/fastroute.tcl``      global routing layers (``FASTROUTE_TCL``)
-``flow/slack.tcl``          slack of the routed layout at one corner
-``flow/run.py``             runs ORFS and prints the figures
+``flow/slack.tcl``          slack and limit checks of the routed layout at one corner
+``flow/run.py``             runs ORFS, reads its reports and prints the figures
+``tests/test_flow.py``      tests of the report parsers on small made-up reports
 ==========================  ===================================================
 
 The layout is ``6_final.odb`` and ``6_final.gds`` in
@@ -51,7 +60,7 @@ Variable                        Value                       Reason
 ``HOLD_SLACK_MARGIN``           0.1 ns                      room for the step from estimated to routed wires
 ``CORE_UTILIZATION``            40 %                        room for repair buffers, placement density 0.60
 ``CTS_CLUSTER_SIZE``            8                           Liberty's fanout limit of 8 binds the tree too
-``CTS_BUF_DISTANCE``            100 um                      keeps the root's spans within that limit
+``CTS_BUF_DISTANCE``            50 um                       buffers every branch of the H-tree (see below)
 ``SKIP_CTS_REPAIR_TIMING``      1                           repair runs in ``POST_CTS_TCL`` instead
 ``POST_CTS_TCL``                ``flow/post_cts.tcl``       re-reads the SDC with the tree built, then repairs
 ``MAKE_TRACKS``                 ``flow/tracks.tcl``         0.48 um in x and 0.42 um in y on Metal1 to Metal5
@@ -66,6 +75,12 @@ clock tree synthesis would still see the delays of the ideal clock, so it is
 skipped, and ``flow/post_cts.tcl`` sets ``clock_tree_built``, reads the SDC
 again, repairs setup and hold and legalizes. ORFS has unset ``SDC_FILE`` by
 then, so the path is passed as ``ENCODER_SDC_FILE``.
+
+The clock tree is an H-tree of four levels over 16 clusters of registers. At a
+buffer distance of 100 um its inner branches are shorter than the distance and
+get no buffer, so the root buffer drives all 16 leaf buffers against Liberty's
+limit of 8. At 50 um every branch is buffered. The root then drives 2, the
+leaves drive 4 or 5 registers each, and the tree has 27 buffers in four stages.
 
 The platform's own tracks do not fall on the cells' pin grid. With the tracks
 of ``flow/tracks.tcl`` and the lower global routing capacity, detailed routing
@@ -90,6 +105,7 @@ Ports                              Constraint                              Reaso
 all                                ``set_timing_derate`` 0.95 early,       5% on cells and wires
                                    1.05 late
 all inputs                         driven by ``sg13g2_buf_4``              a buffered bus from the microcontroller
+all nets                           ``set_max_fanout`` 8                    Liberty's limit, stated for every tool
 ``code``, ``rtc_en``,              input delay 6.0 ns max, 0.1 ns min      30% of the period for the microcontroller's
 ``test_en``, ``test_sel``          at CLK rising                           registers and wires, and a fast clock to
                                                                            output alone as the least, for a tight hold
@@ -109,57 +125,103 @@ Measurement
 
 ``flow/slack.tcl`` runs OpenSTA inside OpenROAD on ``6_final.odb``, once for
 each corner with that corner's Liberty file alone. It reads
-``6_final.spef``, which ORFS extracts with OpenRCX and the platform's single
-set of rules, so both corners see the same nominal parasitics. It then reads
-the SDC with ``clock_tree_built`` set and the SPEF once more, so that the
-output loads of the SDC are annotated. The worst setup and hold slack cover
-every path group, the reset's recovery check included. The number of lines
-that ``check_setup`` prints is given as ``constraint_gaps``, and it should be
-0.
+``6_final.spef``, which ORFS extracts with OpenRCX. The platform has one set of
+extraction rules, so both corners are judged with the same nominal SPEF. The
+script then reads the SDC with ``clock_tree_built`` set and the SPEF once more,
+so that the output loads of the SDC are annotated. The worst setup and hold
+slack cover every path group, the reset's recovery check included. The number
+of lines that ``check_setup`` prints is given as ``constraint_gaps``.
+``report_check_types`` lists the pins that break Liberty's or the SDC's max
+slew, max capacitance and max fanout, and OpenSTA's own counts of them are
+printed beside the list.
 
-``violations`` is the detailed router's final count in
-``5_route_drc.rpt`` (which must agree with the route log) plus the nets that
-the last ``check_antennas`` of the route step finds. The bench stops with an
-``error:`` line and a non-zero exit when the flow fails, a report is missing or
-a count cannot be read.
+``violations`` adds up the following, and must be 0:
+
+- the detailed router's final count in ``5_route_drc.rpt``, which must agree
+  with the route log,
+- the nets that the last ``check_antennas`` of the route step finds,
+- the max slew, max capacitance and max fanout violators at the slow corner,
+- the same three at the fast corner.
+
+Each part is printed on its own line as well. The bench stops with an
+``error:`` line on stderr and a non-zero exit when the flow fails, an expected
+output is missing or older than the run, a count or a number cannot be read, a
+slack is not finite (OpenSTA prints ``INF`` when nothing is constrained), the
+violators that ``report_check_types`` lists differ from the counts, or
+``constraint_gaps`` is above 0 at either corner. In the last case the figures
+are printed first.
+
+You run the tests of the parsers with
+``build/venv/bin/python -m pytest -q tests/test_flow.py``. They need no ORFS.
+
+Cell count
+----------
+
+The architecture budgets the encoder at 600 cells at most. The project's own
+synthesis (``build/synth/rtc_encoder.stat``) maps it to 470 cells, and the
+flow's synthesis (``synth_stat.txt`` in the reports) to 556, of which 46 are
+buffers that ABC adds for speed. Both synthesis counts are within the budget.
+The layout holds more, because placement removes those 46 buffers and then
+adds port, fanout, clock tree and hold buffers of its own, as listed below.
+The bench's ``cells`` figure is this placed count, every cell in the layout
+except fill, and it is above the 600 of the budget.
+
+====================================  =======
+Cells in ``6_final.odb``              Count
+====================================  =======
+logic and flip-flops from synthesis   510
+input port buffers                    18
+output port buffers                   37
+fanout buffers from placement         49
+clock tree buffers                    27
+clock tree dummy loads                2
+hold buffers                          18
+total                                 661
+====================================  =======
 
 Results
 -------
 
-These figures come from ``make flow`` followed by ``make -s flow-bench``, run on
-22 December 2026.
+These figures come from ``make -s flow-bench``, run on 22 December 2026.
 
-=========================  =========  =========  =====================================
-Figure                     slow       fast       Note
-=========================  =========  =========  =====================================
-``setup_slack_ns``         7.917      8.580      reset bound at slow, ``unit_on`` at fast
-``hold_slack_ns``          0.340      0.115      register to register
-``constraint_gaps``        0          0          lines from ``check_setup``
-=========================  =========  =========  =====================================
+==================================  =========  =========  =====================================
+Figure                              slow       fast       Note
+==================================  =========  =========  =====================================
+``setup_slack_ns``                  7.923      8.609      reset bound at slow, ``unit_on`` at fast
+``hold_slack_ns``                   0.312      0.101      register to register
+``constraint_gaps``                 0          0          lines from ``check_setup``
+``max_slew_violations``             0          0
+``max_capacitance_violations``      0          0
+``max_fanout_violations``           0          0
+==================================  =========  =========  =====================================
 
 =========================  =========================================================
 Figure                     Value
 =========================  =========================================================
-``violations``             0 (routing DRC 0, antenna nets 0, antenna pins 0)
-``setup_slack_ns``         7.917
-``hold_slack_ns``          0.115
-``cells``                  653, fill excluded, 78 of them flip-flops
-``cell_area_um2``          9971.9, in a die of 181.6 x 181.6 um (48% of the core)
+``violations``             0 (routing DRC 0, antenna nets 0, limit checks 0)
+``antenna_pins``           0
+``setup_slack_ns``         7.923
+``hold_slack_ns``          0.101
+``cells``                  661, fill excluded, 78 of them flip-flops
+``cell_area_um2``          10044.5, in a die of 181.6 x 181.6 um (48% of the core)
 =========================  =========================================================
 
 At the slow corner the worst setup path is the reset bound. The reset tree is
-a chain of five ``sg13g2_buf_1`` with 1.77 ns of delay against the 10 ns bound.
-The worst clocked path is a ``unit_on`` output at 8.297 ns. At the fast corner
-the output paths are worst. The clock tree has 17 buffers and a latency of
-about 0.56 ns at the slow corner. Repair after the tree added 18 hold buffers,
-and repair after global routing 2 more. ORFS's own final report, with both
-corners loaded in one session, gives a worst setup slack of 7.92 ns, as the
-bench does.
+a chain of five ``sg13g2_buf_1`` with 1.76 ns of delay against the 10 ns bound.
+The worst clocked path is a ``unit_on`` output at 8.335 ns. At the fast corner
+the output paths are worst. The clock latency is about 0.54 ns at the slow
+corner. Repair after the tree added 18 hold buffers, and repair after global
+routing found nothing left to do. ORFS's own final report, with both corners
+loaded in one session, gives a worst setup slack of 7.92 ns and no max slew,
+max capacitance or max fanout violation, as the bench does.
 
-The whole flow took 140 s of wall time (159 s of user CPU) on the shared
-machine. Detailed routing took 85 s of it and global routing 9 s, and the
-remainder is synthesis, placement, the clock tree and the final report,
-together with make's own overhead. Measuring both corners takes a few seconds.
+The bench took 138 s of wall time and 155 s of user CPU on the shared machine.
+ORFS took 136 s of it, detailed routing 77 s, global routing 9 s and the clock
+tree 6 s. The remainder is synthesis, placement, fill, the final report and
+make's own overhead. Measuring both corners takes a few seconds.
+
+Fill cells are placed after detailed routing, and the bench runs no DRC deck
+after them.
 
 The KLayout deck of the platform (``sg13g2_minimal``) was run once by hand on
 ``6_final.gds`` through the ORFS ``drc`` target. It reports 15 items, all of

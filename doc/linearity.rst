@@ -67,6 +67,32 @@ the standard deviation of the 32 units over their mean. Each binary cell's
 error is its current against its share of the mean unit,
 :math:`I_b / (2^b \bar{I}_u / 32) - 1`.
 
+Output conductance
+------------------
+
+Each cell is read alone on OUTP, with OUTP a few millivolts below AVDD, while at
+a high code OUTP sits up to 0.26 V lower. The output curve deck
+(``benches/output_curve.sp``) gives the current of the 32 units together and of
+the 5 binary cells together against the OUTP voltage. It holds the same bias
+mirror, cell array and loads as the mismatch deck, drives the top of the OUTP
+load from AVDD plus a swept offset, and so sweeps OUTP through its own load over
+0.43 V below AVDD to 0.07 V above it. The same sweep gives the two load
+resistances at about full-scale current. The model refers each cell's reading
+to its group's curve at the voltage where it was taken, and solves each output
+for its own voltage:
+
+.. math::
+
+   I_P = I_{leak} + \sum_{on} I_i \frac{I_g(V_P)}{I_g(V_i)}, \qquad
+   V_P = V_{AVDD} - R_P I_P
+
+and OUTN alike with the cells that are off. The bench prints the group's
+conductance at full scale. At tt it is 4.8 nS for the 32 units (about 209
+Mohm), so the curve bows by about 0.0003 LSB at mid scale
+(:math:`g R I_{FS} / 4` over one LSB). The static transfer, DNL and
+INL include this term since the output curve deck was added, and the deck adds
+about 6 s to a sample.
+
 Pelgrom estimate
 ----------------
 

@@ -23,6 +23,13 @@ them the output pole lies near 500 MHz, far above the band, and the model
 applies its own settling. IREF carries ``ac 1`` because ``.noise`` needs an input source, but
 the input-referred noise is not used.
 
+The reference is an ideal current source with only 1 Gohm across it, so the
+noise of the reference that you feed into IREF is not in the estimate. The
+mirror passes that noise to the output with a gain of about 33 (1055 uA over
+32 uA) inside the bias bandwidth, so a reference of 2 pA/sqrt(Hz) would add
+about 66 pA/sqrt(Hz) at low frequency, more than the array makes. Add your
+reference's noise to the figures below.
+
 The deck runs without KLU, because KLU breaks ``.noise``. One ngspice run holds
 two code states, set by alterparam and reset:
 

@@ -24,9 +24,11 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # Clock tree
-# Keep leaf clusters and the root's spans within the Liberty fanout limit of 8.
+# Cluster the registers in eights, Liberty's fanout limit. At a buffer distance
+# of 100 um the H-tree leaves its inner branches unbuffered and the root drives
+# all 16 leaf buffers, so the distance is 50 um, which buffers every branch.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # Repair after the tree in POST_CTS_TCL, once the SDC has placed the port
 # budgets at the mean clock arrival. SDC_FILE is unset by then.

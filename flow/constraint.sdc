@@ -19,6 +19,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 $outputs
 
+# Hold every net, the clock tree's too, to Liberty's fanout limit
+set_max_fanout 8 [current_design]
+
 # Count port delays from the mean clock arrival at the registers
 set outside [at_mean_arrival clk]
 

@@ -3,6 +3,7 @@
 
 import argparse
 import datetime
+import math
 import os
 import re
 import shutil
@@ -16,9 +17,11 @@ FLOW_DIR = ROOT / "flow"
 WORK = ROOT / "build" / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 THREADS = 2
-INPUTS = [FLOW_DIR / name for name in
-          ("config.mk", "constraint.sdc", "tracks.tcl", "fastroute.tcl", "post_cts.tcl")]
-INPUTS.append(ROOT / "rtl" / "rtc_encoder.sv")
+FINAL_RESULTS = ("6_final.odb", "6_final.spef", "6_final.gds")
+FINAL_REPORTS = ("5_route_drc.rpt", "drt_antennas.log", "6_finish.rpt")
+FINAL_LOGS = ("5_2_route.log", "6_report.log")
+LIMIT_CHECKS = ("max_slew", "max_capacitance", "max_fanout")
+TIMING_FIGURES = ("cells", "registers", "cell_area_um2") + tuple(f"{check}_violations" for check in LIMIT_CHECKS)
 
 
 class FlowError(Exception):
@@ -56,6 +59,7 @@ def run_flow():
     print(f"flow: running ORFS into {WORK.relative_to(ROOT)} with {THREADS} threads", flush=True)
     log_path = WORK / "flow.log"
     seen = set()
+    started = time.time()
     start = time.monotonic()
     with open(log_path, "w") as log:
         process = subprocess.Popen(make_command(), cwd=WORK, env=environment(), text=True,
@@ -76,43 +80,115 @@ def run_flow():
     stamp = datetime.datetime.now().isoformat(timespec="seconds")
     (WORK / "run_time.txt").write_text(f"{elapsed:.0f} s, finished {stamp}\n")
     print(f"flow: finished in {elapsed:.0f} s", flush=True)
-    return elapsed
+    return elapsed, started
 
 
-def stale(results):
-    final = results / "6_final.odb"
-    if not final.exists() or not (results / "6_final.spef").exists():
-        return True
-    return any(path.stat().st_mtime > final.stat().st_mtime for path in INPUTS)
+def final_outputs(variables):
+    results = Path(variables["RESULTS_DIR"])
+    reports = Path(variables["REPORTS_DIR"])
+    logs = Path(variables["LOG_DIR"])
+    return ([results / name for name in FINAL_RESULTS] + [reports / name for name in FINAL_REPORTS]
+            + [logs / name for name in FINAL_LOGS])
 
 
-def last_number(pattern, text, what):
+def check_outputs(paths, since):
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise FlowError(f"the flow left no {', '.join(missing)}")
+    old = [str(path) for path in paths if path.stat().st_mtime < since]
+    if old:
+        raise FlowError(f"{', '.join(old)} older than this run")
+
+
+def last_number(pattern, text, what, source):
     found = re.findall(pattern, text)
     if not found:
-        raise FlowError(f"no {what} in the route log")
+        raise FlowError(f"no {what} in {source}")
     return int(found[-1])
 
 
-def violations(variables):
-    reports = Path(variables["REPORTS_DIR"])
-    route_log = Path(variables["LOG_DIR"]) / "5_2_route.log"
-    drc_report = reports / "5_route_drc.rpt"
-    antenna_report = reports / "drt_antennas.log"
+def route_violations(route_log, drc_report, antenna_report):
     for path in (route_log, drc_report, antenna_report):
-        if not path.exists():
+        if not path.is_file():
             raise FlowError(f"missing {path}")
 
     # Count the router's last violations, in its report and its log
     text = route_log.read_text()
     drc = len(re.findall(r"^\s*violation type:", drc_report.read_text(), re.M))
-    drc_log = last_number(r"Number of violations = (\d+)", text, "violation count")
+    drc_log = last_number(r"Number of violations = (\d+)", text, "violation count", route_log)
     if drc != drc_log:
-        raise FlowError(f"DRC report lists {drc} violations, the route log {drc_log}")
+        raise FlowError(f"{drc_report} lists {drc} violations, {route_log} {drc_log}")
 
     # Take the antenna counts of the last check_antennas
-    nets = last_number(r"ANT-0002\] Found (\d+) net violations", text, "antenna net count")
-    pins = last_number(r"ANT-0001\] Found (\d+) pin violations", text, "antenna pin count")
+    nets = last_number(r"ANT-0002\] Found (\d+) net violations", text, "antenna net count", route_log)
+    pins = last_number(r"ANT-0001\] Found (\d+) pin violations", text, "antenna pin count", route_log)
     return drc, nets, pins
+
+
+def finite(value, what, source):
+    try:
+        number = float(value)
+    except ValueError:
+        raise FlowError(f"{what} reads {value!r} in {source}") from None
+
+    # OpenSTA prints INF for an unconstrained slack, and its infinity is 1e30
+    if not math.isfinite(number) or abs(number) >= 1e29:
+        raise FlowError(f"{what} is {value} in {source}, not a finite number")
+    return number
+
+
+def count(value, what, source):
+    if not re.fullmatch(r"\d+", value):
+        raise FlowError(f"{what} reads {value!r} in {source}")
+    return int(value)
+
+
+def parse_timing(log_path):
+    if not log_path.is_file():
+        raise FlowError(f"missing {log_path}")
+    text = log_path.read_text()
+
+    # Read the worst slack of each side
+    figures = {}
+    for side, name in (("max", "setup"), ("min", "hold")):
+        match = re.search(rf"^worst slack {side} (\S+)$", text, re.M)
+        if not match:
+            raise FlowError(f"no {side} slack in {log_path}")
+        figures[name] = finite(match.group(1), f"{name} slack", log_path)
+
+    # Read the cell and limit figures
+    for name, value in re.findall(r"^figure (\w+) (\S+)$", text, re.M):
+        if name == "cell_area_um2":
+            figures[name] = finite(value, name, log_path)
+        else:
+            figures[name] = count(value, name, log_path)
+    missing = [name for name in TIMING_FIGURES if name not in figures]
+    if missing:
+        raise FlowError(f"no {', '.join(missing)} in {log_path}")
+
+    # Count the lines of check_setup
+    gaps = re.search(r"^check_setup:\n(.*?)^worst slack", text, re.M | re.S)
+    if not gaps:
+        raise FlowError(f"no check_setup output in {log_path}")
+    figures["gaps"] = len([line for line in gaps.group(1).splitlines() if line.strip()])
+
+    # Match the limit counts against the violators that report_check_types lists
+    listed = re.search(r"^check_types:\n(.*?)^figure ", text, re.M | re.S)
+    if not listed:
+        raise FlowError(f"no report_check_types output in {log_path}")
+    rows = len(re.findall(r"\(VIOLATED\)", listed.group(1)))
+    counted = sum(figures[f"{check}_violations"] for check in LIMIT_CHECKS)
+    if rows != counted:
+        raise FlowError(f"report_check_types lists {rows} violators, the counts add up to {counted}, "
+                        f"in {log_path}")
+    return figures
+
+
+def judge(timing):
+    problems = [f"{figures['gaps']} lines from check_setup at the {corner} corner"
+                for corner, figures in timing.items() if figures["gaps"]]
+    if problems:
+        raise FlowError(f"constraint gaps: {'; '.join(problems)}")
 
 
 def corner_timing(corner, library, variables):
@@ -128,36 +204,23 @@ def corner_timing(corner, library, variables):
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode or re.search(r"^\[ERROR|^Error", result.stdout + result.stderr, re.M):
         raise FlowError(f"timing at the {corner} corner failed, see {log_path}")
-
-    # Parse slack, figures and constraint gaps
-    text = result.stdout
-    figures = {}
-    for side, name in (("max", "setup"), ("min", "hold")):
-        match = re.search(rf"^worst slack {side} (\S+)$", text, re.M)
-        if not match:
-            raise FlowError(f"no {side} slack in {log_path}")
-        figures[name] = float(match.group(1))
-    for name, value in re.findall(r"^figure (\w+) (\S+)$", text, re.M):
-        figures[name] = float(value)
-    gaps = re.search(r"^check_setup:\n(.*?)^worst slack", text, re.M | re.S)
-    if not gaps or not {"cells", "registers", "cell_area_um2"} <= figures.keys():
-        raise FlowError(f"incomplete report in {log_path}")
-    figures["gaps"] = len([line for line in gaps.group(1).splitlines() if line.strip()])
-    return figures
+    return parse_timing(log_path)
 
 
 def bench():
     WORK.mkdir(parents=True, exist_ok=True)
     variables = flow_variables("CORNERS", "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "ENCODER_SDC_FILE",
                                "SLOW_LIB_FILES", "FAST_LIB_FILES")
-    elapsed = None
-    if stale(Path(variables["RESULTS_DIR"])):
-        elapsed = run_flow()
-    else:
-        print("flow: results are newer than the configuration and RTL", flush=True)
+
+    # Run the whole flow, as results on disk may be stale or half written
+    elapsed, started = run_flow()
+    check_outputs(final_outputs(variables), started)
 
     # Measure every corner before printing any figure
-    drc, antenna_nets, antenna_pins = violations(variables)
+    reports = Path(variables["REPORTS_DIR"])
+    drc, antenna_nets, antenna_pins = route_violations(Path(variables["LOG_DIR"]) / "5_2_route.log",
+                                                       reports / "5_route_drc.rpt",
+                                                       reports / "drt_antennas.log")
     timing = {}
     for corner in variables["CORNERS"].split():
         libraries = variables[f"{corner.upper()}_LIB_FILES"].split()
@@ -165,28 +228,30 @@ def bench():
             raise FlowError(f"the {corner} corner has {len(libraries)} Liberty files, expected one")
         timing[corner] = corner_timing(corner, libraries[0], variables)
     first = next(iter(timing.values()))
+    limits = sum(figures[f"{check}_violations"] for figures in timing.values() for check in LIMIT_CHECKS)
 
     # Print informative figures, then the judged ones
-    lines = [("cells", int(first["cells"])), ("registers", int(first["registers"])),
+    lines = [("cells", first["cells"]), ("registers", first["registers"]),
              ("cell_area_um2", f"{first['cell_area_um2']:.1f}"),
              ("drc_violations", drc), ("antenna_nets", antenna_nets), ("antenna_pins", antenna_pins)]
     for corner, figures in timing.items():
         lines += [(f"setup_slack_{corner}_ns", f"{figures['setup']:.3f}"),
                   (f"hold_slack_{corner}_ns", f"{figures['hold']:.3f}"),
                   (f"constraint_gaps_{corner}", figures["gaps"])]
-    if elapsed is not None:
-        lines.append(("flow_run_s", f"{elapsed:.0f}"))
-    lines += [("violations", drc + antenna_nets),
+        lines += [(f"{check}_violations_{corner}", figures[f"{check}_violations"]) for check in LIMIT_CHECKS]
+    lines += [("flow_run_s", f"{elapsed:.0f}"),
+              ("violations", drc + antenna_nets + limits),
               ("setup_slack_ns", f"{min(f['setup'] for f in timing.values()):.3f}"),
               ("hold_slack_ns", f"{min(f['hold'] for f in timing.values()):.3f}")]
     for name, value in lines:
         print(f"{name} = {value}")
+    judge(timing)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Run the RTC encoder through ORFS")
     parser.add_argument("action", choices=("flow", "bench"),
-                        help="flow: run ORFS afresh; bench: run it if stale and print the figures")
+                        help="flow: run ORFS afresh; bench: run it afresh and print the figures")
     action = parser.parse_args().action
     try:
         if action == "flow":

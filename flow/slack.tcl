@@ -18,6 +18,13 @@ report_tns -digits 4
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 
+# Report the slew, load and fanout limits that are broken
+puts "check_types:"
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts [format "figure max_slew_violations %d" [sta::max_slew_violation_count]]
+puts [format "figure max_capacitance_violations %d" [sta::max_capacitance_violation_count]]
+puts [format "figure max_fanout_violations %d" [sta::max_fanout_violation_count]]
+
 # Count the cells that the layout holds besides fill
 set cells 0
 set area 0.0

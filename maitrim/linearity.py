@@ -55,6 +55,27 @@ def source_parts(path=SOURCES):
     return parts
 
 
+def pelgrom_estimate(points):
+    """Unit sigma that the kit's coefficients give at the array's gm/ID, as a fraction."""
+    ratio = model.gm_over_id(points[model.ALL_OFF], points["raised"])
+    parts = source_parts()
+    if "D0" not in parts:
+        raise ModelError(f"{SOURCES}: no source devices for D0")
+    return model.cell_sigma(parts["D0"], ratio)
+
+
+def check_mismatch(cells, estimate):
+    """Refuse a sample whose units are equal, or whose spread is far from the Pelgrom estimate."""
+    spread = (np.max(cells.units) - np.min(cells.units)) / np.mean(cells.units)
+    if spread < EQUAL_SPREAD:
+        raise ModelError(f"the units differ by {spread:.1e} of their mean: no mismatch was applied")
+    sigma = model.unit_sigma(cells)
+    if not 1 / PELGROM_FACTOR <= sigma / estimate <= PELGROM_FACTOR:
+        raise ModelError(f"unit sigma {sigma * 100:.4f}% is {sigma / estimate:.2f} times the Pelgrom "
+                         f"estimate {estimate * 100:.4f}%, outside a factor of {PELGROM_FACTOR}")
+    return sigma
+
+
 def write_transfer(path, transfer, dnl, inl):
     """Save the OUTP current, DNL and INL of every code for the plots; DNL of code 0 is written as 0."""
     columns = np.column_stack([np.arange(transfer.size), transfer, np.concatenate([[0.0], dnl]), inl])
@@ -101,12 +122,7 @@ def main():
         print(f"unit sigma {sigma * 100:.4f}%, Pelgrom estimate {estimate * 100:.4f}%", flush=True)
 
         # Refuse a sample without mismatch or far from the estimate
-        spread = (np.max(cells.units) - np.min(cells.units)) / np.mean(cells.units)
-        if spread < EQUAL_SPREAD:
-            raise ModelError(f"the units differ by {spread:.1e} of their mean: no mismatch was applied")
-        if not 1 / PELGROM_FACTOR <= sigma / estimate <= PELGROM_FACTOR:
-            raise ModelError(f"unit sigma {sigma * 100:.4f}% is {sigma / estimate:.2f} times the Pelgrom "
-                             f"estimate {estimate * 100:.4f}%, outside a factor of {PELGROM_FACTOR}")
+        check_mismatch(cells, estimate)
     except (ModelError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -21,6 +21,9 @@ WIDTH_SIGMA_UM = 3e-3
 LENGTH_SIGMA_UM = 3e-3
 
 RECORD_NAMES = ("outp", "outn", "bias")
+
+# Points of the output curve deck's sweeps, 5 mV apart
+CURVE_POINTS = {"units": 101, "binary": 91}
 ALL_OFF = "-1"
 
 
@@ -161,21 +164,18 @@ class OutputCurve:
         return float(np.interp(voltage, voltages, np.gradient(currents, voltages)))
 
 
-def read_output_curve(folder):
-    """Read the output curve deck's two sweeps."""
+def read_output_curve(folder, points=None):
+    """Read the output curve deck's two sweeps, each with the number of points that the deck sweeps."""
     from maitrim.measure import MeasureError, read_print_table
+    points = points or CURVE_POINTS
     names = ["voltage", "current", "top", "supply", "outn_voltage", "outn_current"]
     sweeps = {}
     for group in ("units", "binary"):
         path = Path(folder) / f"curve_{group}.txt"
         try:
-            rows = sum(1 for line in path.read_text().splitlines()
-                       if line.split() and line.split()[0].isdigit()) if path.is_file() else 0
-            sweeps[group] = read_print_table(path, names, rows)
+            sweeps[group] = read_print_table(path, names, points[group])
         except MeasureError as error:
             raise ModelError(str(error)) from None
-        if rows < 3:
-            raise ModelError(f"{path}: {rows} points in the sweep")
     units, binary = sweeps["units"], sweeps["binary"]
 
     # Loads at about full-scale current, OUTP from its own sweep and OUTN while the units sit on it

@@ -342,7 +342,20 @@ def run_noise(env):
     (folder / OPERATING_RECORD).unlink(missing_ok=True)
 
     run("noise", "* Maitrim output noise", deck_body(DECK), env)
-    return read_estimate(folder, header_temperature(env["header"]))
+    estimate = read_estimate(folder, header_temperature(env["header"]))
+    check_load_thermal(estimate)
+    return estimate
+
+
+def check_load_thermal(estimate):
+    """Refuse an estimate in which the loads do not make their thermal noise."""
+    for state in STATES:
+        for spot_hz in SPOTS.values():
+            ratio = estimate.load_thermal_ratio(state, spot_hz)
+            if not LOAD_THERMAL_RANGE[0] <= ratio <= LOAD_THERMAL_RANGE[1]:
+                raise ModelError(f"the load resistors give {ratio:.3f} of their thermal noise power in the "
+                                 f"{state} state at {spot_hz:.4g} Hz, outside {LOAD_THERMAL_RANGE[0]} "
+                                 f"to {LOAD_THERMAL_RANGE[1]}")
 
 
 def hertz(frequency_hz):
@@ -403,16 +416,12 @@ def main():
             for spot_hz in SPOTS.values():
                 report_sources(estimate, state, spot_hz, gates)
 
-        # Check that the loads make thermal noise
+        # Report the loads' thermal noise, which run_noise has checked
         for state in STATES:
             for spot_hz in SPOTS.values():
                 ratio = estimate.load_thermal_ratio(state, spot_hz)
                 print(f"{state} scale at {hertz(spot_hz)}: the loads' thermal generators give {ratio:.4f} "
                       f"of 4kT(Rp + Rn) at {estimate.temperature_c:g} C", flush=True)
-                if not LOAD_THERMAL_RANGE[0] <= ratio <= LOAD_THERMAL_RANGE[1]:
-                    raise ModelError(f"the load resistors give {ratio:.3f} of their thermal noise power in the "
-                                     f"{state} state at {spot_hz:.4g} Hz, outside {LOAD_THERMAL_RANGE[0]} "
-                                     f"to {LOAD_THERMAL_RANGE[1]}")
         snr = estimate.snr_db()
         print(f"a full-scale sine sees {estimate.model_rms_a() * 1e9:.2f} nA rms over the band, the mean power "
               f"of the two states, against {estimate.current_a['full'][0] / math.sqrt(2) * 1e6:.1f} uA rms of "

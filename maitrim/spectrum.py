@@ -69,7 +69,7 @@ def write_spectrum(path, results):
 
 
 def main():
-    from maitrim import noise, response
+    from maitrim import linearity, noise, response
     try:
         env = environment()
         seed = os.environ.get("SIGNOFF_SEED")
@@ -79,12 +79,15 @@ def main():
 
         # Run the blocks that the model takes its terms from
         points, cells = blocks.run_cells(env)
+        estimate = linearity.pelgrom_estimate(points)
+        sigma = linearity.check_mismatch(cells, estimate)
+        print(f"unit sigma {sigma * 100:.4f}%, Pelgrom estimate {estimate * 100:.4f}%", flush=True)
         curve = blocks.run_output_curve(env)
         step = response.run_step(env)
-        estimate = noise.run_noise(env)
+        noise_estimate = noise.run_noise(env)
         dac = model.Dac(cells, curve, points[model.ALL_OFF]["outp"])
         switching = model.Switching.from_response(step)
-        noise_rms = estimate.model_rms_a()
+        noise_rms = noise_estimate.model_rms_a()
         print(f"switching: late by {switching.late_on_s * 1e9:.3f} ns on and {switching.late_off_s * 1e9:.3f} ns off, "
               f"glitch {switching.glitch_on_p_c * 1e15:+.2f} and {switching.glitch_off_p_c * 1e15:+.2f} fC on OUTP "
               f"per pair", flush=True)
@@ -110,6 +113,11 @@ def main():
     print(f"sfdr_db = {figures['rtc']:.5g}")
     print(f"sfdr_thermometer_db = {figures['thermometer']:.5g}")
     print(f"rtc_gain_db = {figures['rtc'] - figures['thermometer']:.5g}")
+    print(f"noise_rms_na = {noise_rms * 1e9:.5g}")
+    print(f"noise_density_fs_pa_rthz = {noise_estimate.density_1mhz_a_rthz['full'] * 1e12:.5g}")
+    print(f"noise_snr_db = {noise_estimate.snr_db():.4g}")
+    print(f"glitch_on_fc = {switching.glitch_on_p_c * 1e15:.5g}")
+    print(f"glitch_off_fc = {switching.glitch_off_p_c * 1e15:.5g}")
     return 0
 
 

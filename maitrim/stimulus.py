@@ -40,9 +40,16 @@ def step_words():
     return [word(code) for code in step_codes()]
 
 
-def fullscale_words():
-    """Full scale, held."""
-    return [word(FULL_SCALE)]
+AGREEMENT_HOLD = 2
+
+
+def agreement_codes():
+    """Full scale for four periods, then mid scale both sides and two alternating patterns, two periods each."""
+    return [FULL_SCALE] * 4 + [code for code in (512, 511, 341, 682) for _ in range(AGREEMENT_HOLD)]
+
+
+def agreement_words():
+    return [word(code) for code in agreement_codes()]
 
 
 def testmode_words(hold=2):
@@ -56,7 +63,7 @@ def testmode_words(hold=2):
 SEQUENCES = {
     "function": function_words,
     "step": step_words,
-    "fullscale": fullscale_words,
+    "agreement": agreement_words,
     "testmode": testmode_words,
 }
 

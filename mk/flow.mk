@@ -6,6 +6,6 @@
 flow:
 	$(PYTHON) flow/run.py flow
 
-# Slack and violations of the routed layout, after a run if it is stale
+# Slack and violations of the routed layout, from a fresh run
 flow-bench:
 	$(PYTHON) flow/run.py bench

@@ -131,10 +131,13 @@ def test_missing_and_garbled_curve_records_fail(tmp_path):
     for group in ("units", "binary"):
         rows = [f"{index}\t0\t{3.0 + 0.01 * index}\t1e-3\t3.3\t3.3\t3.0\t1e-3" for index in range(5)]
         (tmp_path / f"curve_{group}.txt").write_text("\n".join([header] + rows) + "\n")
-    assert model.read_output_curve(tmp_path).load_p_ohm == pytest.approx(250, rel=0.2)
-    (tmp_path / "curve_binary.txt").write_text(header + "\n0\t0\t3.0\tgarbled\t3.3\t3.3\t3.0\t1e-3\n")
+    points = {"units": 5, "binary": 5}
+    assert model.read_output_curve(tmp_path, points).load_p_ohm == pytest.approx(280, rel=1e-6)
     with pytest.raises(ModelError):
         model.read_output_curve(tmp_path)
+    (tmp_path / "curve_binary.txt").write_text(header + "\n0\t0\t3.0\tgarbled\t3.3\t3.3\t3.0\t1e-3\n")
+    with pytest.raises(ModelError):
+        model.read_output_curve(tmp_path, points)
 
 
 # Switching

@@ -1,12 +1,12 @@
-* Maitrim full-scale deck
+* Maitrim agreement deck
 
 .include spice/maitrim_dac.sp
 .include benches/dac_harness.sp
 
-* Code 1023 held from the first clock
+* Code 1023 for four periods, then 512, 511, 341 and 682 for two each, RTC off
 * The stimulus file goes as +stimulus:FILE, since numparam would evaluate a path after an equals sign.
 .model player d_cosim(simulation="ivlng" delay=100p
-+ sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+stimulus:$ROOT/tests/cases/fullscale.hex"])
++ sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+stimulus:$ROOT/tests/cases/agreement.hex"])
 
 * Supplies, the logic's own apart
 VAVDD avdd 0 {vdd}
@@ -47,9 +47,9 @@ save i(vsensep) i(vsensen)
 * node to ground (3 pA at most) keeps the diagonal usable (bench notes, run-time settings).
 set xtrtol=7
 option method=trap reltol=1e-3 rshunt=1e12
-tran 2n 170n
+tran 2n 340n
 set wr_singlescale
 set wr_vecnames
-wrdata fullscale.txt i(vsensep) i(vsensen)
+wrdata agreement.txt i(vsensep) i(vsensen)
 .endc
 .end

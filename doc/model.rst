@@ -1,0 +1,169 @@
+Behavioural model
+=================
+
+The model (``maitrim/model.py``) gives the DAC's output current in every clock
+period for any code sequence. It takes all of its parameters from block
+simulations that the same bench runs at the same corner and mismatch sample,
+and it stores nothing between runs. Three command benches use it:
+
+=============  ===================================================  ===========================
+Bench          Block runs, then                                     Figures
+=============  ===================================================  ===========================
+linearity      mismatch deck, output curve deck; the static          dnl_lsb, inl_lsb
+               transfer with RTC off
+spectrum       mismatch, output curve, cell step and noise decks;    sfdr_db,
+               a full-scale tone with RTC on and with plain          sfdr_thermometer_db,
+               thermometer coding                                    rtc_gain_db
+agreement      mismatch and output curve decks; the current at       fs_error_pct
+               code 1023 against a full-DAC transient
+=============  ===================================================  ===========================
+
+Every deck holds the bias mirror at trim code 16, the cell array (its extracted
+layout under signoff), the rppd loads and a 32 uA reference into IREF, all on
+transistors, and ``maitrim/blocks.py`` runs the mismatch and output curve decks
+for all three benches.
+
+Terms
+-----
+
+Each clock period of 20 ns gives one sample, the mean output current over the
+period that starts at the CLK falling edge that moves the switches. The sample
+is built from four terms.
+
+Cell currents
+   Each unit and binary cell alone on OUTP, one operating point each, from the
+   mismatch deck (``doc/linearity.rst``).
+
+Output conductance
+   The group curves of the output curve deck refer each cell to the output
+   voltage, and each output is solved for its own voltage through its load
+   (``doc/linearity.rst``, output conductance). OUTN is solved alike with the
+   cells that are off. The curves are DC sweeps, not an ``.ac`` response,
+   because a sample is a period mean and the output settles within the period.
+
+Switching
+   Each cell that toggles at the start of a period adds a charge to that
+   period. The charge has a linear part, the cell's current times the start of
+   an equivalent single pole plus its time constant, and a glitch of the
+   switch pair that does not scale with the cell's current. Both come from the
+   cell step deck, in which unit 0 is switched through its own latch driver
+   into the loaded outputs (``doc/settling_model.rst``). A binary cell gets the
+   linear part scaled by its current and the unit's glitch. Since the response
+   settles to within 1 nA in one period, nothing is carried into the next
+   period.
+
+Noise
+   White Gaussian samples of the differential output current, drawn from a
+   generator seeded with the sample's seed (SIGNOFF_SEED). Their rms is the
+   ``.noise`` estimate of the held circuit over fs/8192 to fs/2, the mean of
+   the full-scale and mid-scale powers (``doc/noise.rst``). ngspice has no
+   periodic noise analysis, so this is an estimate. Switching noise, clock
+   jitter and the noise of the reference current that you feed into IREF are
+   not in it.
+
+The unit selection comes from ``maitrim/rtc.py``, the same rule that the
+encoder bench holds the RTL to. The model runs the encoder from reset, so the
+pointer holds for 4 samples and then leaps to the LFSR's next value, and with
+RTC off the units are taken from unit 0. ``tests/test_spectrum.py`` checks the
+vector form of the selection against the encoder's own ``encode`` for 3000
+samples of the tone, with RTC on and off.
+
+Spectrum
+--------
+
+The tone is a full-scale sine at 627/8192 of 50 MS/s, rounded to the 1024
+codes, so each record holds whole cycles and no window is needed. The model
+takes 32 consecutive records of 8192 samples, forms the periodogram of each
+and averages them. SFDR is the tone bin over the largest other bin from bin 1
+to the Nyquist bin (4096). A spur at the Nyquist bin reads up to 6 dB high,
+since that bin holds the whole tone rather than half of it, which errs on the
+safe side. The differential output (OUTP less OUTN) is judged,
+and the bench also prints OUTP alone. RTC on and plain thermometer coding use
+the same cells, switching terms and noise draw.
+
+The codes alone limit the SFDR: the ideal 10-bit tone reads 81.8 dB, with its
+largest spur at bin 1241. So the RTC gain of a sample can be at most 81.8 dB
+less the SFDR that plain thermometer coding gives.
+
+Agreement
+---------
+
+The agreement bench runs the mismatch and output curve decks at the corner,
+without mismatch, and takes the model's OUTP current at code 1023. It then
+runs the whole DAC (``benches/agreement.sp``: the function bench's harness with
+the encoder in Icarus and the extracted array) with RTC off: code 1023 for four
+periods, then 512, 511, 341 and 682 for two periods each. Full scale is the
+mean OUTP current over 130 to 170 ns, two clock periods that start 30 ns after
+the code reached the switches. Both runs use trim code 16, the same loads,
+supplies, temperature and 32 uA reference, and fs_error_pct is the magnitude
+of the difference as a share of the transistor figure.
+
+At code 1023 every binary cell and 31 units are on, and RTC is off, so that
+row sees the cell currents and the output conductance but not the binary
+weights or the unit order, and nothing of switching, RTC or noise. The four
+other codes give each binary cell and half the units alone, and the bench
+prints the largest difference at the end of their second period as
+code_error_lsb, which no row judges. No bench compares the model's switching,
+RTC and noise terms with a transistor run of the same codes.
+
+Results
+-------
+
+These runs were made while the benches were built, on 22 December 2026, from
+the project root. The figures of the signoff run that the datasheet quotes are
+given there, at every corner.
+
+The agreement bench at tt, run by ``signoff sim`` from a working configuration
+that held it beside the library, cell and spice sections of
+``signoff/maitrim.toml``, took 2.0 minutes. It gave 1023.319 uA from the model
+and 1023.325 uA from the transistors at code 1023 (fs_error_pct 0.00058), and a
+largest difference of 0.047 LSB at the other codes (at code 512).
+
+``signoff sim signoff/maitrim.toml spectrum --corner tt --samples 2 -j 2`` gave
+an SFDR with RTC on of 80.28 and 81.96 dB, and 71.98 and 76.36 dB with plain
+thermometer coding, so an RTC gain of 8.30 and 5.60 dB. A sample took about
+110 s, of which the mismatch deck took 56 s, the cell step 20 s, the noise
+deck 7 s, the output curve 6 s and the model about 5 s.
+
+RTC gain
+--------
+
+The specification's stretch row asks for 10 dB of SFDR from RTC over plain
+thermometer coding on the same seed. The model misses it, and the reason is
+the codes' own limit above. To find whether a design term held the gain down,
+the model was rebuilt from the run folders of those two samples with terms left
+out, with ``maitrim/model.py`` and ``maitrim/spectrum.py`` as committed:
+
+==========================================  ================  ================
+Model                                       Sample 1          Sample 2
+                                            RTC / plain, dB   RTC / plain, dB
+==========================================  ================  ================
+Cells alone, no output conductance          81.89 / 73.89     81.77 / 78.53
+Cells and output conductance                81.89 / 73.89     81.77 / 78.53
+With switching                              80.28 / 71.99     81.98 / 76.35
+With switching and noise (the bench)        80.28 / 71.98     82.00 / 76.34
+Binary cells made exact, with the rest      81.93 / 71.98     81.99 / 76.28
+==========================================  ================  ================
+
+With RTC on every row stays within 1.6 dB of the 81.8 dB that the codes allow,
+and the largest spur is the codes' own (bin 1241) or, with the switching term,
+the third harmonic (bin 1881) at 80.3 dB in sample 1. Plain thermometer coding
+reads 72 to 78.5 dB, so a gain of 10 dB needs a sample whose plain
+thermometer SFDR is below 71.8 dB, which only units that match worse than
+these give. The unit sigma of the array is 0.2%
+(``doc/linearity.rst``), which keeps the thermometer SFDR above 72 dB in these
+samples, and a design made to match worse would be a weaker design. The row is
+printed as missed by signoff and stands in ``signoff/pending`` with its
+figure.
+
+Limits of the model
+-------------------
+
+- The cells switch at one instant. Timing skew between the latch drivers and
+  the clock tree's delays are not in the model.
+- The glitch of every pair is unit 0's, taken in one code state without
+  mismatch.
+- Noise is white over the band. Its 1/f part below a few hundred kHz is in the
+  rms but not in its shape.
+- The output voltage's effect on the cascode drains (the S nodes) is inside
+  the output curve, at DC only.

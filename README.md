@@ -122,7 +122,9 @@ While you work on one bench, run it at one corner:
 ## Benches
 
 Plain ngspice decks are in `benches/`, the readers that turn their records into figures in `maitrim/post.py`,
-and the command benches in `maitrim/testmode.py`, `maitrim/power.py` and `maitrim/linearity.py`.
+and the command benches in `maitrim/testmode.py`, `maitrim/power.py`, `maitrim/linearity.py`,
+`maitrim/spectrum.py`, `maitrim/agreement.py` and `flow/run.py`. The model and its block decks are described in
+`doc/model.rst`.
 `doc/bench_notes.rst` describes the shared harness, the simulator settings, the timing of a reading and the
 failures met. Every full-DAC bench and the linearity bench simulate the extracted cell array.
 
@@ -133,7 +135,10 @@ failures met. Every full-DAC bench and the linearity bench simulate the extracte
 | trim | static deck: the load measured with 1 mA, then code 1023 at each trim code, one operating point each | 1.5 min at tt and fast, 5 min at slow |
 | testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 6 min at tt and fast, 10 min at slow |
 | power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | about 6 min at tt |
-| linearity | the mismatch deck (every cell alone on OUTP, one operating point each), then the model's DNL and INL | about 50 s a sample, 20 samples at tt |
+| linearity | the mismatch and output curve decks, then the model's DNL and INL | about 1 min a sample, 20 samples at tt |
+| spectrum | the mismatch, output curve, cell step and noise decks, then the model's tone with RTC on and off | about 2 min a sample, 20 samples at tt |
+| agreement | the mismatch and output curve decks, then the whole DAC held at code 1023 for 170 ns | about 2 min a corner |
+| flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | about 2.5 min, once |
 | driver | one latch driver on its switch pair with the loads | about 20 s |
 | bias | the bias mirror and source array, every trim code (no row, so outside `signoff run`) | about 1 min |
 | encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | about 1 min |

@@ -1,0 +1,164 @@
+# Maitrim datasheet
+
+Maitrim is a 10-bit, 50 MS/s current-steering DAC for a mixed-signal microcontroller on IHP SG13G2. Its LSB is
+1 uA, and it gives 1.023 mA at code 1023 into two on-chip rppd loads of 250 ohm to the analog supply. The five
+MSBs steer a ring of 32 cascoded units of 32 uA under randomized thermometer coding (RTC), and the five LSBs steer
+binary cells of 16 to 1 uA. A cascode NMOS mirror sets every current from the 32 uA that you feed into IREF, and a
+5-bit code on the TRIM pins sets the full scale. A 1.2 V encoder registers the code, and 37 latch drivers shift
+its outputs to the analog supply and switch the cells at the falling clock edge.
+
+```
+             CODE[9:0] RTC_EN TEST_EN TEST_SEL[4:0]
+                  |
+        +---------v---------+  unit_on[31:0]   +----------------+   GP/GN   +------------------+
+ CLK -->|   RTC encoder     |----------------->| 37 latch       |---------->| cell array       |--> OUTP
+RST_N ->|  (1.2 V logic)    |  bin_on[4:0]     | drivers        |           | 37 switch pairs  |--> OUTN
+        +-------------------+                  | (1.2 V -> AVDD)|           | 32 units, binary |
+                                               +----------------+           +--------^---------+
+ IREF --> bias mirror (5-bit trim, TRIM[4:0]) --- VBN, VCASN -------------------------+
+                                                          RTOPP/RTOPN -- 250 ohm rppd -- OUTP/OUTN
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| AVDD, AVSS | supply | Analog supply, 3.0 to 3.6 V |
+| DVDD, DVSS | supply | Logic supply, 1.2 V +-10% |
+| IREF | input | Reference current, 32 uA into the pin from a source of high impedance |
+| CLK | input | Sample clock, 50 MHz |
+| RST_N | input | Active-low reset. Clears the encoder and, asynchronously, every latch driver, so that every cell steers to OUTN |
+| CODE[9:0] | input | Code, captured at CLK rising |
+| RTC_EN | input | High for randomized thermometer coding, low for plain thermometer coding from unit 0 |
+| TEST_EN, TEST_SEL[4:0] | input | Test mode: unit TEST_SEL alone on OUTP |
+| TRIM[4:0] | input | Static full-scale trim code, 16 is nominal |
+| OUTP | output | Code x 1 uA (1023 uA at code 1023) |
+| OUTN | output | 1055 uA less the OUTP current |
+| RTOPP, RTOPN | supply | Tops of the two load resistors. Tie them to AVDD |
+
+The logic inputs are 1.2 V CMOS levels. OUTP and OUTN sit on the loads, so their voltages fall from AVDD by 250
+ohm times their currents, at most about 0.26 V. Each output was simulated with 1 pF to AVSS, and the settling
+figures below hold for that load.
+
+## Operating conditions
+
+| Quantity | Least | Typical | Greatest | Unit |
+|---|---|---|---|---|
+| AVDD | 3.0 | 3.3 | 3.6 | V |
+| DVDD | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| IREF | | 32 | | uA |
+| CLK frequency | | 50 | | MHz |
+| Load on each output | | 1 | | pF |
+
+Every figure of this datasheet comes from simulation at three corners. tt is typical process at 3.3 V, 1.2 V and
+27 C. slow is the ss process with worst-case resistors and capacitors at 3.0 V, 1.08 V and -40 C. fast is the ff
+process with best-case resistors and capacitors at 3.6 V, 1.32 V and 105 C.
+
+## Timing
+
+CODE, RTC_EN, TEST_EN and TEST_SEL are captured at the rising edge of CLK. The encoder registers its selection at
+the next rising edge, and the latch drivers pass it to the switches at the falling edge after that, so the
+output moves at the CLK falling edge 1.5 periods after the edge that captured the code (30 ns at 50 MHz). The
+output then settles to within 0.1% of full scale in the time given under settling below.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Setup time of CODE, RTC_EN, TEST_EN, TEST_SEL | 14 ns before CLK rising | met with a slack of SETUP_SLACK |
+| Hold time of the same inputs | 0.1 ns after CLK rising | met with a slack of HOLD_SLACK |
+| Latency | 1.5 periods, capture edge to the output's CLK falling edge | by design |
+| RST_N | asynchronous, release while CLK is held | the reset tree is bounded to 10 ns |
+
+The setup and hold times are the input delays with which the encoder's layout closed timing at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, in the kit's OpenROAD flow. They count
+from the clock as the encoder's registers see it, which lags the CLK pin by the clock tree's latency of about
+0.56 ns at the slow corner. The flow itself is described in `doc/flow.rst`.
+
+## Performance
+
+RESULTS_TABLE
+
+## Plots
+
+The plots are written by `make plots` from the signoff run named above (`maitrim/plot.py`).
+
+Static DNL and INL of the sample with the largest INL, RTC off, before trim:
+
+![DNL and INL](plots/linearity.png)
+
+Averaged spectrum of the model at tt, for the sample with the lowest SFDR with RTC on, with RTC on and with plain
+thermometer coding on the same seed:
+
+![Spectrum](plots/spectrum.png)
+
+Major-carry and full-scale steps of the whole DAC at tt, extracted array, RTC off:
+
+![Steps](plots/step_tt.png)
+
+Full scale at code 1023 against the trim code at the three corners:
+
+![Trim curve](plots/trim.png)
+
+Ramp and sine through the whole DAC at tt, RTC on:
+
+![Function](plots/function_tt.png)
+
+The drawn cell array, with its dummy ring:
+
+![Cell array layout](plots/cell_array_layout.png)
+
+## Trimming full scale
+
+The full scale depends on the process, on IREF and on the loads. The production tester sets it once with the
+TRIM pins, and you keep that code in the microcontroller's non-volatile memory and drive it onto TRIM[4:0]. The
+full scale at trim code k is nominally 96 / (112 - k) of its value at code 16, which spans 0.857 at code 0 to
+1.185 at code 31 in steps of at most 1.23%.
+
+The tester cannot reach the current inside the chip, only the voltage on OUTP, so it first measures the load.
+`maitrim/trim.py` carries out the procedure below, and the testmode bench runs it on transistors at every corner.
+
+1. Hold RST_N high and CODE at 0 with RTC_EN low, so that every cell is on OUTN, and set TRIM to 16.
+2. Read the OUTP voltage (V_idle).
+3. Draw 1 mA from OUTP with the tester's current source and read OUTP again (V_loaded). The load is
+   R = (V_idle - V_loaded) / 1 mA. A reading outside 100 to 1000 ohm stops the test.
+4. Remove the test current and set CODE to 1023.
+5. Read OUTP (V_fs). The full scale is (V_idle - V_fs) / R.
+6. From the reading at code 16, predict the code k whose nominal gain 96 / (112 - k) brings the full scale
+   nearest 1.023 mA, set TRIM to k and read again.
+7. Step the trim code by one towards 1.023 mA and read, for as long as the reading comes nearer to 1.023 mA. Keep
+   the code with the reading nearest 1.023 mA.
+
+In simulation the procedure took two readings at every corner, and the load read TRIM_LOADS ohm at tt, slow and
+fast. The trim range covers the errors that the trim bench prints as correctable_low_pct and
+correctable_high_pct, which are given in the performance table.
+
+## Test mode
+
+With TEST_EN high, the encoder selects unit TEST_SEL alone on OUTP and puts the other units and the binary cells
+on OUTN, whatever CODE holds. TEST_EN and TEST_SEL are captured like CODE, with the same latency. Each unit then
+reads 32 uA (32 LSB) on OUTP, and the tester reads it through the load as in the trim procedure. When TEST_EN
+falls, the RTC pointer restarts its period, so the next code opens a full period of 4 samples.
+
+## Power
+
+POWER_TEXT
+
+## Noise
+
+NOISE_TEXT
+
+## Stability and start-up
+
+Maitrim has no feedback amplifier and no self-biased block. Every bias comes from the current that you feed
+into IREF, through diode-connected mirrors, so there is no loop whose stability would need to be shown and no
+second operating point for a start-up circuit to avoid. With IREF at zero every cell carries no current. When
+RST_N is low, the latch drivers clear and every cell steers to OUTN.
+
+## What the figures rest on
+
+The cell array is the drawn layout, extracted by Magic with capacitance, in every full-DAC bench and in every
+block deck of the model. The bias mirror, latch drivers, load resistors and the kit's buffers are schematic
+transistors with junction areas and estimated wire loads. Each figure says whether it comes from the model, from
+a transistor run with the extracted array, or from the schematic alone. Records too long for a transistor run,
+such as the spectrum, come from the model (`doc/model.rst`), which takes every parameter from block runs at the
+same corner and sample.
