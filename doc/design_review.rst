@@ -166,7 +166,9 @@ finding is listed with its fix and what now covers it.
      - The clock root of the routed encoder drove 16 leaf buffers against Liberty's fanout limit of 8, and the
        flow bench counted only routing DRC and antenna violations, so it printed violations = 0.
      - Wrong figure on flow_violations
-     - FLOW_FIX_20
+     - CTS_BUF_DISTANCE 50 puts buffers on the inner branches, so the root drives 2 and each leaf 4 or 5
+       registers, and the SDC sets a fanout limit of 8. The bench adds OpenSTA's max slew, capacitance and
+       fanout violator counts at both corners to violations.
      - The flow bench's violations, now with max slew, capacitance and fanout violators at both corners.
    * - 21
      - The flow bench reused earlier results whenever 6_final.odb was newer than the configuration, and ORFS

@@ -218,7 +218,10 @@ max capacitance or max fanout violation, as the bench does.
 The bench took 138 s of wall time and 155 s of user CPU on the shared machine.
 ORFS took 136 s of it, detailed routing 77 s, global routing 9 s and the clock
 tree 6 s. The remainder is synthesis, placement, fill, the final report and
-make's own overhead. Measuring both corners takes a few seconds.
+make's own overhead. Measuring both corners takes a few seconds. The same
+bench run through ``signoff sim signoff/maitrim.toml flow --corner tt`` on the
+same day gave identical figures and layout, and took 158 s, with ORFS at 155 s
+and detailed routing at 92 s.
 
 Fill cells are placed after detailed routing, and the bench runs no DRC deck
 after them.

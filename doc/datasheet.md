@@ -72,7 +72,7 @@ output then settles to within 0.1% of full scale in the time given under settlin
 The setup and hold times are the input delays with which the encoder's layout closed timing at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, in the kit's OpenROAD flow. They count
 from the clock as the encoder's registers see it, which lags the CLK pin by the clock tree's latency of about
-0.56 ns at the slow corner. The flow itself is described in `doc/flow.rst`.
+0.54 ns at the slow corner. The flow itself is described in `doc/flow.rst`.
 
 ## Performance
 
