@@ -129,32 +129,50 @@ RTC gain
 --------
 
 The specification's stretch row asks for 10 dB of SFDR from RTC over plain
-thermometer coding on the same seed. The model misses it, and the reason is
-the codes' own limit above. To find whether a design term held the gain down,
-the model was rebuilt from the run folders of those two samples with terms left
-out, with ``maitrim/model.py`` and ``maitrim/spectrum.py`` as committed:
+thermometer coding on the same seed. The model misses it, and in some samples
+RTC reads lower than plain thermometer coding. Three runs are recorded.
 
-==========================================  ================  ================
-Model                                       Sample 1          Sample 2
-                                            RTC / plain, dB   RTC / plain, dB
-==========================================  ================  ================
-Cells alone, no output conductance          81.89 / 73.89     81.77 / 78.53
-Cells and output conductance                81.89 / 73.89     81.77 / 78.53
-With switching                              80.28 / 71.99     81.98 / 76.35
-With switching and noise (the bench)        80.28 / 71.98     82.00 / 76.34
-Binary cells made exact, with the rest      81.93 / 71.98     81.99 / 76.28
-==========================================  ================  ================
+1. Two samples at tt while the bench was built (``signoff sim
+   signoff/maitrim.toml spectrum --corner tt --samples 2 -j 2``): a gain of
+   8.30 and 5.60 dB. RTC on reached 80.3 and 82.0 dB, near the 81.8 dB that
+   the codes allow.
+2. The 20 samples of the signoff run that the datasheet quotes: a gain of
+   -4.04 dB (sample 15) to 9.77 dB, with RTC on from 68.9 dB (sample 10) to
+   82.05 dB, and plain thermometer coding from 66.7 to 80.6 dB. In 12 of the
+   20 samples the largest spur with RTC on is the second
+   harmonic (bin 1254).
+3. The model rebuilt from the run folders of samples 1, 7, 10 and 15 of that
+   run with terms changed, with ``maitrim/model.py`` and ``maitrim/spectrum.py``
+   as committed:
 
-With RTC on every row stays within 1.6 dB of the 81.8 dB that the codes allow,
-and the largest spur is the codes' own (bin 1241) or, with the switching term,
-the third harmonic (bin 1881) at 80.3 dB in sample 1. Plain thermometer coding
-reads 72 to 78.5 dB, so a gain of 10 dB needs a sample whose plain
-thermometer SFDR is below 71.8 dB, which only units that match worse than
-these give. The unit sigma of the array is 0.2%
-(``doc/linearity.rst``), which keeps the thermometer SFDR above 72 dB in these
-samples, and a design made to match worse would be a weaker design. The row is
+==========================================  =========  =========  =========  =========
+SFDR, RTC on / plain, dB                    Sample 1   Sample 7   Sample 10  Sample 15
+==========================================  =========  =========  =========  =========
+The bench's model                           80.3/72.0  71.2/72.9  68.9/69.8  76.5/80.6
+Without the switching term                  81.9/73.9  81.9/81.9  81.9/79.6  81.8/77.2
+Binary cells' glitch scaled by current      82.0/72.3  70.9/72.5  68.7/69.5  76.0/82.0
+Equal delay for turn-on and turn-off        55.7/59.5  55.5/57.8  55.4/57.5  55.8/59.2
+==========================================  =========  =========  =========  =========
+
+The switching term sets the second harmonic with both codings. What is left
+of a unit's charge after one turn-on and one turn-off, the sum of the two
+toggles' charges, is under 2 fC, since the turn-off's longer delay nearly
+cancels the glitches. With plain thermometer coding that residue comes
+once for every unit that the step moves, which follows the magnitude of the
+tone's slope, an even function. With RTC each pointer jump toggles about
+c (32 - c) / 32 units on and as many off at count c, a parabola in the code,
+so RTC turns the residue into a second harmonic rather than spreading it. On
+OUTP the residue runs from -1.66 fC (sample 10, the lowest SFDR) to +0.59 fC
+over the 20 samples, with the opposite sign on OUTN, which is why the spur
+moves by 13 dB over the samples. How the binary cells' glitch is taken
+hardly matters, and with equal delays the residue would be larger.
+
+No design change was tried. Balancing a unit's turn-on and turn-off charges in
+the latch driver, or the return-to-zero cell that the specification leaves to
+later work, would remove the residue at its source. The sfdr row, at least 60
+dB with RTC on, is met in every sample (68.9 dB at worst). The rtc_gain row is
 printed as missed by signoff and stands in ``signoff/pending`` with its
-figure.
+figures.
 
 Limits of the model
 -------------------

@@ -36,6 +36,16 @@ The cell array's schematic and the DAC top are written by `scripts/parents.py`. 
 width tables that the sizes come from are in `sizing/tables/`, written by `make gmid-tables`, `make delay-tables`
 and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/datasheet.md` | The user's datasheet: pins, operating conditions, timing, every row with its figure at each corner, plots, the tester's trim procedure, test mode, power and noise |
+| `doc/model.rst` | The behavioural model, its block decks, the spectrum and agreement benches, and the RTC gain |
+| `doc/flow.rst` | The encoder's OpenROAD flow and its constraints |
+| `doc/design_review.rst` | Faults found in the plan, the first cut, the model and the flow, with their fixes |
+| `doc/bench_notes.rst` | The DAC benches' harness, simulator settings and the failures met |
+
 ## Pins
 
 | Pin | Function |
@@ -54,12 +64,13 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone on 22 December 2026 (`signoff run
-signoff/maitrim.toml`, one ngspice thread a run), which took 26 minutes on 8 cores. The cell array is its
-drawn layout, extracted by Magic with capacitance, in every full-DAC bench and in the linearity bench. The bias
-mirror, latch drivers, load resistors and kit buffers are schematic transistors with junction areas and
-estimated wire loads. The mid trim code 16 was chosen at every corner. Rows marked pending are listed, with
-their reasons, in `signoff/pending`.
+Every figure below comes from the run of `.ci/run` on a clean clone on 22 December 2026 (`signoff run` on
+each configuration, one ngspice thread a run), which took 38 minutes on 8 cores. Both configurations ended
+SIGNOFF PASS. The cell array is its drawn layout, extracted by Magic with capacitance, in every full-DAC bench
+and in every block deck of the model. The bias mirror, latch drivers, load resistors and kit buffers are
+schematic transistors with junction areas and estimated wire loads. The mid trim code 16 was chosen at every
+corner. The datasheet (`doc/datasheet.md`) gives the same figures for the user, with the plots that `make plots`
+drew from this run. What stays unmet is listed, with its reason, in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -74,9 +85,11 @@ their reasons, in `signoff/pending`.
 | power (total_mw) | at most 12 mW | 3.98 | | | extracted array with the synthesised encoder, power bench |
 | dnl (dnl_lsb, worst of 20 samples) | at most 0.7 LSB | 0.309 | | | model from the extracted array's cell currents, linearity bench |
 | inl (inl_lsb, worst of 20 samples) | at most 1.0 LSB | 0.504 | | | model from the extracted array's cell currents, linearity bench |
-| sfdr, rtc_gain, model_agreement | | pending | | | model, not built yet |
+| sfdr (sfdr_db, worst of 20 samples) | at least 60 dB | 68.9 | | | model from extracted block runs, spectrum bench |
+| rtc_gain (stretch, worst of 20 samples) | at least 10 dB | -4.04, missed | | | model from extracted block runs, spectrum bench |
+| model_agreement (fs_error_pct) | at most 1 % | 0.0006 | 0.0008 | 0.0004 | model against the extracted DAC, agreement bench |
 | encoder_failures, encoder_checks, encoder_reset | 0, at least 1000, 0 | 0, 4326, 0 | | | Icarus, encoder bench |
-| flow_violations, flow_setup, flow_hold | | pending | | | OpenROAD flow, not built yet |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 7.923, 0.101 | | | OpenROAD flow, worst of the slow and fast Liberty corners |
 | driver_delay (own row) | at most 1.5 ns | 0.61 | 0.86 | 0.52 | schematic, driver bench |
 | driver_crossing (own row) | at least 80 % | 94.9 | 93.7 | 95.9 | schematic, driver bench |
 | unit_current (signoff/cell_array.toml) | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted array alone, array bench |
@@ -88,7 +101,10 @@ typical row judges, the function bench reads 1.65 LSB at slow and 1.22 LSB at fa
 carries under 0.03 nA. The power bench gives 3.77 mW from AVDD and 0.21 mW from DVDD. Over the 20 samples the
 unit sigma is 0.145 to 0.249 %, against a Pelgrom estimate of 0.193 % from the kit's mismatch coefficients. The
 cell array configuration ends SIGNOFF PASS with no DRC error, an LVS match of 342 devices and 516 extracted
-transistors. Each planted fault was caught in that run: the trim segment fault (trim_reach_high), the binary
+transistors. The spectrum bench gives an SFDR of 68.9 to 82.1 dB with RTC on and 66.7 to 80.6 dB with plain
+thermometer coding over the 20 samples, and a noise estimate of 77.5 to 77.8 nA rms from .noise (an SNR of
+79.4 dB for a full-scale sine). The agreement bench's other codes (512, 511, 341, 682) agree within 0.054 LSB.
+The routed encoder holds 661 cells. Each planted fault was caught in that run: the trim segment fault (trim_reach_high), the binary
 slot fault (dnl), the LFSR period fault (encoder_failures) and the layout's misrouted drain (LVS).
 
 ## Using it
@@ -116,6 +132,11 @@ While you work on one bench, run it at one corner:
 
     signoff sim signoff/maitrim.toml step --corner tt
 
+After a whole `signoff run signoff/maitrim.toml`, `make plots` writes the datasheet's plots into `doc/plots` from
+its run folders. `make flow` runs the encoder through the kit's OpenROAD flow into `build/flow`, and
+`make -s flow-bench` runs it again and prints the figures that the flow bench judges. You need OpenROAD and
+OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) for both.
+
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI
 (`doc/crossings.rst`).
 
@@ -130,24 +151,29 @@ failures met. Every full-DAC bench and the linearity bench simulate the extracte
 
 | Bench | What it runs | Wall time of one run, one thread, up to eight runs side by side |
 |---|---|---|
-| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 10 to 12 min a corner |
-| step | 511 to 512 and back twice, then 0 to 1023 and back twice, RTC off | about 3 min a corner |
+| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 12.5 to 13.5 min a corner |
+| step | 511 to 512 and back twice, then 0 to 1023 and back twice, RTC off | 3.3 to 4 min a corner |
 | trim | static deck: the load measured with 1 mA, then code 1023 at each trim code, one operating point each | 1.5 min at tt and fast, 5 min at slow |
-| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 6 min at tt and fast, 10 min at slow |
-| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | about 6 min at tt |
+| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 7.5 min at tt and fast, 11.5 min at slow |
+| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | about 8 min at tt |
 | linearity | the mismatch and output curve decks, then the model's DNL and INL | about 1 min a sample, 20 samples at tt |
-| spectrum | the mismatch, output curve, cell step and noise decks, then the model's tone with RTC on and off | about 2 min a sample, 20 samples at tt |
-| agreement | the mismatch and output curve decks, then the whole DAC held at code 1023 for 170 ns | about 2 min a corner |
-| flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | about 2.5 min, once |
+| spectrum | the mismatch, output curve, cell step and noise decks, then the model's tone with RTC on and off | 1.5 to 2 min a sample, 20 samples at tt |
+| agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 2.3 min at tt and fast, 2.5 min at slow |
+| flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | about 2.7 min, once |
 | driver | one latch driver on its switch pair with the loads | about 20 s |
 | bias | the bias mirror and source array, every trim code (no row, so outside `signoff run`) | about 1 min |
 | encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | about 1 min |
 | array | signoff/cell_array.toml: each unit alone on the extracted array, with DRC and LVS | about 5 min in all |
 
-The times are those of the clean-clone run above, where signoff ran up to eight runs side by side.
+The times are those of the clean-clone run above, where signoff ran up to eight runs side by side, read from
+the file times in each run folder.
 
 ## What is not done
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. The model's output
-impedance, settling, glitch and noise terms, with the spectrum, RTC gain and agreement rows, the encoder's
-OpenROAD flow and the datasheet come later. No package has been substituted.
+Everything that is not met is listed in `signoff/pending`, which CI prints. The stretch row rtc_gain is missed:
+the model's SFDR with RTC on reaches the limit that the tone's own 10-bit codes set, so RTC can gain only as much
+as plain thermometer coding loses to unit mismatch (`doc/model.rst`). The routed encoder holds more cells than
+the plan's budget, because of the buffers that the flow adds. No bench compares the model's switching, RTC and
+noise terms with a transistor run of the same codes, the binary cells' own step is not simulated, and the noise
+estimate leaves out the reference's noise. The full-DAC benches were not run at the crossings of the ranges. No
+package has been substituted.

@@ -64,8 +64,8 @@ output then settles to within 0.1% of full scale in the time given under settlin
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Setup time of CODE, RTC_EN, TEST_EN, TEST_SEL | 14 ns before CLK rising | met with a slack of SETUP_SLACK |
-| Hold time of the same inputs | 0.1 ns after CLK rising | met with a slack of HOLD_SLACK |
+| Setup time of CODE, RTC_EN, TEST_EN, TEST_SEL | 14 ns before CLK rising | met with a setup slack of 7.9 ns or more |
+| Hold time of the same inputs | 0.1 ns after CLK rising | met with a hold slack of 0.101 ns or more |
 | Latency | 1.5 periods, capture edge to the output's CLK falling edge | by design |
 | RST_N | asynchronous, release while CLK is held | the reset tree is bounded to 10 ns |
 
@@ -76,7 +76,53 @@ from the clock as the encoder's registers see it, which lags the CLK pin by the 
 
 ## Performance
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` on a clean clone on 22 December 2026, which ran
+`signoff run signoff/maitrim.toml` and `signoff run signoff/cell_array.toml` at the three corners. The column
+"From" says what was simulated. "Extracted" means the whole DAC or the block decks on transistors with the cell
+array as its drawn layout extracted by Magic with capacitance, and the other blocks as schematic transistors.
+"Model" means the Python model built from such block runs at the same corner and sample. Rows with 20 samples
+give the worst sample, with fixed mismatch seeds at tt. The limits are the specification's.
+
+| Row | Limit | tt | slow | fast | From |
+|---|---|---|---|---|---|
+| Full scale at code 1023 after trim, error | -1 to 1 % | 0.031 | 0.158 | -0.108 | extracted, trim bench |
+| Untrimmed full-scale error (stretch) | -5 to 5 % | 0.031 | 0.158 | -0.108 | extracted, trim bench |
+| Trim range, low end | at most -15 % | -16.46 | -16.33 | -16.60 | extracted, trim bench |
+| Trim range, high end | at least 15 % | 17.83 | 17.83 | 17.83 | extracted, trim bench |
+| Major-carry settling to 0.1 % | at most 15 ns | 2.43 | 2.94 | 2.25 | extracted, step bench |
+| DNL, RTC off, untrimmed, worst of 20 | at most 0.7 LSB | 0.309 | | | model from extracted cells, linearity bench |
+| INL, RTC off, untrimmed, worst of 20 | at most 1.0 LSB | 0.504 | | | model from extracted cells, linearity bench |
+| SFDR, full-scale tone, RTC on, worst of 20 | at least 60 dB | 68.9 | | | model, spectrum bench |
+| RTC gain over plain thermometer coding, worst of 20 (stretch) | at least 10 dB | -4.0 (missed) | | | model, spectrum bench |
+| Test mode, each unit after trim | 30.4 to 33.6 LSB | 32.01 | 32.05 | 31.96 | extracted, testmode bench |
+| Total power at 50 MS/s | at most 12 mW | 3.98 | | | extracted, with the synthesised encoder on transistors, power bench |
+| Model against transistors, full scale | at most 1 % | 0.0006 | 0.0008 | 0.0004 | model and extracted, agreement bench |
+| Ramp and sine, error against the ideal code | at most 2 LSB | 0.33 | | | extracted, function bench |
+| Ramp and sine, error against the record's own line | at most 2 LSB | 0.073 | 0.087 | 0.069 | extracted, function bench |
+| Encoder bench failures, checks, reset unknowns | 0, at least 1000, 0 | 0, 4326, 0 | | | RTL in Icarus, encoder bench |
+| Encoder flow violations | 0 | 0 | | | OpenROAD flow, slow and fast Liberty |
+| Encoder setup slack, worst of slow and fast | at least 0 ns | 7.923 | | | OpenROAD flow |
+| Encoder hold slack, worst of slow and fast | at least 0 ns | 0.101 | | | OpenROAD flow |
+| Latch driver delay (the project's own row) | at most 1.5 ns | 0.61 | 0.86 | 0.52 | schematic, driver bench |
+| Switch gate crossing (the project's own row) | at least 80 % | 94.9 | 93.7 | 95.9 | schematic, driver bench |
+| Unit current of the drawn array alone | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted, array bench |
+
+Over the 20 samples at tt, the DNL runs from 0.101 to 0.309 LSB, the INL from 0.128 to 0.504 LSB, the SFDR with
+RTC on from 68.9 to 82.1 dB, and with plain thermometer coding from 66.7 to 80.6 dB. The unit sigma is 0.145 to
+0.249 %. Every row of the specification is met except the stretch row on RTC gain. The model's SFDR with both
+codings is set by the second harmonic that the switches' residual charge makes, which RTC does not spread
+(`doc/model.rst`, RTC gain).
+
+Other figures of the same run:
+
+| Figure | tt | slow | fast | From |
+|---|---|---|---|---|
+| Full-scale step settling to 0.1 %, ns | 3.03 | 3.66 | 2.65 | extracted, step bench |
+| Lowest cascode drain voltage while switching, V | 2.14 | 1.80 | 2.49 | extracted, step bench |
+| Load resistance that the tester measures, ohm | 250.2 | 272.1 | 228.9 | extracted, trim bench |
+| Trim code chosen, readings taken | 16, 2 | 16, 2 | 16, 2 | extracted, trim bench |
+| Model against transistors at codes 512, 511, 341, 682, largest, LSB | 0.047 | 0.054 | 0.040 | agreement bench |
+| Model full scale at code 1023, uA | 1023.32 | 1024.62 | 1021.89 | model, agreement bench |
 
 ## Plots
 
@@ -128,8 +174,8 @@ The tester cannot reach the current inside the chip, only the voltage on OUTP, s
 7. Step the trim code by one towards 1.023 mA and read, for as long as the reading comes nearer to 1.023 mA. Keep
    the code with the reading nearest 1.023 mA.
 
-In simulation the procedure took two readings at every corner, and the load read TRIM_LOADS ohm at tt, slow and
-fast. The trim range covers the errors that the trim bench prints as correctable_low_pct and
+In simulation the procedure took two readings and chose code 16 at every corner, and the load read 250.2, 272.1
+and 228.9 ohm at tt, slow and fast. The trim range covers the errors that the trim bench prints as correctable_low_pct and
 correctable_high_pct, which are given in the performance table.
 
 ## Test mode
@@ -141,11 +187,28 @@ falls, the RTC pointer restarts its period, so the next code opens a full period
 
 ## Power
 
-POWER_TEXT
+At 50 MS/s with the full-scale tone of the spectrum row, the whole DAC with the synthesised encoder on the kit's
+transistor netlists draws 3.98 mW at tt: 3.77 mW from AVDD and 0.21 mW from DVDD (power bench, averaged over
+four clock cycles). Nearly all of the analog power is the 1.055 mA that the array steers to one output or the
+other at every code, with the bias mirror's own 32 uA and the latch drivers' switching. The routed encoder
+holds port, clock-tree and hold buffers that the synthesised netlist does not have, so its DVDD power will be
+somewhat higher than the figure here.
 
 ## Noise
 
-NOISE_TEXT
+The output noise is an estimate from `.noise` of the circuit held at one code, because ngspice has no periodic
+noise analysis. Switching noise, clock jitter and the noise of the reference that you feed into IREF are not in
+it. The mirror passes the reference's noise to the output with a gain of about 33 inside the bias bandwidth, so
+add your reference's noise to these figures.
+
+| Figure, differential output current at tt | Value |
+|---|---|
+| Density at 1 MHz, code 1023 | 29.3 to 29.7 pA/sqrt(Hz) |
+| Rms from fs/8192 to fs/2 that a full-scale sine sees | 77.5 to 77.8 nA |
+| SNR of a full-scale sine over that band | 79.35 to 79.41 dB |
+
+The figures come from the noise deck that the spectrum bench runs for each of the 20 samples. At full scale the
+bias mirror's diodes give most of the noise at 1 MHz, at mid scale the load resistors do (`doc/noise.rst`).
 
 ## Stability and start-up
 
