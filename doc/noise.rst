@@ -2,8 +2,9 @@ Output noise
 ============
 
 The model adds noise to its per-sample output currents as seeded Gaussian
-samples. Their size comes from the noise bench (``python3 -m maitrim.noise``),
-which runs a small-signal ``.noise`` analysis of the bias mirror, the cell array
+samples. Their size comes from the noise deck, which the spectrum bench runs for
+every sample through ``maitrim/noise.py`` (``python3 -m maitrim.noise`` runs it
+alone and prints more). It runs a small-signal ``.noise`` analysis of the bias mirror, the cell array
 and the loads held at one code, and turns the differential output voltage noise
 into differential output current noise. ngspice has no periodic noise analysis
 and its devices are silent in a transient, so every figure on this page is an
@@ -103,10 +104,13 @@ frequency.
 Results
 -------
 
-These figures come from ``signoff sim build/scratch/noise.toml noise --corner
-CORNER`` on a scratch configuration that adds the noise bench to the Maitrim
-sign-off configuration, with the extracted cell array. They are estimates from
-``.noise`` of the circuit held at one code.
+These figures come from ``python3 -m maitrim.noise`` run by ``signoff sim`` at
+each corner on 22 December 2026, from a working configuration that held it
+beside the library, cell and spice sections of ``signoff/maitrim.toml``, so the
+cell array is its extracted layout. They are estimates from ``.noise`` of the
+circuit held at one code. In the clean-clone run that the datasheet quotes,
+the spectrum bench's 20 samples at tt gave 29.3 to 29.7 pA/sqrt(Hz) at 1 MHz
+and code 1023.
 
 ===============================  ========  ========  ========  ===========
 Figure                           tt        slow      fast      Unit
