@@ -50,8 +50,8 @@ class Cells:
 
 # Mismatch record
 
-def read_record(path):
-    """Read the mismatch deck's record: each operating point by its label, as outp, outn and bias."""
+def read_labelled_record(path, names):
+    """Read a record of points, each opened by 'record LABEL' and holding 'name = value' lines."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such record")
@@ -71,7 +71,7 @@ def read_record(path):
 
         # Take one value of the open point
         match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line.strip())
-        if label is None or match is None or match.group(1) not in RECORD_NAMES:
+        if label is None or match is None or match.group(1) not in names:
             raise ModelError(f"{path}:{number}: unreadable line '{line.strip()}'")
         try:
             value = float(match.group(2))
@@ -80,6 +80,12 @@ def read_record(path):
         if not math.isfinite(value):
             raise ModelError(f"{path}:{number}: {match.group(1)} is {value}")
         points[label][match.group(1)] = value
+    return points
+
+
+def read_record(path):
+    """Read the mismatch deck's record: each operating point by its label, as outp, outn and bias."""
+    points = read_labelled_record(path, RECORD_NAMES)
 
     # Check that every point is whole
     if not points:

@@ -1,7 +1,6 @@
 """Output noise estimate from .noise"""
 
 import math
-import re
 import resource
 import sys
 import time
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from maitrim.model import ModelError
+from maitrim.model import ModelError, read_labelled_record
 from maitrim.ngspice import ROOT, SimulationError, deck_body, environment, run
 
 DECK = ROOT / "benches/noise.sp"
@@ -50,28 +49,7 @@ def read_number(text, where):
 
 def read_operating(path):
     """Each state's load currents, load resistances and VBN from the deck's operating record."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such record")
-    points, label = {}, None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-
-        # Open a point at its code
-        if words[0] == "record":
-            if len(words) != 2 or words[1] in points:
-                raise ModelError(f"{path}:{number}: bad or repeated label '{line.strip()}'")
-            label = words[1]
-            points[label] = {}
-            continue
-
-        # Take one value of the open point
-        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line.strip())
-        if label is None or match is None or match.group(1) not in RECORD_NAMES:
-            raise ModelError(f"{path}:{number}: unreadable line '{line.strip()}'")
-        points[label][match.group(1)] = read_number(match.group(2), f"{path}:{number}")
+    points = read_labelled_record(path, RECORD_NAMES)
 
     # Check that every state is there and whole
     for state, code in STATES.items():
