@@ -6,7 +6,9 @@ parts and the 37 switch pairs in one layout of 180.2 um by 152.5 um. It is
 drawn by a gdstk script (``layout/cell_array.py``), which places and wires
 devices that the kit's KLayout PCell draws once for each size. You build it
 with ``make layout``, which writes ``build/layout/cell_array.gds`` and the
-picture below.
+picture below. Each build runs the PCells in its own scratch folder under
+``build/layout/pcells``, which is also their temporary folder, so two builds
+may run at once.
 
 .. image:: plots/cell_array_layout.png
 
@@ -27,8 +29,10 @@ contacted above the part and the cascode gate below it.
 Each slot row has three horizontal buses. VBN runs on Metal2 above the parts
 and VCASN on Metal2 below them, and a substrate tap strip with a Metal2 AVSS
 bus runs under the row. The VBN buses meet a Metal3 strap on the left side and
-the VCASN buses a Metal3 strap on the right side. AVSS has Metal2 straps on
-both sides and 18 Metal5 lines over the matrix, tied to every row's tap bus.
+the VCASN buses a Metal3 strap on the right side. AVSS has straps on both
+sides, stacked from Metal2 to Metal5, and 18 Metal5 lines over the matrix,
+tied to every row's tap bus. The lines end on Metal5 bars above the matrix and
+over the switch row, which close a Metal5 ring with the side straps.
 
 The cascode drain of each part climbs to its own Metal3 track over the part
 row. The track runs to the unit's S line, one of 37 Metal4 lines at a 4.5 um
@@ -42,6 +46,13 @@ joined by a poly bar below the diffusion, and a straight Metal2 gate wire of
 3.5 um runs from there to the pin at the bottom edge. All 74 gate wires are the
 same shape.
 
+The binary pairs have the same shape with narrower fingers: 2.5, 1.25 and
+0.63 um for the 16, 8 and 4 uA cells, and 0.31 um for the 2 and 1 uA cells,
+all at 0.45 um length. Their drain contacts reach up in Metal1 to the OUTP and
+OUTN bus vias, and their S join sits above the OUTN bus, so every pair meets the
+buses and its S line at the same places. The reason for the scaling is in
+``doc/switching_trace.rst``.
+
 One ThickGateOx region covers the whole array, so no marker edge lies between
 devices.
 
@@ -53,7 +64,10 @@ Port                   Label on  Place
 =====================  ========  ===============================================
 VBN                    Metal3    Left strap, bottom end
 VCASN                  Metal3    Right strap, bottom end
-AVSS                   Metal2    Left strap, bottom end
+AVSS (pins)            Metal2    Left strap, bottom end
+AVSS (pins)            Metal5    Both side straps, bottom, middle and top
+AVSS (pins)            Metal5    Middle of the top and bottom bars
+AVSS (return tap)      Metal5    Grid line at (86.25, 63.35) um, matrix centre
 GP31 to GP0            Metal2    Gate wire ends at the bottom edge
 GN31 to GN0            Metal2    Gate wire ends at the bottom edge
 GPB4 to GPB0           Metal2    Gate wire ends at the bottom edge
@@ -62,7 +76,8 @@ OUTP, OUTN             Metal2    Left end of the output buses
 =====================  ========  ===============================================
 
 The switch pairs are ordered, from left to right, as units 31 to 16, the
-binary cells 4 to 0, and units 15 to 0.
+binary cells 4 to 0, and units 15 to 0. All ten AVSS labels are one port, and
+the section below says how the DAC connects them.
 
 Common-centroid assignment
 --------------------------
@@ -137,22 +152,22 @@ time of that run includes waiting for the simulations.
 ==================  ===================================  ==========
 Check               Result                               Time
 ==================  ===================================  ==========
-DRC                 No violation                         440 s
-LVS                 342 devices and 79 ports match       4 s
-Extraction          3805 fF of wiring, 516 devices       3 s
+DRC                 No violation                         402 s
+LVS                 342 devices and 79 ports match       3 s
+Extraction          3840 fF of wiring, 516 devices       3 s
 Unit current, tt    32.010 uA for each of the 32 units
 Unit current, slow  32.052 uA for each of the 32 units
 Unit current, fast  31.964 uA for each of the 32 units
-Unit current row    Met at all three corners             436 s
+Unit current row    Met at all three corners             396 s
 Planted fault       Caught by LVS                        8 s
-Whole run           SIGNOFF PASS                         7 min 29 s
+Whole run           SIGNOFF PASS                         6 min 50 s
 ==================  ===================================  ==========
 
 The unit current limits are 30.4 to 33.6 uA.
 
 Run alone with ``signoff run -j 1 signoff/cell_array.toml --only drc``, DRC
-takes 26 s on one core. ``signoff extract signoff/cell_array.toml cell_array``
-takes about 4 s, and ``make layout`` about 6 s.
+takes 18 s on one core. ``signoff extract signoff/cell_array.toml cell_array``
+takes about 4 s, and ``make layout`` about 4 s.
 
 The row has no mismatch samples, and the extraction keeps no wire resistance,
 so every unit prints the same current. The current differs from 32 uA only by
@@ -161,6 +176,89 @@ the mirror's own error at each corner.
 The planted fault (``tests/faults/binary_drain_to_sb1.patch``) routes the
 drain of the 1 uA cascode to the S line of the 2 uA switch. LVS reports the
 binary S nets as unmatched.
+
+AVSS return
+-----------
+
+The array returns 1.055 mA to AVSS. The current leaves each part's source
+through its row's tap strip and Metal2 bus, climbs to the Metal5 grid and
+reaches the ring, where the DAC's analog ground meets it at the edge pins.
+Connect the DAC's AVSS to every edge pin.
+
+The bias mirror's diode sets VBN from its own source, so it must see the
+ground of the array's sources and not the ground at the pins. The return tap,
+one more AVSS label, lies on the grid line nearest the centre of the matrix,
+on the middle row's tap bus. Route the bias mirror's AVSS from this label
+alone, on a line of its own that joins no other AVSS wire. The bias mirror
+returns 48 uA through that line, so each ohm of it raises the diode by 48 uV,
+which is 0.022% of full scale. Keep the line under 0.5 ohm, the value that the
+check below assumes. The port lists of the cell array and the bias mirror are
+unchanged, since the tap belongs to the AVSS port and the split is a rule of
+the DAC's routing.
+
+In the earlier cut one AVSS label, at the bottom of the left Metal2 strap,
+took the whole current, and the bias mirror sat on it. An RC operating point
+of that layout put the sources 1.03 mV above the label, while they differed
+from each other by only about 10 uV. The drop therefore lay almost wholly in
+the strap near the label, where the current crowded into one point. The ring
+and its pins lower the sources' rise to 0.13 mV, and the tap removes most of
+the rest.
+
+Checking the return
+~~~~~~~~~~~~~~~~~~~
+
+Sign-off extracts capacitance only, so the return is checked outside CI by
+
+::
+
+    make rc-check
+
+It builds the layout and runs one operating point at code 1023 at tt, slow
+and fast, once on the array extracted with wire resistance and once on the
+capacitance-only extraction that sign-off simulates. The configuration is
+``layout/rc_check.toml`` and the testbench ``benches/rc_check.sp``. Units 0 to
+30 and every binary cell are on OUTP, the bias mirror is at trim code 16, and
+the reference is an ideal 32 uA source. In the RC run, Magic's whole AVSS
+resistor network replaces the reduced one that signoff writes, so that every
+node keeps its place. Each edge pin is tied to the supply by 1 mohm, as a ring
+of the DAC would tie it, and the bias mirror's AVSS reaches the node nearest
+the tap through 0.5 ohm. The difference between the two runs must stay under
+0.1% of full scale (1.023 uA). The check also prints the potentials of the tap
+and of the sources' mean, and the full scale with the bias mirror moved to the
+edge pins.
+
+The table gives full scale at each corner. The earlier figures come from
+``make rc-check`` on the layout of commit aebe3a5, with its one AVSS label
+serving as both pin and tap, and the new figures from ``make rc-check`` on the
+present layout. The capacitance-only figures are the same for both.
+
+======  ========  ================  ================  ==============  ==============
+Corner  C (uA)    Earlier RC (uA)   Present RC (uA)   Earlier RC - C  Present RC - C
+======  ========  ================  ================  ==============  ==============
+tt      1023.314  1018.577          1023.456          -0.463%         +0.014%
+slow    1024.613  1019.404          1024.770          -0.509%         +0.015%
+fast    1021.887  1017.724          1022.011          -0.407%         +0.012%
+======  ========  ================  ================  ==============  ==============
+
+With the bias mirror on the edge pins instead of the tap, the same runs give
+-0.049, -0.054 and -0.044%. The tap also makes the result nearly independent
+of how the supply reaches the ring. Tt runs of the same testbench, with the pin
+ties of the RC netlist edited by hand, gave these differences from the
+capacitance-only figure:
+
+=============================  ===================  ===================
+Supply on                      Bias mirror on tap   Bias mirror on pins
+=============================  ===================  ===================
+All nine edge pins             +0.014%              -0.049%
+Two bottom ring corners        +0.015%              -0.174%
+Left strap's Metal2 pin alone  +0.015%              -0.336%
+=============================  ===================  ===================
+
+What remains with the tap is the tap's 17 uV above the sources' mean and the
+24 uV on the bias mirror's line. Each pin and the tap are tied to the node of
+Magic's network nearest the label, at most 1.9 um away. The whole check takes
+about 2.5 minutes on one core: 13 s for each RC extraction and about 8 s for
+each operating point.
 
 Failures met
 ------------
@@ -187,18 +285,25 @@ the poly run up from the stack.
 The first full run started the three corner simulations at once. Running with
 ``-j 1`` keeps one ngspice at a time on the shared machine.
 
+Two layout builds at once failed in 6 of 20 builds, run as ten pairs, mostly
+with FileNotFoundError on ``via_stack_code_pre.py`` in ``/tmp``. The kit's
+PCell library writes and deletes that fixed file in the temporary folder.
+Each build now runs its PCells in a scratch folder of its own, set as their
+TMPDIR, and writes the GDS and the picture under private names before moving
+them into place. Ten pairs then all succeeded.
+
+The first RC operating point at fast stopped with a singular matrix under KLU,
+and Sparse took 69 s to solve it. A 1 Tohm shunt on every node (``rshunt``)
+lets KLU solve it, with the same current within 0.01 uA. KLU still found no
+operating point for one of the hand-edited cases above, so the check reruns
+any such point with Sparse, which takes about 70 s.
+
 Limits of this cut
 ------------------
 
 The sign-off extraction keeps capacitance only, so the unit current row does
-not see the drop on the AVSS, S and output wiring. One tt run of the same bench
-with wire resistance extracted (``parasitics = "rc"``, in a separate
-configuration) was stopped after 14 of the 32 units, because each operating
-point took over a minute with 14,757 resistors. Those units gave 31.858 to
-31.860 uA, so they agree within 0.004%, and all lie 0.5% under the
-capacitance-only figure. The offset is most likely the drop on AVSS between
-the matrix and its one port label, which raises every source by about a
-millivolt. Wider AVSS straps would reduce it, and the full-scale trim absorbs
-it.
+not see wire resistance. AVSS is the one net where a DC current makes a drop
+that matters, and ``make rc-check`` checks it. Nothing checks the routing of
+the bias mirror's AVSS to the return tap until the DAC is drawn.
 
 Antenna rules are not run. The switch row has no dummy pairs at its ends.

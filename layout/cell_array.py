@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import struct
+import tempfile
 import zlib
 
 import gdstk
@@ -21,7 +22,14 @@ DEVICES = {
     "source_b0": (1.11, 9.0, 1),
     "cascode_b0": (1.11, 1.0, 1),
     "switch": (10.0, 0.45, 2),
+    "switch_b4": (5.0, 0.45, 2),
+    "switch_b3": (2.5, 0.45, 2),
+    "switch_b2": (1.26, 0.45, 2),
+    "switch_b1": (0.62, 0.45, 2),
 }
+
+# Draw each binary switch pair with its own device; the 1 uA pair takes the 2 uA one
+BINARY_SWITCHES = {4: "switch_b4", 3: "switch_b3", 2: "switch_b2", 1: "switch_b1", 0: "switch_b1"}
 
 # Name the outputs
 GDS_PATH = "build/layout/cell_array.gds"
@@ -43,7 +51,7 @@ METAL4 = (50, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
 THICKGATEOX = (44, 0)
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
 
 # Size the matrix of part slots, dummy ring excluded
 COLUMNS = 12
@@ -66,6 +74,9 @@ CONTACT = 0.16
 
 # Place the switch row
 SWITCH_PITCH = 4.5
+SWITCH_OUTP_Y = 1.5
+SWITCH_OUTN_Y = 3.5
+SWITCH_JOIN_LOW = 4.6
 SWITCH_Y = -9.0
 GATE_WIRE_LENGTH = 3.5
 
@@ -75,6 +86,13 @@ AVSS_LEFT = (-6.0, -4.5)
 VBN_LEFT = (-3.5, -2.5)
 VCASN_RIGHT = (MATRIX_WIDTH + 2.5, MATRIX_WIDTH + 3.5)
 AVSS_RIGHT = (MATRIX_WIDTH + 4.5, MATRIX_WIDTH + 6.0)
+
+# Size the Metal5 AVSS ring (um)
+RING_LEFT = (AVSS_LEFT[0], VBN_LEFT[1])
+RING_RIGHT = (VCASN_RIGHT[0], AVSS_RIGHT[1])
+RING_BOTTOM = (-4.6, TAP_BOTTOM - 0.5)
+RING_TOP_WIDTH = 3.0
+STRAP_VIA_PITCH = 2.0
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -137,21 +155,28 @@ def make_pcells():
     """Draw each device once with the kit's PCell, one KLayout run at a time."""
     os.makedirs(PCELL_DIR, exist_ok=True)
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    script = os.path.join(PCELL_DIR, "make_pcell.py")
-    with open(script, "w") as handle:
-        handle.write(PCELL_SCRIPT)
     cells = {}
-    for name, (width, length, fingers) in DEVICES.items():
-        path = os.path.join(PCELL_DIR, name + ".gds")
-        print(f"  pcell {name}: w={width}u l={length}u ng={fingers}", flush=True)
-        subprocess.run([python, script, f"{width}e-6", f"{length}e-6", str(fingers), path,
-                        "nmos_" + name], check=True)
-        library = gdstk.read_gds(path)
-        source = [c for c in library.cells if c.name == "nmos_" + name][0]
-        cell = gdstk.Cell("nmos_" + name)
-        for polygon in source.polygons:
-            cell.add(polygon.copy())
-        cells[name] = cell
+
+    # Give every build its own scratch folder and TMPDIR
+    # The kit's PCell library writes and deletes a fixed file in the temporary
+    # folder, so two builds that share one fail with FileNotFoundError.
+    with tempfile.TemporaryDirectory(prefix="run_", dir=PCELL_DIR) as scratch:
+        script = os.path.join(scratch, "make_pcell.py")
+        with open(script, "w") as handle:
+            handle.write(PCELL_SCRIPT)
+        environment = dict(os.environ, TMPDIR=scratch, TEMP=scratch, TMP=scratch)
+        for name, (width, length, fingers) in DEVICES.items():
+            path = os.path.join(scratch, name + ".gds")
+            print(f"  pcell {name}: w={width}u l={length}u ng={fingers}", flush=True)
+            subprocess.run([python, script, f"{width}e-6", f"{length}e-6", str(fingers), path,
+                            "nmos_" + name], check=True, env=environment)
+            library = gdstk.read_gds(path)
+            source = [c for c in library.cells if c.name == "nmos_" + name][0]
+            cell = gdstk.Cell("nmos_" + name)
+            for polygon in source.polygons:
+                cell.add(polygon.copy())
+            cells[name] = cell
+            os.replace(path, os.path.join(PCELL_DIR, name + ".gds"))
     return cells
 
 
@@ -335,28 +360,30 @@ def check_centroids(slots):
 
 # Switch pairs
 
-def make_switch(pcells):
+def make_switch(pcells, device="switch", name="switch_pair"):
     """Build one switch pair: OUTP device, shared S diffusion, OUTN device."""
-    cell = gdstk.Cell("switch_pair")
-    activ, gates, columns = device_geometry(pcells["switch"])
+    cell = gdstk.Cell(name)
+    activ, gates, columns = device_geometry(pcells[device])
     shift = columns[-1] - columns[0]
-    cell.add(gdstk.Reference(pcells["switch"], (0, 0)))
-    cell.add(gdstk.Reference(pcells["switch"], (shift, 0)))
+    cell.add(gdstk.Reference(pcells[device], (0, 0)))
+    cell.add(gdstk.Reference(pcells[device], (shift, 0)))
     height = activ[3]
     source_columns = [columns[0], columns[-1], columns[-1] + shift]
     drain_p = columns[1]
     drain_n = columns[1] + shift
 
-    # Join the S columns above the Activ
+    # Join the S columns above the Activ, or above the OUTN bus contact for a short device
+    join = max(height, SWITCH_JOIN_LOW)
     for x in source_columns:
-        rect(cell, METAL1, x - 0.08, height, x + 0.08, height + 0.30)
-    rect(cell, METAL1, source_columns[0] - 0.08, height + 0.30, source_columns[-1] + 0.08,
-         height + 0.62)
-    via_stack(cell, source_columns[1], height + 0.46, 1, 4)
+        rect(cell, METAL1, x - 0.08, height - 0.10, x + 0.08, join + 0.30)
+    rect(cell, METAL1, source_columns[0] - 0.08, join + 0.30, source_columns[-1] + 0.08, join + 0.62)
+    via_stack(cell, source_columns[1], join + 0.46, 1, 4)
 
-    # Tie the drains to the OUTP and OUTN buses
-    via_stack(cell, drain_p, 1.5, 1, 2)
-    via_stack(cell, drain_n, 3.5, 1, 2)
+    # Tie the drains to the OUTP and OUTN buses, reaching up from a short device
+    for x, y in ((drain_p, SWITCH_OUTP_Y), (drain_n, SWITCH_OUTN_Y)):
+        if height < y + PAD:
+            rect(cell, METAL1, x - 0.08, height - 0.10, x + 0.08, y + PAD)
+        via_stack(cell, x, y, 1, 2)
 
     # Join each device's fingers below the Activ and contact them
     gate_x = []
@@ -373,7 +400,7 @@ def make_switch(pcells):
     # Run equal gate wires down to the pins
     for x in gate_x:
         rect(cell, METAL2, x - 0.15, -0.52 - GATE_WIRE_LENGTH, x + 0.15, -0.375)
-    geometry = {"s_x": source_columns[1], "s_y": height + 0.46, "gates": gate_x,
+    geometry = {"s_x": source_columns[1], "s_y": join + 0.46, "gates": gate_x,
                 "width": activ[2] + shift, "height": height}
     return cell, geometry
 
@@ -403,6 +430,28 @@ def tap_row(cell, y, x0, x1, grid):
         via_stack(cell, x, y + 0.15, 2, 5)
 
 
+def avss_ring(cell, grid, bottom, top):
+    """Stack the AVSS straps up to a Metal5 ring that joins the grid lines."""
+    # Stack each side strap from Metal2 to Metal5, with a via row every 2 um
+    for strap, ring in ((AVSS_LEFT, RING_LEFT), (AVSS_RIGHT, RING_RIGHT)):
+        rect(cell, METAL3, strap[0], bottom, strap[1], top)
+        rect(cell, METAL4, strap[0], bottom, strap[1], top)
+        rect(cell, METAL5, ring[0], bottom, ring[1], top)
+        y = bottom + 0.5
+        while y < top - 0.3:
+            for index in range(3):
+                x = strap[0] + 0.30 + index * 0.45
+                for via in (VIA2, VIA3, VIA4):
+                    square(cell, via, x, y, VIA / 2)
+            y += STRAP_VIA_PITCH
+
+    # Close the ring above and below the matrix
+    rect(cell, METAL5, RING_LEFT[0], RING_BOTTOM[0], RING_RIGHT[1], RING_BOTTOM[1])
+    rect(cell, METAL5, RING_LEFT[0], top - RING_TOP_WIDTH, RING_RIGHT[1], top)
+    for x in grid:
+        rect(cell, METAL5, x - 0.75, RING_BOTTOM[0], x + 0.75, top)
+
+
 def track_y(track):
     return TRACK_FIRST + TRACK_PITCH * track
 
@@ -413,6 +462,8 @@ def build():
     pcells = make_pcells()
     parts = make_parts(pcells)
     switch, switch_geometry = make_switch(pcells)
+    binary_switches = {bit: make_switch(pcells, device, f"switch_pair_b{bit}")
+                       for bit, device in BINARY_SWITCHES.items()}
     slots = assign_slots()
     check_centroids(slots)
 
@@ -424,11 +475,13 @@ def build():
            [f"D{u}" for u in range(15, -1, -1)]
     switch_x0 = (MATRIX_WIDTH - len(nets) * SWITCH_PITCH) / 2 + \
         (SWITCH_PITCH - switch_geometry["width"]) / 2
-    track_x = {}
+    track_x, s_y = {}, {}
     for index, net in enumerate(nets):
         x = switch_x0 + index * SWITCH_PITCH
-        top.add(gdstk.Reference(switch, (x, SWITCH_Y)))
-        track_x[net] = x + switch_geometry["s_x"]
+        cell, geometry = binary_switches[int(net[2:])] if net.startswith("DB") else (switch, switch_geometry)
+        top.add(gdstk.Reference(cell, (x, SWITCH_Y)))
+        track_x[net] = x + geometry["s_x"]
+        s_y[net] = geometry["s_y"]
         gate = "GPB" if net.startswith("DB") else "GP"
         number = net[2:] if net.startswith("DB") else net[1:]
         pin_y = SWITCH_Y - 0.52 - GATE_WIRE_LENGTH + 0.2
@@ -518,7 +571,7 @@ def build():
     # Run the S lines down to the switch row
     matrix_top = (ROWS + 1) * SLOT_PITCH_Y + DEVICES["source"][0]
     for net, x in track_x.items():
-        rect(top, METAL4, x - 0.15, SWITCH_Y + switch_geometry["s_y"] - PAD, x + 0.15, matrix_top)
+        rect(top, METAL4, x - 0.15, SWITCH_Y + s_y[net] - PAD, x + 0.15, matrix_top)
 
     # Draw the AVSS, VBN and VCASN straps
     bottom = SWITCH_Y - 2.0
@@ -530,18 +583,42 @@ def build():
     label(top, METAL3, "VBN", sum(VBN_LEFT) / 2, -0.5)
     label(top, METAL3, "VCASN", sum(VCASN_RIGHT) / 2, -0.5)
 
-    # Run the AVSS grid over the matrix, between the S lines
-    for x in grid:
-        rect(top, METAL5, x - 0.75, TAP_BOTTOM - 0.5, x + 0.75, matrix_top + 1.0)
+    # Run the AVSS grid over the matrix, between the S lines, into the ring
+    ring_top = matrix_top + 1.0
+    avss_ring(top, grid, bottom, ring_top)
+
+    # Pin AVSS along the ring
+    middle_x = (RING_LEFT[0] + RING_RIGHT[1]) / 2
+    middle_y = (bottom + ring_top) / 2
+    pins = [(sum(RING_LEFT) / 2, y) for y in (bottom + 1.5, middle_y, ring_top - 1.5)]
+    pins += [(sum(RING_RIGHT) / 2, y) for y in (bottom + 1.5, middle_y, ring_top - 1.5)]
+    pins += [(middle_x, sum(RING_BOTTOM) / 2), (middle_x, ring_top - RING_TOP_WIDTH / 2)]
+    for x, y in pins:
+        label(top, METAL5, "AVSS", x, y)
+
+    # Label the return tap for the bias mirror at the sources' centroid
+    # The bias mirror's AVSS must reach the array here alone, by its own line, so
+    # that its diode sees the sources' ground and not the drop to the pins.
+    centroid_x = MATRIX_WIDTH / 2
+    tap_x = min(grid, key=lambda x: abs(x - centroid_x))
+    tap_y = (ROWS // 2 + 1) * SLOT_PITCH_Y + TAP_BOTTOM + 0.15
+    label(top, METAL5, "AVSS", tap_x, tap_y)
+    print(f"  AVSS: {len(pins) + 1} edge pins, return tap at ({tap_x:.2f}, {tap_y:.2f}) um", flush=True)
 
     # Cover every device with one thick-oxide region
     rect(top, THICKGATEOX, -1.0, SWITCH_Y - 1.0, MATRIX_WIDTH + 1.0, matrix_top + 2.0)
 
-    # Write the GDS
-    for cell in list(pcells.values()) + [p[0] for p in parts.values()] + [switch, top]:
+    # Collect the cells
+    binary_cells = [cell for cell, _ in binary_switches.values()]
+    for cell in list(pcells.values()) + [p[0] for p in parts.values()] + [switch] + binary_cells + [top]:
         library.add(cell)
+
+    # Write the GDS under a private name and move it into place
+    # A build running beside this one must never read half a file.
     os.makedirs(os.path.dirname(GDS_PATH), exist_ok=True)
-    library.write_gds(GDS_PATH)
+    partial = f"{GDS_PATH}.{os.getpid()}"
+    library.write_gds(partial)
+    os.replace(partial, GDS_PATH)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"  wrote {GDS_PATH}: {x1 - x0:.1f} um x {y1 - y0:.1f} um", flush=True)
     return top
@@ -559,9 +636,11 @@ def write_png(path, image):
         return struct.pack(">I", len(data)) + body + struct.pack(">I", zlib.crc32(body) & 0xFFFFFFFF)
 
     header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
-    with open(path, "wb") as handle:
+    partial = f"{path}.{os.getpid()}"
+    with open(partial, "wb") as handle:
         handle.write(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) +
                      chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b""))
+    os.replace(partial, path)
 
 
 def draw_picture(top):

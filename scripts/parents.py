@@ -39,7 +39,7 @@ def cell_array():
     lines += ["", "* Unit switches"]
     lines += [f"XSW{i} S{i} GP{i} GN{i} OUTP OUTN AVSS switch_pair" for i in UNITS]
     lines += ["", "* Binary switches"]
-    lines += [f"XSWB{i} SB{i} GPB{i} GNB{i} OUTP OUTN AVSS switch_pair" for i in BINARY]
+    lines += [f"XSWB{i} SB{i} GPB{i} GNB{i} OUTP OUTN AVSS switch_pair_b{i}" for i in BINARY]
 
     lines += [".ends"]
     return lines
