@@ -1,5 +1,7 @@
 * Maitrim cell step
 
+.include spice/maitrim_dac.sp
+
 * Supplies, the bench logic's own apart
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
@@ -22,128 +24,117 @@ XBT2 trim2 0 bdvdd 0 sg13g2_buf_2
 XBT1 trim1 0 bdvdd 0 sg13g2_buf_2
 XBT0 trim0 0 bdvdd 0 sg13g2_buf_2
 
-* Clock, data and reset through kit buffers
-* RST_N is low through the operating point and rises before the first CLK rising edge.
-* D moves at CLK rising like the encoder register, so unit 0 turns on at the CLK
-* falling edge of 20 ns and off at the one of 60 ns.
+* Clock and reset through kit buffers
+* RST_N is low through the operating point, so every cell starts on OUTN, and rises
+* before the first CLK rising edge.
 VCLK clksrc 0 pulse(0 {dvdd} 10n 100p 100p 9.9n 20n)
-VD dsrc 0 pwl(0 0 10n 0 10.1n {dvdd} 50n {dvdd} 50.1n 0)
 VRST rstsrc 0 pwl(0 0 4n 0 4.1n {dvdd})
 XBCLK clk clksrc bdvdd 0 sg13g2_buf_2
-XBD d dsrc bdvdd 0 sg13g2_buf_2
 XBRST rst_n rstsrc bdvdd 0 sg13g2_buf_2
 
-* Latch driver of unit 0
-XDRV dvdd 0 avdd 0 clk rst_n d gp0 gn0 latch_driver
+* Cell inputs, moved at CLK rising like the encoder register
+* A cell follows its input at the CLK falling edge 10 ns later. Units 1 to 15 go to
+* OUTP at 20 ns, so that both outputs and the switch drains sit at mid-scale, where
+* the major carry toggles. Binary cell b is on from 40 + 40 b ns for one period and
+* unit 0 from 240 ns. Every cell toggles at 280 ns and back at 300 ns, which times
+* each pair's gates at a turn-on and a turn-off while the outputs stay near mid-scale.
+* Units 16 to 23 then turn on together at 320 ns and off at 340 ns, a step of 256 codes
+* across mid-scale like the largest steps of a full-scale tone.
+VDU0 du0 0 pwl(0 0 230n 0 230.1n {dvdd} 250n {dvdd} 250.1n 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0)
+VDMID dmid 0 pwl(0 0 10n 0 10.1n {dvdd} 270n {dvdd} 270.1n 0 290n 0 290.1n {dvdd})
+VDHIGH dhigh 0 pwl(0 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0)
+VDGROUP dgroup 0 pwl(0 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0 310n 0 310.1n {dvdd} 330n {dvdd} 330.1n 0)
+VDB0 db0 0 pwl(0 0 30n 0 30.1n {dvdd} 50n {dvdd} 50.1n 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0)
+VDB1 db1 0 pwl(0 0 70n 0 70.1n {dvdd} 90n {dvdd} 90.1n 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0)
+VDB2 db2 0 pwl(0 0 110n 0 110.1n {dvdd} 130n {dvdd} 130.1n 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0)
+VDB3 db3 0 pwl(0 0 150n 0 150.1n {dvdd} 170n {dvdd} 170.1n 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0)
+VDB4 db4 0 pwl(0 0 190n 0 190.1n {dvdd} 210n {dvdd} 210.1n 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0)
 
-* Gate wires, about 50 um from the driver to its switch pair, as in the DAC top
-CWGP0 gp0 0 10f
-CWGN0 gn0 0 10f
+* Logic output drivers
+XBU31 u31 dhigh bdvdd 0 sg13g2_buf_2
+XBU30 u30 dhigh bdvdd 0 sg13g2_buf_2
+XBU29 u29 dhigh bdvdd 0 sg13g2_buf_2
+XBU28 u28 dhigh bdvdd 0 sg13g2_buf_2
+XBU27 u27 dhigh bdvdd 0 sg13g2_buf_2
+XBU26 u26 dhigh bdvdd 0 sg13g2_buf_2
+XBU25 u25 dhigh bdvdd 0 sg13g2_buf_2
+XBU24 u24 dhigh bdvdd 0 sg13g2_buf_2
+XBU23 u23 dgroup bdvdd 0 sg13g2_buf_2
+XBU22 u22 dgroup bdvdd 0 sg13g2_buf_2
+XBU21 u21 dgroup bdvdd 0 sg13g2_buf_2
+XBU20 u20 dgroup bdvdd 0 sg13g2_buf_2
+XBU19 u19 dgroup bdvdd 0 sg13g2_buf_2
+XBU18 u18 dgroup bdvdd 0 sg13g2_buf_2
+XBU17 u17 dgroup bdvdd 0 sg13g2_buf_2
+XBU16 u16 dgroup bdvdd 0 sg13g2_buf_2
+XBU15 u15 dmid bdvdd 0 sg13g2_buf_2
+XBU14 u14 dmid bdvdd 0 sg13g2_buf_2
+XBU13 u13 dmid bdvdd 0 sg13g2_buf_2
+XBU12 u12 dmid bdvdd 0 sg13g2_buf_2
+XBU11 u11 dmid bdvdd 0 sg13g2_buf_2
+XBU10 u10 dmid bdvdd 0 sg13g2_buf_2
+XBU9 u9 dmid bdvdd 0 sg13g2_buf_2
+XBU8 u8 dmid bdvdd 0 sg13g2_buf_2
+XBU7 u7 dmid bdvdd 0 sg13g2_buf_2
+XBU6 u6 dmid bdvdd 0 sg13g2_buf_2
+XBU5 u5 dmid bdvdd 0 sg13g2_buf_2
+XBU4 u4 dmid bdvdd 0 sg13g2_buf_2
+XBU3 u3 dmid bdvdd 0 sg13g2_buf_2
+XBU2 u2 dmid bdvdd 0 sg13g2_buf_2
+XBU1 u1 dmid bdvdd 0 sg13g2_buf_2
+XBU0 u0 du0 bdvdd 0 sg13g2_buf_2
+XBB4 b4 db4 bdvdd 0 sg13g2_buf_2
+XBB3 b3 db3 bdvdd 0 sg13g2_buf_2
+XBB2 b2 db2 bdvdd 0 sg13g2_buf_2
+XBB1 b1 db1 bdvdd 0 sg13g2_buf_2
+XBB0 b0 db0 bdvdd 0 sg13g2_buf_2
 
-* Bias mirror, cell array and loads with 1 pF on each output
-XBIAS avdd 0 dvdd 0 iref trim4 trim3 trim2 trim1 trim0 vbn vcasn bias_mirror
-XARRAY vbn vcasn 0
-+ gp31 gp30 gp29 gp28 gp27 gp26 gp25 gp24 gp23 gp22 gp21 gp20 gp19 gp18 gp17 gp16 gp15 gp14 gp13 gp12 gp11 gp10 gp9 gp8 gp7 gp6 gp5 gp4 gp3 gp2 gp1 gp0
-+ gn31 gn30 gn29 gn28 gn27 gn26 gn25 gn24 gn23 gn22 gn21 gn20 gn19 gn18 gn17 gn16 gn15 gn14 gn13 gn12 gn11 gn10 gn9 gn8 gn7 gn6 gn5 gn4 gn3 gn2 gn1 gn0
-+ gpb4 gpb3 gpb2 gpb1 gpb0 gnb4 gnb3 gnb2 gnb1 gnb0 outp outn cell_array
-XLOAD rtopp rtopn outp outn 0 load_resistors
+* DAC with 1 pF on each output
+XDAC avdd 0 dvdd 0 iref clk rst_n trim4 trim3 trim2 trim1 trim0
++ u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16
++ u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0
++ b4 b3 b2 b1 b0 outp outn rtopp rtopn maitrim_dac
 XCP outp 0 cap_cmim w=25.8u l=25.8u
 XCN outn 0 cap_cmim w=25.8u l=25.8u
 
-* Other switch gates at AVDD or AVSS, as the latch drivers hold them
-* Units 1 to 15 sit on OUTP and the rest on OUTN, so unit 0 steps OUTP from 480 to
-* 512 uA. Both outputs then sit at mid-scale, where the major carry toggles, and
-* the switch drains see their mid-scale voltage.
-VGP31 gp31 0 0
-VGN31 gn31 0 {vdd}
-VGP30 gp30 0 0
-VGN30 gn30 0 {vdd}
-VGP29 gp29 0 0
-VGN29 gn29 0 {vdd}
-VGP28 gp28 0 0
-VGN28 gn28 0 {vdd}
-VGP27 gp27 0 0
-VGN27 gn27 0 {vdd}
-VGP26 gp26 0 0
-VGN26 gn26 0 {vdd}
-VGP25 gp25 0 0
-VGN25 gn25 0 {vdd}
-VGP24 gp24 0 0
-VGN24 gn24 0 {vdd}
-VGP23 gp23 0 0
-VGN23 gn23 0 {vdd}
-VGP22 gp22 0 0
-VGN22 gn22 0 {vdd}
-VGP21 gp21 0 0
-VGN21 gn21 0 {vdd}
-VGP20 gp20 0 0
-VGN20 gn20 0 {vdd}
-VGP19 gp19 0 0
-VGN19 gn19 0 {vdd}
-VGP18 gp18 0 0
-VGN18 gn18 0 {vdd}
-VGP17 gp17 0 0
-VGN17 gn17 0 {vdd}
-VGP16 gp16 0 0
-VGN16 gn16 0 {vdd}
-VGP15 gp15 0 {vdd}
-VGN15 gn15 0 0
-VGP14 gp14 0 {vdd}
-VGN14 gn14 0 0
-VGP13 gp13 0 {vdd}
-VGN13 gn13 0 0
-VGP12 gp12 0 {vdd}
-VGN12 gn12 0 0
-VGP11 gp11 0 {vdd}
-VGN11 gn11 0 0
-VGP10 gp10 0 {vdd}
-VGN10 gn10 0 0
-VGP9 gp9 0 {vdd}
-VGN9 gn9 0 0
-VGP8 gp8 0 {vdd}
-VGN8 gn8 0 0
-VGP7 gp7 0 {vdd}
-VGN7 gn7 0 0
-VGP6 gp6 0 {vdd}
-VGN6 gn6 0 0
-VGP5 gp5 0 {vdd}
-VGN5 gn5 0 0
-VGP4 gp4 0 {vdd}
-VGN4 gn4 0 0
-VGP3 gp3 0 {vdd}
-VGN3 gn3 0 0
-VGP2 gp2 0 {vdd}
-VGN2 gn2 0 0
-VGP1 gp1 0 {vdd}
-VGN1 gn1 0 0
-
-* Binary switch gates, every cell on OUTN
-VGPB4 gpb4 0 0
-VGNB4 gnb4 0 {vdd}
-VGPB3 gpb3 0 0
-VGNB3 gnb3 0 {vdd}
-VGPB2 gpb2 0 0
-VGNB2 gnb2 0 {vdd}
-VGPB1 gpb1 0 0
-VGNB1 gnb1 0 {vdd}
-VGPB0 gpb0 0 0
-VGNB0 gnb0 0 {vdd}
-
 * Start Newton near the answer
-.nodeset v(iref)=1.0 v(vbn)=1.0 v(vcasn)=1.45 v(outp)={vdd-0.12} v(outn)={vdd-0.14}
+* Some mismatch samples failed the operating point without VBN and VCASN. These are the
+* DAC top's own nets, and ngspice only warns of a nodeset on a node that is gone.
+.nodeset v(iref)=1.0 v(xdac.vbn)=1.0 v(xdac.vcasn)=1.45 v(outp)={vdd} v(outn)={vdd-0.26}
 
 .control
-save i(vsensep) i(vsensen) v(clk)
+save i(vsensep) i(vsensen) v(clk) v(xdac.gp0) v(xdac.gn0) v(xdac.gp1) v(xdac.gn1) v(xdac.gp2)
++ v(xdac.gn2) v(xdac.gp3) v(xdac.gn3) v(xdac.gp4) v(xdac.gn4) v(xdac.gp5) v(xdac.gn5) v(xdac.gp6)
++ v(xdac.gn6) v(xdac.gp7) v(xdac.gn7) v(xdac.gp8) v(xdac.gn8) v(xdac.gp9) v(xdac.gn9) v(xdac.gp10)
++ v(xdac.gn10) v(xdac.gp11) v(xdac.gn11) v(xdac.gp12) v(xdac.gn12) v(xdac.gp13) v(xdac.gn13)
++ v(xdac.gp14) v(xdac.gn14) v(xdac.gp15) v(xdac.gn15) v(xdac.gp16) v(xdac.gn16) v(xdac.gp17)
++ v(xdac.gn17) v(xdac.gp18) v(xdac.gn18) v(xdac.gp19) v(xdac.gn19) v(xdac.gp20) v(xdac.gn20)
++ v(xdac.gp21) v(xdac.gn21) v(xdac.gp22) v(xdac.gn22) v(xdac.gp23) v(xdac.gn23) v(xdac.gp24)
++ v(xdac.gn24) v(xdac.gp25) v(xdac.gn25) v(xdac.gp26) v(xdac.gn26) v(xdac.gp27) v(xdac.gn27)
++ v(xdac.gp28) v(xdac.gn28) v(xdac.gp29) v(xdac.gn29) v(xdac.gp30) v(xdac.gn30) v(xdac.gp31)
++ v(xdac.gn31) v(xdac.gpb0) v(xdac.gnb0) v(xdac.gpb1) v(xdac.gnb1) v(xdac.gpb2) v(xdac.gnb2)
++ v(xdac.gpb3) v(xdac.gnb3) v(xdac.gpb4) v(xdac.gnb4)
 
-* Integrate with trapezoids at reltol=1e-4 and steps of at most 50 ps, a fifth of the
-* output time constant, so that the tail fit gets its points. Against reltol=1e-5 and
-* 10 ps these move the glitch charges by at most 0.14 fC. Gear moved them by 0.3 fC,
-* reltol=1e-3 left OUTP 1.8 uA off its settled level, and 0.2 ns steps left too few
-* points on the overshoot tail.
-option klu method=trap reltol=1e-4
-tran 10p 100n 0 50p
+* Integrate with trapezoids at reltol=1e-4. chgtol=1e-13 keeps the small internal nodes of
+* 37 latch drivers from setting the step through every CLK edge, while the outputs' charge
+* keeps its reltol. Against steps of 20 ps at the default chgtol this moved unit 0's residue
+* by 0.01 fC and the pairs' gate timing by 1.9 ps rms, at a sixth of the CPU time. The
+* operating point of mismatch sample 7 found a singular matrix and failed gmin and source
+* stepping, so 1 Tohm from every node to ground (3 pA at most) keeps the diagonal usable.
+option klu method=trap reltol=1e-4 chgtol=1e-13 rshunt=1e12
+tran 0.1n 362n 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata cell_step.txt i(vsensep) i(vsensen) v(clk)
+wrdata cell_step.txt i(vsensep) i(vsensen) v(clk) v(xdac.gp0) v(xdac.gn0) v(xdac.gp1) v(xdac.gn1)
++ v(xdac.gp2) v(xdac.gn2) v(xdac.gp3) v(xdac.gn3) v(xdac.gp4) v(xdac.gn4) v(xdac.gp5) v(xdac.gn5)
++ v(xdac.gp6) v(xdac.gn6) v(xdac.gp7) v(xdac.gn7) v(xdac.gp8) v(xdac.gn8) v(xdac.gp9) v(xdac.gn9)
++ v(xdac.gp10) v(xdac.gn10) v(xdac.gp11) v(xdac.gn11) v(xdac.gp12) v(xdac.gn12) v(xdac.gp13)
++ v(xdac.gn13) v(xdac.gp14) v(xdac.gn14) v(xdac.gp15) v(xdac.gn15) v(xdac.gp16) v(xdac.gn16)
++ v(xdac.gp17) v(xdac.gn17) v(xdac.gp18) v(xdac.gn18) v(xdac.gp19) v(xdac.gn19) v(xdac.gp20)
++ v(xdac.gn20) v(xdac.gp21) v(xdac.gn21) v(xdac.gp22) v(xdac.gn22) v(xdac.gp23) v(xdac.gn23)
++ v(xdac.gp24) v(xdac.gn24) v(xdac.gp25) v(xdac.gn25) v(xdac.gp26) v(xdac.gn26) v(xdac.gp27)
++ v(xdac.gn27) v(xdac.gp28) v(xdac.gn28) v(xdac.gp29) v(xdac.gn29) v(xdac.gp30) v(xdac.gn30)
++ v(xdac.gp31) v(xdac.gn31) v(xdac.gpb0) v(xdac.gnb0) v(xdac.gpb1) v(xdac.gnb1) v(xdac.gpb2)
++ v(xdac.gnb2) v(xdac.gpb3) v(xdac.gnb3) v(xdac.gpb4) v(xdac.gnb4)
 .endc
 .end

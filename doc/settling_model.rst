@@ -2,191 +2,239 @@ Settling and glitch terms
 =========================
 
 The model builds its spectra from one output current a sample, and it adds
-the dynamic error as a charge at every switch toggle. That charge comes from
-one block transient, in which unit 0 is switched on and off through its own
-latch driver into the loads. The cell step bench
-(``python3 -m maitrim.response``) runs the deck, reads its record with
-``maitrim/response.py`` and returns a ``Response`` with the step, delay, time
-constant, charge and glitch of that unit at both transitions.
+the dynamic error as a charge at every switch toggle. Those charges come from
+one transient of the DAC top, in which unit 0 and then each binary cell are
+switched on and off alone, and every cell is then toggled and toggled back to
+time each switch pair's gates. The cell step bench (``python3 -m
+maitrim.response``) runs the deck, reads its record with
+``maitrim/response.py`` and returns a ``CellStep`` that holds unit 0's step,
+the binary cells' steps and the gate crossing times of all 37 pairs.
 
 Cell step deck
 --------------
 
-The deck (``benches/cell_step.sp``) holds the bias mirror at trim code 16, the
-cell array (the extracted layout when signoff simulates it), the load
-resistors and a 1 pF cap_cmim (25.8 um by 25.8 um) on each output, as the step
-bench loads them. The reference is 32 uA into IREF from AVDD with 1 Gohm and
-1 pF across it. The output currents are read by the 0 V sources VSENSEP and
-VSENSEN between AVDD and RTOPP and RTOPN.
+The deck (``benches/cell_step.sp``) instantiates the DAC top, ``maitrim_dac``,
+so it holds the bias mirror, the cell array (the extracted layout when signoff
+simulates it), the 37 latch drivers with their gate wires, the clock and reset
+buffers with their wires and the load resistors, as the full-DAC
+benches simulate them. The deck adds a 1 pF cap_cmim (25.8 um by 25.8 um) on
+each output, as the step bench loads them, and 32 uA into IREF from AVDD with
+1 Gohm and 1 pF across it. The output currents are read by the 0 V sources
+VSENSEP and VSENSEN between AVDD and RTOPP and RTOPN.
 
-One latch_driver drives GP0 and GN0. Its CLK, D and RST_N come from PWL and
-pulse sources through sg13g2_buf_2 cells on their own 1.2 V supply, with
-edges of 100 ps at the buffer inputs. GP0 and GN0 carry 10 fF each for the
-gate wires between driver and array, as the DAC top estimates them. Every
-other switch gate is held by a source at AVDD or at 0 V, which are the levels
-that the latch drivers hold. Units 1 to 15 sit on OUTP, and units 16 to 31 and
-every binary cell on OUTN. OUTP then steps between 480 and 512 uA, so that
+CLK, RST_N, the trim code (16) and the cell inputs U31 to U0 and B4 to B0 come
+from pulse and PWL sources through sg13g2_buf_2 cells on the bench's own 1.2 V
+supply, with edges of 100 ps at the buffer inputs. The inputs move with the
+CLK rising edge at the sources, as the encoder's output register would, and
+each cell follows its input at the next CLK falling edge. Every time in the
+record is taken from the 50% point of the CLK falling edge at the DAC's CLK
+pin, so the clock buffer, its wire and the latch drivers' own delay are inside
+every delay that the model uses. If the DAC top's clock distribution changes,
+the deck follows it with no edit.
+
+Units 1 to 15 sit on OUTP from the first edge, and units 16 to 31 and every
+binary cell on OUTN. OUTP then steps between 480 and 512 uA for unit 0, so that
 both outputs and the switch drains sit at mid-scale, where the major carry
 toggles.
 
-=========  ====================================================
-Time       Event
-=========  ====================================================
-0 to 4 ns  RST_N low through the operating point, unit 0 on OUTN
-10 ns      first CLK rising edge, D rises
-20 ns      CLK falling, unit 0 turns on
-50 ns      CLK rising, D falls
-60 ns      CLK falling, unit 0 turns off
-100 ns     end of the record
-=========  ====================================================
+================  ===============================================================
+CLK falling edge  Event
+================  ===============================================================
+before 4 ns       RST_N low through the operating point, every cell on OUTN
+20 ns             units 1 to 15 turn on
+40, 60 ns         bit 0 turns on, then off
+80, 100 ns        bit 1 turns on, then off
+120, 140 ns       bit 2 turns on, then off
+160, 180 ns       bit 3 turns on, then off
+200, 220 ns       bit 4 turns on, then off
+240, 260 ns       unit 0 turns on, then off
+280 ns            every cell toggles: units 1 to 15 turn off, all others turn on
+300 ns            every cell toggles back
+305 ns            end of the record
+================  ===============================================================
 
 The deck writes ``cell_step.txt`` in the run folder with i(VSENSEP),
-i(VSENSEN) and v(clk) at every time point. It integrates with trapezoids at
-reltol=1e-4, KLU and a step limit of 50 ps, which is a fifth of the output time
-constant, so that the fit below has its points. These settings were compared
-at tt by running ngspice on the deck that signoff wrote, with only the
-``option`` and ``tran`` lines changed (KLU in every row but one):
+i(VSENSEN), v(clk) and the GP and GN gate voltages of every switch pair at
+every time point. It integrates with trapezoids at reltol=1e-4 and KLU, with
+chgtol=1e-13 and a step limit of 2 ns. Each CLK edge moves the internal nodes
+of 37 latch drivers, and with the default chgtol those small charges set the
+step through every edge. The deck also sets rshunt=1e12, 1 Tohm from every
+node to ground (3 pA at most), because the operating point of mismatch sample
+7 met a singular matrix and failed gmin and source stepping without it. At tt
+without mismatch the transient took the same 1108 time points and 5644
+iterations with and without it. The settings were compared at tt on the deck that
+signoff wrote for mismatch sample 1, with only the ``option`` and ``tran``
+lines changed, one ngspice at a time on 23 December 2026:
 
-==========================================  ========  ============================================
-Settings                                    CPU time  Result against the reference
-==========================================  ========  ============================================
-trap, reltol=1e-5, 10 ps (reference)        91 s      the figures that the other rows are held to
-trap, reltol=1e-4, 20 ps                    49 s      glitch within 0.06 fC
-trap, reltol=1e-4, 50 ps, KLU (chosen)      22 s      glitch within 0.14 fC, delay within 4 ps,
-                                                      tau within 2.4 ps
-trap, reltol=1e-4, 50 ps, SPARSE            23 s      the same figures as with KLU
-gear, reltol=1e-4, 50 ps                    21 s      glitch 0.26 to 0.30 fC lower
-trap, reltol=1e-3, 50 ps                    17 s      OUTP 1.8 uA off its level, the reader fails
-trap, reltol=1e-4, 0.2 ns                   10 s      3 points on the tail, the reader fails
-==========================================  ========  ============================================
+=============================================  ========  =============================================
+Step limit and tolerances                      CPU time  Result against the reference
+=============================================  ========  =============================================
+20 ps, default chgtol (reference)              407 s     the figures that the other rows are held to
+2 ns, chgtol=3e-14                             88 s      residue within 0.02 fC, pair timing within
+                                                         1.6 ps rms, binary charges within 0.06 fC
+2 ns, chgtol=5e-14                             82 s      residue within 0.05 fC, pair timing within
+                                                         0.9 ps rms, binary charges within 0.08 fC
+2 ns, chgtol=1e-13 (chosen)                    67 s      residue within 0.01 fC, pair timing within
+                                                         1.9 ps rms, binary charges within 0.12 fC
+2 ns, chgtol=3e-14, vntol=1e-5                 89 s      the same figures as chgtol=3e-14 alone
+2 ns, chgtol=3e-14, abstol=1e-11               82 s      the same figures as chgtol=3e-14 alone
+=============================================  ========  =============================================
 
-Most of the 0.14 fC comes from the 6 ps that delay and time constant add at
-turn-off, which the linear part multiplies by the unit current. Spread over a
-period, 0.14 fC is 7 nA.
+The first row is held as the reference, since reltol=1e-5 failed the
+operating point of that sample. Pair timing is each pair's turn-off less
+turn-on crossing, taken from unit 0's, which spreads by 7.8 ps sigma over the
+pairs in that sample. The chosen settings read unit 0's delays 8 and 15 ps
+later than the reference and its charges up to 0.17 fC larger, which moves the
+turn-on and turn-off together and so delays the whole output without
+distorting it.
 
 Terms
 -----
 
-Each transition is timed from the 50% point of the CLK falling edge that
-moves the switch (:math:`t_e`). The settled levels are means over 1 ns that
-ends 0.2 ns before the next switching edge, as in the DAC benches. The on
-level of OUTP is read before the turn-off edge, and the off level at the end
-of the record, two periods after that edge. The unit step is
-:math:`a = I_{on} - I_{off}` on OUTP.
+The settled levels are means over 1 ns that ends 0.2 ns before the next CLK
+falling edge, as in the DAC benches. For a cell turned on at edge
+:math:`t_e`, the level before it is read before :math:`t_e`, the on level
+before :math:`t_e + T` and the off level before :math:`t_e + 2T`, with
+:math:`T` the 20 ns period. The step of the cell is :math:`a = I_{on} -
+I_{off}` on OUTP.
 
-The delay is the time from :math:`t_e` to the last crossing of the step's 50%
-level within one period, taken by linear interpolation between time points.
-The last crossing is used because the gate feedthrough can swing the current
-past its 50% level before the step.
-
-The time constant is fitted to the step after its 50% point as a single pole.
-With the remaining error :math:`e(t) = (I_{final} - i(t))/(I_{final} -
-I_{start})`, a straight line is fitted to :math:`\ln |e|` by least squares
-over one of two spans:
-
-- when the step overshoots by 1% or more, from half the overshoot peak down
-  to 0.5% of the step;
-- otherwise from the 50% point down to 5% of the step.
-
-:math:`\tau` is minus the inverse of the slope, and a span of fewer than four
-points fails the bench. The floor of 0.5% (0.16 uA) keeps the fit above the
-simulator's tolerance on the 512 uA branch. The approach without overshoot
-stops at 5%, because an undershoot under 1% bends its log well before 0.5%.
-At tt the turn-off undershoots by 0.16%, and a fit down to 0.5% gave 0.193 ns
-against 0.222 ns down to 5%.
-
-The charge of a toggle is taken over one period from :math:`t_e`, on OUTP and
-on OUTN alike:
+The charge of a toggle is taken over one period from its edge, on OUTP and on
+OUTN alike:
 
 .. math::
 
    Q_{on} = \int_{t_e}^{t_e + T} \left( i(t) - I_{on} \right) dt, \qquad
-   Q_{off} = \int_{t_e}^{t_e + T} \left( i(t) - I_{off} \right) dt
+   Q_{off} = \int_{t_e + T}^{t_e + 2T} \left( i(t) - I_{off} \right) dt
 
-The glitch is the charge less its linear part, that of a single pole of
-:math:`\tau` that reaches 50% at the measured delay. Such a pole starts
-:math:`\tau \ln 2` before its 50% point, so its charge deficit is the cell
-current times :math:`t_d + \tau (1 - \ln 2)`:
+Unit 0's delays :math:`t_{d,rise}` and :math:`t_{d,fall}` run from the edge to
+the last crossing of the step's 50% level within one period, taken by linear
+interpolation between time points. The last crossing is used because the gate
+feedthrough can swing the current past its 50% level before the step. The
+glitch is the charge that a step at that delay leaves unexplained:
 
 .. math::
 
-   G_{on} = Q_{on} + a \left( t_{d,rise} + \tau_{rise} (1 - \ln 2) \right), \qquad
-   G_{off} = Q_{off} - a \left( t_{d,fall} + \tau_{fall} (1 - \ln 2) \right)
+   G_{on} = Q_{on} + a \, t_{d,rise}, \qquad G_{off} = Q_{off} - a \, t_{d,fall}
 
-An exact single pole therefore reads no glitch, and what the glitch holds is
-the charge of the switch pair that does not scale with the cell's current.
-The model scales the linear part of a binary cell by its current and gives it
-the unit's glitch.
+The gate crossing of a pair is the time after the edge at which GP - GN
+changes sign, rising at a turn-on and falling at a turn-off, interpolated
+between time points. The pairs are timed at 280 and 300 ns, where every pair
+turns on at one edge and off at the other, and where the outputs stay near
+mid-scale. The model gives pair :math:`k` the delays
+
+.. math::
+
+   t_{on,k} = t_{d,rise} + c_{on,k} - c_{on,0}, \qquad
+   t_{off,k} = t_{d,fall} + c_{off,k} - c_{off,0}
+
+with :math:`c` the crossing times at those edges, so each pair carries the
+timing of its own latch driver, gate wires and switches under the run's
+mismatch draw, and unit 0's current step stays the shape of every unit's. A
+unit toggled in the model adds :math:`G - I_k t_k` to OUTP, with :math:`I_k`
+its current. A binary cell's glitch is its own step's charge less its current
+times its own delay, :math:`G_{on,b} = Q_{on,b} + a_b t_{on,b}`, so the model
+gives it back the charge that it was measured with. OUTN is treated alike with
+the opposite sign of the delayed current.
 
 The bench fails, with ``error:`` on stderr and exit code 1, when the record is
-missing or has a line that can't be read, when a value is not a number, when
-OUTP steps by more than 25% away from 32 uA or with the wrong sign, when OUTN
-does not step by the same current within 2%, when the levels with unit 0 off
-differ by more than 0.1 uA before and after the pulse, when an output is more
-than 1.023 uA from its final level one period after its edge, or when the tail
-has too few points for a fit. The reader is tested on synthetic records in
-``tests/test_response.py``. A delayed single pole of 0.25 ns reads back its
-time constant within 1%, its delay within 2 ps, and glitch pulses of -4 to
-+5 fC within 0.05 fC.
+missing, has a line that can't be read, lacks a column or holds a value that
+is not a number, when a CLK falling edge is not found within 2 ns of its
+nominal time, when a step on OUTP is more than 25% from the cell's nominal
+current (32 uA for unit 0, 2^b uA for bit b) or has the wrong sign, when OUTN
+does not step by the same current within 2% or 0.05 uA, when an output is more
+than 1.023 uA from its final level half a period after its edge, when the
+levels with the cell off differ by more than 0.1 uA before and after its
+pulse, when unit 0's step has no 50% crossing, or when a pair's gates do not cross
+exactly once within 3 ns of each of the two toggles, once each way. The reader
+is tested on synthetic records in ``tests/test_response.py``. A delayed single
+pole of 0.25 ns reads back its delay within 2 ps and its charges within 0.05
+fC, glitch pulses of -4 to +5 fC on unit 0 and on a binary cell read back
+within 0.05 fC, and gate crossings read back within 0.2 ps for every pair,
+whichever of the two edges turns it on.
 
 Results
 -------
 
 The figures below come from ``python3 -m maitrim.response`` run by ``signoff
-sim`` at tt, slow and fast on 22 December 2026, with a working configuration
-that held the library, cell and spice sections of ``signoff/maitrim.toml`` and
-this one command bench, so the cell array is its extracted layout and the other
-blocks are schematic transistors. In ``signoff/maitrim.toml`` the deck runs
-inside the spectrum bench, which prints the same terms for every sample. One
-ngspice ran at a time, and each run took 21 to 23 s in all.
+sim`` at tt, slow and fast on 23 December 2026, without mismatch, from a
+working copy of ``signoff/maitrim.toml`` that held this command bench with the
+cells of the DAC top (the spectrum bench's cells and sg13g2_buf_4 and
+sg13g2_buf_16). The cell array is its extracted layout and the other blocks are
+schematic transistors. One ngspice ran at a time.
 
-=====================  =========  =========  =========
-Figure                 tt         slow       fast
-=====================  =========  =========  =========
-unit_step_ua           32.011     32.052     31.967
-OUTP off, uA           480.152    480.775    479.473
-delay_rise_ns          0.919      1.183      0.815
-delay_fall_ns          1.152      1.389      1.083
-settle_tau_rise_ns     0.279      0.264      0.258
-settle_tau_fall_ns     0.222      0.261      0.194
-Q on, OUTP, fC         -33.91     -42.76     -30.06
-Q off, OUTP, fC        +33.45     +42.13     +29.72
-Q on, OUTN, fC         +34.01     +42.85     +30.20
-Q off, OUTN, fC        -33.53     -42.22     -29.76
-glitch_on_fc           -1.76      -2.24      -1.50
-glitch_off_fc          -5.60      -4.95      -6.82
-ngspice CPU time       18.5 s     17.6 s     17.4 s
-=====================  =========  =========  =========
+=====================================  =========  =========  =========
+Figure                                 tt         slow       fast
+=====================================  =========  =========  =========
+unit_step_ua                           32.013     32.055     31.967
+OUTP off, uA                           480.163    480.788    479.478
+delay_rise_ns                          1.072      1.417      0.933
+delay_fall_ns                          1.318      1.635      1.211
+unit 0's gate crossing, on/off, ns     0.758/     1.088/     0.633/
+                                       0.750      1.069      0.622
+Q on/off, OUTP, fC                     -38.64/    -49.98/    -33.66/
+                                       +38.17     +49.37     +33.30
+residue_fc                             -0.474     -0.609     -0.359
+glitch_on_fc                           -4.32      -4.57      -3.83
+glitch_off_fc                          -4.02      -3.02      -5.40
+bit 0, Q on/off, OUTP, fC              -7.70/     -7.32/     -8.24/
+                                       +7.86      +7.50      +8.37
+bit 4, Q on/off, OUTP, fC              -21.05/    -26.31/    -18.92/
+                                       +20.92     +26.10     +18.81
+crossing_sigma_ps                      1.90       1.20       0.15
+ngspice CPU time                       65.0 s     67.7 s     75.5 s
+=====================================  =========  =========  =========
 
-At turn-on, the rising GP0 first pushes the OUTP current down by 18 uA
-at tt (14 uA at slow, 22 uA at fast), and the output then overshoots by 8.9%
-(3.1% at slow, 17.4% at fast). At turn-off, the rising GN0 makes the same dip
-of 14 uA on OUTN, while OUTP falls, recovers part of the way and then settles
-with an undershoot of 0.16% (none at slow, 0.9% at fast). One period after
-each edge both outputs are within 1 nA of their final levels, and the levels
-with unit 0 off agree within 3.3 nA before and after the pulse.
+These runs were made before rshunt was set. The deck's CPU time depends on
+the load of the machine: the tt run took 84 to 93 s, with and without rshunt,
+while other runs held the load average near 3.
+
+Against the deck that clocked one latch driver straight from a buf_2, every
+delay is about 150 ps longer at tt, which is the DAC top's clock buffer with
+its wire and the load of 37 latch drivers. Without mismatch the pairs' gate
+timing (crossing_sigma_ps, the spread of turn-off less turn-on over the pairs)
+spreads by 0.15 to 1.9 ps, which is the layout's differences between the gate
+loads together with the simulator's own scatter at these settings.
+
+A binary cell's charges are mostly the gate feedthrough of its switch pair,
+about 7.7 fC on OUTP at tt whatever its current, negative at turn-on and
+positive at turn-off. The same feedthrough is inside every unit's charges,
+where it moves with the count of units, but the binary cells' does not follow
+their weights.
+
+The spectrum bench prints the same terms for every sample. In the two samples
+of the run given in Behavioural model, Results, the pairs' turn-off less
+turn-on spread by 7.5 and 10.2 ps sigma, and unit 0's residue was -0.35 and
+-1.09 fC.
+
+The deck was also run once by hand under the draw of mismatch sample 1, with
+unit 20 stepped alone at 320 ns and unit 7 stepped off and on alone at 360 and
+380 ns. The residues that they gave are set against the two ways of timing
+them:
+
+=================================  ===========  ===========
+Residue on OUTP, fC                Unit 20      Unit 7
+=================================  ===========  ===========
+Stepped alone                      -0.546       -0.515
+Unit 0's step, own gate timing     -0.434       -0.551
+Unit 0's step, unit 0's timing     -0.345       -0.342
+=================================  ===========  ===========
+
+A bench builds the switching term from this deck with
+``model.Switching.from_response(response.run_step(env))``.
 
 Approximations
 --------------
 
-- The response is not a single pole. The overshoot tails at turn-on decay
-  with 0.25 to 0.29 ns, while the turn-off approach at tt and fast speeds up
-  from 0.25 to 0.32 ns after its 50% point to 0.15 ns near its undershoot.
-  The fitted time constant is a compromise over its span, and the glitch
-  takes whatever the linear part misses, so the charge of each toggle is kept
-  in full.
-- The charge is cut off one period after the edge. The record is within 1 nA
-  of its final level there, so the dropped tail is far below 0.01 fC.
-- Only unit 0 is simulated, in one code state and without mismatch. The other
-  units sit elsewhere in the array, with their own extracted S nets and
-  output wiring.
-- The binary cells are not simulated. The model scales the delayed share of
-  their charge from the unit's by their current and gives each pair the
-  unit's glitch.
-- The other switch gates are held by ideal sources, so the supply and
-  coupling disturbance of 36 latch drivers that hold their state at the same
-  edge is not in the record.
-- The delay runs from the clock at the driver's CLK input. In the DAC the
-  clock reaches the drivers through a sg13g2_buf_16 and 100 fF of wire, which
-  shifts every edge alike.
-- OUTN is given as total charge only, with no fit of its own.
+- Each unit's step has unit 0's shape, moved by its own gate timing and scaled
+  by its own current. The other units sit elsewhere in the array, with their
+  own extracted S nets and output wiring, which enter only through the gate
+  crossing times.
+- Unit 0 and the binary cells are stepped in one code state, at mid-scale.
+- The gates are timed while every cell toggles at once. Unit 0's own
+  crossings, taken at its lone step, differ from those by under 2 ps at tt.
+- The charge is cut off one period after the edge. The record is within
+  about 2 nA of its final level there, so the dropped tail is under 0.01 fC.
+- The mismatch deck and this deck are separate runs, so they get separate
+  mismatch draws. A cell's current in the model comes from the mismatch deck
+  and its timing from this one.
+- OUTN is given as total charge only, with no delay of its own.

@@ -357,42 +357,96 @@ def gm_over_id(low, high):
 
 # Switching
 
+CELLS = UNITS + BINARY_BITS
+SWITCHING_TERMS = ("late_on_s", "late_off_s", "glitch_on_p_c", "glitch_off_p_c", "glitch_on_n_c", "glitch_off_n_c")
+
+
 @dataclass
 class Switching:
-    """Charge that one toggled cell adds to its clock period, against an instant step.
+    """Charge that each toggled cell adds to its clock period, against an instant step at the CLK edge.
 
-    A cell turned onto OUTP delivers its current late, by the start of a single pole that reaches
-    50% at the measured delay plus its time constant, so OUTP misses current times that time and
-    OUTN keeps it as long. The glitch charges of the switch pair come on top, the same for every
-    pair, while the delayed share scales with the cell's current.
+    Each term holds one value a switch pair, the units first and then the binary cells, bit 0 first,
+    and a single value stands for every pair. A cell turned onto OUTP delivers its current late, by
+    the time from the CLK falling edge at the DAC's pin to its step's 50% point, so OUTP misses the
+    cell's current times that time and OUTN keeps it as long. The glitch charges of the switch pair
+    come on top and do not scale with the cell's current.
     """
 
-    late_on_s: float
-    late_off_s: float
-    glitch_on_p_c: float
-    glitch_off_p_c: float
-    glitch_on_n_c: float
-    glitch_off_n_c: float
+    late_on_s: np.ndarray
+    late_off_s: np.ndarray
+    glitch_on_p_c: np.ndarray
+    glitch_off_p_c: np.ndarray
+    glitch_on_n_c: np.ndarray
+    glitch_off_n_c: np.ndarray
+    group: tuple = (0.0, 0.0, 0.0, 0.0)
+    group_units: int = 8
+    unit_a: float = 32e-6
 
     def __post_init__(self):
-        values = [self.late_on_s, self.late_off_s, self.glitch_on_p_c, self.glitch_off_p_c,
-                  self.glitch_on_n_c, self.glitch_off_n_c]
-        if not all(math.isfinite(value) for value in values):
-            raise ModelError("a switching term is not a number")
-        if not (0 <= self.late_on_s < PERIOD_S and 0 <= self.late_off_s < PERIOD_S):
-            raise ModelError(f"a cell settles {self.late_on_s * 1e9:.2f} and {self.late_off_s * 1e9:.2f} ns late, "
-                             f"outside one clock period")
+        for name in SWITCHING_TERMS:
+            values = np.asarray(getattr(self, name), float)
+            if values.ndim == 0:
+                values = np.full(CELLS, float(values))
+            if values.shape != (CELLS,):
+                raise ModelError(f"{name} holds {values.size} values, where the array has {CELLS} switch pairs")
+            if not np.all(np.isfinite(values)):
+                raise ModelError(f"a switching term ({name}) is not a number")
+            setattr(self, name, values)
+        self.group = tuple(float(value) for value in self.group)
+        if len(self.group) != 4 or not all(math.isfinite(value) for value in self.group):
+            raise ModelError(f"the group step's excess charges {self.group} are not four numbers")
+        if not (self.group_units > 1 and self.unit_a > 0):
+            raise ModelError(f"a group step of {self.group_units} units of {self.unit_a:.3e} A can't scale")
+        for name in ("late_on_s", "late_off_s"):
+            late = getattr(self, name)
+            if np.any(late < 0) or np.any(late >= PERIOD_S):
+                pair = int(np.argmax((late < 0) | (late >= PERIOD_S)))
+                raise ModelError(f"pair {pair} settles {late[pair] * 1e9:.3f} ns late ({name}), outside one "
+                                 f"clock period")
 
     @classmethod
-    def from_response(cls, response):
-        """Terms from one unit's step through its latch driver."""
-        from maitrim.response import late_time
-        late_on = late_time(response.delay_rise_s, response.tau_rise_s)
-        late_off = late_time(response.delay_fall_s, response.tau_fall_s)
-        unit = response.unit_a
-        return cls(late_on, late_off,
-                   response.charge_on_c + unit * late_on, response.charge_off_c - unit * late_off,
-                   response.charge_on_n_c - unit * late_on, response.charge_off_n_c + unit * late_off)
+    def from_response(cls, step):
+        """Terms from the cell step deck.
+
+        Each pair's delay is unit 0's, moved by the time between its own gate crossing and unit 0's
+        at the same edge. The units take unit 0's glitch, and each binary cell its own, which is its
+        measured charge less its current times its own delay.
+        """
+        unit = step.unit
+        if len(step.binary) != BINARY_BITS:
+            raise ModelError(f"{len(step.binary)} binary steps, where the array has {BINARY_BITS} binary cells")
+        for name in ("crossing_on_s", "crossing_off_s"):
+            if np.shape(getattr(step, name)) != (CELLS,):
+                raise ModelError(f"{name} holds {np.size(getattr(step, name))} times, where the array has "
+                                 f"{CELLS} switch pairs")
+        offset_on = step.crossing_on_s - step.crossing_on_s[0]
+        offset_off = step.crossing_off_s - step.crossing_off_s[0]
+        late_on = unit.delay_rise_s + offset_on
+        late_off = unit.delay_fall_s + offset_off
+
+        # Take the glitch of the units from unit 0, of each binary cell from its own step
+        currents = np.concatenate([np.full(UNITS, unit.unit_a), [cell.unit_a for cell in step.binary]])
+        charges = {name: np.concatenate([np.full(UNITS, getattr(unit, name)),
+                                         [getattr(cell, name) for cell in step.binary]])
+                   for name in ("charge_on_c", "charge_off_c", "charge_on_n_c", "charge_off_n_c")}
+        own_on = currents * np.concatenate([np.full(UNITS, late_on[0]), late_on[UNITS:]])
+        own_off = currents * np.concatenate([np.full(UNITS, late_off[0]), late_off[UNITS:]])
+        glitches = (charges["charge_on_c"] + own_on, charges["charge_off_c"] - own_off,
+                    charges["charge_on_n_c"] - own_on, charges["charge_off_n_c"] + own_off)
+        if step.group is None:
+            return cls(late_on, late_off, *glitches)
+
+        # Take what the group step moves beyond its units' own charges, each pair at its own delay
+        from maitrim.response import GROUP_UNITS
+        members = slice(16, 16 + GROUP_UNITS)
+        own = (np.sum(glitches[0][members] - unit.unit_a * late_on[members]),
+               np.sum(glitches[1][members] + unit.unit_a * late_off[members]),
+               np.sum(glitches[2][members] + unit.unit_a * late_on[members]),
+               np.sum(glitches[3][members] - unit.unit_a * late_off[members]))
+        measured = (step.group.charge_on_c, step.group.charge_off_c, step.group.charge_on_n_c,
+                    step.group.charge_off_n_c)
+        excess = tuple(whole - parts for whole, parts in zip(measured, own))
+        return cls(late_on, late_off, *glitches, group=excess, group_units=GROUP_UNITS, unit_a=unit.unit_a)
 
 
 def switching_currents(switching, unit_currents, binary_currents, units_on, binary_on):
@@ -404,14 +458,22 @@ def switching_currents(switching, unit_currents, binary_currents, units_on, bina
 
     # Compare each period's selection with the one before, the last standing before the first
     before = np.roll(cells_on, 1, axis=0)
-    turned_on = cells_on & ~before
-    turned_off = before & ~cells_on
+    turned_on = (cells_on & ~before).astype(float)
+    turned_off = (before & ~cells_on).astype(float)
 
-    # Delayed current of the toggled cells, then the glitch of each toggled pair
-    late = (turned_off @ currents) * switching.late_off_s - (turned_on @ currents) * switching.late_on_s
-    count_on, count_off = turned_on.sum(axis=1), turned_off.sum(axis=1)
-    outp = late + count_on * switching.glitch_on_p_c + count_off * switching.glitch_off_p_c
-    outn = -late + count_on * switching.glitch_on_n_c + count_off * switching.glitch_off_n_c
+    # Delayed current of each toggled cell, then the glitch of its pair
+    late = turned_off @ (currents * switching.late_off_s) - turned_on @ (currents * switching.late_on_s)
+    outp = late + turned_on @ switching.glitch_on_p_c + turned_off @ switching.glitch_off_p_c
+    outn = -late + turned_on @ switching.glitch_on_n_c + turned_off @ switching.glitch_off_n_c
+
+    # Add the step's collective charge, none for one unit and the group step's excess at its size
+    # The group step's excess is taken to grow with the square of the net step, which is the
+    # form that the full DAC's error beyond the single-cell charges shows on a full-scale tone.
+    size = (turned_on @ currents - turned_off @ currents) / switching.unit_a
+    share = (size ** 2 - np.abs(size)) / (switching.group_units ** 2 - switching.group_units)
+    on_p, off_p, on_n, off_n = switching.group
+    outp = outp + share * np.where(size > 0, on_p, off_p)
+    outn = outn + share * np.where(size > 0, on_n, off_n)
     return outp / PERIOD_S, outn / PERIOD_S
 
 

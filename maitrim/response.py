@@ -1,27 +1,33 @@
 """Cell step response"""
 
 import math
-import resource
+import re
 import sys
-import time
 from dataclasses import dataclass
 
 import numpy as np
 
-from maitrim import measure
+from maitrim import blocks, measure
 from maitrim.measure import MeasureError
-from maitrim.model import ModelError
-from maitrim.ngspice import ROOT, SimulationError, deck_body, environment, run
+from maitrim.model import BINARY_BITS, CELLS, UNITS, ModelError
+from maitrim.ngspice import ROOT, SimulationError, environment
 
 DECK = ROOT / "benches/cell_step.sp"
 RECORD = "cell_step.txt"
 OUTP, OUTN, CLOCK = "i(vsensep)", "i(vsensen)", "v(clk)"
-
-# Unit 0 turns on at the CLK falling edge near 20 ns and off at the one near 60 ns
 PERIOD = 20e-9
-ON_EDGE = 20e-9
-OFF_EDGE = 60e-9
 EDGE_SEARCH = 2e-9
+
+# CLK falling edges of the deck at which cells toggle
+BINARY_EDGES = tuple(40e-9 + 40e-9 * bit for bit in range(BINARY_BITS))
+UNIT_EDGE = 240e-9
+TOGGLE_EDGE = 280e-9
+RETURN_EDGE = 300e-9
+GROUP_EDGE = 320e-9
+GROUP_UNITS = 8
+
+# Each gate pair crosses within this time of its edge
+CROSSING_WINDOW = 3e-9
 
 # Settled levels are means over 1 ns that ends 0.2 ns before the next edge, as in the DAC benches
 LEVEL_WINDOW = 1e-9
@@ -29,42 +35,62 @@ LEVEL_GUARD = 0.2e-9
 
 # Checks
 UNIT_NOMINAL_A = 32e-6
-UNIT_RANGE = 0.25
+STEP_RANGE = 0.25
 SETTLE_BAND_A = 1.023e-6
 REPEAT_TOLERANCE_A = 0.1e-6
 BALANCE_TOLERANCE = 0.02
+BALANCE_FLOOR_A = 0.05e-6
 
-# Single-pole fit on the settling tail, down to this share of the step
-FIT_FLOOR = 0.005
-FIT_POINTS = 4
 
-# An approach without overshoot is fitted down to 5% only, because an overshoot or
-# undershoot under 1% bends its log well before the 0.5% floor
-APPROACH_FLOOR = 0.05
+def gate_columns():
+    """Record columns of every switch pair's gates, units first, then the binary cells from bit 0."""
+    names = [str(unit) for unit in range(UNITS)] + [f"b{bit}" for bit in range(BINARY_BITS)]
+    return [(f"v(xdac.gp{name})", f"v(xdac.gn{name})") for name in names]
 
 
 @dataclass
-class Response:
-    """Step of unit 0 through its latch driver; currents in A, times in s, charges in C."""
+class Step:
+    """One cell switched onto OUTP and back; currents in A, charges in C, times in s."""
 
     unit_a: float
     outp_off_a: float
     outp_on_a: float
-    delay_rise_s: float
-    delay_fall_s: float
-    tau_rise_s: float
-    tau_fall_s: float
     charge_on_c: float
     charge_off_c: float
     charge_on_n_c: float
     charge_off_n_c: float
+
+    @property
+    def residue_c(self):
+        """What is left on OUTP after one turn-on and one turn-off."""
+        return self.charge_on_c + self.charge_off_c
+
+
+@dataclass
+class Response(Step):
+    """Unit 0's step, with the delay of its OUTP current and the glitch beyond a step at that delay."""
+
+    delay_rise_s: float
+    delay_fall_s: float
     glitch_on_c: float
     glitch_off_c: float
 
 
-def late_time(delay, tau):
-    """Charge deficit of a single-pole step over its current: its start, tau ln 2 before 50%, plus tau."""
-    return delay + tau * (1 - math.log(2))
+@dataclass
+class CellStep:
+    """Everything that the cell step deck gives the model.
+
+    The crossing times of every switch pair's gates are taken at the edges where every cell
+    toggles, after the CLK edge at the DAC's pin, units first and then the binary cells from bit 0.
+    """
+
+    unit: Response
+    binary: list
+    crossing_on_s: np.ndarray
+    crossing_off_s: np.ndarray
+    unit_crossing_on_s: float
+    unit_crossing_off_s: float
+    group: Step = None
 
 
 def falling_edge(time_s, clock, near):
@@ -90,14 +116,18 @@ def integral(time_s, value, start, stop):
 
 
 def level(time_s, value, end):
-    return measure.settled_value(time_s, value, end - LEVEL_GUARD, LEVEL_WINDOW)
+    try:
+        return measure.settled_value(time_s, value, end - LEVEL_GUARD, LEVEL_WINDOW)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
-def step_timing(time_s, current, edge, start, final, name):
-    """Delay to the 50% point and the single-pole time constant of one step."""
+def half_time(time_s, current, edge, start, final, name):
+    """Delay from the edge to the last crossing of the step's 50% level within one period.
+
+    The last crossing is taken because the gate feedthrough can swing the current past 50% first.
+    """
     remaining = (final - current) / (final - start)
-
-    # Find the last 50% crossing within one period of the edge
     window = np.nonzero((time_s >= edge) & (time_s <= edge + PERIOD))[0]
     crossed = np.nonzero((remaining[window[:-1]] > 0.5) & (remaining[window[1:]] <= 0.5))[0]
     if crossed.size == 0:
@@ -105,111 +135,119 @@ def step_timing(time_s, current, edge, start, final, name):
                          f"{edge * 1e9:.3f} ns")
     k = window[crossed[-1] + 1]
     fraction = (remaining[k - 1] - 0.5) / (remaining[k - 1] - remaining[k])
-    half_time = time_s[k - 1] + fraction * (time_s[k] - time_s[k - 1])
-    window = window[window >= k]
-
-    # Fit the tail of an overshoot, or else the approach from the 50% point
-    times, errors, peak = overshoot_tail(time_s, remaining, window)
-    if peak < 2 * FIT_FLOOR:
-        times, errors = approach(time_s, remaining, window, half_time)
-    if times.size < FIT_POINTS:
-        raise ModelError(f"{name}: {times.size} points on the settling tail, too few for a time constant")
-    slope = np.polyfit(times - half_time, np.log(errors), 1)[0]
-    if not slope < 0:
-        raise ModelError(f"{name}: the step does not decay after its 50% point")
-    return half_time - edge, -1 / slope
+    return time_s[k - 1] + fraction * (time_s[k] - time_s[k - 1]) - edge
 
 
-def overshoot_tail(time_s, remaining, window):
-    """Points from half the overshoot peak down to the floor, and the peak, 0 without an overshoot."""
-    overshoot = window[remaining[window] < 0]
-    if overshoot.size == 0:
-        return np.array([]), np.array([]), 0.0
-    tail = window[window >= overshoot[0]]
-    tail = tail[np.argmax(np.abs(remaining[tail])):]
-    peak = float(abs(remaining[tail[0]]))
-    tail = tail[: first_false(np.abs(remaining[tail]) >= FIT_FLOOR)]
-    tail = tail[np.abs(remaining[tail]) <= peak / 2]
-    return time_s[tail], np.abs(remaining[tail]), peak
+def gate_crossing(time_s, difference, edge, name):
+    """Time after the edge at which GP - GN changes sign, and +1 for a turn-on or -1 for a turn-off."""
+    if time_s[-1] < edge + CROSSING_WINDOW:
+        raise ModelError(f"{name}: the record ends at {time_s[-1] * 1e9:.3f} ns, before the gates cross")
+    window = np.nonzero((time_s >= edge) & (time_s <= edge + CROSSING_WINDOW))[0]
+    high = difference[window] > 0
+    changes = np.nonzero(high[:-1] != high[1:])[0]
+    if changes.size != 1:
+        raise ModelError(f"{name}: GP - GN changes sign {changes.size} times within "
+                         f"{CROSSING_WINDOW * 1e9:g} ns of the edge at {edge * 1e9:.3f} ns, where once is expected")
+    k = window[changes[0]]
+    fraction = difference[k] / (difference[k] - difference[k + 1])
+    return time_s[k] + fraction * (time_s[k + 1] - time_s[k]) - edge, 1 if high[-1] else -1
 
 
-def approach(time_s, remaining, window, half_time):
-    """Points from the 50% point down to 5% of the step."""
-    tail = window[: first_false(remaining[window] >= APPROACH_FLOOR)]
-    return np.concatenate(([half_time], time_s[tail])), np.concatenate(([0.5], remaining[tail]))
+def read_step(time_s, outp, outn, clock, on_near, nominal_a, name):
+    """Levels and charges of one cell turned on at the edge near a time and off one period later."""
+    on_edge = falling_edge(time_s, clock, on_near)
+    off_edge = falling_edge(time_s, clock, on_near + PERIOD)
+    end_edge = falling_edge(time_s, clock, on_near + 2 * PERIOD)
 
+    # Read the settled levels
+    before_p, before_n = level(time_s, outp, on_edge), level(time_s, outn, on_edge)
+    on_p, on_n = level(time_s, outp, off_edge), level(time_s, outn, off_edge)
+    off_p, off_n = level(time_s, outp, end_edge), level(time_s, outn, end_edge)
 
-def first_false(flags):
-    """Index of the first false flag, or the length when every flag is true."""
-    false = np.nonzero(~np.asarray(flags, bool))[0]
-    return int(false[0]) if false.size else len(flags)
+    # Check the step against the cell
+    step = on_p - off_p
+    if abs(step / nominal_a - 1) > STEP_RANGE:
+        raise ModelError(f"{name}: OUTP steps by {step * 1e6:.3f} uA, more than {STEP_RANGE:.0%} from "
+                         f"{nominal_a * 1e6:.0f} uA")
+    if abs((off_n - on_n) - step) > max(BALANCE_TOLERANCE * step, BALANCE_FLOOR_A):
+        raise ModelError(f"{name}: OUTN steps by {(on_n - off_n) * 1e6:.3f} uA against {step * 1e6:.3f} uA on OUTP")
+
+    # Check settling within half a period, then the levels with the cell off
+    for output, current, edge, final in (("OUTP on", outp, on_edge, on_p), ("OUTP off", outp, off_edge, off_p),
+                                         ("OUTN on", outn, on_edge, on_n), ("OUTN off", outn, off_edge, off_n)):
+        middle = level(time_s, current, edge + PERIOD / 2)
+        if abs(middle - final) > SETTLE_BAND_A:
+            raise ModelError(f"{name}, {output}: {abs(middle - final) * 1e6:.3f} uA from its final value half a "
+                             f"period after the edge, outside {SETTLE_BAND_A * 1e6:.3f} uA")
+    for output, first, last in (("OUTP", before_p, off_p), ("OUTN", before_n, off_n)):
+        if abs(first - last) > REPEAT_TOLERANCE_A:
+            raise ModelError(f"{name}: {output} reads {first * 1e6:.4f} uA before the step and {last * 1e6:.4f} uA "
+                             f"after it, with the cell off both times")
+
+    # Integrate the charge of each toggle over the period that it starts
+    charges = (integral(time_s, outp - on_p, on_edge, on_edge + PERIOD),
+               integral(time_s, outp - off_p, off_edge, off_edge + PERIOD),
+               integral(time_s, outn - on_n, on_edge, on_edge + PERIOD),
+               integral(time_s, outn - off_n, off_edge, off_edge + PERIOD))
+    return Step(step, off_p, on_p, *charges), (on_edge, off_edge)
 
 
 def read_response(path):
-    """Read the cell step record and derive the settling and glitch terms of unit 0."""
+    """Read the cell step record: unit 0's step, each binary cell's step and every pair's gate crossings."""
+    columns = gate_columns()
     try:
-        data = measure.read_columns(path, [OUTP, OUTN, CLOCK])
-        for name, values in data.items():
-            if not np.all(np.isfinite(values)):
-                raise ModelError(f"{path}: {name} holds a value that is not a number")
-        time_s, outp, outn = data["time"], data[OUTP], data[OUTN]
-        if time_s[-1] < OFF_EDGE + 2 * PERIOD - LEVEL_GUARD:
-            raise ModelError(f"{path}: the record ends at {time_s[-1] * 1e9:.3f} ns, before the last level")
-
-        # Locate the switching edges
-        on_edge = falling_edge(time_s, data[CLOCK], ON_EDGE)
-        off_edge = falling_edge(time_s, data[CLOCK], OFF_EDGE)
-
-        # Read the settled levels
-        before_p, before_n = level(time_s, outp, on_edge), level(time_s, outn, on_edge)
-        on_p, on_n = level(time_s, outp, off_edge), level(time_s, outn, off_edge)
-        end = off_edge + 2 * PERIOD
-        off_p, off_n = level(time_s, outp, end), level(time_s, outn, end)
+        data = measure.read_columns(path, [OUTP, OUTN, CLOCK] + [name for pair in columns for name in pair])
     except MeasureError as error:
         raise ModelError(str(error)) from None
+    for name, values in data.items():
+        if not np.all(np.isfinite(values)):
+            raise ModelError(f"{path}: {name} holds a value that is not a number")
+    time_s, outp, outn, clock = data["time"], data[OUTP], data[OUTN], data[CLOCK]
+    if time_s[-1] < GROUP_EDGE + 2 * PERIOD - LEVEL_GUARD:
+        raise ModelError(f"{path}: the record ends at {time_s[-1] * 1e9:.3f} ns, before the last level")
 
-    # Check the step against the unit
-    unit = on_p - off_p
-    if abs(unit / UNIT_NOMINAL_A - 1) > UNIT_RANGE:
-        raise ModelError(f"OUTP steps by {unit * 1e6:.3f} uA, more than {UNIT_RANGE:.0%} from "
-                         f"{UNIT_NOMINAL_A * 1e6:.0f} uA")
-    if abs((off_n - on_n) / unit - 1) > BALANCE_TOLERANCE:
-        raise ModelError(f"OUTN steps by {(on_n - off_n) * 1e6:.3f} uA against {unit * 1e6:.3f} uA on OUTP")
-    for name, first, last in (("OUTP", before_p, off_p), ("OUTN", before_n, off_n)):
-        if abs(first - last) > REPEAT_TOLERANCE_A:
-            raise ModelError(f"{name} reads {first * 1e6:.4f} uA before the step and {last * 1e6:.4f} uA "
-                             f"after it, with unit 0 off both times")
+    # Step unit 0, then time its current
+    step, (on_edge, off_edge) = read_step(time_s, outp, outn, clock, UNIT_EDGE, UNIT_NOMINAL_A, "unit 0")
+    delay_rise = half_time(time_s, outp, on_edge, step.outp_off_a, step.outp_on_a, "unit 0 turn-on")
+    delay_fall = half_time(time_s, outp, off_edge, step.outp_on_a, step.outp_off_a, "unit 0 turn-off")
+    unit = Response(**vars(step), delay_rise_s=delay_rise, delay_fall_s=delay_fall,
+                    glitch_on_c=step.charge_on_c + step.unit_a * delay_rise,
+                    glitch_off_c=step.charge_off_c - step.unit_a * delay_fall)
+    gates = data[columns[0][0]] - data[columns[0][1]]
+    (own_on, rising), (own_off, falling) = (gate_crossing(time_s, gates, on_edge, "unit 0 turn-on"),
+                                            gate_crossing(time_s, gates, off_edge, "unit 0 turn-off"))
+    if (rising, falling) != (1, -1):
+        raise ModelError("unit 0: its gates do not turn on and then off with its current")
 
-    # Check settling within one period
-    for name, current, edge, final in (("OUTP on", outp, on_edge, on_p), ("OUTP off", outp, off_edge, off_p),
-                                       ("OUTN on", outn, on_edge, on_n), ("OUTN off", outn, off_edge, off_n)):
-        try:
-            late = level(time_s, current, edge + PERIOD)
-        except MeasureError as error:
-            raise ModelError(str(error)) from None
-        if abs(late - final) > SETTLE_BAND_A:
-            raise ModelError(f"{name}: {abs(late - final) * 1e6:.3f} uA from its final value one period "
-                             f"after the edge, outside {SETTLE_BAND_A * 1e6:.3f} uA")
+    # Step each binary cell
+    binary = [read_step(time_s, outp, outn, clock, edge, UNIT_NOMINAL_A / 2 ** (BINARY_BITS - bit), f"bit {bit}")[0]
+              for bit, edge in enumerate(BINARY_EDGES)]
 
-    # Time the steps
-    delay_rise, tau_rise = step_timing(time_s, outp, on_edge, off_p, on_p, "OUTP turn-on")
-    delay_fall, tau_fall = step_timing(time_s, outp, off_edge, on_p, off_p, "OUTP turn-off")
+    # Time every pair's gates where all toggle and toggle back
+    edges = [falling_edge(time_s, clock, near) for near in (TOGGLE_EDGE, RETURN_EDGE)]
+    crossing_on, crossing_off = np.zeros(CELLS), np.zeros(CELLS)
+    for index, (positive, negative) in enumerate(columns):
+        name = f"unit {index}" if index < UNITS else f"bit {index - UNITS}"
+        found = [gate_crossing(time_s, data[positive] - data[negative], edge, name) for edge in edges]
+        if sorted(direction for _, direction in found) != [-1, 1]:
+            raise ModelError(f"{name}: its gates do not turn on at one of the edges near {TOGGLE_EDGE * 1e9:g} "
+                             f"and {RETURN_EDGE * 1e9:g} ns and off at the other")
+        for delay, direction in found:
+            if direction > 0:
+                crossing_on[index] = delay
+            else:
+                crossing_off[index] = delay
 
-    # Integrate the charge of each toggle
-    charge_on = integral(time_s, outp - on_p, on_edge, on_edge + PERIOD)
-    charge_off = integral(time_s, outp - off_p, off_edge, off_edge + PERIOD)
-    charge_on_n = integral(time_s, outn - on_n, on_edge, on_edge + PERIOD)
-    charge_off_n = integral(time_s, outn - off_n, off_edge, off_edge + PERIOD)
+    # Step units 16 to 23 together across mid-scale
+    group = read_step(time_s, outp, outn, clock, GROUP_EDGE, GROUP_UNITS * UNIT_NOMINAL_A, "units 16 to 23")[0]
 
-    # Take the linear part off, a single pole that reaches 50% at the delay
-    glitch_on = charge_on + unit * late_time(delay_rise, tau_rise)
-    glitch_off = charge_off - unit * late_time(delay_fall, tau_fall)
-
-    response = Response(unit, off_p, on_p, delay_rise, delay_fall, tau_rise, tau_fall,
-                        charge_on, charge_off, charge_on_n, charge_off_n, glitch_on, glitch_off)
-    if not all(math.isfinite(value) for value in vars(response).values()):
+    result = CellStep(unit, binary, crossing_on, crossing_off, own_on, own_off, group)
+    figures = [*vars(unit).values(), *(value for cell in binary + [group] for value in vars(cell).values()),
+               own_on, own_off]
+    if not (all(math.isfinite(value) for value in figures) and np.all(np.isfinite(crossing_on))
+            and np.all(np.isfinite(crossing_off))):
         raise ModelError(f"{path}: a step figure is not a number")
-    return response
+    return result
 
 
 def run_step(env):
@@ -217,10 +255,46 @@ def run_step(env):
     folder = env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / RECORD).unlink(missing_ok=True)
-    run("cell_step", "* Maitrim cell step", deck_body(DECK), env)
+    print("cell step deck: the DAC top at mid-scale, unit 0 and each binary cell stepped alone, then every cell "
+          "toggled and back, trim code 16", flush=True)
+    try:
+        blocks.timed_run("cell_step", "* Maitrim cell step", DECK, env)
+    except SimulationError as error:
+        # Name the kit cells that the bench's netlist lacks, which the DAC top instantiates
+        log = (folder / "cell_step.log").read_text(errors="replace") if (folder / "cell_step.log").is_file() else ""
+        missing = sorted(set(re.findall(r"unknown subckt:.*\s(\S+)\s*$", log, re.MULTILINE)))
+        if missing:
+            raise SimulationError(f"{error}; the netlist lacks {', '.join(missing)}, which the DAC top instantiates, "
+                                  f"so the bench must list it among its cells") from None
+        raise
     if not (folder / RECORD).is_file():
         raise SimulationError(f"{folder / RECORD}: ngspice left no record")
     return read_response(folder / RECORD)
+
+
+def report(step):
+    """Print the step of unit 0, the binary cells' charges and the spread of the pairs' timing."""
+    unit = step.unit
+    print(f"unit 0: OUTP {unit.outp_off_a * 1e6:.3f} uA off, {unit.outp_on_a * 1e6:.3f} uA on; current 50% "
+          f"{unit.delay_rise_s * 1e9:.4f} ns after CLK on, {unit.delay_fall_s * 1e9:.4f} ns off; gates cross "
+          f"{step.unit_crossing_on_s * 1e9:.4f} and {step.unit_crossing_off_s * 1e9:.4f} ns", flush=True)
+    print(f"unit 0: charge on OUTP {unit.charge_on_c * 1e15:+.3f} fC on, {unit.charge_off_c * 1e15:+.3f} fC off, "
+          f"residue {unit.residue_c * 1e15:+.3f} fC; on OUTN {unit.charge_on_n_c * 1e15:+.3f} and "
+          f"{unit.charge_off_n_c * 1e15:+.3f} fC", flush=True)
+    for bit, cell in enumerate(step.binary):
+        print(f"bit {bit}: step {cell.unit_a * 1e6:.4f} uA, charge on OUTP {cell.charge_on_c * 1e15:+.3f} fC on, "
+              f"{cell.charge_off_c * 1e15:+.3f} fC off; on OUTN {cell.charge_on_n_c * 1e15:+.3f} and "
+              f"{cell.charge_off_n_c * 1e15:+.3f} fC", flush=True)
+    spread = step.crossing_off_s - step.crossing_on_s
+    print(f"every pair toggled together: gates cross {np.min(step.crossing_on_s) * 1e9:.4f} to "
+          f"{np.max(step.crossing_on_s) * 1e9:.4f} ns after CLK on, {np.min(step.crossing_off_s) * 1e9:.4f} to "
+          f"{np.max(step.crossing_off_s) * 1e9:.4f} ns off; off less on {np.mean(spread) * 1e12:+.2f} ps, "
+          f"{np.std(spread, ddof=1) * 1e12:.2f} ps sigma over the pairs", flush=True)
+    if step.group is not None:
+        group = step.group
+        print(f"units 16 to 23 together: step {group.unit_a * 1e6:.3f} uA, charge on OUTP "
+              f"{group.charge_on_c * 1e15:+.3f} fC on, {group.charge_off_c * 1e15:+.3f} fC off; on OUTN "
+              f"{group.charge_on_n_c * 1e15:+.3f} and {group.charge_off_n_c * 1e15:+.3f} fC", flush=True)
 
 
 def main():
@@ -228,31 +302,20 @@ def main():
         env = environment()
 
         # Run the deck
-        print("cell step deck: unit 0 through its latch driver, units 1 to 15 on OUTP, trim code 16", flush=True)
-        before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
-        response = run_step(env)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        print(f"ngspice took {cpu:.1f} s of CPU, {time.monotonic() - start:.1f} s in all", flush=True)
-
-        # Report the step
-        print(f"OUTP {response.outp_off_a * 1e6:.3f} uA with unit 0 off, {response.outp_on_a * 1e6:.3f} uA on",
-              flush=True)
-        print(f"charge on OUTP {response.charge_on_c * 1e15:+.3f} fC at turn-on, "
-              f"{response.charge_off_c * 1e15:+.3f} fC at turn-off", flush=True)
-        print(f"charge on OUTN {response.charge_on_n_c * 1e15:+.3f} fC at turn-on, "
-              f"{response.charge_off_n_c * 1e15:+.3f} fC at turn-off", flush=True)
+        step = run_step(env)
+        report(step)
     except (ModelError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"settle_tau_rise_ns = {response.tau_rise_s * 1e9:.5g}")
-    print(f"settle_tau_fall_ns = {response.tau_fall_s * 1e9:.5g}")
-    print(f"delay_rise_ns = {response.delay_rise_s * 1e9:.5g}")
-    print(f"delay_fall_ns = {response.delay_fall_s * 1e9:.5g}")
-    print(f"glitch_on_fc = {response.glitch_on_c * 1e15:.5g}")
-    print(f"glitch_off_fc = {response.glitch_off_c * 1e15:.5g}")
-    print(f"unit_step_ua = {response.unit_a * 1e6:.5g}")
+    unit = step.unit
+    print(f"delay_rise_ns = {unit.delay_rise_s * 1e9:.5g}")
+    print(f"delay_fall_ns = {unit.delay_fall_s * 1e9:.5g}")
+    print(f"glitch_on_fc = {unit.glitch_on_c * 1e15:.5g}")
+    print(f"glitch_off_fc = {unit.glitch_off_c * 1e15:.5g}")
+    print(f"residue_fc = {unit.residue_c * 1e15:.5g}")
+    print(f"unit_step_ua = {unit.unit_a * 1e6:.5g}")
+    print(f"crossing_sigma_ps = {np.std(step.crossing_off_s - step.crossing_on_s, ddof=1) * 1e12:.4g}")
     return 0
 
 

@@ -88,9 +88,17 @@ def main():
         dac = model.Dac(cells, curve, points[model.ALL_OFF]["outp"])
         switching = model.Switching.from_response(step)
         noise_rms = noise_estimate.model_rms_a()
-        print(f"switching: late by {switching.late_on_s * 1e9:.3f} ns on and {switching.late_off_s * 1e9:.3f} ns off, "
-              f"glitch {switching.glitch_on_p_c * 1e15:+.2f} and {switching.glitch_off_p_c * 1e15:+.2f} fC on OUTP "
-              f"per pair", flush=True)
+        response.report(step)
+        print(f"switching: units late by {np.min(switching.late_on_s[:model.UNITS]) * 1e9:.4f} to "
+              f"{np.max(switching.late_on_s[:model.UNITS]) * 1e9:.4f} ns on and "
+              f"{np.min(switching.late_off_s[:model.UNITS]) * 1e9:.4f} to "
+              f"{np.max(switching.late_off_s[:model.UNITS]) * 1e9:.4f} ns off, unit glitch "
+              f"{switching.glitch_on_p_c[0] * 1e15:+.3f} and {switching.glitch_off_p_c[0] * 1e15:+.3f} fC on OUTP",
+              flush=True)
+        print("switching: binary glitch on OUTP " + ", ".join(
+            f"bit {bit} {switching.glitch_on_p_c[model.UNITS + bit] * 1e15:+.3f}/"
+            f"{switching.glitch_off_p_c[model.UNITS + bit] * 1e15:+.3f} fC" for bit in range(model.BINARY_BITS)),
+            flush=True)
         print(f"noise: {noise_rms * 1e9:.2f} nA rms of differential current from {SAMPLE_RATE_HZ / RECORD:.0f} Hz "
               f"to {SAMPLE_RATE_HZ / 2e6:.0f} MHz, an estimate from .noise of the held circuit "
               f"(ngspice has no periodic noise analysis)", flush=True)
@@ -116,8 +124,10 @@ def main():
     print(f"noise_rms_na = {noise_rms * 1e9:.5g}")
     print(f"noise_density_fs_pa_rthz = {noise_estimate.density_1mhz_a_rthz['full'] * 1e12:.5g}")
     print(f"noise_snr_db = {noise_estimate.snr_db():.4g}")
-    print(f"glitch_on_fc = {switching.glitch_on_p_c * 1e15:.5g}")
-    print(f"glitch_off_fc = {switching.glitch_off_p_c * 1e15:.5g}")
+    print(f"glitch_on_fc = {switching.glitch_on_p_c[0] * 1e15:.5g}")
+    print(f"glitch_off_fc = {switching.glitch_off_p_c[0] * 1e15:.5g}")
+    print(f"residue_fc = {step.unit.residue_c * 1e15:.5g}")
+    print(f"crossing_sigma_ps = {np.std(step.crossing_off_s - step.crossing_on_s, ddof=1) * 1e12:.4g}")
     return 0
 
 

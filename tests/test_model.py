@@ -212,3 +212,178 @@ def test_source_parts_follow_cascodes_to_their_sources(tmp_path):
     parts = linearity.source_parts(path)
     assert parts["D0"] == [pytest.approx((7.92, 9.0))] * 2
     assert parts["DB0"] == [pytest.approx((1.11, 9.0))]
+
+
+# Switching terms from the cell step
+
+UNIT_DELAY_ON_S = 1.0e-9
+UNIT_DELAY_OFF_S = 1.3e-9
+CROSS_S = 0.75e-9
+
+# Absolute tolerance of times and charges, since pytest's default of 1e-12 would pass any charge
+TIGHT = 1e-19
+
+# Pair offsets in both signs: unit 5 later on and earlier off, unit 9 the other way, bit 2 later on
+OFFSETS_ON_S = {5: 20e-12, 9: -20e-12, 34: 10e-12}
+OFFSETS_OFF_S = {5: -10e-12, 9: 30e-12, 34: -5e-12}
+
+
+def cell_step():
+    """A cell step with round figures: unit 0 of 32 uA, binary cells of their nominal currents."""
+    from maitrim import response
+    unit = response.Response(UNIT, 480e-6, 512e-6, -36e-15, 40e-15, 36.5e-15, -40.5e-15,
+                             UNIT_DELAY_ON_S, UNIT_DELAY_OFF_S, -4e-15, -1.6e-15)
+    binary = [response.Step(current, 480e-6, 480e-6 + current, 1.5e-15 * (bit + 1), -2e-15, -1e-15, 2.5e-15)
+              for bit, current in enumerate(BINARY)]
+    crossing_on, crossing_off = np.full(37, CROSS_S), np.full(37, CROSS_S - 15e-12)
+    for pair, offset in OFFSETS_ON_S.items():
+        crossing_on[pair] += offset
+    for pair, offset in OFFSETS_OFF_S.items():
+        crossing_off[pair] += offset
+    return response.CellStep(unit, binary, crossing_on, crossing_off, CROSS_S, CROSS_S - 15e-12)
+
+
+def test_each_pair_is_late_by_unit_0_delay_and_its_own_offset():
+    switching = model.Switching.from_response(cell_step())
+    for pair in (0, 5, 9, 20, 34):
+        print(f"pair {pair}: late {switching.late_on_s[pair] * 1e12:.1f} ps on, "
+              f"{switching.late_off_s[pair] * 1e12:.1f} ps off")
+    assert switching.late_on_s[0] == pytest.approx(UNIT_DELAY_ON_S, abs=TIGHT)
+    assert switching.late_off_s[0] == pytest.approx(UNIT_DELAY_OFF_S, abs=TIGHT)
+    assert switching.late_on_s[20] == pytest.approx(UNIT_DELAY_ON_S, abs=TIGHT)
+    assert switching.late_on_s[5] == pytest.approx(UNIT_DELAY_ON_S + 20e-12, abs=TIGHT)
+    assert switching.late_off_s[5] == pytest.approx(UNIT_DELAY_OFF_S - 10e-12, abs=TIGHT)
+    assert switching.late_on_s[9] == pytest.approx(UNIT_DELAY_ON_S - 20e-12, abs=TIGHT)
+    assert switching.late_off_s[9] == pytest.approx(UNIT_DELAY_OFF_S + 30e-12, abs=TIGHT)
+    assert switching.late_on_s[34] == pytest.approx(UNIT_DELAY_ON_S + 10e-12, abs=TIGHT)
+    assert switching.late_off_s[34] == pytest.approx(UNIT_DELAY_OFF_S - 5e-12, abs=TIGHT)
+
+
+def test_units_take_unit_0_glitch_whatever_their_offset():
+    # Glitch is the charge less the unit's current times unit 0's own delay
+    switching = model.Switching.from_response(cell_step())
+    print(f"unit glitch {switching.glitch_on_p_c[9] * 1e15:+.3f} and {switching.glitch_off_p_c[9] * 1e15:+.3f} fC "
+          f"on OUTP, {switching.glitch_on_n_c[9] * 1e15:+.3f} and {switching.glitch_off_n_c[9] * 1e15:+.3f} on OUTN")
+    for pair in (0, 5, 9, 31):
+        assert switching.glitch_on_p_c[pair] == pytest.approx(-36e-15 + UNIT * UNIT_DELAY_ON_S, abs=TIGHT)
+        assert switching.glitch_off_p_c[pair] == pytest.approx(40e-15 - UNIT * UNIT_DELAY_OFF_S, abs=TIGHT)
+        assert switching.glitch_on_n_c[pair] == pytest.approx(36.5e-15 - UNIT * UNIT_DELAY_ON_S, abs=TIGHT)
+        assert switching.glitch_off_n_c[pair] == pytest.approx(-40.5e-15 + UNIT * UNIT_DELAY_OFF_S, abs=TIGHT)
+
+
+def test_each_binary_cell_takes_its_own_glitch():
+    switching = model.Switching.from_response(cell_step())
+    late_on = UNIT_DELAY_ON_S + 10e-12
+    late_off = UNIT_DELAY_OFF_S - 5e-12
+    print(f"bit 2: glitch {switching.glitch_on_p_c[34] * 1e15:+.4f} fC on, bit 0 "
+          f"{switching.glitch_on_p_c[32] * 1e15:+.4f} fC")
+    assert switching.glitch_on_p_c[34] == pytest.approx(4.5e-15 + 4e-6 * late_on, abs=TIGHT)
+    assert switching.glitch_off_p_c[34] == pytest.approx(-2e-15 - 4e-6 * late_off, abs=TIGHT)
+    assert switching.glitch_on_n_c[34] == pytest.approx(-1e-15 - 4e-6 * late_on, abs=TIGHT)
+    assert switching.glitch_off_n_c[34] == pytest.approx(2.5e-15 + 4e-6 * late_off, abs=TIGHT)
+    assert switching.glitch_on_p_c[32] == pytest.approx(1.5e-15 + 1e-6 * UNIT_DELAY_ON_S, abs=TIGHT)
+
+
+def test_toggled_pairs_carry_their_own_charges():
+    switching = model.Switching.from_response(cell_step())
+    units_on = np.zeros((6, 32), bool)
+    binary_on = np.zeros((6, 5), bool)
+    units_on[1, 5] = True
+    units_on[2, 9] = True
+    binary_on[4, 2] = True
+    outp, outn = model.switching_currents(switching, np.full(32, UNIT), BINARY, units_on, binary_on)
+    charge_p, charge_n = outp * model.PERIOD_S, outn * model.PERIOD_S
+    print("OUTP charge a period, fC: " + " ".join(f"{value * 1e15:+.3f}" for value in charge_p))
+    print("OUTN charge a period, fC: " + " ".join(f"{value * 1e15:+.3f}" for value in charge_n))
+
+    # Unit 5 turns on in period 1, then off as unit 9 turns on, and unit 9 turns off in period 3
+    # A pair that turns on later delivers less to OUTP, one that turns off later more
+    on_5 = -36e-15 - UNIT * 20e-12
+    off_5 = 40e-15 - UNIT * 10e-12
+    on_9 = -36e-15 + UNIT * 20e-12
+    off_9 = 40e-15 + UNIT * 30e-12
+    assert charge_p[1] == pytest.approx(on_5, abs=TIGHT)
+    assert charge_p[2] == pytest.approx(off_5 + on_9, abs=TIGHT)
+    assert charge_p[3] == pytest.approx(off_9, abs=TIGHT)
+    assert charge_n[1] == pytest.approx(36.5e-15 + UNIT * 20e-12, abs=TIGHT)
+    assert charge_n[3] == pytest.approx(-40.5e-15 - UNIT * 30e-12, abs=TIGHT)
+
+    # Bit 2 turns on in period 4 and off in period 5 with its own measured charges
+    assert charge_p[4] == pytest.approx(4.5e-15, abs=TIGHT)
+    assert charge_n[4] == pytest.approx(-1e-15, abs=TIGHT)
+    assert charge_p[5] == pytest.approx(-2e-15, abs=TIGHT)
+    assert charge_n[5] == pytest.approx(2.5e-15, abs=TIGHT)
+    assert charge_p[0] == 0 and charge_n[0] == 0
+
+
+@pytest.mark.parametrize("excess", [(6e-15, -5e-15, -6.5e-15, 5.5e-15), (-4e-15, 3e-15, 4e-15, -3e-15)])
+def test_group_excess_grows_with_the_square_of_the_net_step(excess):
+    flat = model.Switching(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, group=excess, group_units=8, unit_a=UNIT)
+    units_on = np.zeros((6, 32), bool)
+    units_on[1, :8] = True
+    units_on[2, :4] = True
+    units_on[3, :5] = True
+    binary_on = np.zeros((6, 5), bool)
+    outp, outn = model.switching_currents(flat, np.full(32, UNIT), BINARY, units_on, binary_on)
+    charge_p, charge_n = outp * model.PERIOD_S, outn * model.PERIOD_S
+    print("group excess " + " ".join(f"{value * 1e15:+g}" for value in excess) + " fC; OUTP a period: "
+          + " ".join(f"{value * 1e15:+.4f}" for value in charge_p))
+
+    # Eight units on take the whole excess, four off take 12/56 of the turn-off one, one unit none
+    assert charge_p[1] == pytest.approx(excess[0], abs=TIGHT)
+    assert charge_n[1] == pytest.approx(excess[2], abs=TIGHT)
+    assert charge_p[2] == pytest.approx(excess[1] * 12 / 56, abs=TIGHT)
+    assert charge_n[2] == pytest.approx(excess[3] * 12 / 56, abs=TIGHT)
+    assert charge_p[3] == pytest.approx(0.0, abs=TIGHT)
+    assert charge_p[4] == pytest.approx(excess[1] * 20 / 56, abs=TIGHT)
+
+
+def test_group_excess_is_the_group_charge_less_its_units_own():
+    from maitrim import response
+    step = cell_step()
+    step.group = response.Step(8 * UNIT, 480e-6, 736e-6, -300e-15, 310e-15, 305e-15, -312e-15)
+    switching = model.Switching.from_response(step)
+    own_on = 8 * (-36e-15)
+    own_off = 8 * 40e-15
+    print(f"group excess {[round(value * 1e15, 4) for value in switching.group]} fC")
+    assert switching.group[0] == pytest.approx(-300e-15 - own_on, abs=TIGHT)
+    assert switching.group[1] == pytest.approx(310e-15 - own_off, abs=TIGHT)
+    assert switching.group[2] == pytest.approx(305e-15 - 8 * 36.5e-15, abs=TIGHT)
+    assert switching.group[3] == pytest.approx(-312e-15 + 8 * 40.5e-15, abs=TIGHT)
+    assert switching.unit_a == UNIT and switching.group_units == 8
+
+
+def test_broken_group_terms_fail():
+    with pytest.raises(ModelError, match="four numbers"):
+        model.Switching(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, group=(1e-15, np.nan, 0.0, 0.0))
+    with pytest.raises(ModelError, match="can't scale"):
+        model.Switching(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, group_units=1)
+
+
+def test_broken_cell_steps_fail():
+    print("four binary steps, 36 turn-off crossings, a NaN crossing, a pair 2 ns early")
+    step = cell_step()
+    step.binary = step.binary[:4]
+    with pytest.raises(ModelError, match="4 binary steps"):
+        model.Switching.from_response(step)
+    step = cell_step()
+    step.crossing_off_s = step.crossing_off_s[:36]
+    with pytest.raises(ModelError, match="crossing_off_s holds 36"):
+        model.Switching.from_response(step)
+    step = cell_step()
+    step.crossing_on_s[12] = np.nan
+    with pytest.raises(ModelError, match="not a number"):
+        model.Switching.from_response(step)
+    step = cell_step()
+    step.crossing_on_s[7] -= 2e-9
+    with pytest.raises(ModelError, match="pair 7 settles"):
+        model.Switching.from_response(step)
+
+
+def test_switching_terms_broadcast_and_refuse_wrong_lengths():
+    print("one value for every pair, then 36 values")
+    switching = model.Switching(1e-9, 1.2e-9, 0.0, 0.0, 0.0, 0.0)
+    assert switching.late_off_s.shape == (37,)
+    assert np.all(switching.late_off_s == 1.2e-9)
+    with pytest.raises(ModelError, match="36 values"):
+        model.Switching(np.full(36, 1e-9), 1e-9, 0, 0, 0, 0)

@@ -11,17 +11,29 @@ from maitrim.model import ModelError
 from maitrim.ngspice import SimulationError
 
 DVDD = 1.2
+AVDD = 3.3
 OFF_A = 480e-6
 UNIT_A = 32e-6
 TOTAL_A = 1055e-6
+GROUP_A = 8 * 32e-6
 DELAY_S = 0.6e-9
 TAU_S = 0.25e-9
 GRID_S = 10e-12
+STOP_S = 362e-9
+
+# The clock's 50% point is 50 ps into its falling edge
+CLOCK_HALF_S = 50e-12
+
+# Gate crossings of pair k, after the CLK edge's 50% point
+CROSS_ON_S = 0.75e-9
+CROSS_OFF_S = 0.74e-9
+CROSS_STEP_ON_S = 1e-12
+CROSS_STEP_OFF_S = -0.5e-12
 
 # Read-back tolerances on a 10 ps grid
-TAU_TOLERANCE = 0.01
 DELAY_TOLERANCE_S = 2e-12
 CHARGE_TOLERANCE_C = 0.05e-15
+CROSSING_TOLERANCE_S = 0.2e-12
 
 
 def clock(time_s):
@@ -42,109 +54,196 @@ def pulse(time_s, centre, charge, width=50e-12):
     return charge / (width * math.sqrt(2 * math.pi)) * np.exp(-0.5 * ((time_s - centre) / width) ** 2)
 
 
-def record(path, outp, outn=None, stop=100e-9, grid=GRID_S):
+def cell_pulse(time_s, on_edge, current, glitch_on=0.0, glitch_off=0.0, tau=TAU_S):
+    """A cell on from one CLK edge to the next through a delayed single pole, with glitch pulses."""
+    off_edge = on_edge + 20e-9
+    on = single_pole(time_s, on_edge + DELAY_S, tau) - single_pole(time_s, off_edge + DELAY_S, tau)
+    return current * on + pulse(time_s, on_edge + 0.3e-9, glitch_on) + pulse(time_s, off_edge + 0.3e-9, glitch_off)
+
+
+def ideal_outp(unit_glitches=(0.0, 0.0), binary_glitches=None, tau=TAU_S, unit_a=UNIT_A, group_glitches=(0.0, 0.0)):
+    """Unit 0 on at 240 ns, each binary cell b at 40 + 40 b ns, every cell toggled at 280 ns, units 16 to 23 at 320 ns."""
+    def outp(time_s):
+        current = OFF_A + cell_pulse(time_s, 240e-9, unit_a, *unit_glitches, tau=tau)
+        for bit, edge in enumerate(response.BINARY_EDGES):
+            glitches = binary_glitches[bit] if binary_glitches else (0.0, 0.0)
+            current = current + cell_pulse(time_s, edge, 1e-6 * 2 ** bit, *glitches)
+        toggled = single_pole(time_s, 280e-9 + DELAY_S) - single_pole(time_s, 300e-9 + DELAY_S)
+        return current + 95e-6 * toggled + cell_pulse(time_s, 320e-9, GROUP_A, *group_glitches)
+    return outp
+
+
+def crossing_times(pairs=37):
+    """Known turn-on and turn-off gate crossings of each pair, the later pairs on earlier and off later."""
+    index = np.arange(pairs)
+    return CROSS_ON_S + CROSS_STEP_ON_S * index, CROSS_OFF_S + CROSS_STEP_OFF_S * index
+
+
+def gate_swing(time_s, crossing, rising):
+    """GP - GN of a pair through a 200 ps swing centred on its crossing."""
+    share = np.clip((time_s - crossing) / 200e-12 + 0.5, 0, 1)
+    return AVDD * (2 * share - 1) * (1 if rising else -1)
+
+
+def gates(time_s, pair, on_times, off_times):
+    """GP and GN of one pair, which turns on and off at the CLK edges given, crossing at its own times."""
+    difference = np.full_like(time_s, -AVDD)
+    edges = sorted([(edge, True) for edge in on_times] + [(edge, False) for edge in off_times])
+    cross_on, cross_off = crossing_times()
+    for edge, rising in edges:
+        crossing = edge + CLOCK_HALF_S + (cross_on[pair] if rising else cross_off[pair])
+        after = time_s >= crossing - 100e-12
+        difference[after] = gate_swing(time_s[after], crossing, rising)
+    return (AVDD + difference) / 2, (AVDD - difference) / 2
+
+
+def pair_edges(pair):
+    """CLK edges at which a pair turns on and off in the deck."""
+    if 1 <= pair <= 15:
+        return [20e-9, 300e-9], [280e-9]
+    if pair == 0:
+        return [240e-9, 280e-9], [260e-9, 300e-9]
+    if pair >= 32:
+        edge = response.BINARY_EDGES[pair - 32]
+        return [edge, 280e-9], [edge + 20e-9, 300e-9]
+    if 16 <= pair <= 23:
+        return [280e-9, 320e-9], [300e-9, 340e-9]
+    return [280e-9], [300e-9]
+
+
+def record(path, outp, outn=None, stop=STOP_S, grid=GRID_S, pair_gates=None):
     """Write a record as the deck's wrdata does, with OUTN the rest of the array unless given."""
     time_s = np.arange(0, stop + grid / 2, grid)
     current = outp(time_s)
     other = TOTAL_A - current if outn is None else outn(time_s)
-    rows = np.column_stack([time_s, current, other, clock(time_s)])
-    lines = ["time i(vsensep) i(vsensen) v(clk)"] + [" ".join(f"{x:.12e}" for x in row) for row in rows]
+    names, columns = ["time", "i(vsensep)", "i(vsensen)", "v(clk)"], [time_s, current, other, clock(time_s)]
+    for pair, (positive, negative) in enumerate(response.gate_columns()):
+        if pair_gates is None:
+            gp, gn = gates(time_s, pair, *pair_edges(pair))
+        else:
+            gp, gn = pair_gates(time_s, pair)
+        names += [positive, negative]
+        columns += [gp, gn]
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{x:.12e}" for x in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def ideal_step(glitch_on=0.0, glitch_off=0.0, tau=TAU_S):
-    """Unit 0 on at 20 ns and off at 60 ns through a delayed single pole, with glitch pulses."""
-    def outp(time_s):
-        on = single_pole(time_s, 20e-9 + DELAY_S, tau) - single_pole(time_s, 60e-9 + DELAY_S, tau)
-        glitches = pulse(time_s, 20.3e-9, glitch_on) + pulse(time_s, 60.3e-9, glitch_off)
-        return OFF_A + UNIT_A * on + glitches
-    return outp
+def linear_charge(current):
+    """Charge that a delayed single pole misses against an instant step at the clock's 50% point."""
+    return current * (DELAY_S - CLOCK_HALF_S + TAU_S)
+
+
+@pytest.fixture(scope="module")
+def plain(tmp_path_factory):
+    path = tmp_path_factory.mktemp("plain") / "cell_step.txt"
+    return response.read_response(record(path, ideal_outp()))
 
 
 # Known answers
 
-def test_ideal_step_reads_back(tmp_path):
-    print("delayed single pole of 32 uA, tau 0.25 ns, no glitch")
-    step = response.read_response(record(tmp_path / "cell_step.txt", ideal_step()))
-    assert step.unit_a == pytest.approx(UNIT_A, rel=1e-6)
-    assert step.outp_off_a == pytest.approx(OFF_A, rel=1e-9)
-    for tau in (step.tau_rise_s, step.tau_fall_s):
-        assert tau == pytest.approx(TAU_S, rel=TAU_TOLERANCE)
+def test_unit_step_reads_back(plain):
+    unit = plain.unit
+    half = DELAY_S - CLOCK_HALF_S + TAU_S * math.log(2)
+    print(f"unit 0: {unit.unit_a * 1e6:.4f} uA, 50% at {unit.delay_rise_s * 1e12:.2f} and "
+          f"{unit.delay_fall_s * 1e12:.2f} ps against {half * 1e12:.2f} ps")
+    assert unit.unit_a == pytest.approx(UNIT_A, rel=1e-6)
+    assert unit.outp_off_a == pytest.approx(OFF_A, rel=1e-9)
+    assert unit.delay_rise_s == pytest.approx(half, abs=DELAY_TOLERANCE_S)
+    assert unit.delay_fall_s == pytest.approx(half, abs=DELAY_TOLERANCE_S)
 
-    # The clock's 50% point is 50 ps into its falling edge
-    for delay in (step.delay_rise_s, step.delay_fall_s):
-        assert delay == pytest.approx(DELAY_S - 50e-12 + TAU_S * math.log(2), abs=DELAY_TOLERANCE_S)
+    # A single pole misses its current times its start plus tau, on OUTP at turn-on and OUTN at turn-off
+    assert unit.charge_on_c == pytest.approx(-linear_charge(UNIT_A), abs=CHARGE_TOLERANCE_C)
+    assert unit.charge_off_c == pytest.approx(linear_charge(UNIT_A), abs=CHARGE_TOLERANCE_C)
+    assert unit.charge_on_n_c == pytest.approx(linear_charge(UNIT_A), abs=CHARGE_TOLERANCE_C)
+    assert unit.charge_off_n_c == pytest.approx(-linear_charge(UNIT_A), abs=CHARGE_TOLERANCE_C)
+    assert unit.residue_c == pytest.approx(0.0, abs=CHARGE_TOLERANCE_C)
 
-    # A single pole is all linear part, with no glitch
-    linear_c = UNIT_A * (DELAY_S - 50e-12 + TAU_S)
-    assert step.charge_on_c == pytest.approx(-linear_c, abs=CHARGE_TOLERANCE_C)
-    assert step.charge_off_c == pytest.approx(linear_c, abs=CHARGE_TOLERANCE_C)
-    assert step.charge_on_n_c == pytest.approx(linear_c, abs=CHARGE_TOLERANCE_C)
-    assert step.charge_off_n_c == pytest.approx(-linear_c, abs=CHARGE_TOLERANCE_C)
-    assert step.glitch_on_c == pytest.approx(0.0, abs=CHARGE_TOLERANCE_C)
-    assert step.glitch_off_c == pytest.approx(0.0, abs=CHARGE_TOLERANCE_C)
+
+def test_single_pole_leaves_its_tail_beyond_the_half_point_as_glitch(plain):
+    # A step at the 50% point misses tau ln 2 less than the pole, in both directions of toggle
+    tail = UNIT_A * TAU_S * (1 - math.log(2))
+    print(f"glitch {plain.unit.glitch_on_c * 1e15:+.4f} fC on, {plain.unit.glitch_off_c * 1e15:+.4f} fC off, "
+          f"against -/+{tail * 1e15:.4f} fC")
+    assert plain.unit.glitch_on_c == pytest.approx(-tail, abs=CHARGE_TOLERANCE_C)
+    assert plain.unit.glitch_off_c == pytest.approx(tail, abs=CHARGE_TOLERANCE_C)
+
+
+def test_binary_steps_read_back_their_own_currents_and_charges(plain):
+    for bit, cell in enumerate(plain.binary):
+        current = 1e-6 * 2 ** bit
+        print(f"bit {bit}: {cell.unit_a * 1e6:.4f} uA, {cell.charge_on_c * 1e15:+.4f} and "
+              f"{cell.charge_off_c * 1e15:+.4f} fC")
+        assert cell.unit_a == pytest.approx(current, rel=1e-6)
+        assert cell.charge_on_c == pytest.approx(-linear_charge(current), abs=CHARGE_TOLERANCE_C)
+        assert cell.charge_off_c == pytest.approx(linear_charge(current), abs=CHARGE_TOLERANCE_C)
+        assert cell.charge_on_n_c == pytest.approx(linear_charge(current), abs=CHARGE_TOLERANCE_C)
+        assert cell.charge_off_n_c == pytest.approx(-linear_charge(current), abs=CHARGE_TOLERANCE_C)
+
+
+def test_every_pair_reads_its_own_crossings_in_either_order_of_edges(plain):
+    cross_on, cross_off = crossing_times()
+    print(f"turn-on read {plain.crossing_on_s[0] * 1e12:.3f} to {plain.crossing_on_s[-1] * 1e12:.3f} ps, "
+          f"turn-off {plain.crossing_off_s[0] * 1e12:.3f} to {plain.crossing_off_s[-1] * 1e12:.3f} ps")
+
+    # Units 1 to 15 turn off at the first toggle and on at the second, the others the other way
+    assert plain.crossing_on_s == pytest.approx(cross_on, abs=CROSSING_TOLERANCE_S)
+    assert plain.crossing_off_s == pytest.approx(cross_off, abs=CROSSING_TOLERANCE_S)
+    assert plain.unit_crossing_on_s == pytest.approx(cross_on[0], abs=CROSSING_TOLERANCE_S)
+    assert plain.unit_crossing_off_s == pytest.approx(cross_off[0], abs=CROSSING_TOLERANCE_S)
 
 
 @pytest.mark.parametrize("glitch_on, glitch_off", [(-3e-15, -4e-15), (2e-15, 5e-15)])
-def test_glitch_pulse_reads_back(tmp_path, glitch_on, glitch_off):
-    print(f"single pole with {glitch_on * 1e15:+g} fC at turn-on and {glitch_off * 1e15:+g} fC at turn-off")
-    plain = response.read_response(record(tmp_path / "plain.txt", ideal_step()))
-    step = response.read_response(record(tmp_path / "glitch.txt", ideal_step(glitch_on, glitch_off)))
-    assert step.tau_rise_s == pytest.approx(TAU_S, rel=TAU_TOLERANCE)
-    assert step.tau_fall_s == pytest.approx(TAU_S, rel=TAU_TOLERANCE)
-    assert step.delay_rise_s == pytest.approx(plain.delay_rise_s, abs=DELAY_TOLERANCE_S)
-    assert step.delay_fall_s == pytest.approx(plain.delay_fall_s, abs=DELAY_TOLERANCE_S)
-    assert step.glitch_on_c - plain.glitch_on_c == pytest.approx(glitch_on, abs=CHARGE_TOLERANCE_C)
-    assert step.glitch_off_c - plain.glitch_off_c == pytest.approx(glitch_off, abs=CHARGE_TOLERANCE_C)
-    assert step.charge_on_n_c - plain.charge_on_n_c == pytest.approx(-glitch_on, abs=CHARGE_TOLERANCE_C)
+def test_glitch_pulses_read_back_on_the_unit_and_a_binary_cell(tmp_path, plain, glitch_on, glitch_off):
+    print(f"{glitch_on * 1e15:+g} fC at turn-on and {glitch_off * 1e15:+g} fC at turn-off, unit 0 and bit 2")
+    binary = [(0.0, 0.0)] * 5
+    binary[2] = (glitch_on, glitch_off)
+    step = response.read_response(record(tmp_path / "cell_step.txt", ideal_outp((glitch_on, glitch_off), binary)))
+    assert step.unit.delay_rise_s == pytest.approx(plain.unit.delay_rise_s, abs=DELAY_TOLERANCE_S)
+    assert step.unit.glitch_on_c - plain.unit.glitch_on_c == pytest.approx(glitch_on, abs=CHARGE_TOLERANCE_C)
+    assert step.unit.glitch_off_c - plain.unit.glitch_off_c == pytest.approx(glitch_off, abs=CHARGE_TOLERANCE_C)
+    assert step.unit.charge_on_n_c - plain.unit.charge_on_n_c == pytest.approx(-glitch_on, abs=CHARGE_TOLERANCE_C)
+    assert step.binary[2].charge_on_c - plain.binary[2].charge_on_c == pytest.approx(glitch_on, abs=CHARGE_TOLERANCE_C)
+    assert step.binary[2].charge_off_c - plain.binary[2].charge_off_c == pytest.approx(glitch_off,
+                                                                                      abs=CHARGE_TOLERANCE_C)
+    assert step.binary[1].charge_on_c == pytest.approx(plain.binary[1].charge_on_c, abs=CHARGE_TOLERANCE_C)
 
 
-def test_early_swing_past_half_is_not_the_crossing(tmp_path):
+def test_group_step_reads_its_current_and_charges(tmp_path, plain):
+    print(f"units 16 to 23: {plain.group.unit_a * 1e6:.3f} uA, {plain.group.charge_on_c * 1e15:+.3f} fC on, "
+          f"{plain.group.charge_off_c * 1e15:+.3f} fC off")
+    assert plain.group.unit_a == pytest.approx(GROUP_A, rel=1e-4)
+    assert plain.group.charge_on_c == pytest.approx(-linear_charge(GROUP_A), abs=20 * CHARGE_TOLERANCE_C)
+    assert plain.group.charge_off_c == pytest.approx(linear_charge(GROUP_A), abs=20 * CHARGE_TOLERANCE_C)
+    assert plain.group.charge_on_n_c == pytest.approx(linear_charge(GROUP_A), abs=20 * CHARGE_TOLERANCE_C)
+
+
+@pytest.mark.parametrize("glitch_on, glitch_off", [(-6e-15, 9e-15), (7e-15, -3e-15)])
+def test_group_glitches_read_back_in_both_signs(tmp_path, plain, glitch_on, glitch_off):
+    print(f"group step with {glitch_on * 1e15:+g} fC at turn-on and {glitch_off * 1e15:+g} fC at turn-off")
+    step = response.read_response(record(tmp_path / "cell_step.txt", ideal_outp(group_glitches=(glitch_on, glitch_off))))
+    assert step.group.charge_on_c - plain.group.charge_on_c == pytest.approx(glitch_on, abs=CHARGE_TOLERANCE_C)
+    assert step.group.charge_off_c - plain.group.charge_off_c == pytest.approx(glitch_off, abs=CHARGE_TOLERANCE_C)
+    assert step.group.charge_on_n_c - plain.group.charge_on_n_c == pytest.approx(-glitch_on, abs=CHARGE_TOLERANCE_C)
+    assert step.unit.charge_on_c == pytest.approx(plain.unit.charge_on_c, abs=CHARGE_TOLERANCE_C)
+
+
+def test_record_without_the_group_step_fails(tmp_path):
+    print("record stopped at 330 ns, inside the group step")
+    with pytest.raises(ModelError, match="ends at"):
+        response.read_response(record(tmp_path / "cell_step.txt", ideal_outp(), stop=330e-9))
+
+
+def test_early_swing_past_half_is_not_the_crossing(tmp_path, plain):
     print("turn-on pulse of 8 fC that crosses 50% before the step")
-    step = response.read_response(record(tmp_path / "cell_step.txt", ideal_step(glitch_on=8e-15)))
-    assert step.delay_rise_s == pytest.approx(DELAY_S - 50e-12 + TAU_S * math.log(2), abs=DELAY_TOLERANCE_S)
-
-
-def test_overshoot_tail_gives_tau(tmp_path):
-    print("fast rise of 0.08 ns with an overshoot that decays with 0.25 ns")
-
-    # What is left of the fast part at half the peak reads 2.4% into the fit
-    step = response.read_response(record(tmp_path / "cell_step.txt", overshooting_step))
-    assert step.tau_rise_s == pytest.approx(TAU_S, rel=0.03)
-    assert step.tau_fall_s == pytest.approx(TAU_S, rel=0.03)
-    assert step.charge_on_c == pytest.approx(-UNIT_A * (DELAY_S - 50e-12 + 0.08e-9 - 0.2 * (TAU_S - 0.08e-9)),
-                                             abs=CHARGE_TOLERANCE_C)
-    late = step.delay_rise_s + step.tau_rise_s * (1 - math.log(2))
-    assert step.glitch_on_c == pytest.approx(step.charge_on_c + step.unit_a * late)
-
-
-def overshooting_step(time_s):
-    """Fast rise of 0.08 ns with a 20% share that settles with 0.25 ns, peaking near 3.4%."""
-    shares = []
-    for edge, sign in ((20e-9, 1), (60e-9, -1)):
-        since = np.clip(time_s - edge - DELAY_S, 0, None)
-        fast, slow = np.exp(-since / 0.08e-9), np.exp(-since / TAU_S)
-        share = np.where(time_s < edge + DELAY_S, 0.0, 1 - fast + 0.2 * (slow - fast))
-        shares.append(sign * share)
-    return OFF_A + UNIT_A * (shares[0] + shares[1])
-
-
-def test_small_overshoot_falls_back_on_the_approach(tmp_path):
-    print("single pole with an overshoot of 0.3%, too small to fit")
-
-    def outp(time_s):
-        on = single_pole(time_s, 20e-9 + DELAY_S) - single_pole(time_s, 60e-9 + DELAY_S)
-        bump = single_pole(time_s, 21.5e-9, 1e-9) - single_pole(time_s, 23e-9, 1e-9)
-        return OFF_A + UNIT_A * (on + 0.004 * bump)
-
-    step = response.read_response(record(tmp_path / "cell_step.txt", outp))
-    assert step.tau_rise_s == pytest.approx(TAU_S, rel=0.1)
+    step = response.read_response(record(tmp_path / "cell_step.txt", ideal_outp((8e-15, 0.0))))
+    assert step.unit.delay_rise_s == pytest.approx(plain.unit.delay_rise_s, abs=DELAY_TOLERANCE_S)
 
 
 def test_outputs_are_read_in_their_own_columns(tmp_path):
     print("OUTN held flat while OUTP steps")
-    path = record(tmp_path / "cell_step.txt", ideal_step(), outn=lambda time_s: np.full_like(time_s, 575e-6))
+    path = record(tmp_path / "cell_step.txt", ideal_outp(), outn=lambda time_s: np.full_like(time_s, 575e-6))
     with pytest.raises(ModelError, match="OUTN steps by"):
         response.read_response(path)
 
@@ -157,36 +256,49 @@ def test_missing_record_fails(tmp_path):
         response.read_response(tmp_path / "cell_step.txt")
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.fixture(scope="module")
+def good_lines(tmp_path_factory):
+    path = tmp_path_factory.mktemp("good") / "cell_step.txt"
+    return record(path, ideal_outp(), grid=20e-12).read_text().splitlines()
+
+
+def rewrite(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_garbled_line_fails(tmp_path, good_lines):
     print("a line cut short")
-    path = record(tmp_path / "cell_step.txt", ideal_step())
-    lines = path.read_text().splitlines()
+    lines = list(good_lines)
     lines[500] = lines[500].rsplit(" ", 1)[0]
-    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ModelError, match="fields"):
-        response.read_response(path)
+        response.read_response(rewrite(tmp_path / "cell_step.txt", lines))
 
 
-def test_unreadable_number_fails(tmp_path):
+def test_unreadable_number_fails(tmp_path, good_lines):
     print("a word where a number belongs")
-    path = record(tmp_path / "cell_step.txt", ideal_step())
-    lines = path.read_text().splitlines()
+    lines = list(good_lines)
     lines[700] = lines[700].replace(lines[700].split()[1], "overflow")
-    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ModelError, match="unreadable"):
-        response.read_response(path)
+        response.read_response(rewrite(tmp_path / "cell_step.txt", lines))
 
 
-def test_nan_fails(tmp_path):
-    print("a NaN on OUTP")
-    path = record(tmp_path / "cell_step.txt", ideal_step())
-    lines = path.read_text().splitlines()
+@pytest.mark.parametrize("column, name", [(1, "OUTP"), (40, "a gate")])
+def test_nan_fails(tmp_path, good_lines, column, name):
+    print(f"a NaN on {name}")
+    lines = list(good_lines)
     fields = lines[3000].split()
-    fields[1] = "nan"
+    fields[column] = "nan"
     lines[3000] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ModelError, match="not a number"):
-        response.read_response(path)
+        response.read_response(rewrite(tmp_path / "cell_step.txt", lines))
+
+
+def test_missing_gate_column_fails(tmp_path, good_lines):
+    print("the record lacks GN of bit 4")
+    lines = [" ".join(line.split()[:-1]) for line in good_lines]
+    with pytest.raises(ModelError, match=r"no column v\(xdac.gnb4\)"):
+        response.read_response(rewrite(tmp_path / "cell_step.txt", lines))
 
 
 def test_no_step_fails(tmp_path):
@@ -198,46 +310,70 @@ def test_no_step_fails(tmp_path):
 
 def test_wrong_sign_fails(tmp_path):
     print("OUTP falls when unit 0 turns on")
-    path = record(tmp_path / "cell_step.txt", lambda time_s: 2 * OFF_A - ideal_step()(time_s))
+    path = record(tmp_path / "cell_step.txt", lambda time_s: 2 * OFF_A - ideal_outp()(time_s))
     with pytest.raises(ModelError, match="steps by"):
         response.read_response(path)
 
 
 def test_wrong_size_fails(tmp_path):
-    print("OUTP steps by 48 uA")
-    path = record(tmp_path / "cell_step.txt", lambda time_s: OFF_A + 1.5 * (ideal_step()(time_s) - OFF_A))
-    with pytest.raises(ModelError, match="steps by 48"):
+    print("unit 0 steps by 48 uA")
+    path = record(tmp_path / "cell_step.txt", ideal_outp(unit_a=48e-6))
+    with pytest.raises(ModelError, match="unit 0: OUTP steps by 48"):
         response.read_response(path)
 
 
-def test_sparse_overshoot_tail_fails(tmp_path):
-    print("overshooting step saved every 0.2 ns")
-    path = record(tmp_path / "cell_step.txt", overshooting_step, grid=0.2e-9)
-    with pytest.raises(ModelError, match="too few"):
+def test_binary_cell_of_twice_its_size_fails(tmp_path):
+    print("bit 1 steps by 4 uA")
+    outp = ideal_outp()
+    path = record(tmp_path / "cell_step.txt", lambda time_s: outp(time_s) + cell_pulse(time_s, 80e-9, 2e-6))
+    with pytest.raises(ModelError, match="bit 1: OUTP steps by 4"):
         response.read_response(path)
 
 
 def test_slow_step_fails(tmp_path):
     print("tau of 6 ns, not settled within the period")
-    path = record(tmp_path / "cell_step.txt", ideal_step(tau=6e-9))
-    with pytest.raises(ModelError, match="final value one period"):
+    path = record(tmp_path / "cell_step.txt", ideal_outp(tau=6e-9))
+    with pytest.raises(ModelError, match="final value half a period"):
         response.read_response(path)
 
 
 def test_short_record_fails(tmp_path):
-    print("record that stops at 70 ns")
-    path = record(tmp_path / "cell_step.txt", ideal_step(), stop=70e-9)
+    print("record that stops at 302 ns, before the last gate crossing")
+    path = record(tmp_path / "cell_step.txt", ideal_outp(), stop=302e-9, grid=20e-12)
     with pytest.raises(ModelError, match="record ends"):
         response.read_response(path)
 
 
-def test_missing_clock_edge_fails(tmp_path):
+def test_missing_clock_edge_fails(tmp_path, good_lines):
     print("CLK stuck low")
-    path = record(tmp_path / "cell_step.txt", ideal_step())
-    lines = path.read_text().splitlines()
-    lines = [lines[0]] + [" ".join(line.split()[:3] + ["0"]) for line in lines[1:]]
-    path.write_text("\n".join(lines) + "\n")
+    lines = [good_lines[0]] + [" ".join(line.split()[:3] + ["0"] + line.split()[4:]) for line in good_lines[1:]]
     with pytest.raises(ModelError, match="CLK falling edges"):
+        response.read_response(rewrite(tmp_path / "cell_step.txt", lines))
+
+
+def test_pair_that_never_toggles_fails(tmp_path):
+    print("unit 20 held off through both toggles")
+
+    def pair_gates(time_s, pair):
+        if pair == 20:
+            return np.zeros_like(time_s), np.full_like(time_s, AVDD)
+        return gates(time_s, pair, *pair_edges(pair))
+
+    path = record(tmp_path / "cell_step.txt", ideal_outp(), grid=20e-12, pair_gates=pair_gates)
+    with pytest.raises(ModelError, match="unit 20: GP - GN changes sign 0 times"):
+        response.read_response(path)
+
+
+def test_pair_that_turns_on_twice_fails(tmp_path):
+    print("bit 3 turns on at both toggles")
+
+    def pair_gates(time_s, pair):
+        if pair == 35:
+            return gates(time_s, pair, [160e-9, 280e-9, 300e-9], [180e-9, 290e-9])
+        return gates(time_s, pair, *pair_edges(pair))
+
+    path = record(tmp_path / "cell_step.txt", ideal_outp(), grid=20e-12, pair_gates=pair_gates)
+    with pytest.raises(ModelError, match="bit 3: its gates do not turn on"):
         response.read_response(path)
 
 
@@ -260,20 +396,33 @@ def environment(tmp_path):
     return {"folder": tmp_path / "run", "header": header, "netlist": netlist}
 
 
-def test_run_reads_the_new_record(tmp_path, monkeypatch):
+def test_run_reads_the_new_record(tmp_path, monkeypatch, good_lines):
     print("deck run that writes an ideal step")
-    text = record(tmp_path / "ideal.txt", ideal_step()).read_text()
-    monkeypatch.setattr(ngspice.subprocess, "run", fake_ngspice(text))
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_ngspice("\n".join(good_lines) + "\n"))
     step = response.run_step(environment(tmp_path))
-    assert step.tau_rise_s == pytest.approx(TAU_S, rel=TAU_TOLERANCE)
-    assert (tmp_path / "run" / "cell_step.sp").read_text().startswith("* Maitrim cell step\n")
+    assert step.unit.unit_a == pytest.approx(UNIT_A, rel=1e-6)
+    deck = (tmp_path / "run" / "cell_step.sp").read_text()
+    assert deck.startswith("* Maitrim cell step\n")
+    assert "maitrim_dac" in deck
 
 
 def test_run_without_record_fails(tmp_path, monkeypatch):
     print("deck run that leaves no record, after an old one")
     env = environment(tmp_path)
     env["folder"].mkdir()
-    record(env["folder"] / response.RECORD, ideal_step())
+    record(env["folder"] / response.RECORD, ideal_outp(), grid=20e-12)
     monkeypatch.setattr(ngspice.subprocess, "run", fake_ngspice())
     with pytest.raises(SimulationError, match="no record"):
         response.run_step(env)
+
+
+def test_run_names_a_kit_cell_that_the_netlist_lacks(tmp_path, monkeypatch):
+    print("deck run whose netlist lacks the DAC top's clock buffer")
+
+    def run(command, cwd, stdout, stderr):
+        stdout.write("Error: unknown subckt: xdac.xclkbuf xdac.clkd clk dvdd 0 sg13g2_buf_16\n")
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", run)
+    with pytest.raises(SimulationError, match="lacks sg13g2_buf_16"):
+        response.run_step(environment(tmp_path))

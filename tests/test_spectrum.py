@@ -46,6 +46,16 @@ def test_harmonic_at_minus_70_dbc_reads_70_db(harmonic_bin, where):
     assert sfdr == pytest.approx(70.0, abs=0.5)
 
 
+@pytest.mark.parametrize("second_dbc, third_dbc", [(-70.0, -74.0), (-74.0, -70.0)])
+def test_larger_of_two_spurs_sets_the_sfdr_in_either_order(second_dbc, third_dbc):
+    second, third = 2 * spectrum.TONE_BIN, 3 * spectrum.TONE_BIN
+    signal = sine_with_harmonic(second, second_dbc) + sine_with_harmonic(third, third_dbc) - sine_with_harmonic(1, -300)
+    sfdr, spur = spectrum.sfdr_db(spectrum.averaged_power(signal))
+    print(f"second harmonic at {second_dbc:g} dBc, third at {third_dbc:g} dBc: SFDR {sfdr:.3f} dB at bin {spur}")
+    assert spur == (second if second_dbc > third_dbc else third)
+    assert sfdr == pytest.approx(70.0, abs=0.1)
+
+
 def test_thirteenth_harmonic_folds_below_the_tone():
     folded = 13 * spectrum.TONE_BIN % spectrum.RECORD
     folded = min(folded, spectrum.RECORD - folded)
@@ -173,6 +183,23 @@ def test_equal_delays_without_glitch_act_as_a_linear_filter():
     for index in largest:
         assert moving_power[index] == pytest.approx(still_power[index] * response[index], rel=1e-3)
     print(f"bins {sorted(largest.tolist())} follow the filter within 0.1%")
+
+
+def test_own_delay_of_each_pair_spreads_what_one_delay_for_all_concentrates():
+    dac = model.Dac(exact_cells())
+    late_on = np.full(37, 1e-9)
+    signs = np.where(np.arange(37) % 2, 1.0, -1.0)
+    coherent = model.Switching(late_on, late_on + 15e-12, 0.0, 0.0, 0.0, 0.0)
+    own = model.Switching(late_on, late_on + 15e-12 * signs, 0.0, 0.0, 0.0, 0.0)
+
+    # Compare the same 15 ps on every pair with 15 ps of either sign that cancel over the ring
+    second = {}
+    for name, terms in (("every pair alike", coherent), ("own per pair", own)):
+        power = spectrum.spectra(dac, terms, 0.0, seed=1, records=4)["rtc"][0]
+        second[name] = 10 * np.log10(power[2 * spectrum.TONE_BIN] / power[spectrum.TONE_BIN])
+        print(f"turn-off 15 ps late, {name}: second harmonic {second[name]:.2f} dBc with RTC")
+    assert second["every pair alike"] > -85
+    assert second["own per pair"] < second["every pair alike"] - 10
 
 
 def test_switching_terms_refuse_nan_and_long_settling():
