@@ -43,22 +43,54 @@ def deck_body(path, replace=None):
     return text
 
 
-def run(name, title, body, env):
-    """Run one deck in the signoff run folder; return the folder."""
+def write_deck(name, title, body, env):
     folder = env["folder"]
     write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include {env['header']}\n.include {env['netlist']}\n{body}\n")
     print(f"running ngspice on {deck}", flush=True)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "Error:" in text and "doAnalyses" in text:
-        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+    return deck, folder / f"{name}.log"
 
-    # Refuse an operating point that fell back to a transient, which leaves latches undefined
+
+def check_log(deck, log, returncode):
+    """Refuse a failed run, and an operating point that fell back to a transient, which leaves latches undefined."""
+    text = log.read_text(errors="replace")
+    if returncode != 0 or "simulation(s) aborted" in text or "Error:" in text and "doAnalyses" in text:
+        raise SimulationError(f"ngspice failed on {deck} (exit {returncode}); see {log}")
     for failure in OP_FAILURES:
         if failure.lower() in text.lower():
             raise SimulationError(f"{log}: '{failure}' in the ngspice log")
-    return folder
+
+
+def run(name, title, body, env):
+    """Run one deck in the signoff run folder; return the folder."""
+    deck, log = write_deck(name, title, body, env)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["folder"], stdout=handle,
+                                stderr=subprocess.STDOUT)
+    check_log(deck, log, result.returncode)
+    return env["folder"]
+
+
+class Job:
+    """One deck running in the background, one ngspice thread like every other run."""
+
+    def __init__(self, name, title, body, env):
+        self.deck, self.log = write_deck(name, title, body, env)
+        self.handle = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", self.deck.name], cwd=env["folder"], stdout=self.handle,
+                                        stderr=subprocess.STDOUT)
+
+    def wait(self):
+        """Wait for the run and check its log; returns the CPU time that it took."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.handle.close()
+        check_log(self.deck, self.log, self.process.returncode)
+        return usage.ru_utime + usage.ru_stime
+
+    def stop(self):
+        if self.process.returncode is None:
+            self.process.kill()
+            self.process.wait()
+        self.handle.close()

@@ -52,6 +52,30 @@ def agreement_words():
     return [word(code) for code in agreement_codes()]
 
 
+# Dynamic record: 11 cycles in 128 samples, both prime to each other, after a lead-in
+# of the record's last samples so that the first compared sample has its true predecessor
+DYNAMIC_SAMPLES = 128
+DYNAMIC_CYCLES = 11
+DYNAMIC_LEAD = 4
+DYNAMIC_PHASE = 0.3
+
+
+def dynamic_codes():
+    """Coherent full-scale sine of the dynamic bench, lead-in first."""
+    middle = FULL_SCALE / 2
+    record = [min(FULL_SCALE, max(0, round(middle + middle * math.sin(
+        2 * math.pi * DYNAMIC_CYCLES * n / DYNAMIC_SAMPLES + DYNAMIC_PHASE)))) for n in range(DYNAMIC_SAMPLES)]
+    return record[-DYNAMIC_LEAD:] + record
+
+
+def dynamic_rtc_words():
+    return [word(code, rtc_en=1) for code in dynamic_codes()]
+
+
+def dynamic_thermometer_words():
+    return [word(code) for code in dynamic_codes()]
+
+
 def testmode_words(hold=2):
     """Each unit alone in test mode, a few cycles each."""
     words = [word(0)] * 2
@@ -65,6 +89,8 @@ SEQUENCES = {
     "step": step_words,
     "agreement": agreement_words,
     "testmode": testmode_words,
+    "dynamic_rtc": dynamic_rtc_words,
+    "dynamic_thermometer": dynamic_thermometer_words,
 }
 
 

@@ -1,0 +1,172 @@
+"""Dynamic bench: the full DAC on a coherent sine against the model on the same codes"""
+
+import resource
+import sys
+import time
+
+import numpy as np
+
+from maitrim import blocks, measure, model, post, response, spectrum, stimulus
+from maitrim.measure import MeasureError
+from maitrim.model import ModelError
+from maitrim.ngspice import ROOT, Job, SimulationError, deck_body, environment
+
+DECK = ROOT / "benches/dynamic.sp"
+CODINGS = {"rtc": True, "thermometer": False}
+OUTP, OUTN, CLOCK = "i(vsensep)", "i(vsensen)", "v(clk)"
+HARMONICS = (2, 3)
+
+
+def harmonic_bin(order, cycles=stimulus.DYNAMIC_CYCLES, samples=stimulus.DYNAMIC_SAMPLES):
+    """Bin of a harmonic of the tone, folded into 0 to samples / 2."""
+    folded = order * cycles % samples
+    return min(folded, samples - folded)
+
+
+def switching_edges(time_s, clock, words):
+    """CLK falling edges at the DAC's pin that move the switches for each word, and the one after the last."""
+    level = (np.max(clock) + np.min(clock)) / 2
+    crossings = post.falling_crossings(time_s, clock, level)
+    edges = []
+    for index in range(words + 1):
+        nominal = post.switch_edge(index)
+        near = crossings[np.abs(crossings - nominal) < post.PERIOD / 4]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} CLK falling edges near {nominal * 1e9:.2f} ns, where one is expected")
+        edges.append(near[0])
+    return np.array(edges)
+
+
+def period_means(time_s, value, edges):
+    """Mean of a record over each span between consecutive edges."""
+    if edges[0] < time_s[0] or edges[-1] > time_s[-1]:
+        raise MeasureError(f"the periods from {edges[0] * 1e9:.2f} to {edges[-1] * 1e9:.2f} ns run past the record")
+    charge = np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) * np.diff(time_s) / 2)))
+    at_edges = np.interp(edges, time_s, charge)
+    return np.diff(at_edges) / np.diff(edges)
+
+
+def transistor_samples(path, words):
+    """OUTP less OUTN averaged over each clock period, one sample a player word."""
+    data = measure.read_columns(path, [OUTP, OUTN, CLOCK])
+    for name in (OUTP, OUTN, CLOCK):
+        if not np.all(np.isfinite(data[name])):
+            raise MeasureError(f"{path}: {name} holds a value that is not a number")
+    edges = switching_edges(data["time"], data[CLOCK], words)
+    return period_means(data["time"], data[OUTP] - data[OUTN], edges)
+
+
+def tone_figures(samples):
+    """SFDR and the second and third harmonics in dBc of one coherent record."""
+    samples = np.asarray(samples, float)
+    if samples.size != stimulus.DYNAMIC_SAMPLES or not np.all(np.isfinite(samples)):
+        raise ModelError(f"{samples.size} samples, where the record has {stimulus.DYNAMIC_SAMPLES} finite ones")
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    sfdr, spur = spectrum.sfdr_db(power, stimulus.DYNAMIC_CYCLES)
+    tone = power[stimulus.DYNAMIC_CYCLES]
+    harmonics = {order: float(10 * np.log10(power[harmonic_bin(order)] / tone)) for order in HARMONICS}
+    return {"sfdr_db": sfdr, "spur_bin": spur, "hd2_dbc": harmonics[2], "hd3_dbc": harmonics[3]}
+
+
+def error_terms(codes, error_lsb):
+    """Least-squares fit of an error to an offset, the step and the step times its magnitude per 10^4 codes.
+
+    The codes hold one more sample than the error, the one before its first.
+    """
+    codes, error_lsb = np.asarray(codes, float), np.asarray(error_lsb, float)
+    if codes.size != error_lsb.size + 1:
+        raise ModelError(f"{codes.size} codes for {error_lsb.size} errors, where one more code is needed")
+    step = np.diff(codes)
+    basis = np.column_stack([np.ones(step.size), step, step * np.abs(step) / 1e4])
+    terms, *_ = np.linalg.lstsq(basis, error_lsb, rcond=None)
+    return terms
+
+
+def worst_gap(gaps):
+    """The gap of larger magnitude, with its sign."""
+    values = list(gaps.values())
+    if not values or not all(np.isfinite(values)):
+        raise ModelError("no finite gaps to take the worst of")
+    return max(values, key=abs)
+
+
+def main():
+    jobs = []
+    try:
+        env = environment()
+        codes = np.array(stimulus.dynamic_codes())
+        lead = stimulus.DYNAMIC_LEAD
+
+        # Start both full-DAC transients
+        print(f"full-DAC decks: {stimulus.DYNAMIC_CYCLES} cycles in {stimulus.DYNAMIC_SAMPLES} samples after "
+              f"{lead} lead-in samples, RTC on and off, trim code 16, no mismatch", flush=True)
+        start = time.monotonic()
+        for name in CODINGS:
+            (env["folder"] / f"dynamic_{name}.txt").unlink(missing_ok=True)
+            body = deck_body(DECK, {"dynamic_rtc.hex": f"dynamic_{name}.hex",
+                                    "wrdata dynamic.txt": f"wrdata dynamic_{name}.txt"})
+            jobs.append((name, Job(f"dynamic_{name}", f"* Maitrim dynamic, {name}", body, env)))
+
+        # Build the model from its block runs meanwhile
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        points, cells = blocks.run_cells(env)
+        curve = blocks.run_output_curve(env)
+        step = response.run_step(env)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        dac = model.Dac(cells, curve, points[model.ALL_OFF]["outp"])
+        switching = model.Switching.from_response(step)
+
+        # Wait for the transients
+        for name, job in jobs:
+            seconds = job.wait()
+            cpu += seconds
+            print(f"dynamic_{name}: ngspice took {seconds:.1f} s of CPU", flush=True)
+        print(f"every deck together took {cpu / 60:.1f} min of CPU, {(time.monotonic() - start) / 60:.1f} min "
+              f"in all", flush=True)
+
+        # Compare the record sample by sample
+        figures, errors, sfdr_gaps, hd3_gaps, records = {}, {}, {}, {}, [codes[lead:]]
+        for name, rtc_on in CODINGS.items():
+            measured = transistor_samples(env["folder"] / f"dynamic_{name}.txt", codes.size)[lead:]
+            modelled = model.output_sequence(dac, codes, rtc_on, switching)[0][lead:]
+            error = (measured - modelled) / measure.LSB
+            errors[name] = float(np.sqrt(np.mean(error ** 2)))
+            transistors, models = tone_figures(measured), tone_figures(modelled)
+            sfdr_gaps[name] = models["sfdr_db"] - transistors["sfdr_db"]
+            hd3_gaps[name] = models["hd3_dbc"] - transistors["hd3_dbc"]
+            offset, linear, square = error_terms(codes[lead - 1:], error)
+            print(f"{name}: transistors SFDR {transistors['sfdr_db']:.2f} dB (bin {transistors['spur_bin']}), "
+                  f"HD2 {transistors['hd2_dbc']:.2f}, HD3 {transistors['hd3_dbc']:.2f} dBc; model SFDR "
+                  f"{models['sfdr_db']:.2f} dB (bin {models['spur_bin']}), HD2 {models['hd2_dbc']:.2f}, "
+                  f"HD3 {models['hd3_dbc']:.2f} dBc", flush=True)
+            print(f"{name}: transistors less model {errors[name]:.3f} LSB rms, fitted as {offset:+.3f} LSB "
+                  f"{linear * 1e3:+.3f} mLSB a code of step {square:+.3f} LSB per 10^4 codes squared of step "
+                  f"times its magnitude", flush=True)
+            figures[name] = (transistors, models)
+            records += [measured, modelled]
+
+        # Keep the samples for the datasheet and the trace
+        names = [f"{name}_{side}_a" for name in CODINGS for side in ("transistors", "model")]
+        np.savetxt(env["folder"] / "dynamic_samples.txt", np.column_stack(records),
+                   header="code " + " ".join(names), fmt="%.9e")
+    except (MeasureError, ModelError, SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        for _, job in jobs:
+            job.stop()
+        return 1
+
+    print(f"error_rms_lsb = {max(errors.values()):.4g}")
+    print(f"sfdr_gap_db = {worst_gap(sfdr_gaps):.4g}")
+    print(f"hd3_gap_db = {worst_gap(hd3_gaps):.4g}")
+    for name in CODINGS:
+        transistors, models = figures[name]
+        print(f"error_rms_{name}_lsb = {errors[name]:.4g}")
+        print(f"sfdr_transistor_{name}_db = {transistors['sfdr_db']:.4g}")
+        print(f"sfdr_model_{name}_db = {models['sfdr_db']:.4g}")
+    print(f"cpu_min = {cpu / 60:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
