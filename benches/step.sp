@@ -40,7 +40,7 @@ XCP outp 0 cap_cmim w=25.8u l=25.8u
 XCN outn 0 cap_cmim w=25.8u l=25.8u
 
 .control
-save i(vsensep) i(vsensen) v(clk) v(xh.xdac.xarray.s0) v(xh.xdac.xarray.s1) v(xh.xdac.xarray.s2) v(xh.xdac.xarray.s3) v(xh.xdac.xarray.s4) v(xh.xdac.xarray.s5) v(xh.xdac.xarray.s6) v(xh.xdac.xarray.s7) v(xh.xdac.xarray.s8) v(xh.xdac.xarray.s9) v(xh.xdac.xarray.s10) v(xh.xdac.xarray.s11) v(xh.xdac.xarray.s12) v(xh.xdac.xarray.s13) v(xh.xdac.xarray.s14) v(xh.xdac.xarray.s15) v(xh.xdac.xarray.s16) v(xh.xdac.xarray.s17) v(xh.xdac.xarray.s18) v(xh.xdac.xarray.s19) v(xh.xdac.xarray.s20) v(xh.xdac.xarray.s21) v(xh.xdac.xarray.s22) v(xh.xdac.xarray.s23) v(xh.xdac.xarray.s24) v(xh.xdac.xarray.s25) v(xh.xdac.xarray.s26) v(xh.xdac.xarray.s27) v(xh.xdac.xarray.s28) v(xh.xdac.xarray.s29) v(xh.xdac.xarray.s30) v(xh.xdac.xarray.s31) v(xh.xdac.xarray.sb0) v(xh.xdac.xarray.sb1) v(xh.xdac.xarray.sb2) v(xh.xdac.xarray.sb3) v(xh.xdac.xarray.sb4)
+save i(vsensep) i(vsensen) v(clk) v(avdd) v(outp) v(outn) v(xh.xdac.xarray.s0) v(xh.xdac.xarray.s1) v(xh.xdac.xarray.s2) v(xh.xdac.xarray.s3) v(xh.xdac.xarray.s4) v(xh.xdac.xarray.s5) v(xh.xdac.xarray.s6) v(xh.xdac.xarray.s7) v(xh.xdac.xarray.s8) v(xh.xdac.xarray.s9) v(xh.xdac.xarray.s10) v(xh.xdac.xarray.s11) v(xh.xdac.xarray.s12) v(xh.xdac.xarray.s13) v(xh.xdac.xarray.s14) v(xh.xdac.xarray.s15) v(xh.xdac.xarray.s16) v(xh.xdac.xarray.s17) v(xh.xdac.xarray.s18) v(xh.xdac.xarray.s19) v(xh.xdac.xarray.s20) v(xh.xdac.xarray.s21) v(xh.xdac.xarray.s22) v(xh.xdac.xarray.s23) v(xh.xdac.xarray.s24) v(xh.xdac.xarray.s25) v(xh.xdac.xarray.s26) v(xh.xdac.xarray.s27) v(xh.xdac.xarray.s28) v(xh.xdac.xarray.s29) v(xh.xdac.xarray.s30) v(xh.xdac.xarray.s31) v(xh.xdac.xarray.sb0) v(xh.xdac.xarray.sb1) v(xh.xdac.xarray.sb2) v(xh.xdac.xarray.sb3) v(xh.xdac.xarray.sb4)
 * Restore trtol, which ngspice cuts to 1 whenever XSPICE devices are present, and
 * loosen reltol. KLU made this deck slower here, so SPARSE stays. At the slow corner
 * SPARSE chose pivots that cost 70 times the factor time of tt, and 1 Tohm from every
@@ -50,6 +50,6 @@ option method=trap reltol=1e-3 rshunt=1e12
 tran 0.1n 360n
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt i(vsensep) i(vsensen) v(clk) v(xh.xdac.xarray.s0) v(xh.xdac.xarray.s1) v(xh.xdac.xarray.s2) v(xh.xdac.xarray.s3) v(xh.xdac.xarray.s4) v(xh.xdac.xarray.s5) v(xh.xdac.xarray.s6) v(xh.xdac.xarray.s7) v(xh.xdac.xarray.s8) v(xh.xdac.xarray.s9) v(xh.xdac.xarray.s10) v(xh.xdac.xarray.s11) v(xh.xdac.xarray.s12) v(xh.xdac.xarray.s13) v(xh.xdac.xarray.s14) v(xh.xdac.xarray.s15) v(xh.xdac.xarray.s16) v(xh.xdac.xarray.s17) v(xh.xdac.xarray.s18) v(xh.xdac.xarray.s19) v(xh.xdac.xarray.s20) v(xh.xdac.xarray.s21) v(xh.xdac.xarray.s22) v(xh.xdac.xarray.s23) v(xh.xdac.xarray.s24) v(xh.xdac.xarray.s25) v(xh.xdac.xarray.s26) v(xh.xdac.xarray.s27) v(xh.xdac.xarray.s28) v(xh.xdac.xarray.s29) v(xh.xdac.xarray.s30) v(xh.xdac.xarray.s31) v(xh.xdac.xarray.sb0) v(xh.xdac.xarray.sb1) v(xh.xdac.xarray.sb2) v(xh.xdac.xarray.sb3) v(xh.xdac.xarray.sb4)
+wrdata step.txt i(vsensep) i(vsensen) v(clk) v(avdd) v(outp) v(outn) v(xh.xdac.xarray.s0) v(xh.xdac.xarray.s1) v(xh.xdac.xarray.s2) v(xh.xdac.xarray.s3) v(xh.xdac.xarray.s4) v(xh.xdac.xarray.s5) v(xh.xdac.xarray.s6) v(xh.xdac.xarray.s7) v(xh.xdac.xarray.s8) v(xh.xdac.xarray.s9) v(xh.xdac.xarray.s10) v(xh.xdac.xarray.s11) v(xh.xdac.xarray.s12) v(xh.xdac.xarray.s13) v(xh.xdac.xarray.s14) v(xh.xdac.xarray.s15) v(xh.xdac.xarray.s16) v(xh.xdac.xarray.s17) v(xh.xdac.xarray.s18) v(xh.xdac.xarray.s19) v(xh.xdac.xarray.s20) v(xh.xdac.xarray.s21) v(xh.xdac.xarray.s22) v(xh.xdac.xarray.s23) v(xh.xdac.xarray.s24) v(xh.xdac.xarray.s25) v(xh.xdac.xarray.s26) v(xh.xdac.xarray.s27) v(xh.xdac.xarray.s28) v(xh.xdac.xarray.s29) v(xh.xdac.xarray.s30) v(xh.xdac.xarray.s31) v(xh.xdac.xarray.sb0) v(xh.xdac.xarray.sb1) v(xh.xdac.xarray.sb2) v(xh.xdac.xarray.sb3) v(xh.xdac.xarray.sb4)
 .endc
 .end

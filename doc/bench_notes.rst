@@ -63,7 +63,9 @@ The static trim deck was compared with the former trim transient (code 1023 cloc
 stepped 0 to 31 every 1.5 us) run at tt with xtrtol=7, reltol=1e-3 and xmu=0.45, which took 2 min 26 s. The
 full-scale currents of all 32 codes agree within 0.0036 %, the load within 0.001 ohm, the reach within 0.005
 percentage points (-16.457 and 17.834 % static, -16.458 and 17.830 % transient), and both choose code 16.
-The static deck takes about 50 s for its 34 operating points at any corner, where KLU saves about 15 %.
+The static deck takes about 50 s for its 34 operating points at tt when run alone, where KLU saves about 15 %.
+In the clean-clone CI run of 22 December 2026, with eight runs side by side, the trim bench took about 1.5
+minutes at tt and fast and 271 s at slow.
 
 Design failures
 ---------------

@@ -35,8 +35,13 @@ Bias mirror (``spice/bias_mirror.sp``)
    The cascode bias is a replica. A copy of one part on the diode node sinks
    about 9 uA from an hv PMOS mirror, which feeds a replica of the cascode (one
    part, gate and drain tied) above a source of a quarter part in triode. The replica runs at the array's current density, so the drains of
-   the array's sources sit at the triode drop, 0.25 to 0.3 V above their
-   saturation voltage at every corner. VBN and VCASN leave through short rppd
+   the array's sources sit at the triode drop, 0.19 to 0.26 V above their
+   saturation voltage. An operating point of the trim deck's circuit at
+   code 1023 and trim code 16 (schematic array, ``signoff sim`` at each
+   corner on 23 December 2026) gave a source VDS of 0.574, 0.522 and 0.648 V
+   against a VDSAT of 0.353, 0.329 and 0.392 V at tt, slow and fast, so the
+   margin is 0.220, 0.194 and 0.256 V. The switches keep 0.67 V or more
+   (VDS 0.861 V against 0.144 V at slow). VBN and VCASN leave through short rppd
    links that carry no DC current.
 
    Each trim bit has a static level shifter: an lv inverter on DVDD, and an hv

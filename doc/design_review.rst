@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand against
-the specification and the locked rows. A second review of the plan added two cases (rows 11 and 12), and a review of the first cut added rows 13 to 18. Each case
+the specification and the locked rows. A second review of the plan added two cases (rows 11 and 12), a review of the first cut added rows 13 to 18, and
+a review of the built design held against the full DAC on a coherent sine and an RC extraction added rows 28 to 34. Each case
 that held is listed here with its fix and the test or run that now covers it.
 
 .. list-table::
@@ -216,3 +217,54 @@ finding is listed with its fix and what now covers it.
      - Silent pass
      - The reader expects the deck's 101 and 91 points, and the thermal check runs in run_noise.
      - tests/test_spectrum.py (a sweep of the wrong length fails); the spectrum bench.
+   * - 28
+     - On a coherent full-scale sine at tt without mismatch the full DAC read an SFDR of 66.5 dB (RTC on) and
+       65.8 dB (off) against 72.9 and 72.8 dB from the model on the same codes, with an odd error that grew
+       with the number of cells switching at once.
+     - The sfdr row judged in an optimistic model
+     - Traced to the binary cells' unit-size switches: each toggle couples a fixed gate charge into the
+       outputs, so the error follows the number of pairs on, which is not linear in the code. The binary
+       switches are scaled with their current (``doc/switching_trace.rst``). The dynamic bench holds the model
+       to the transistors.
+     - dynamic bench (dynamic_error, dynamic_sfdr_gap, dynamic_hd3_gap); tests/test_dynamic.py.
+   * - 29
+     - The model applied unit 0's switching charges, taken under one mismatch draw, to all 37 pairs, which
+       made the second harmonic coherent over the pairs.
+     - The RTC gain miss and the spread of sfdr
+     - Each pair carries its own charges under the sample's draw (``doc/settling_model.rst``).
+     - spectrum bench over 20 samples; tests/test_model.py.
+   * - 30
+     - Binary toggles were charged the unit's glitch, and the cell step deck clocked its latch driver without
+       the DAC top's clock buffer (118 ps), so the model's sample window was misplaced.
+     - Model accuracy
+     - The binary cells get their own measured charges, and the cell step deck runs the DAC top with its
+       clock path.
+     - dynamic bench; tests/test_response.py.
+   * - 31
+     - An RC extraction at tt put the sources about 1 mV above the array's one AVSS label while the bias diode
+       sat at the port: 1018.48 uA at code 1023 against 1023.32 uA with capacitance alone.
+     - The typical function row on silicon
+     - AVSS pins along the array's edge and a return tap for the bias mirror on the sources' grid
+       (``doc/layout.rst``).
+     - ``make rc-check`` at tt, slow and fast, outside CI.
+   * - 32
+     - At the 0 to 1023 step 36 GP gates rise before any GN falls, and OUTP rose 120 mV above AVDD at tt and
+       144 mV at fast, so the off switch saw 3.74 V.
+     - Device stress
+     - The step bench prints the peak of both outputs above AVDD (peak_mv) at every corner and the datasheet
+       states it. The isolation devices of the return-to-zero cell are the planned fix.
+     - step bench, peak_mv; listed on signoff/pending under rtz-mode until the fix is built.
+   * - 33
+     - The kit's PCell library writes and deletes a fixed file in the temporary folder, so two layout builds
+       on one machine at once failed with FileNotFoundError.
+     - A build that fails at random
+     - Each build runs its PCells in its own temporary folder under build/layout.
+     - Two builds run side by side (``doc/layout.rst``).
+   * - 34
+     - The trim, array, mismatch, output curve and noise decks hold the switch gates with ideal sources at
+       AVDD and AVSS, where the latch drivers' output stages would hold them.
+     - An exception to the rule on ideal sources
+     - Kept, because the gates draw no current at DC, so a source at the rail gives the same operating point
+       as the driver's output stage, and it keeps 37 latch drivers out of decks that run at every sample.
+       Every transient of the full DAC drives the gates from the latch drivers.
+     - Listed here; the agreement bench compares a static deck with the full DAC at five codes.

@@ -27,8 +27,8 @@ Terms
 -----
 
 Each clock period of 20 ns gives one sample, the mean output current over the
-period that starts at the CLK falling edge that moves the switches. The sample
-is built from four terms.
+period that starts at the 50% point of the CLK falling edge at the DAC's CLK
+pin, the edge that moves the switches. The sample is built from four terms.
 
 Cell currents
    Each unit and binary cell alone on OUTP, one operating point each, from the
@@ -43,14 +43,30 @@ Output conductance
 
 Switching
    Each cell that toggles at the start of a period adds a charge to that
-   period. The charge has a linear part, the cell's current times the start of
-   an equivalent single pole plus its time constant, and a glitch of the
-   switch pair that does not scale with the cell's current. Both come from the
-   cell step deck, in which unit 0 is switched through its own latch driver
-   into the loaded outputs (``doc/settling_model.rst``). A binary cell gets the
-   linear part scaled by its current and the unit's glitch. Since the response
-   settles to within 1 nA in one period, nothing is carried into the next
-   period.
+   period. The charge has a linear part, the cell's current times its delay
+   from the CLK edge at the DAC's pin to its step's 50% point, and a glitch of
+   the switch pair that does not scale with the cell's current. All of it
+   comes from the cell step deck, one run of the DAC top at the sample's
+   mismatch draw (see Settling and glitch terms). Unit 0 is stepped alone
+   through its own latch driver for the shape of a unit's step and its
+   glitch, each binary cell is stepped alone for its own glitch, and the
+   gates of all 37 pairs are timed while every cell toggles. Each pair's
+   delays are unit 0's moved by the difference of its gate crossing times
+   from unit 0's, so each pair carries its own timing, and every delay
+   includes the clock buffer and wire between CLK and the latch drivers.
+   Since the response settles to within a few nA in one period, nothing is
+   carried into the next period.
+
+Step size
+   A step of many cells at once moves more charge than its cells do one at a
+   time, and the excess grows with the square of the step. The cell step
+   deck measures it on a step of 8 units (256 codes) across mid-scale, less
+   the 8 pairs' own charges, and the model gives a period whose net step is
+   n units (binary cells in fractions of a unit) the share
+   (n^2 - |n|) / 56 of that excess, taken separately for steps up and down
+   and for each output. Its cause in the circuit is not found: the clock at
+   the latch drivers, the gate crossings, VCASN and VBN were ruled out
+   (``doc/switching_trace.rst``).
 
 Noise
    White Gaussian samples of the differential output current, drawn from a
@@ -119,11 +135,15 @@ that held it beside the library, cell and spice sections of
 and 1023.325 uA from the transistors at code 1023 (fs_error_pct 0.00058), and a
 largest difference of 0.047 LSB at the other codes (at code 512).
 
-``signoff sim signoff/maitrim.toml spectrum --corner tt --samples 2 -j 2`` gave
-an SFDR with RTC on of 80.28 and 81.96 dB, and 71.98 and 76.36 dB with plain
-thermometer coding, so an RTC gain of 8.30 and 5.60 dB. A sample took about
-110 s, of which the mismatch deck took 56 s, the cell step 20 s, the noise
-deck 7 s, the output curve 6 s and the model about 5 s.
+The spectrum bench was run on 23 December 2026 with ``signoff sim`` at tt
+over two mismatch samples (``--samples 2 -j 1``), from a working copy of
+``signoff/maitrim.toml`` whose spectrum bench also lists sg13g2_buf_4 and
+sg13g2_buf_16, which the DAC top in the cell step deck instantiates. It gave
+an SFDR with RTC on of 74.49 and 73.62 dB, and 72.65 and 72.15 dB with plain
+thermometer coding, so an RTC gain of 1.84 and 1.47 dB. A sample took 121 and
+125 s with one ngspice at a time: the mismatch deck 45 and 48 s, the output
+curve 4 s, the cell step 65 and 66 s, the noise deck 5 s and the model about
+1 s.
 
 RTC gain
 --------
@@ -167,6 +187,38 @@ over the 20 samples, with the opposite sign on OUTN, which is why the spur
 moves by 13 dB over the samples. How the binary cells' glitch is taken
 hardly matters, and with equal delays the residue would be larger.
 
+4. Two samples at tt with each pair's own timing and the binary cells' own
+   steps, from the cell step deck on the DAC top (the spectrum run of 23
+   December 2026 given under Results): a gain of 1.84 and 1.47 dB, with RTC
+   on at 74.49 and 73.62 dB and plain thermometer coding at 72.65 and 72.15
+   dB. In both samples and with both codings the largest spur is at bin 3803,
+   the seventh harmonic folded near the Nyquist frequency. The model rebuilt
+   from the two run folders with terms changed gave:
+
+==========================================  =========  =========
+SFDR, RTC on / plain, dB                    Sample 1   Sample 2
+==========================================  =========  =========
+The bench's model                           74.5/72.7  73.6/72.2
+Unit 0's timing on every pair               74.3/72.7  72.2/72.1
+Unit 0's glitch on the binary cells         78.1/78.4  76.5/75.4
+No glitch on the binary cells               77.4/78.0  75.9/74.9
+Without the switching term                  81.9/73.9  81.8/78.5
+==========================================  =========  =========
+
+The spur at bin 3803 comes from the binary cells. Each of their toggles moves
+the gate feedthrough of its switch pair, about 7.7 fC on OUTP, negative at
+turn-on and positive at turn-off, whatever the cell's weight. At a binary carry
+several cells toggle for a change of one LSB, so their charges follow the code
+but not its value, and the difference from one period to the next lifts the
+high harmonics. Without the binary cells' glitch that spur falls below -87
+dBc, and the second harmonic sets the SFDR again. The units carry the same
+feedthrough, but the count of units turned on less those turned off is the
+change of the count, so theirs stays linear. With its own timing, sample 2's
+second harmonic with RTC fell from -72.2 to -75.8 dBc against unit 0's timing
+on every pair, while sample 1's rose from -81.3 to -77.3 dBc. The units'
+residues averaged -0.58 and -0.72 fC (0.24 and 0.33 fC sigma), where unit 0's
+was -0.35 fC in sample 1 and -1.09 fC in sample 2.
+
 No design change was tried. Balancing a unit's turn-on and turn-off charges in
 the latch driver, or the return-to-zero cell that the specification leaves to
 later work, would remove the residue at its source. The sfdr row, at least 60
@@ -174,13 +226,71 @@ dB with RTC on, is met in every sample (68.9 dB at worst). The rtc_gain row is
 printed as missed by signoff and stands in ``signoff/pending`` with its
 figures.
 
+Dynamic bench
+-------------
+
+The dynamic bench (``python3 -m maitrim.dynamic``) holds the model to the
+transistors on the same codes. It runs the whole DAC (``benches/dynamic.sp``:
+the function bench's harness, the encoder in Icarus, trim code 16, tt, no
+mismatch) on a coherent full-scale sine of 11 cycles in 128 samples, after 4
+lead-in samples that are the record's last, once with RTC on and once with
+plain thermometer coding. Both transients run side by side, one ngspice thread
+each, while the bench runs the mismatch, output curve and cell step decks for
+the model. Each period of the transistor record is read as the model defines a
+sample, the mean of OUTP less OUTN from the CLK falling edge at the DAC's pin
+to the next, and the model takes the same codes from reset without noise,
+since the transient has none. The record was chosen before either side was
+compared and stays as it is.
+
+==================  ==========================================  ===========
+Figure              Meaning                                     Limit
+==================  ==========================================  ===========
+error_rms_lsb       transistors less model, sample by sample,   at most 0.5
+                    rms, worse of the two codings
+sfdr_gap_db         model less transistors, SFDR of the         -3 to 3
+                    128-sample record, the larger magnitude
+hd3_gap_db          the same for the third harmonic (bin 33)    -3 to 3
+==================  ==========================================  ===========
+
+The bench also prints each coding's SFDR on both sides and a fit of the
+difference to the step and to the step times its magnitude. It takes about
+12 minutes at tt and 23 to 26 minutes of CPU.
+
+The third harmonic of this record is set mostly by the codes' own rounding
+(-77.3 dBc in the settled outputs), and the dynamic error adds to it with its
+own phase, so a small difference in the dynamic error moves the third
+harmonic by several dB. Two attempts are recorded, both with ``signoff sim
+signoff/maitrim.toml dynamic --corner tt`` on 23 December 2026, the cell array
+drawn with scaled binary switches and extracted:
+
+====================================  ===========  ===========  ===========
+Model                                 error_rms    sfdr_gap     hd3_gap
+                                      LSB          dB           dB
+====================================  ===========  ===========  ===========
+Each pair's own timing, each binary   0.693        +2.65        +15.4
+cell's own charges, real clock path
+The same and the step size term       0.242        +2.65        +9.34
+====================================  ===========  ===========  ===========
+
+In the first attempt the difference held +0.13 to +0.15 LSB per 10^4 codes
+squared of step times its magnitude, which the step size term took out
+(-0.02 to -0.03 left). With it the transistors read an SFDR of 71.6 dB (RTC
+on, spur at bin 53, fs/2 less the tone) and 73.7 dB (plain thermometer), and
+the model 74.2 and 74.1 dB. The third harmonic reads -88.1 and -92.1 dBc on
+the transistors and -82.8 dBc in the model. hd3_gap_db stays missed and is
+listed in ``signoff/pending``.
+
 Limits of the model
 -------------------
 
-- The cells switch at one instant. Timing skew between the latch drivers and
-  the clock tree's delays are not in the model.
-- The glitch of every pair is unit 0's, taken in one code state without
-  mismatch.
+- Every unit's step has unit 0's shape, moved by its own gate timing. The
+  gates are timed while every cell toggles at once, and each toggle's charge
+  is taken at mid-scale. In the dynamic bench's record a step up at the top
+  of the range moves about 36 ps later than one at the bottom, which the
+  model lacks.
+- The step size term is measured at one size (8 units) and taken to grow with
+  the square of the step. Its cause in the circuit is not found.
+- The units take unit 0's glitch. Each binary cell has its own.
 - Noise is white over the band. Its 1/f part below a few hundred kHz is in the
   rms but not in its shape.
 - The output voltage's effect on the cascode drains (the S nodes) is inside

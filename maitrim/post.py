@@ -56,7 +56,9 @@ def function_figures(folder):
 
 def step_figures(folder):
     snodes = [f"v(xh.xdac.xarray.s{i})" for i in range(32)] + [f"v(xh.xdac.xarray.sb{i})" for i in range(5)]
-    data = measure.read_columns(Path(folder) / "step.txt", ["i(vsensep)", "i(vsensen)", "v(clk)"] + snodes)
+    outputs = ["v(outp)", "v(outn)"]
+    data = measure.read_columns(Path(folder) / "step.txt",
+                                ["i(vsensep)", "i(vsensen)", "v(clk)", "v(avdd)"] + outputs + snodes)
     time = data["time"]
     level = 0.5 * float(os.environ.get("SIGNOFF_DVDD", "1.2"))
     edges = falling_crossings(time, data["v(clk)"], level)
@@ -82,7 +84,10 @@ def step_figures(folder):
     # Lowest cascode drain once the codes run
     running = time > switch_edge(0) - PERIOD / 2
     s_min = min(float(np.min(data[name][running])) for name in snodes)
-    return {"settle_ns": max(major) * 1e9, "settle_full_ns": max(full) * 1e9, "s_min_v": s_min}
+
+    # Highest output above the analog supply, which the switches' gate swing lifts
+    peak = max(float(np.max(data[name][running] - data["v(avdd)"][running])) for name in outputs)
+    return {"settle_ns": max(major) * 1e9, "settle_full_ns": max(full) * 1e9, "s_min_v": s_min, "peak_mv": peak * 1e3}
 
 
 def trim_table(folder):

@@ -111,11 +111,16 @@ def test_post_fails_on_missing_record(tmp_path, capsys):
     assert "no such waveform" in capsys.readouterr().err
 
 
+def step_clock(grid):
+    """Time points over the step record and a 1.2 V clock on them."""
+    time = np.arange(0, post.switch_edge(len(stimulus.step_codes())) + 5e-9, grid)
+    phase = (time - post.FIRST_RISE) % post.PERIOD
+    return time, np.where((time >= post.FIRST_RISE) & (phase < post.PERIOD / 2), 1.2, 0.0)
+
+
 def test_step_figures_from_known_exponentials(tmp_path):
     codes = stimulus.step_codes()
-    time = np.arange(0, post.switch_edge(len(codes)) + 5e-9, 0.02e-9)
-    phase = (time - post.FIRST_RISE) % post.PERIOD
-    clock = np.where((time >= post.FIRST_RISE) & (phase < post.PERIOD / 2), 1.2, 0.0)
+    time, clock = step_clock(0.02e-9)
     outp = np.zeros_like(time)
     level = 0.0
     for index, code in enumerate(codes):
@@ -124,7 +129,14 @@ def test_step_figures_from_known_exponentials(tmp_path):
         after = time >= edge
         outp[after] = code * 1e-6 + (level - code * 1e-6) * np.exp(-(time[after] - edge) / tau)
         level = code * 1e-6
-    columns = {"time": time, "i(vsensep)": outp, "i(vsensen)": 1.055e-3 - outp, "v(clk)": clock}
+    supply = np.full_like(time, 3.3)
+    columns = {"time": time, "i(vsensep)": outp, "i(vsensen)": 1.055e-3 - outp, "v(clk)": clock, "v(avdd)": supply,
+               "v(outp)": supply - 250 * outp, "v(outn)": supply - 250 * (1.055e-3 - outp)}
+
+    # Lift OUTN 40 mV above the supply for 0.1 ns after the first full-scale edge, and OUTP 25 mV after the next
+    for name, index, lift in (("v(outn)", 5, 0.040), ("v(outp)", 6, 0.025)):
+        spike = (time > post.switch_edge(index)) & (time < post.switch_edge(index) + 0.1e-9)
+        columns[name] = np.where(spike, 3.3 + lift, columns[name])
     for name in [f"v(xh.xdac.xarray.s{i})" for i in range(32)] + [f"v(xh.xdac.xarray.sb{i})" for i in range(5)]:
         columns[name] = np.full_like(time, 1.8)
     columns["v(xh.xdac.xarray.s7)"] = np.where(time > post.switch_edge(3), 1.2, 1.8)
@@ -135,3 +147,23 @@ def test_step_figures_from_known_exponentials(tmp_path):
     assert figures["settle_ns"] == 0.0
     assert figures["settle_full_ns"] == pytest.approx(0.4 * np.log(1023 / 1.023), abs=0.05)
     assert figures["s_min_v"] == pytest.approx(1.2)
+    print(f"peak above the supply {figures['peak_mv']:.2f} mV")
+    assert figures["peak_mv"] == pytest.approx(40.0)
+
+
+def test_step_peak_takes_the_higher_output_in_both_orders(tmp_path):
+    codes = stimulus.step_codes()
+    time, clock = step_clock(0.05e-9)
+    outp = np.zeros_like(time)
+    for index, code in enumerate(codes):
+        outp[time >= post.switch_edge(index)] = code * 1e-6
+    late = time > post.switch_edge(6)
+    for high, low in (("v(outp)", "v(outn)"), ("v(outn)", "v(outp)")):
+        columns = {"time": time, "i(vsensep)": outp, "i(vsensen)": 1.055e-3 - outp, "v(clk)": clock,
+                   "v(avdd)": np.full_like(time, 3.0), high: np.where(late, 3.06, 2.9), low: np.where(late, 3.01, 2.9)}
+        for name in [f"v(xh.xdac.xarray.s{i})" for i in range(32)] + [f"v(xh.xdac.xarray.sb{i})" for i in range(5)]:
+            columns[name] = np.full_like(time, 1.8)
+        write(tmp_path / "step.txt", columns)
+        peak = post.step_figures(tmp_path)["peak_mv"]
+        print(f"{high} highest: peak {peak:.2f} mV")
+        assert peak == pytest.approx(60.0)

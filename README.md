@@ -25,7 +25,7 @@ The blocks, one SPICE subcircuit a file, are in `spice/`:
 |---|---|---|
 | Bias mirror | `spice/bias_mirror.sp` | Cascoded diode of 112 - k 24ths of a part at trim code k, replica cascode bias, static trim level shifters. See `doc/bias_and_array.rst`. |
 | Source array | `spice/source_array.sp` | 32 units of four 8 uA parts, each part one wide finger, and the binary sources. |
-| Switch pair | `spice/switch_pair.sp` | sg13_hv NMOS pair on the cascode drain. |
+| Switch pair | `spice/switch_pair.sp` | sg13_hv NMOS pair on the cascode drain. The binary pairs are scaled with their current, so that their gate charge follows the code (`doc/switching_trace.rst`). |
 | Latch driver | `spice/latch_driver.sp` | Master-slave latch cleared by RST_N, level shifter, high-crossing gate drivers. See `doc/latch_driver.rst`. |
 | Load resistors | `spice/load_resistors.sp` | Two rppd resistors of 250 ohm, tops on RTOPP and RTOPN. |
 | Cell array | `spice/cell_array.sp` | The drawn core: the source array and 37 switch pairs. Drawn by `layout/cell_array.py`, see `doc/layout.rst`. |
@@ -41,7 +41,8 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 | Document | Contents |
 |---|---|
 | `doc/datasheet.md` | The user's datasheet: pins, operating conditions, timing, every row with its figure at each corner, plots, the tester's trim procedure, test mode, power and noise |
-| `doc/model.rst` | The behavioural model, its block decks, the spectrum and agreement benches, and the RTC gain |
+| `doc/model.rst` | The behavioural model, its block decks, the spectrum, agreement and dynamic benches, and the RTC gain |
+| `doc/switching_trace.rst` | The trace of the full DAC's switching error to the binary cells' switches, and its fix |
 | `doc/flow.rst` | The encoder's OpenROAD flow and its constraints |
 | `doc/design_review.rst` | Faults found in the plan, the first cut, the model and the flow, with their fixes |
 | `doc/bench_notes.rst` | The DAC benches' harness, simulator settings and the failures met |
@@ -140,6 +141,9 @@ OpenROAD-flow-scripts (`$FLOW_HOME`, default `/opt/orfs/flow`) for both.
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI
 (`doc/crossings.rst`).
 
+`make rc-check` extracts the drawn array with wire resistance and compares its current at code 1023 with the
+capacitance-only extraction at tt, slow and fast, outside CI (`doc/layout.rst`, AVSS return).
+
 ## Benches
 
 Plain ngspice decks are in `benches/`, the readers that turn their records into figures in `maitrim/post.py`,
@@ -159,6 +163,7 @@ failures met. Every full-DAC bench and the linearity bench simulate the extracte
 | linearity | the mismatch and output curve decks, then the model's DNL and INL | about 1 min a sample, 20 samples at tt |
 | spectrum | the mismatch, output curve, cell step and noise decks, then the model's tone with RTC on and off | 1.5 to 2 min a sample, 20 samples at tt |
 | agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 2.3 min at tt and fast, 2.5 min at slow |
+| dynamic | the whole DAC on a coherent sine with RTC on and off, two runs side by side, and the model on the same codes from its block decks | about 12 min at tt, 26 min of CPU |
 | flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | about 2.7 min, once |
 | driver | one latch driver on its switch pair with the loads | about 20 s |
 | bias | the bias mirror and source array, every trim code (no row, so outside `signoff run`) | about 1 min |
@@ -170,10 +175,11 @@ the file times in each run folder.
 
 ## What is not done
 
-Everything that is not met is listed in `signoff/pending`, which CI prints. The stretch row rtc_gain is missed:
-the model's SFDR with RTC on reaches the limit that the tone's own 10-bit codes set, so RTC can gain only as much
-as plain thermometer coding loses to unit mismatch (`doc/model.rst`). The routed encoder holds more cells than
-the plan's budget, because of the buffers that the flow adds. No bench compares the model's switching, RTC and
-noise terms with a transistor run of the same codes, the binary cells' own step is not simulated, and the noise
-estimate leaves out the reference's noise. The full-DAC benches were not run at the crossings of the ranges. No
-package has been substituted.
+Everything that is not met is listed in `signoff/pending`, which CI prints. The stretch row rtc_gain is missed
+(`doc/model.rst`, RTC gain). On the dynamic bench the model meets the rows on the sample error and on SFDR, but
+its third harmonic is 9.3 dB above the transistors' (`doc/model.rst`, dynamic bench), and the cause of the
+step size term that the model carries is not found (`doc/switching_trace.rst`). The routed encoder holds more
+cells than the plan's budget, because of the buffers that the flow adds. The noise estimate leaves out the
+reference's noise. The full-DAC benches were not run at the crossings of the ranges. The driver row and the
+return-to-zero mode are not built, and the outputs still rise above AVDD at a full-scale step (peak_mv of the
+step bench). No package has been substituted.
