@@ -118,9 +118,10 @@ save i(vsensep) i(vsensen) v(clk) v(xdac.gp0) v(xdac.gn0) v(xdac.gp1) v(xdac.gn1
 * Integrate with trapezoids at reltol=1e-4. chgtol=1e-13 keeps the small internal nodes of
 * 37 latch drivers from setting the step through every CLK edge, while the outputs' charge
 * keeps its reltol. Against steps of 20 ps at the default chgtol this moved unit 0's residue
-* by 0.01 fC and the pairs' gate timing by 1.9 ps rms, at a sixth of the CPU time. The
-* operating point of mismatch sample 7 found a singular matrix and failed gmin and source
-* stepping, so 1 Tohm from every node to ground (3 pA at most) keeps the diagonal usable.
+* by 0.01 fC and the pairs' gate timing by 1.9 ps rms, at a sixth of the CPU time. 1 Tohm
+* from every node to ground (3 pA at most) keeps the diagonal usable. Even so, KLU found a
+* singular matrix at the operating points of two mismatch samples, so the bench runs the deck
+* again with SPARSE when KLU fails; both gave the same charges on a sample that both solve.
 option klu method=trap reltol=1e-4 chgtol=1e-13 rshunt=1e12
 tran 0.1n 362n 0 2n
 set wr_singlescale

@@ -50,7 +50,8 @@ before 4 ns       RST_N low through the operating point, every cell on OUTN
 240, 260 ns       unit 0 turns on, then off
 280 ns            every cell toggles: units 1 to 15 turn off, all others turn on
 300 ns            every cell toggles back
-305 ns            end of the record
+320, 340 ns       units 16 to 23 turn on together, then off (a step of 256 codes)
+362 ns            end of the record
 ================  ===============================================================
 
 The deck writes ``cell_step.txt`` in the run folder with i(VSENSEP),
@@ -60,7 +61,13 @@ chgtol=1e-13 and a step limit of 2 ns. Each CLK edge moves the internal nodes
 of 37 latch drivers, and with the default chgtol those small charges set the
 step through every edge. The deck also sets rshunt=1e12, 1 Tohm from every
 node to ground (3 pA at most), because the operating point of mismatch sample
-7 met a singular matrix and failed gmin and source stepping without it. At tt
+7 met a singular matrix and failed gmin and source stepping without it. With
+the binary switches scaled, KLU failed the operating points of samples 7 and
+14 even with the shunt (clean-clone CI run of 23 December 2026), and SPARSE
+solved both. The bench therefore runs the deck again with SPARSE when KLU
+meets a singular matrix. On sample 1, which both solve, the two gave the same
+residue, pair timing, binary charges and group step within 1e-6 fC and 1e-6 ps,
+and SPARSE took 102 s of CPU against about 65 s with KLU. At tt
 without mismatch the transient took the same 1108 time points and 5644
 iterations with and without it. The settings were compared at tt on the deck that
 signoff wrote for mismatch sample 1, with only the ``option`` and ``tran``

@@ -250,6 +250,14 @@ def read_response(path):
     return result
 
 
+# Solver of the deck's second run, when KLU can't solve its operating point
+SPARSE = {"option klu method=trap": "option method=trap"}
+
+
+def log_text(path):
+    return path.read_text(errors="replace") if path.is_file() else ""
+
+
 def run_step(env):
     """Run the cell step deck in the signoff run folder and read its record."""
     folder = env["folder"]
@@ -258,10 +266,16 @@ def run_step(env):
     print("cell step deck: the DAC top at mid-scale, unit 0 and each binary cell stepped alone, then every cell "
           "toggled and back, trim code 16", flush=True)
     try:
-        blocks.timed_run("cell_step", "* Maitrim cell step", DECK, env)
+        try:
+            blocks.timed_run("cell_step", "* Maitrim cell step", DECK, env)
+        except SimulationError as error:
+            if "singular matrix" not in log_text(folder / "cell_step.log"):
+                raise
+            print(f"{error}; KLU met a singular matrix, so the deck runs again with SPARSE", flush=True)
+            blocks.timed_run("cell_step", "* Maitrim cell step", DECK, env, replace=SPARSE)
     except SimulationError as error:
         # Name the kit cells that the bench's netlist lacks, which the DAC top instantiates
-        log = (folder / "cell_step.log").read_text(errors="replace") if (folder / "cell_step.log").is_file() else ""
+        log = log_text(folder / "cell_step.log")
         missing = sorted(set(re.findall(r"unknown subckt:.*\s(\S+)\s*$", log, re.MULTILINE)))
         if missing:
             raise SimulationError(f"{error}; the netlist lacks {', '.join(missing)}, which the DAC top instantiates, "

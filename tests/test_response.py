@@ -426,3 +426,38 @@ def test_run_names_a_kit_cell_that_the_netlist_lacks(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice.subprocess, "run", run)
     with pytest.raises(SimulationError, match="lacks sg13g2_buf_16"):
         response.run_step(environment(tmp_path))
+
+
+def test_run_falls_back_on_sparse_after_a_singular_matrix(tmp_path, monkeypatch, good_lines):
+    print("first run meets a singular matrix with KLU, the second run with SPARSE writes the record")
+    decks = []
+
+    def run(command, cwd, stdout, stderr):
+        text = (cwd / command[-1]).read_text()
+        decks.append(text)
+        if "option klu" in text:
+            stdout.write("Warning: singular matrix:  check node xdac.vbn\nDC solution failed\n")
+            return subprocess.CompletedProcess(command, 1)
+        stdout.write("Doing analysis at TEMP = 27\n")
+        (cwd / response.RECORD).write_text("\n".join(good_lines) + "\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", run)
+    step = response.run_step(environment(tmp_path))
+    assert len(decks) == 2 and "option method=trap" in decks[1]
+    assert step.unit.unit_a == pytest.approx(UNIT_A, rel=1e-6)
+
+
+def test_run_failing_without_a_singular_matrix_is_not_retried(tmp_path, monkeypatch):
+    print("run that fails for another reason stops at once")
+    calls = []
+
+    def run(command, cwd, stdout, stderr):
+        calls.append(command)
+        stdout.write("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n")
+        return subprocess.CompletedProcess(command, 1)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", run)
+    with pytest.raises(SimulationError):
+        response.run_step(environment(tmp_path))
+    assert len(calls) == 1
