@@ -150,7 +150,7 @@ RTC gain
 
 The specification's stretch row asks for 10 dB of SFDR from RTC over plain
 thermometer coding on the same seed. The model misses it, and in some samples
-RTC reads lower than plain thermometer coding. Three runs are recorded.
+RTC reads lower than plain thermometer coding. Five runs are recorded.
 
 1. Two samples at tt while the bench was built (``signoff sim
    signoff/maitrim.toml spectrum --corner tt --samples 2 -j 2``): a gain of
@@ -219,12 +219,22 @@ on every pair, while sample 1's rose from -81.3 to -77.3 dBc. The units'
 residues averaged -0.58 and -0.72 fC (0.24 and 0.33 fC sigma), where unit 0's
 was -0.35 fC in sample 1 and -1.09 fC in sample 2.
 
-No design change was tried. Balancing a unit's turn-on and turn-off charges in
-the latch driver, or the return-to-zero cell that the specification leaves to
-later work, would remove the residue at its source. The sfdr row, at least 60
-dB with RTC on, is met in every sample (68.9 dB at worst). The rtc_gain row is
-printed as missed by signoff and stands in ``signoff/pending`` with its
-figures.
+5. The 20 samples of the signoff run that the datasheet quotes, after the
+   binary switch pairs were scaled with their current (``doc/switching_trace.rst``)
+   and with the step size term: a gain of -4.52 to 7.49 dB, with RTC on from
+   71.7 to 78.2 dB and plain thermometer coding from 67.5 to 79.8 dB. With the
+   binary cells' charges now following their weight, the spur at bin 3803 is
+   gone, and the largest spur with RTC on is the second harmonic (bin 1254) in
+   16 of the 20 samples.
+
+One design change was made, the scaled binary switches, which took the binary
+cells' feedthrough out of the spectrum. The second harmonic that the units'
+residues make under RTC's pointer jumps remains. Balancing a unit's turn-on
+and turn-off charges in the latch driver, or the return-to-zero cell that the
+specification leaves to later work, would remove that residue at its source.
+The sfdr row, at least 60 dB with RTC on, is met in every sample (71.7 dB
+at worst). The rtc_gain row is printed as missed by signoff and stands in
+``signoff/pending`` with its figures.
 
 Dynamic bench
 -------------
@@ -259,9 +269,10 @@ difference to the step and to the step times its magnitude. It takes about
 The third harmonic of this record is set mostly by the codes' own rounding
 (-77.3 dBc in the settled outputs), and the dynamic error adds to it with its
 own phase, so a small difference in the dynamic error moves the third
-harmonic by several dB. Two attempts are recorded, both with ``signoff sim
-signoff/maitrim.toml dynamic --corner tt`` on 23 December 2026, the cell array
-drawn with scaled binary switches and extracted:
+harmonic by several dB. Three attempts are recorded. The first two are runs of
+``signoff sim signoff/maitrim.toml dynamic --corner tt`` on 23 December 2026,
+the cell array drawn with scaled binary switches and extracted. The third
+rebuilt the model from the second run's folder with one term added by hand:
 
 ====================================  ===========  ===========  ===========
 Model                                 error_rms    sfdr_gap     hd3_gap
@@ -270,6 +281,8 @@ Model                                 error_rms    sfdr_gap     hd3_gap
 Each pair's own timing, each binary   0.693        +2.65        +15.4
 cell's own charges, real clock path
 The same and the step size term       0.242        +2.65        +9.34
+The same and a delay that follows     0.219        +2.65        +9.70
+the output level (not adopted)
 ====================================  ===========  ===========  ===========
 
 In the first attempt the difference held +0.13 to +0.15 LSB per 10^4 codes
@@ -277,8 +290,16 @@ squared of step times its magnitude, which the step size term took out
 (-0.02 to -0.03 left). With it the transistors read an SFDR of 71.6 dB (RTC
 on, spur at bin 53, fs/2 less the tone) and 73.7 dB (plain thermometer), and
 the model 74.2 and 74.1 dB. The third harmonic reads -88.1 and -92.1 dBc on
-the transistors and -82.8 dBc in the model. hd3_gap_db stays missed and is
-listed in ``signoff/pending``.
+the transistors and -82.8 dBc in the model.
+
+The third attempt tested the level term that the transistor record shows: a
+step up moves its charge 18 ps later for every unit of output level (from -1
+at code 0 to +1 at code 1023) and a step down 5.7 ps earlier, read off the
+transistor record itself. It lowers the sample error (0.219 and 0.119 LSB rms
+with RTC on and off) but leaves the third harmonic's gap (+5.19 and +9.70 dB),
+so it is not the gap's cause, and it is not adopted, since it was taken from
+the record that the bench judges. hd3_gap_db stays missed and is listed in
+``signoff/pending``.
 
 Limits of the model
 -------------------

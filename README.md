@@ -65,48 +65,58 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone on 22 December 2026 (`signoff run` on
-each configuration, one ngspice thread a run), which took 38 minutes on 8 cores. Both configurations ended
-SIGNOFF PASS. The cell array is its drawn layout, extracted by Magic with capacitance, in every full-DAC bench
-and in every block deck of the model. The bias mirror, latch drivers, load resistors and kit buffers are
-schematic transistors with junction areas and estimated wire loads. The mid trim code 16 was chosen at every
-corner. The datasheet (`doc/datasheet.md`) gives the same figures for the user, with the plots that `make plots`
-drew from this run. What stays unmet is listed, with its reason, in `signoff/pending`.
+Every figure below comes from the run of `.ci/run` on a clean clone on 23 December 2026 (`signoff run` on
+each configuration, one ngspice thread a run) of commit 2d690ab, which took 45 minutes on 8 cores. In that run the
+dynamic bench started last and ended 10 minutes after every other bench, so the configuration now lists it
+first; the figures do not depend on the order. signoff/cell_array.toml ended
+SIGNOFF PASS and signoff/maitrim.toml ended SIGNOFF OPEN, with dynamic_hd3_gap the only open row. The cell array is its drawn layout, extracted by
+Magic with capacitance, in every full-DAC bench and in every block deck of the model. The bias mirror, latch
+drivers, load resistors and kit buffers are schematic transistors with junction areas and estimated wire loads.
+The mid trim code 16 was chosen at every corner. The datasheet (`doc/datasheet.md`) gives the same figures for
+the user, with the plots that `make plots` drew from this run. What stays unmet is listed, with its reason, in
+`signoff/pending`.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
 | function_typical (error_lsb) | at most 2 LSB | 0.326 | | | extracted array, function bench |
-| function_corners (fit_error_lsb) | at most 2 LSB | 0.073 | 0.087 | 0.069 | extracted array, function bench |
+| function_corners (fit_error_lsb) | at most 2 LSB | 0.073 | 0.088 | 0.068 | extracted array, function bench |
 | fs_trimmed (fs_trimmed_error_pct) | -1 to 1 % | 0.031 | 0.158 | -0.108 | extracted array, trim bench |
 | trim_reach_low (correctable_low_pct) | at most -15 % | -16.46 | -16.33 | -16.60 | extracted array, trim bench |
 | trim_reach_high (correctable_high_pct) | at least 15 % | 17.83 | 17.83 | 17.83 | extracted array, trim bench |
 | fs_untrimmed (stretch) | -5 to 5 % | 0.031 | 0.158 | -0.108 | extracted array, trim bench |
 | test_unit (unit_lsb, all 32 units) | 30.4 to 33.6 LSB | 32.01 | 32.05 | 31.96 | extracted array, testmode bench |
-| settling (settle_ns) | at most 15 ns | 2.43 | 2.94 | 2.25 | extracted array, step bench |
-| power (total_mw) | at most 12 mW | 3.98 | | | extracted array with the synthesised encoder, power bench |
+| settling (settle_ns) | at most 15 ns | 2.08 | 2.54 | 2.00 | extracted array, step bench |
+| power (total_mw) | at most 12 mW | 3.97 | | | extracted array with the synthesised encoder, power bench |
 | dnl (dnl_lsb, worst of 20 samples) | at most 0.7 LSB | 0.309 | | | model from the extracted array's cell currents, linearity bench |
 | inl (inl_lsb, worst of 20 samples) | at most 1.0 LSB | 0.504 | | | model from the extracted array's cell currents, linearity bench |
-| sfdr (sfdr_db, worst of 20 samples) | at least 60 dB | 68.9 | | | model from extracted block runs, spectrum bench |
-| rtc_gain (stretch, worst of 20 samples) | at least 10 dB | -4.04, missed | | | model from extracted block runs, spectrum bench |
-| model_agreement (fs_error_pct) | at most 1 % | 0.0006 | 0.0008 | 0.0004 | model against the extracted DAC, agreement bench |
+| sfdr (sfdr_db, worst of 20 samples) | at least 60 dB | 71.7 | | | model from extracted block runs, spectrum bench |
+| rtc_gain (stretch, worst of 20 samples) | at least 10 dB | -4.52, missed | | | model from extracted block runs, spectrum bench |
+| model_agreement (fs_error_pct) | at most 1 % | 0.0007 | 0.0008 | 0.0005 | model against the extracted DAC, agreement bench |
 | encoder_failures, encoder_checks, encoder_reset | 0, at least 1000, 0 | 0, 4326, 0 | | | Icarus, encoder bench |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 7.923, 0.101 | | | OpenROAD flow, worst of the slow and fast Liberty corners |
 | driver_delay (own row) | at most 1.5 ns | 0.61 | 0.86 | 0.52 | schematic, driver bench |
 | driver_crossing (own row) | at least 80 % | 94.9 | 93.7 | 95.9 | schematic, driver bench |
+| dynamic_error (own row, error_rms_lsb) | at most 0.5 LSB | 0.242 | | | model against the extracted DAC, dynamic bench |
+| dynamic_sfdr_gap (own row, sfdr_gap_db) | -3 to 3 dB | +2.65 | | | model against the extracted DAC, dynamic bench |
+| dynamic_hd3_gap (own row, hd3_gap_db) | -3 to 3 dB | +9.34, missed | | | model against the extracted DAC, dynamic bench |
 | unit_current (signoff/cell_array.toml) | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted array alone, array bench |
 
-Other figures of the same run: the step bench gives settle_full_ns of 3.03, 3.66 and 2.65 and s_min_v of 2.14,
-1.80 and 2.49 V (tt, slow, fast), against at least 0.9 V at slow. The trim bench measures loads of 250.2, 272.1
-and 228.9 ohm and chooses code 16 after two readings at every corner. Against the ideal code, which only the
-typical row judges, the function bench reads 1.65 LSB at slow and 1.22 LSB at fast. With RST_N held low, OUTP
-carries under 0.03 nA. The power bench gives 3.77 mW from AVDD and 0.21 mW from DVDD. Over the 20 samples the
-unit sigma is 0.145 to 0.249 %, against a Pelgrom estimate of 0.193 % from the kit's mismatch coefficients. The
-cell array configuration ends SIGNOFF PASS with no DRC error, an LVS match of 342 devices and 516 extracted
-transistors. The spectrum bench gives an SFDR of 68.9 to 82.1 dB with RTC on and 66.7 to 80.6 dB with plain
-thermometer coding over the 20 samples, and a noise estimate of 77.5 to 77.8 nA rms from .noise (an SNR of
-79.4 dB for a full-scale sine). The agreement bench's other codes (512, 511, 341, 682) agree within 0.054 LSB.
-The routed encoder holds 661 cells. Each planted fault was caught in that run: the trim segment fault (trim_reach_high), the binary
-slot fault (dnl), the LFSR period fault (encoder_failures) and the layout's misrouted drain (LVS).
+Other figures of the same run: the step bench gives settle_full_ns of 2.99, 3.66 and 2.50, s_min_v of 2.14,
+1.80 and 2.49 V (tt, slow, fast), against at least 0.9 V at slow, and a peak of the outputs above AVDD
+(peak_mv) of 111, 91 and 129 mV. The trim bench measures loads of 250.2, 272.1 and 228.9 ohm and chooses code
+16 after two readings at every corner. Against the ideal code, which only the typical row judges, the function
+bench reads 1.65 LSB at slow and 1.22 LSB at fast. With RST_N held low, OUTP carries under 0.03 nA. The power
+bench gives 3.76 mW from AVDD and 0.21 mW from DVDD. Over the 20 samples the unit sigma is 0.145 to 0.249 %,
+against a Pelgrom estimate of 0.193 % from the kit's mismatch coefficients. The cell array configuration ends
+SIGNOFF PASS with no DRC error, an LVS match of 342 devices and 516 extracted transistors. The spectrum bench
+gives an SFDR of 71.7 to 78.2 dB with RTC on and 67.5 to 79.8 dB with plain thermometer coding over the 20 samples,
+and a noise estimate of 77.5 to 77.8 nA rms from .noise (an SNR of 79.4 dB for a full-scale sine). On the
+dynamic bench's record the transistors read an SFDR of 71.6 dB with RTC on and 73.7 dB without, and
+the model 74.2 and 74.1 dB. The agreement bench's other codes (512, 511, 341, 682) agree within
+0.055 LSB. The routed encoder holds 661 cells. Each planted fault was caught in that run: the trim segment fault
+(trim_reach_high), the binary slot fault (dnl), the LFSR period fault (encoder_failures) and the layout's
+misrouted drain (LVS). `make rc-check` (outside CI, 23 December 2026) puts the current at code 1023 on the RC
+extraction within 0.015 % of the capacitance-only one at every corner.
 
 ## Using it
 
@@ -155,16 +165,16 @@ failures met. Every full-DAC bench and the linearity bench simulate the extracte
 
 | Bench | What it runs | Wall time of one run, one thread, up to eight runs side by side |
 |---|---|---|
-| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 12.5 to 13.5 min a corner |
-| step | 511 to 512 and back twice, then 0 to 1023 and back twice, RTC off | 3.3 to 4 min a corner |
-| trim | static deck: the load measured with 1 mA, then code 1023 at each trim code, one operating point each | 1.5 min at tt and fast, 5 min at slow |
-| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 7.5 min at tt and fast, 11.5 min at slow |
-| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | about 8 min at tt |
+| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 10.6 to 11.1 min a corner |
+| step | 511 to 512 and back twice, then 0 to 1023 and back twice, RTC off | 3.0 to 3.1 min a corner |
+| trim | static deck: the load measured with 1 mA, then code 1023 at each trim code, one operating point each | 1.2 min at tt and fast, 4.4 min at slow |
+| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 5.7 to 6.0 min at tt and fast, 9.3 min at slow |
+| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | about 7 min at tt |
 | linearity | the mismatch and output curve decks, then the model's DNL and INL | about 1 min a sample, 20 samples at tt |
-| spectrum | the mismatch, output curve, cell step and noise decks, then the model's tone with RTC on and off | 1.5 to 2 min a sample, 20 samples at tt |
-| agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 2.3 min at tt and fast, 2.5 min at slow |
-| dynamic | the whole DAC on a coherent sine with RTC on and off, two runs side by side, and the model on the same codes from its block decks | about 12 min at tt, 26 min of CPU |
-| flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | about 2.7 min, once |
+| spectrum | the mismatch, output curve, cell step (the DAC top) and noise decks, then the model's tone with RTC on and off | 2.7 to 3.1 min a sample, 20 samples at tt; 4.0 and 5.1 min for the two samples whose cell step ran again with SPARSE |
+| agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 2.3 to 2.7 min a corner |
+| dynamic | the whole DAC on a coherent sine with RTC on and off, two runs side by side, and the model on the same codes from its block decks | 10.5 min at tt, 22 to 23 min of CPU |
+| flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | about 2.5 min, once |
 | driver | one latch driver on its switch pair with the loads | about 20 s |
 | bias | the bias mirror and source array, every trim code (no row, so outside `signoff run`) | about 1 min |
 | encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | about 1 min |

@@ -37,7 +37,9 @@ RST_N ->|  (1.2 V logic)    |  bin_on[4:0]     | drivers        |           | 37
 | RTOPP, RTOPN | supply | Tops of the two load resistors. Tie them to AVDD |
 
 The logic inputs are 1.2 V CMOS levels. OUTP and OUTN sit on the loads, so their voltages fall from AVDD by 250
-ohm times their currents, at most about 0.26 V. Each output was simulated with 1 pF to AVSS, and the settling
+ohm times their currents, at most about 0.26 V. At a full-scale step the switches' gate swing couples into the
+outputs and lifts them briefly above AVDD, by up to 129 mV at the fast corner (step bench), so a switch that is
+off can see AVDD plus that peak across it. Each output was simulated with 1 pF to AVSS, and the settling
 figures below hold for that load.
 
 ## Operating conditions
@@ -76,7 +78,7 @@ from the clock as the encoder's registers see it, which lags the CLK pin by the 
 
 ## Performance
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 22 December 2026, which ran
+Every figure below comes from one run of `.ci/run` on a clean clone on 23 December 2026, which ran
 `signoff run signoff/maitrim.toml` and `signoff run signoff/cell_array.toml` at the three corners. The column
 "From" says what was simulated. "Extracted" means the whole DAC or the block decks on transistors with the cell
 array as its drawn layout extracted by Magic with capacitance, and the other blocks as schematic transistors.
@@ -89,14 +91,17 @@ give the worst sample, with fixed mismatch seeds at tt. The limits are the speci
 | Untrimmed full-scale error (stretch) | -5 to 5 % | 0.031 | 0.158 | -0.108 | extracted, trim bench |
 | Trim range, low end | at most -15 % | -16.46 | -16.33 | -16.60 | extracted, trim bench |
 | Trim range, high end | at least 15 % | 17.83 | 17.83 | 17.83 | extracted, trim bench |
-| Major-carry settling to 0.1 % | at most 15 ns | 2.43 | 2.94 | 2.25 | extracted, step bench |
+| Major-carry settling to 0.1 % | at most 15 ns | 2.08 | 2.54 | 2.00 | extracted, step bench |
 | DNL, RTC off, untrimmed, worst of 20 | at most 0.7 LSB | 0.309 | | | model from extracted cells, linearity bench |
 | INL, RTC off, untrimmed, worst of 20 | at most 1.0 LSB | 0.504 | | | model from extracted cells, linearity bench |
-| SFDR, full-scale tone, RTC on, worst of 20 | at least 60 dB | 68.9 | | | model, spectrum bench |
-| RTC gain over plain thermometer coding, worst of 20 (stretch) | at least 10 dB | -4.0 (missed) | | | model, spectrum bench |
+| SFDR, full-scale tone, RTC on, worst of 20 | at least 60 dB | 71.7 | | | model, spectrum bench |
+| RTC gain over plain thermometer coding, worst of 20 (stretch) | at least 10 dB | -4.52 (missed) | | | model, spectrum bench |
 | Test mode, each unit after trim | 30.4 to 33.6 LSB | 32.01 | 32.05 | 31.96 | extracted, testmode bench |
-| Total power at 50 MS/s | at most 12 mW | 3.98 | | | extracted, with the synthesised encoder on transistors, power bench |
-| Model against transistors, full scale | at most 1 % | 0.0006 | 0.0008 | 0.0004 | model and extracted, agreement bench |
+| Total power at 50 MS/s | at most 12 mW | 3.97 | | | extracted, with the synthesised encoder on transistors, power bench |
+| Model against transistors, full scale | at most 1 % | 0.0007 | 0.0008 | 0.0005 | model and extracted, agreement bench |
+| Model against transistors on a coherent sine, rms of the sample errors (the project's own row) | at most 0.5 LSB | 0.242 | | | model and extracted, dynamic bench |
+| Model less transistors, SFDR of that sine (the project's own row) | -3 to 3 dB | +2.65 | | | model and extracted, dynamic bench |
+| Model less transistors, third harmonic of that sine (the project's own row) | -3 to 3 dB | +9.34 (missed) | | | model and extracted, dynamic bench |
 | Ramp and sine, error against the ideal code | at most 2 LSB | 0.33 | | | extracted, function bench |
 | Ramp and sine, error against the record's own line | at most 2 LSB | 0.073 | 0.087 | 0.069 | extracted, function bench |
 | Encoder bench failures, checks, reset unknowns | 0, at least 1000, 0 | 0, 4326, 0 | | | RTL in Icarus, encoder bench |
@@ -108,20 +113,23 @@ give the worst sample, with fixed mismatch seeds at tt. The limits are the speci
 | Unit current of the drawn array alone | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted, array bench |
 
 Over the 20 samples at tt, the DNL runs from 0.101 to 0.309 LSB, the INL from 0.128 to 0.504 LSB, the SFDR with
-RTC on from 68.9 to 82.1 dB, and with plain thermometer coding from 66.7 to 80.6 dB. The unit sigma is 0.145 to
-0.249 %. Every row of the specification is met except the stretch row on RTC gain. The model's SFDR with both
-codings is set by the second harmonic that the switches' residual charge makes, which RTC does not spread
-(`doc/model.rst`, RTC gain).
+RTC on from 71.7 to 78.2 dB, and with plain thermometer coding from 67.5 to 79.8 dB. The unit sigma is 0.145 to
+0.249 %. Every row of the specification is met except the stretch row on RTC gain (`doc/model.rst`, RTC gain).
+The model's SFDR is held to the whole DAC on transistors by the dynamic bench, a coherent sine of 128 samples at
+tt without mismatch, on which the transistors read 71.6 dB with RTC on and 73.7 dB with plain
+thermometer coding and the model 74.2 and 74.1 dB. The model's third harmonic on that record is
+9.3 dB above the transistors', which misses the project's own row (`doc/model.rst`, dynamic bench).
 
 Other figures of the same run:
 
 | Figure | tt | slow | fast | From |
 |---|---|---|---|---|
-| Full-scale step settling to 0.1 %, ns | 3.03 | 3.66 | 2.65 | extracted, step bench |
+| Full-scale step settling to 0.1 %, ns | 2.99 | 3.66 | 2.50 | extracted, step bench |
 | Lowest cascode drain voltage while switching, V | 2.14 | 1.80 | 2.49 | extracted, step bench |
+| Peak of OUTP and OUTN above AVDD at a full-scale step, mV | 111 | 91 | 129 | extracted, step bench |
 | Load resistance that the tester measures, ohm | 250.2 | 272.1 | 228.9 | extracted, trim bench |
 | Trim code chosen, readings taken | 16, 2 | 16, 2 | 16, 2 | extracted, trim bench |
-| Model against transistors at codes 512, 511, 341, 682, largest, LSB | 0.047 | 0.054 | 0.040 | agreement bench |
+| Model against transistors at codes 512, 511, 341, 682, largest, LSB | 0.048 | 0.055 | 0.041 | agreement bench |
 | Model full scale at code 1023, uA | 1023.32 | 1024.62 | 1021.89 | model, agreement bench |
 
 ## Plots
@@ -188,7 +196,7 @@ falls, the RTC pointer restarts its period, so the next code opens a full period
 ## Power
 
 At 50 MS/s with the full-scale tone of the spectrum row, the whole DAC with the synthesised encoder on the kit's
-transistor netlists draws 3.98 mW at tt: 3.77 mW from AVDD and 0.21 mW from DVDD (power bench, averaged over
+transistor netlists draws 3.97 mW at tt: 3.76 mW from AVDD and 0.21 mW from DVDD (power bench, averaged over
 four clock cycles). Nearly all of the analog power is the 1.055 mA that the array steers to one output or the
 other at every code, with the bias mirror's own 32 uA and the latch drivers' switching. The routed encoder
 holds port, clock-tree and hold buffers that the synthesised netlist does not have, so its DVDD power will be
