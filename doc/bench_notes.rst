@@ -119,6 +119,20 @@ Time step collapse in the trim transient
    voltage (0.997 V at fast, code 31). The trim bench is now the static deck, which has no time steps at all
    and gives the whole table in about a minute at every corner.
 
+Singular operating points of the cell step deck
+   The cell step deck holds the whole DAC top. Under the mismatch draws of spectrum samples 7 and 14, KLU found
+   a singular matrix at its operating point, gmin and source stepping failed, and the transient stopped at its
+   first time point, even with rshunt=1e12. In the clean-clone CI run of 23 December 2026 (commit 66160c3) that
+   voided both samples, so the sfdr row had no value there. SPARSE solves both operating points and gave the
+   same charges as KLU on a sample that both solve. The bench now runs the deck again with SPARSE when KLU meets
+   a singular matrix, which makes those two samples take 4.0 and 5.1 minutes instead of about 3.
+
+CI time at the limit
+   The clean-clone run of commit 2d690ab passed in 45 minutes. Its dynamic bench, the longest single run at
+   10.5 minutes, was listed after every other bench and started only when they had finished, so it ran alone at
+   the end. Listed first (commit cff6372), it ran beside the function and testmode benches, and the sign-off of
+   the DAC took 2001 s against 1888 s, so the dynamic bench stays last. The run is at the 45-minute budget.
+
 Findings against the plan
 -------------------------
 

@@ -225,7 +225,10 @@ was -0.35 fC in sample 1 and -1.09 fC in sample 2.
    71.7 to 78.2 dB and plain thermometer coding from 67.5 to 79.8 dB. With the
    binary cells' charges now following their weight, the spur at bin 3803 is
    gone, and the largest spur with RTC on is the second harmonic (bin 1254) in
-   16 of the 20 samples.
+   16 of the 20 samples. Against run 2, the worst sample moved from 68.9 to
+   71.7 dB, away from the sfdr row's limit of 60 dB, while the best fell from
+   82.1 to 78.2 dB, toward it, because the model now carries each pair's own
+   timing and the step size term.
 
 One design change was made, the scaled binary switches, which took the binary
 cells' feedthrough out of the spectrum. The second harmonic that the units'

@@ -66,9 +66,9 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone on 23 December 2026 (`signoff run` on
-each configuration, one ngspice thread a run) of commit 2d690ab, which took 45 minutes on 8 cores. In that run the
-dynamic bench started last and ended 10 minutes after every other bench, so the configuration now lists it
-first; the figures do not depend on the order. signoff/cell_array.toml ended
+each configuration, one ngspice thread a run) of commit 2d690ab, which took 45 minutes on 8 cores. The dynamic
+bench, listed last, started when the others had finished and ran alone for its last 10 minutes. A clean-clone
+run with it listed first (commit cff6372) took longer, so it stays last. signoff/cell_array.toml ended
 SIGNOFF PASS and signoff/maitrim.toml ended SIGNOFF OPEN, with dynamic_hd3_gap the only open row. The cell array is its drawn layout, extracted by
 Magic with capacitance, in every full-DAC bench and in every block deck of the model. The bias mirror, latch
 drivers, load resistors and kit buffers are schematic transistors with junction areas and estimated wire loads.
