@@ -97,10 +97,8 @@ XDAC avdd 0 dvdd 0 iref clk rst_n trim4 trim3 trim2 trim1 trim0
 XCP outp 0 cap_cmim w=25.8u l=25.8u
 XCN outn 0 cap_cmim w=25.8u l=25.8u
 
-* Start Newton near the answer
-* Some mismatch samples failed the operating point without VBN and VCASN. These are the
-* DAC top's own nets, and ngspice only warns of a nodeset on a node that is gone.
-.nodeset v(iref)=1.0 v(xdac.vbn)=1.0 v(xdac.vcasn)=1.45 v(outp)={vdd} v(outn)={vdd-0.26}
+* Start Newton from the reset state
+.include benches/dac_start.sp
 
 .control
 save i(vsensep) i(vsensen) v(clk) v(xdac.gp0) v(xdac.gn0) v(xdac.gp1) v(xdac.gn1) v(xdac.gp2)
@@ -119,9 +117,9 @@ save i(vsensep) i(vsensen) v(clk) v(xdac.gp0) v(xdac.gn0) v(xdac.gp1) v(xdac.gn1
 * 37 latch drivers from setting the step through every CLK edge, while the outputs' charge
 * keeps its reltol. Against steps of 20 ps at the default chgtol this moved unit 0's residue
 * by 0.01 fC and the pairs' gate timing by 1.9 ps rms, at a sixth of the CPU time. 1 Tohm
-* from every node to ground (3 pA at most) keeps the diagonal usable. Even so, KLU found a
-* singular matrix at the operating points of two mismatch samples, so the bench runs the deck
-* again with SPARSE when KLU fails; both gave the same charges on a sample that both solve.
+* from every node to ground (3 pA at most) keeps the diagonal usable. Looser settings move
+* the figures: reltol=1e-3, chgtol=1e-12 or trtol=20 each moved unit 0's turn-on glitch by
+* 0.5 to 2.2 fC on one sample. The bench runs the deck again with SPARSE only if KLU fails.
 option klu method=trap reltol=1e-4 chgtol=1e-13 rshunt=1e12
 tran 0.1n 362n 0 2n
 set wr_singlescale

@@ -61,4 +61,7 @@ XBB0 B0 EB0 BDVDD 0 sg13g2_buf_2
 XDAC AVDD 0 DVDD 0 IREF CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 U31 U30 U29 U28 U27 U26 U25 U24 U23
 + U22 U21 U20 U19 U18 U17 U16 U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0 B4 B3 B2 B1 B0
 + OUTP OUTN RTOPP RTOPN maitrim_dac
+
+* Start Newton from the reset state
+.include benches/dac_start.sp
 .ends

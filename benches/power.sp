@@ -54,6 +54,9 @@ XDAC avdd 0 dvdd 0 iref clk rst_n trim4 trim3 trim2 trim1 trim0
 XCP outp 0 cap_cmim w=25.8u l=25.8u
 XCN outn 0 cap_cmim w=25.8u l=25.8u
 
+* Start Newton from the reset state
+.include benches/dac_start.sp
+
 * Use KLU, which runs this deck about a fifth faster than SPARSE with the same record
 .option klu
 

@@ -54,7 +54,7 @@ save i(vsensep) i(vsensen)
 * node to ground (3 pA at most) keeps the diagonal usable (bench notes, run-time settings).
 set xtrtol=7
 option method=trap reltol=1e-3 rshunt=1e12
-tran 2n 1480n
+tran 2n 790n
 set wr_singlescale
 set wr_vecnames
 wrdata testmode.txt i(vsensep) i(vsensen)

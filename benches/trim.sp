@@ -1,8 +1,7 @@
 * Maitrim trim bench
 
 * Every cell on OUTN for the load measurement, then code 1023 at each trim code
-.param trimcode=16 fullscale=0 itest=0
-.func bit(code, j) {floor(code/pow(2, j)) - 2*floor(code/pow(2, j+1))}
+.param fullscale=0
 
 * Supplies
 VAVDD avdd 0 {vdd}
@@ -18,12 +17,13 @@ IREF avdd iref 32u
 RREF avdd iref 1g
 CREF avdd iref 1p
 
-* Trim code through the logic's buffers
-VT4 trimsrc4 0 {dvdd*bit(trimcode, 4)}
-VT3 trimsrc3 0 {dvdd*bit(trimcode, 3)}
-VT2 trimsrc2 0 {dvdd*bit(trimcode, 2)}
-VT1 trimsrc1 0 {dvdd*bit(trimcode, 1)}
-VT0 trimsrc0 0 {dvdd*bit(trimcode, 0)}
+* Trim code as one swept voltage, split into bits through the logic's buffers
+VCODE code 0 16
+BT4 trimsrc4 0 V={dvdd}*(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32))
+BT3 trimsrc3 0 V={dvdd}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
+BT2 trimsrc2 0 V={dvdd}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
+BT1 trimsrc1 0 V={dvdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
+BT0 trimsrc0 0 V={dvdd}*(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2))
 XBT4 trim4 trimsrc4 bdvdd 0 sg13g2_buf_2
 XBT3 trim3 trimsrc3 bdvdd 0 sg13g2_buf_2
 XBT2 trim2 trimsrc2 bdvdd 0 sg13g2_buf_2
@@ -47,43 +47,24 @@ XCP outp 0 cap_cmim w=25.8u l=25.8u
 XCN outn 0 cap_cmim w=25.8u l=25.8u
 
 * Tester's load measurement: 1 mA drawn from OUTP while every cell is on OUTN
-ITEST outp 0 {itest}
+ITEST outp 0 0
+
+* 10 Tohm from every node to ground. Without it, SPARSE took pivots at the slow corner that
+* made each operating point seven times slower. It takes about 0.5 ppm of full scale.
+.option rshunt=1e13
 
 .control
-* hold the results in the constant plot
-let current = vector(32)
-let voltage = vector(32)
-let load = vector(2)
-let code = 0
-option klu
-
-* measure the load with every cell on OUTN
-alterparam fullscale = 0
-alterparam itest = 0
-reset
-op
-let const.load[0] = v(outp)
-alterparam itest = 1m
-reset
-op
-let const.load[1] = v(outp)
-destroy
-
-* read full scale at each trim code
-alterparam itest = 0
-alterparam fullscale = 1
-while const.code < 32
-  alterparam trimcode = $&const.code
-  reset
-  op
-  let const.current[const.code] = i(vsensep)
-  let const.voltage[const.code] = v(outp)
-  let const.code = const.code + 1
-  destroy
-end
-
-setplot const
-print current voltage > trim.txt
+* measure the load with every cell on OUTN, idle and with 1 mA
+dc itest 0 1m 1m
+let load = v(outp)
 print load > load.txt
+
+* read full scale at each trim code, in one sweep, since a reset for each code parses the circuit again
+alterparam fullscale = 1
+reset
+dc vcode 0 31 1
+let current = i(vsensep)
+let voltage = v(outp)
+print current voltage > trim.txt
 .endc
 .end

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand against
 the specification and the locked rows. A second review of the plan added two cases (rows 11 and 12), a review of the first cut added rows 13 to 18, and
-a review of the built design held against the full DAC on a coherent sine and an RC extraction added rows 28 to 34. Each case
+a review of the built design held against the full DAC on a coherent sine and an RC extraction added rows 28 to 34, and a
+review of the model's repair, with a search for the step size term on the smallest deck that shows it, added rows 35 to 41. Each case
 that held is listed here with its fix and the test or run that now covers it.
 
 .. list-table::
@@ -123,7 +124,7 @@ that held is listed here with its fix and the test or run that now covers it.
      - Breaks the extracted rows by time-out
      - Every part is one wide finger (7.92 um by 9 um source, 7.92 um by 1 um cascode), and the bias diode is
        made the same way, with widths corrected for the narrow-finger current loss from a width sweep.
-     - The extraction holds 516 devices with the dummy ring (doc/layout.rst); bench times in the README.
+     - The extraction holds 514 devices with the dummy ring (doc/layout.rst); bench times in the README.
    * - 17
      - A one-finger slip in the 1 uA cell moves DNL by only 0.33 LSB, which 20 samples would not show as a
        failure, and once the array is extracted a patch to its schematic reaches only LVS.
@@ -268,3 +269,57 @@ finding is listed with its fix and what now covers it.
        as the driver's output stage, and it keeps 37 latch drivers out of decks that run at every sample.
        Every transient of the full DAC drives the gates from the latch drivers.
      - Listed here; the agreement bench compares a static deck with the full DAC at five codes.
+   * - 35
+     - Each part's cascode drain ran on its own Metal3 track 0.24 um from the next to its unit's S line, so
+       the S nets held 916.6 fF to each other (44.3 fF between S26 and S30). Units that switch together moved
+       their charge early, by -7.4, -27.0 and -50.3 ps for steps of 4, 8 and 16 units, which the model carried
+       as a step size term of the wrong form. The binary S lines carried 15 to 27 fF, and the 1 uA pair's two
+       fingers moved twice its share of charge.
+     - Dynamic error, and a model term of the wrong form
+     - Drain tracks on Metal2 between AVSS shields under an AVSS plane, AVSS shields between the S lines,
+       the 4, 2 and 1 uA sources beside the switch row, and one 0.31 um finger for each 1 uA switch
+       (``doc/layout.rst``). The S-to-S capacitance is 15.3 fF.
+     - ``layout/coupling.py`` on the extraction; the cell step deck's group step; the dynamic bench.
+   * - 36
+     - The cell step deck's operating point failed under KLU in spectrum samples 7 and 14, ending in the
+       bias mirror's rppd links and NaN, and the bench reran it with SPARSE on the words "singular matrix",
+       which good runs print too, over the failed log.
+     - A sample that could fail CI at random, and lost evidence
+     - Every deck of the DAC top starts Newton from the reset state (``benches/dac_start.sp``). A SPARSE
+       retry follows only a failed run, under its own deck and log name, and the bench prints which solver
+       gave the record.
+     - The spectrum bench over 20 samples; tests/test_ngspice.py.
+   * - 37
+     - A clean clone's CI took 45 to 49 minutes. The step deck ran 0.1 ns steps over 360 ns, and the dynamic
+       bench ran two transients under one job and was started last.
+     - No room for the return-to-zero rows and the 12-bit product
+     - The step record keeps one step of each kind, the dynamic bench runs one ngspice at a time, the
+       benches are listed longest first, and the two configurations run side by side.
+     - The clean-clone run's times in the README.
+   * - 38
+     - ``make rc-check`` looped ``signoff sim`` over the corners, parsed its logs and judged its own 0.1% limit
+       with an exit code. Nothing checks that the bias mirror's AVSS comes from the array's return tap alone.
+     - A check outside the sign-off, and an unchecked routing rule
+     - ``make rc-check`` prints both figures and their difference with no verdict. The routing rule stays on
+       signoff/pending until the DAC top is drawn.
+     - The rc-check output (``doc/layout.rst``); signoff/pending, avss-return-routing.
+   * - 39
+     - A swap of the turn-on and turn-off edges in the cell step reader, or a shift of the group step's
+       members, passed every test, and the group share was negative for steps under one unit.
+     - Model slips undetected
+     - The synthetic record has its own turn-off delay, two group members carry offsets while two units
+       outside the group carry others, and a step of one unit or less takes no group share.
+     - tests/test_response.py and tests/test_model.py.
+   * - 40
+     - Every run rewrote .spiceinit in the shared run folder while earlier ngspice processes could be reading it.
+     - A run that fails at random
+     - The file is written once a folder, to a temporary name and then renamed.
+     - tests/test_ngspice.py.
+   * - 41
+     - The datasheet kept a function_corners figure from an earlier run, and the dynamic bench's page said its
+       record was chosen before either side was compared, while the step size term's form had been fitted on
+       it. hd3_gap compares two totals whose code rounding alone sets -77.3 dBc.
+     - Figures that could not be traced, and a claim of independence that was only partly true
+     - Every figure names its run, ``doc/model.rst`` says where the term's form was chosen, and the dynamic
+       bench prints the third harmonic of the transistors less the model beside the row.
+     - The README and datasheet against the clean-clone run; the dynamic bench's hd3_difference figures.

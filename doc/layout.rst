@@ -14,7 +14,8 @@ may run at once.
 
 Every device size sits in one table at the top of the script. If the binary
 widths move, you change that table alone. The script stops if the binary
-stack no longer fits a part's height or if the array exceeds 700 devices.
+stack no longer fits a part's height, if the drain tracks of a row need slots
+closer than 0.82 um, or if the array exceeds 700 devices.
 
 Floorplan
 ---------
@@ -34,10 +35,22 @@ sides, stacked from Metal2 to Metal5, and 18 Metal5 lines over the matrix,
 tied to every row's tap bus. The lines end on Metal5 bars above the matrix and
 over the switch row, which close a Metal5 ring with the side straps.
 
-The cascode drain of each part climbs to its own Metal3 track over the part
-row. The track runs to the unit's S line, one of 37 Metal4 lines at a 4.5 um
-pitch that run down over the matrix to the switch row. Every S line has the
-same length, from the top row to its switch pair.
+The cascode drain of each part drops through a via to its own Metal2 track,
+which runs along the part row to the unit's S line. The S lines are 37 Metal4
+lines of 0.2 um width at a 4.5 um pitch, which run down over the matrix to the
+switch row. Every unit's S line reaches the top part row, so all 32 have the
+same length. A binary S line stops at its highest drain.
+
+The tracks of a part row share a few slots, spread evenly over the part's
+height, and two tracks in one slot never overlap. The rows hold 6 to 9 slots
+at a pitch of 1.48 to 0.92 um. An AVSS shield line on Metal2 runs the length
+of the row between every two slots, and a Metal3 AVSS plane covers the row,
+with a hole wherever a track climbs to its S line. A Metal4 AVSS shield runs
+midway between every two S lines. The Metal2 shields, the plane and the Metal4
+shields are tied together by a Via2 and Via3 stack at every crossing, and the
+Metal4 shields under the AVSS grid lines are tied to them by Via4. A track
+therefore has AVSS on both sides and above, and it crosses another unit's S
+line only under the plane. An S line has AVSS on both sides and below.
 
 The switch row lies under the matrix. A pair is one diffusion with S, OUTP, S,
 OUTN and S contacts, so it holds four fingers of 5 um by 0.45 um. OUTP and OUTN
@@ -47,11 +60,14 @@ joined by a poly bar below the diffusion, and a straight Metal2 gate wire of
 same shape.
 
 The binary pairs have the same shape with narrower fingers: 2.5, 1.25 and
-0.63 um for the 16, 8 and 4 uA cells, and 0.31 um for the 2 and 1 uA cells,
-all at 0.45 um length. Their drain contacts reach up in Metal1 to the OUTP and
-OUTN bus vias, and their S join sits above the OUTN bus, so every pair meets the
-buses and its S line at the same places. The reason for the scaling is in
-``doc/switching_trace.rst``.
+0.63 um for the 16, 8 and 4 uA cells and 0.31 um for the 2 uA cell, all at
+0.45 um length. The 1 uA pair has one finger of 0.31 um a device, which gives
+0.99 of its share of a unit's gate charge, where two fingers gave twice it. Its
+drains are the outer columns, and the pair is shifted so that the shared S
+column lies where every other pair has it. The binary drain contacts reach up
+in Metal1 to the OUTP and OUTN bus vias, and their S join sits above the OUTN
+bus, so every pair meets the buses and its S line at the same places. The
+reason for the scaling is in ``doc/switching_trace.rst``.
 
 One ThickGateOx region covers the whole array, so no marker edge lies between
 devices.
@@ -75,42 +91,55 @@ GNB4 to GNB0           Metal2    Gate wire ends at the bottom edge
 OUTP, OUTN             Metal2    Left end of the output buses
 =====================  ========  ===============================================
 
-The switch pairs are ordered, from left to right, as units 31 to 16, the
-binary cells 4 to 0, and units 15 to 0. All ten AVSS labels are one port, and
-the section below says how the DAC connects them.
+The switch pairs are ordered from left to right as below, where B4 to B0 are
+the 16 to 1 uA cells.
+
+::
+
+    15  23   6   4   7  24  29  14  11  16  13  12  26   2  25   0  20  B3  B4
+    B0  B2  B1   1  31  30   5  22  18  27  10  17   8  19   9  21  28   3
+
+Every unit has parts on both sides of the centre, so an S line far from the
+centre needs the most track, about four times its distance from the centre. A
+search over orders chose this one for the lowest mean plus spread of the
+units' S wiring, with no more than nine tracks across any point of a row. All
+ten AVSS labels are one port, and the section below says how the DAC connects
+them.
 
 Common-centroid assignment
 --------------------------
 
-The binary sources sit in the middle row of the inner matrix. The 16 uA source
-has its two parts in columns 4 and 7, which are symmetric about the centre, the
-8 uA source is in column 5, and column 6 holds the 4, 2 and 1 uA sources
-stacked in one slot with shared gates. The binary cells are not in common
-centroid.
+The 16 uA source has one part in the bottom row of the inner matrix and one in
+the top row, in slots that mirror each other through the centre. The 4, 2 and
+1 uA sources are stacked with shared gates in the slot beside it in the bottom
+row, next to the switch row, so that their S lines are short. The 8 uA source
+sits in the top row, in the slot that mirrors the stack. Only the 16 uA cell is
+in common centroid. A linear gradient of 1% over the matrix height moves the 8
+uA cell and the stack by 0.45% each, under 0.04 LSB.
 
 The other 128 slots form 64 pairs, each a slot and its mirror through the
 centre of the matrix. Every unit gets two pairs, so its centroid is exactly the
 centre, and the script checks this on every build. One pair comes from the top
 left and bottom right quadrants and the other from the top right and bottom
-left, so that a unit has a part in every quadrant. Units 13, 21, 22 and 27
-have one of their pairs in the middle row instead. The pairs near the centre
-are matched with pairs far from it, which evens out a quadratic gradient, and
-no unit has all four parts in the middle row. The map below gives the unit number
-in each slot, with the top row first.
+left, so that a unit has a part in every quadrant. Units 8, 14, 22, 25, 29 and
+31 have one of their pairs in the middle row instead. The pairs near the
+centre are matched with pairs far from it, which evens out a quadratic
+gradient, and no unit has all four parts in the middle row. The map below
+gives the unit number in each slot, with the top row first.
 
 ::
 
-    31  29  27  24  19  18  12  11   8   4   2   0
-    30  26  20  16  12  11  19  17  14  10   5   1
-    28  21  15   9   7   5  25  23  20  16   9   3
-    25  17  10   6   3   2  29  28  24  18  13   6
-    23  14   8   4   1   0  31  30  26  22  15   7
-    22  13  21  27  B4  B3  B*  B4  27  21  13  22
-     7  15  22  26  30  31   0   1   4   8  14  23
-     6  13  18  24  28  29   2   3   6  10  17  25
-     3   9  16  20  23  25   5   7   9  15  21  28
-     1   5  10  14  17  19  11  12  16  20  26  30
-     0   2   4   8  11  12  18  19  24  27  29  31
+    31  29  27  24  19  B3  B4  11   8   4   2   0
+    30  26  20  17  13  12  18  16  13  10   5   1
+    28  21  16  10   7   5  23  21  19  15   9   3
+    25  18  11   6   3   2  27  26  22  17  12   6
+    23  15   9   4   1   0  30  28  24  20  14   7
+    22  14   8  25  29  31  31  29  25   8  14  22
+     7  14  20  24  28  30   0   1   4   9  15  23
+     6  12  17  22  26  27   2   3   6  11  18  25
+     3   9  15  19  21  23   5   7  10  16  21  28
+     1   5  10  13  16  18  12  13  17  20  26  30
+     0   2   4   8  11  B4  B*  19  24  27  29  31
 
 B4 and B3 are the 16 and 8 uA sources, and B* is the stack of the 4, 2 and
 1 uA sources.
@@ -119,7 +148,7 @@ Device count
 ------------
 
 Magic keeps one transistor for every drawn finger. The extracted netlist holds
-516 devices, against the 700 that the full-DAC benches allow.
+514 devices, against the 700 that the full-DAC benches allow.
 
 ===========================  ===========  =========
 Group                        Drawn        Devices
@@ -127,12 +156,13 @@ Group                        Drawn        Devices
 Unit parts                   128 parts    256
 Binary sources               6 parts      12
 Dummy parts                  50 parts     100
-Switch pairs                 37 pairs     148
-Total                                     516
+Switch pairs                 37 pairs     146
+Total                                     514
 ===========================  ===========  =========
 
 LVS merges the two fingers of each switch and drops the 100 shorted dummies,
-so it compares 342 devices with the schematic.
+so it compares 342 devices with the schematic. The 1 uA pair has one finger a
+device, so its two devices come back from Magic as two.
 
 Sign-off
 --------
@@ -145,29 +175,30 @@ schematic only. They therefore enter every simulation as fixtures through
 ``[spice] include``, and the row is judged on the extracted array. The bench
 runs one operating point for each unit, with that unit alone on OUTP.
 
-The results below come from the last full run, ``signoff run -j 1
-signoff/cell_array.toml``. With ``-j 1`` the checks share one core, so the DRC
-time of that run includes waiting for the simulations.
+The results below come from the last full run, ``signoff run
+signoff/cell_array.toml -j 2`` on 23 December 2026, which ran two checks at a
+time.
 
 ==================  ===================================  ==========
 Check               Result                               Time
 ==================  ===================================  ==========
-DRC                 No violation                         402 s
-LVS                 342 devices and 79 ports match       3 s
-Extraction          3840 fF of wiring, 516 devices       3 s
+DRC                 No violation                         16 s
+LVS                 342 devices and 79 ports match       4 s
+Extraction          5482 fF of wiring, 514 devices       4 s
 Unit current, tt    32.010 uA for each of the 32 units
 Unit current, slow  32.052 uA for each of the 32 units
 Unit current, fast  31.964 uA for each of the 32 units
-Unit current row    Met at all three corners             396 s
-Planted fault       Caught by LVS                        8 s
-Whole run           SIGNOFF PASS                         6 min 50 s
+Unit current row    Met at all three corners             187 s
+Planted fault       Caught by LVS                        13 s
+Whole run           SIGNOFF PASS                         3 min 19 s
 ==================  ===================================  ==========
 
 The unit current limits are 30.4 to 33.6 uA.
 
 Run alone with ``signoff run -j 1 signoff/cell_array.toml --only drc``, DRC
 takes 18 s on one core. ``signoff extract signoff/cell_array.toml cell_array``
-takes about 4 s, and ``make layout`` about 4 s.
+takes about 4 s, and ``make layout`` about 5 s. The wiring grew from 3840 fF
+in the earlier layout, mostly between the S nets and their new AVSS shields.
 
 The row has no mismatch samples, and the extraction keeps no wire resistance,
 so every unit prints the same current. The current differs from 32 uA only by
@@ -176,6 +207,64 @@ the mirror's own error at each corner.
 The planted fault (``tests/faults/binary_drain_to_sb1.patch``) routes the
 drain of the 1 uA cascode to the S line of the 2 uA switch. LVS reports the
 binary S nets as unmatched.
+
+S net coupling
+--------------
+
+Every S node jumps by about 100 mV at a switching edge, and units that switch
+together move together, so capacitance between two units' S nets moves their
+charge early. ``layout/coupling.py`` reads an extracted netlist and prints the
+capacitance between different S nets (S0 to S31 and SB0 to SB4), the largest
+pairs, and each S net's wiring capacitance to every other net, with the units
+and the binary cells apart. Run it after an extraction:
+
+::
+
+    signoff extract signoff/cell_array.toml cell_array
+    build/venv/bin/python layout/coupling.py
+
+It reads ``build/extracted/cell_array.spice`` unless you name another
+netlist, and it exits non-zero if the netlist is missing or unreadable or if
+an S net has no wiring. ``tests/test_coupling.py`` checks it on a small
+netlist with known answers.
+
+The table compares the earlier layout (commit 0a8810e), whose drain tracks
+ran side by side on Metal3 at a 0.52 um pitch, with the present one. Both
+columns come from the two commands above, run on 23 December 2026, and the
+extraction takes no corner.
+
+==============================  ==========================  ==========================
+Figure                          Earlier layout              Present layout
+==============================  ==========================  ==========================
+S-to-S total                    916.6 fF, 660 capacitors    15.3 fF, 331 capacitors
+S-to-S between units            879.5 fF, 492 capacitors    14.2 fF, 298 capacitors
+Largest pair                    44.3 fF, S26 to S30         0.27 fF, S21 to S28
+Unit S wiring                   39.2 to 109.1 fF            71.0 to 106.9 fF
+Unit S wiring spread            69.9 fF                     35.9 fF
+Unit S wiring mean              75.1 fF                     85.4 fF
+==============================  ==========================  ==========================
+
+The next table gives the S wiring of each binary cell and its ratio per uA to
+the mean of the units, which is 2.35 fF/uA before and 2.67 fF/uA now.
+
+======  =====  ====================  ====================
+Cell    S net  Earlier layout        Present layout
+======  =====  ====================  ====================
+16 uA   SB4    26.6 fF, 0.71         26.6 fF, 0.62
+8 uA    SB3    15.9 fF, 0.85         22.7 fF, 1.07
+4 uA    SB2    17.9 fF, 1.90         5.4 fF, 0.50
+2 uA    SB1    17.7 fF, 3.76         5.8 fF, 1.08
+1 uA    SB0    15.4 fF, 6.56         5.8 fF, 2.17
+======  =====  ====================  ====================
+
+The capacitance that the units' S nets had to each other now goes to AVSS, so
+their mean grew by 10 fF. Their spread comes from the track lengths, since the
+S lines are all alike, and with the present switch order it is half the
+earlier spread. The stack's S lines end in the bottom part row, which cut the
+4, 2 and 1 uA cells to about a third. The 8 and 16 uA lines still reach the top
+row and stay near a unit's wiring per uA. The delay of the charge after a
+switching edge, which the coupling had moved early, was not measured again on
+this layout.
 
 AVSS return
 -----------
@@ -229,22 +318,23 @@ edge pins.
 
 The table gives full scale at each corner. The earlier figures come from
 ``make rc-check`` on the layout of commit aebe3a5, with its one AVSS label
-serving as both pin and tap, and the new figures from ``make rc-check`` on the
-present layout. The capacitance-only figures are the same for both.
+serving as both pin and tap, and the present figures from the same check on
+the present layout, run on 23 December 2026. The capacitance-only figures
+agree within 0.001 uA for both.
 
 ======  ========  ================  ================  ==============  ==============
 Corner  C (uA)    Earlier RC (uA)   Present RC (uA)   Earlier RC - C  Present RC - C
 ======  ========  ================  ================  ==============  ==============
-tt      1023.314  1018.577          1023.456          -0.463%         +0.014%
-slow    1024.613  1019.404          1024.770          -0.509%         +0.015%
-fast    1021.887  1017.724          1022.011          -0.407%         +0.012%
+tt      1023.314  1018.577          1023.448          -0.463%         +0.013%
+slow    1024.613  1019.404          1024.762          -0.509%         +0.015%
+fast    1021.886  1017.724          1022.003          -0.407%         +0.011%
 ======  ========  ================  ================  ==============  ==============
 
 With the bias mirror on the edge pins instead of the tap, the same runs give
--0.049, -0.054 and -0.044%. The tap also makes the result nearly independent
-of how the supply reaches the ring. Tt runs of the same testbench, with the pin
-ties of the RC netlist edited by hand, gave these differences from the
-capacitance-only figure:
+-0.049, -0.053 and -0.043%. The tap also makes the result nearly independent
+of how the supply reaches the ring. Tt runs of the same testbench on the
+layout of commit 0a8810e, with the pin ties of the RC netlist edited by hand,
+gave these differences from the capacitance-only figure:
 
 =============================  ===================  ===================
 Supply on                      Bias mirror on tap   Bias mirror on pins
@@ -254,11 +344,12 @@ Two bottom ring corners        +0.015%              -0.174%
 Left strap's Metal2 pin alone  +0.015%              -0.336%
 =============================  ===================  ===================
 
-What remains with the tap is the tap's 17 uV above the sources' mean and the
+What remains with the tap is the tap's 15 uV above the sources' mean and the
 24 uV on the bias mirror's line. Each pin and the tap are tied to the node of
 Magic's network nearest the label, at most 1.9 um away. The whole check takes
-about 2.5 minutes on one core: 13 s for each RC extraction and about 8 s for
-each operating point.
+about 2.5 minutes on one core alone, 13 s for each RC extraction and about 8 s
+for each operating point. On 23 December 2026, beside other runs, it took 4.7
+minutes.
 
 Failures met
 ------------
@@ -298,6 +389,18 @@ lets KLU solve it, with the same current within 0.01 uA. KLU still found no
 operating point for one of the hand-edited cases above, so the check reruns
 any such point with Sparse, which takes about 70 s.
 
+The drain tracks of the earlier layout ran side by side on Metal3, 0.24 um
+apart, and gave 916.6 fF between S nets, up to 44 fF between two units. The
+first shielded cut, with the earlier switch order, stopped because its bottom
+row needed more than ten slots. The switch order was changed
+as above. Its first DRC run then found every slot off the 5 nm grid, since the
+slot pitch is the part's height over the slot count, so the slots now snap to
+10 nm and the shield lines midway between them to 5 nm. The same run found
+M3.a errors where a unit has two drains in one row and the two holes in the
+plane left a sliver of 0.11 um, so such holes are merged. It also found an
+M1.d error on the gate contact of the one-finger 1 uA switch, 0.23 um by 0.32
+um, so that contact is widened to 0.29 um.
+
 Limits of this cut
 ------------------
 
@@ -307,3 +410,7 @@ that matters, and ``make rc-check`` checks it. Nothing checks the routing of
 the bias mirror's AVSS to the return tap until the DAC is drawn.
 
 Antenna rules are not run. The switch row has no dummy pairs at its ends.
+
+The S lines of the units near the edges of the switch row need the most track,
+so the units' S wiring still spreads over 36 fF. The binary cells other than
+the 16 uA cell sit off the centre, so a gradient reaches them.

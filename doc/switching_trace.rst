@@ -88,11 +88,14 @@ Unit     10 um        2 of 5 um
 8 uA     2.5 um       2 of 1.25 um
 4 uA     1.26 um      2 of 0.63 um
 2 uA     0.62 um      2 of 0.31 um
-1 uA     0.62 um      2 of 0.31 um, twice its weight
+1 uA     0.31 um      1 of 0.31 um
 =======  ===========  ===========================
 
-The 1 uA pair stays at the kit's narrowest fingers with contacts, so it moves
-1/32 of a unit's charge too much, about 0.02 LSB a toggle.
+The 1 uA pair first had two fingers of 0.31 um, the kit's narrowest with
+contacts, and so moved twice its share of a unit's charge. It now has one
+finger a device, 0.99 of its share. In the cell step deck of the dynamic
+bench's run at tt on the decoupled layout (23 December 2026) its turn-on
+puts -1.17 fC on OUTP against -38.86 fC for a unit, 0.96 of its share.
 
 Figures before and after
 ------------------------

@@ -26,10 +26,13 @@ DEVICES = {
     "switch_b3": (2.5, 0.45, 2),
     "switch_b2": (1.26, 0.45, 2),
     "switch_b1": (0.62, 0.45, 2),
+    "switch_b0": (0.31, 0.45, 1),
 }
 
-# Draw each binary switch pair with its own device; the 1 uA pair takes the 2 uA one
-BINARY_SWITCHES = {4: "switch_b4", 3: "switch_b3", 2: "switch_b2", 1: "switch_b1", 0: "switch_b1"}
+# Draw each binary switch pair with its own device
+# The 1 uA pair has one finger of 0.31 um a device, the kit's narrowest with
+# contacts, so its gate charge is 0.99 of its share of a unit's.
+BINARY_SWITCHES = {4: "switch_b4", 3: "switch_b3", 2: "switch_b2", 1: "switch_b1", 0: "switch_b0"}
 
 # Name the outputs
 GDS_PATH = "build/layout/cell_array.gds"
@@ -64,13 +67,39 @@ PART_OFFSET_X = 0.47
 # The binary stack leaves 0.25 um between its devices, so that each binary
 # width can still grow by about 40 nm within a part's height.
 GAP_BINARY = 0.25
-TRACK_FIRST = 0.30
-TRACK_PITCH = 0.52
-TRACK_WIDTH = 0.28
 TAP_BOTTOM = -1.60
 PAD = 0.145
 VIA = 0.19
 CONTACT = 0.16
+
+# Place the drain tracks (um from a part row's base)
+# Every drain runs on Metal2 between AVSS shield lines, under a Metal3 AVSS
+# plane, so that no track faces another unit's track or S line.
+SLOT_LOW = 0.25
+SLOT_HIGH = 7.64
+SLOT_PITCH_MIN = 0.82
+LINE_WIDTH = 0.20
+TRACK_END = 0.15
+TRACK_LENGTH_MIN = 0.75
+TRACK_GAP = 0.60
+PLANE_LOW = -0.90
+PLANE_HIGH = 8.50
+PLANE_MARGIN = 1.90
+HOLE_X = 0.45
+HOLE_Y = 0.56
+
+# Size the S lines and the Metal4 AVSS shields between them
+S_LINE_WIDTH = 0.20
+SHIELD_WIDTH = 0.30
+
+# Order the switch pairs from left to right
+# A search over orders chose this one for the lowest mean plus spread of the
+# units' S wiring, with no more than nine tracks across any point of a row. A
+# line near an edge still needs the most track, about four times its distance
+# from the centre.
+SWITCH_ORDER = ["D15", "D23", "D6", "D4", "D7", "D24", "D29", "D14", "D11", "D16", "D13", "D12", "D26",
+                "D2", "D25", "D0", "D20", "DB3", "DB4", "DB0", "DB2", "DB1", "D1", "D31", "D30", "D5",
+                "D22", "D18", "D27", "D10", "D17", "D8", "D19", "D9", "D21", "D28", "D3"]
 
 # Place the switch row
 SWITCH_PITCH = 4.5
@@ -78,6 +107,7 @@ SWITCH_OUTP_Y = 1.5
 SWITCH_OUTN_Y = 3.5
 SWITCH_JOIN_LOW = 4.6
 SWITCH_Y = -9.0
+SWITCH_S_X = 1.81
 GATE_WIRE_LENGTH = 3.5
 
 # Place the straps beside the matrix
@@ -298,8 +328,10 @@ def assign_slots():
     """Give each unit two point-symmetric slot pairs, one on each diagonal."""
     centre = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
     middle = ROWS // 2
-    binary = {(4, middle): ("DB4", 0), (5, middle): ("DB3", 0), (6, middle): ("BSTACK", 0),
-              (7, middle): ("DB4", 1)}
+    # Put the 4, 2 and 1 uA stack in the bottom row, next to the switch row, so that
+    # its S lines are short; the 16 uA source keeps its centroid at the centre.
+    binary = {(5, 0): ("DB4", 0), (6, 0): ("BSTACK", 0), (5, ROWS - 1): ("DB3", 0),
+              (6, ROWS - 1): ("DB4", 1)}
 
     # Pair each slot with its mirror through the centre
     left, right = [], []
@@ -313,7 +345,8 @@ def assign_slots():
             distance = math.hypot(column - centre[0], row - centre[1])
             pair = ((column, row), mirror, distance)
             if row == middle:
-                (left if column < 2 else right).append(pair)
+                # Split the middle row's six pairs between the diagonals
+                (left if column < 3 else right).append(pair)
             elif column < COLUMNS // 2:
                 left.append(pair)
             else:
@@ -365,19 +398,30 @@ def make_switch(pcells, device="switch", name="switch_pair"):
     cell = gdstk.Cell(name)
     activ, gates, columns = device_geometry(pcells[device])
     shift = columns[-1] - columns[0]
-    cell.add(gdstk.Reference(pcells[device], (0, 0)))
-    cell.add(gdstk.Reference(pcells[device], (shift, 0)))
+
+    # Share the middle S column, at the same place in every pair
+    # A two-finger device has S on its outer columns and its drain in the middle.
+    # A one-finger device has only two columns, so its outer column is the drain
+    # and the pair is moved right until the shared column lines up.
+    if len(columns) == 3:
+        offset = 0.0
+        source_columns = [columns[0], columns[-1], columns[-1] + shift]
+        drain_p, drain_n = columns[1], columns[1] + shift
+    else:
+        offset = SWITCH_S_X - columns[-1]
+        source_columns = [columns[-1] + offset]
+        drain_p, drain_n = columns[0] + offset, columns[-1] + shift + offset
+    cell.add(gdstk.Reference(pcells[device], (offset, 0)))
+    cell.add(gdstk.Reference(pcells[device], (offset + shift, 0)))
     height = activ[3]
-    source_columns = [columns[0], columns[-1], columns[-1] + shift]
-    drain_p = columns[1]
-    drain_n = columns[1] + shift
+    s_x = source_columns[len(source_columns) // 2]
 
     # Join the S columns above the Activ, or above the OUTN bus contact for a short device
     join = max(height, SWITCH_JOIN_LOW)
     for x in source_columns:
         rect(cell, METAL1, x - 0.08, height - 0.10, x + 0.08, join + 0.30)
     rect(cell, METAL1, source_columns[0] - 0.08, join + 0.30, source_columns[-1] + 0.08, join + 0.62)
-    via_stack(cell, source_columns[1], join + 0.46, 1, 4)
+    via_stack(cell, s_x, join + 0.46, 1, 4)
 
     # Tie the drains to the OUTP and OUTN buses, reaching up from a short device
     for x, y in ((drain_p, SWITCH_OUTP_Y), (drain_n, SWITCH_OUTN_Y)):
@@ -387,12 +431,13 @@ def make_switch(pcells, device="switch", name="switch_pair"):
 
     # Join each device's fingers below the Activ and contact them
     gate_x = []
-    for offset in (0.0, shift):
-        x0, x1 = gates[0][0] + offset, gates[-1][1] + offset
+    for start in (offset, offset + shift):
+        x0, x1 = gates[0][0] + start, gates[-1][1] + start
         rect(cell, GATPOLY, x0, -0.70, x1, -0.18)
         contact_row(cell, x0 + 0.10, x1 - 0.10, -0.60, -0.44)
-        rect(cell, METAL1, x0 + 0.11, -0.68, x1 - 0.11, -0.36)
         centre = (x0 + x1) / 2
+        half = max((x1 - x0) / 2 - 0.11, PAD)
+        rect(cell, METAL1, centre - half, -0.68, centre + half, -0.36)
         square(cell, VIA1, centre, -0.52, VIA / 2)
         square(cell, METAL2, centre, -0.52, PAD)
         gate_x.append(centre)
@@ -400,8 +445,8 @@ def make_switch(pcells, device="switch", name="switch_pair"):
     # Run equal gate wires down to the pins
     for x in gate_x:
         rect(cell, METAL2, x - 0.15, -0.52 - GATE_WIRE_LENGTH, x + 0.15, -0.375)
-    geometry = {"s_x": source_columns[1], "s_y": join + 0.46, "gates": gate_x,
-                "width": activ[2] + shift, "height": height}
+    geometry = {"s_x": s_x, "s_y": join + 0.46, "gates": gate_x,
+                "width": activ[2] + shift + offset, "height": height, "fingers": 2 * len(gates)}
     return cell, geometry
 
 
@@ -452,8 +497,93 @@ def avss_ring(cell, grid, bottom, top):
         rect(cell, METAL5, x - 0.75, RING_BOTTOM[0], x + 0.75, top)
 
 
-def track_y(track):
-    return TRACK_FIRST + TRACK_PITCH * track
+def place_tracks(tracks, slots):
+    """Give every track a slot, the binary stack's first, so that no two in a slot overlap."""
+    taken = [[] for _ in slots]
+    placed = {}
+    order = sorted(range(len(tracks)), key=lambda i: (tracks[i]["high"] - tracks[i]["low"], tracks[i]["x0"]))
+    for index in order:
+        track = tracks[index]
+        for slot, y in enumerate(slots):
+            if not track["low"] - 1e-9 <= y <= track["high"] + 1e-9:
+                continue
+            if any(track["x0"] < x1 + TRACK_GAP and x0 < track["x1"] + TRACK_GAP for x0, x1 in taken[slot]):
+                continue
+            taken[slot].append((track["x0"], track["x1"]))
+            placed[index] = slot
+            break
+        else:
+            return None
+    return placed
+
+
+def route_row(cell, base, tracks, shields, grid):
+    """Draw a row's drain tracks, the shield lines between them and the plane above."""
+    # Extend each track past its vias, and to the minimum area
+    for track in tracks:
+        x0, x1 = sorted((track["xd"], track["xs"]))
+        x0, x1 = x0 - TRACK_END, x1 + TRACK_END
+        if x1 - x0 < TRACK_LENGTH_MIN:
+            x0 -= (TRACK_LENGTH_MIN - (x1 - x0)) / 2
+            x1 = x0 + TRACK_LENGTH_MIN
+        track["x0"], track["x1"] = x0, x1
+
+    # Spread the fewest slots that hold the row over the part's height
+    events = sorted([(t["x0"], 1) for t in tracks] + [(t["x1"] + TRACK_GAP, -1) for t in tracks])
+    depth = count = 0
+    for _, step in events:
+        depth += step
+        count = max(count, depth)
+    count = max(count, 2)
+    while True:
+        pitch = (SLOT_HIGH - SLOT_LOW) / (count - 1)
+        if pitch < SLOT_PITCH_MIN:
+            sys.exit(f"row at {base:.1f} um needs slots closer than {SLOT_PITCH_MIN} um")
+        slots = [round((SLOT_LOW + k * pitch) / 0.01) * 0.01 for k in range(count)]
+        placed = place_tracks(tracks, slots)
+        if placed is not None:
+            break
+        count += 1
+
+    # Drop each drain to its track and climb to the S line through a hole in the plane
+    holes = {}
+    for index, track in enumerate(tracks):
+        y = base + slots[placed[index]]
+        track["y"] = y
+        square(cell, METAL1, track["xd"], y, PAD)
+        square(cell, VIA1, track["xd"], y, VIA / 2)
+        rect(cell, METAL2, track["x0"], y - LINE_WIDTH / 2, track["x1"], y + LINE_WIDTH / 2)
+        xs = track["xs"]
+        square(cell, VIA2, xs, y, VIA / 2)
+        rect(cell, METAL3, xs - PAD, y - 0.26, xs + PAD, y + 0.26)
+        square(cell, VIA3, xs, y, VIA / 2)
+        holes.setdefault(xs, []).append(y)
+
+    # Run AVSS shield lines between the slots, tied up to the plane and the Metal4 shields
+    lines = [base + (a + b) / 2 for a, b in zip(slots, slots[1:])]
+    for y in lines:
+        rect(cell, METAL2, 0.0, y - LINE_WIDTH / 2, MATRIX_WIDTH, y + LINE_WIDTH / 2)
+        for x in shields:
+            square(cell, VIA2, x, y, VIA / 2)
+            square(cell, VIA3, x, y, VIA / 2)
+            if x in grid:
+                square(cell, VIA4, x, y, VIA / 2)
+
+    # Cover the row with the Metal3 plane, with one hole where a line's holes would nearly meet
+    cuts = []
+    for xs, ys in holes.items():
+        ys = sorted(ys)
+        low = high = ys[0]
+        for y in ys[1:] + [math.inf]:
+            if y - high < 2 * HOLE_Y + 0.5:
+                high = y
+                continue
+            cuts.append(gdstk.rectangle((xs - HOLE_X, low - HOLE_Y), (xs + HOLE_X, high + HOLE_Y)))
+            low = high = y
+    plane = gdstk.rectangle((-PLANE_MARGIN, base + PLANE_LOW), (MATRIX_WIDTH + PLANE_MARGIN, base + PLANE_HIGH))
+    for polygon in gdstk.boolean(plane, cuts, "not", layer=METAL3[0], datatype=METAL3[1]):
+        cell.add(polygon)
+    return len(slots), pitch
 
 
 def build():
@@ -470,29 +600,30 @@ def build():
     library = gdstk.Library("maitrim", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("cell_array")
 
-    # Order the switch pairs: units 31..16, binaries, units 15..0
-    nets = [f"D{u}" for u in range(31, 15, -1)] + [f"DB{b}" for b in range(4, -1, -1)] + \
-           [f"D{u}" for u in range(15, -1, -1)]
+    # Place the switch pairs
+    nets = SWITCH_ORDER
     switch_x0 = (MATRIX_WIDTH - len(nets) * SWITCH_PITCH) / 2 + \
         (SWITCH_PITCH - switch_geometry["width"]) / 2
     track_x, s_y = {}, {}
+    devices = 0
     for index, net in enumerate(nets):
         x = switch_x0 + index * SWITCH_PITCH
         cell, geometry = binary_switches[int(net[2:])] if net.startswith("DB") else (switch, switch_geometry)
         top.add(gdstk.Reference(cell, (x, SWITCH_Y)))
+        devices += geometry["fingers"]
         track_x[net] = x + geometry["s_x"]
         s_y[net] = geometry["s_y"]
         gate = "GPB" if net.startswith("DB") else "GP"
         number = net[2:] if net.startswith("DB") else net[1:]
         pin_y = SWITCH_Y - 0.52 - GATE_WIRE_LENGTH + 0.2
-        label(top, METAL2, f"{gate}{number}", x + switch_geometry["gates"][0], pin_y)
-        label(top, METAL2, f"{gate.replace('P', 'N')}{number}", x + switch_geometry["gates"][1],
-              pin_y)
+        label(top, METAL2, f"{gate}{number}", x + geometry["gates"][0], pin_y)
+        label(top, METAL2, f"{gate.replace('P', 'N')}{number}", x + geometry["gates"][1], pin_y)
     print(f"  switch row: {len(nets)} pairs at {SWITCH_PITCH} um pitch", flush=True)
 
-    # Place AVSS grid lines midway between every other pair of S lines
+    # Place Metal4 shields midway between the S lines, and an AVSS grid line over every other one
     lines = sorted(track_x.values())
-    grid = [(lines[i] + lines[i + 1]) / 2 for i in range(0, len(lines) - 1, 2)]
+    shields = [(a + b) / 2 for a, b in zip(lines, lines[1:])]
+    grid = shields[::2]
 
     # Draw the output buses over the switch row
     bus_x0 = switch_x0 - 0.5
@@ -502,16 +633,14 @@ def build():
     label(top, METAL2, "OUTP", bus_x0 + 0.5, SWITCH_Y + 1.5)
     label(top, METAL2, "OUTN", bus_x0 + 0.5, SWITCH_Y + 3.5)
 
-    # Place parts in the matrix with its dummy ring
+    # Place parts in the matrix with its dummy ring, and list the drains of each row
     unit_cell, unit_geometry, _ = parts["unit"]
     binary_cell, binary_geometry, binary_spans = parts["binary"]
     dummy_cell = parts["dummy"][0]
-    middle = ROWS // 2
-    devices = 0
     dummies = 0
+    row_tracks = {}
     for row in range(ROWS + 2):
         y = row * SLOT_PITCH_Y
-        used_tracks = set()
         for column in range(COLUMNS + 2):
             x = column * SLOT_PITCH_X + PART_OFFSET_X
             slot = (column - 1, row - 1)
@@ -524,32 +653,18 @@ def build():
             if net == "BSTACK":
                 top.add(gdstk.Reference(binary_cell, (x, y)))
                 devices += 6
-                drains = [("DB2", 6, binary_spans[0]), ("DB1", 9, binary_spans[1]),
-                          ("DB0", 13, binary_spans[2])]
+                drains = [("DB2", binary_spans[0]), ("DB1", binary_spans[1]),
+                          ("DB0", binary_spans[2])]
                 drain_x = binary_geometry["drain_x"]
             else:
                 top.add(gdstk.Reference(unit_cell, (x, y)))
                 devices += 2
-                track = slot[0]
-
-                # Skip tracks 9 and 13 in the middle row, where the binary stack has them
-                if row - 1 == middle and slot[0] > 7:
-                    track = {8: 8, 9: 10, 10: 11, 11: 12}[slot[0]]
-                drains = [(net, track, (0.0, DEVICES["source"][0]))]
+                drains = [(net, (0.0, DEVICES["source"][0]))]
                 drain_x = unit_geometry["drain_x"]
-
-            # Run each drain on its own Metal3 track to its S line
-            for drain_net, track, span in drains:
-                ty = track_y(track)
-                if track in used_tracks or ty - PAD < span[0] or ty + PAD > span[1]:
-                    sys.exit(f"track {track} does not fit {drain_net} in row {row}")
-                used_tracks.add(track)
-                xd = x + drain_x
-                xs = track_x[drain_net]
-                via_stack(top, xd, y + ty, 1, 3)
-                rect(top, METAL3, min(xd, xs) - PAD, y + ty - TRACK_WIDTH / 2,
-                     max(xd, xs) + PAD, y + ty + TRACK_WIDTH / 2)
-                square(top, VIA3, xs, y + ty, VIA / 2)
+            for drain_net, (low, high) in drains:
+                row_tracks.setdefault(row, []).append(
+                    {"net": drain_net, "xd": x + drain_x, "xs": track_x[drain_net],
+                     "low": max(SLOT_LOW, low + PAD), "high": min(SLOT_HIGH, high - PAD)})
 
         # Draw the row's buses and substrate tap
         tap_row(top, y + TAP_BOTTOM, AVSS_LEFT[0], AVSS_RIGHT[1], grid)
@@ -560,18 +675,38 @@ def build():
             square(top, VIA2, VBN_LEFT[0] + 0.3 + 0.45 * index, y + part_top + 0.52, VIA / 2)
             square(top, VIA2, VCASN_RIGHT[0] + 0.3 + 0.45 * index, y - 0.52, VIA / 2)
 
+    # Route each row's drains to their S lines
+    for row, tracks in sorted(row_tracks.items()):
+        count, pitch = route_row(top, row * SLOT_PITCH_Y, tracks, shields, grid)
+        print(f"  row {row}: {len(tracks)} drains in {count} slots at {pitch:.2f} um", flush=True)
+
     # Keep the switch row tap on Metal1, under the gate wires
     tap_row(top, SWITCH_Y - 1.90, AVSS_LEFT[0], AVSS_RIGHT[1], [])
-    devices += 4 * len(nets)
     print(f"  matrix: {(COLUMNS + 2) * (ROWS + 2)} slots, {dummies} dummy parts", flush=True)
     print(f"  drawn transistor fingers: {devices} (limit 700)", flush=True)
     if devices > 700:
         sys.exit("too many devices for the simulated array")
 
-    # Run the S lines down to the switch row
+    # Run the unit S lines to the top part row, the binary ones to their highest drain
+    # Every unit line has the same length, so that the units' S wiring matches.
     matrix_top = (ROWS + 1) * SLOT_PITCH_Y + DEVICES["source"][0]
+    unit_top = ROWS * SLOT_PITCH_Y + SLOT_HIGH + TRACK_END
+    s_top = {}
+    for tracks in row_tracks.values():
+        for track in tracks:
+            s_top[track["net"]] = max(s_top.get(track["net"], -math.inf), track["y"] + TRACK_END)
     for net, x in track_x.items():
-        rect(top, METAL4, x - 0.15, SWITCH_Y + s_y[net] - PAD, x + 0.15, matrix_top)
+        bottom = SWITCH_Y + s_y[net] - PAD
+        if net.startswith("DB"):
+            end = s_top.get(net, bottom + TRACK_LENGTH_MIN)
+        else:
+            end = unit_top
+        rect(top, METAL4, x - S_LINE_WIDTH / 2, bottom, x + S_LINE_WIDTH / 2, end)
+
+    # Shield every S line from its neighbours with Metal4 AVSS lines
+    shield_bottom = SWITCH_Y + switch_geometry["s_y"] - 0.5
+    for x in shields:
+        rect(top, METAL4, x - SHIELD_WIDTH / 2, shield_bottom, x + SHIELD_WIDTH / 2, unit_top + 0.5)
 
     # Draw the AVSS, VBN and VCASN straps
     bottom = SWITCH_Y - 2.0
@@ -647,7 +782,7 @@ def draw_picture(top):
     """Rasterise the main layers at a few pixels a micrometre."""
     colours = [(ACTIV, (60, 170, 60), 0.8), (PSD, (200, 200, 60), 0.5), (GATPOLY, (200, 50, 50), 0.8),
                (METAL1, (60, 90, 220), 0.45), (METAL2, (150, 150, 150), 0.45),
-               (METAL3, (220, 140, 40), 0.45), (METAL4, (170, 60, 200), 0.5),
+               (METAL3, (220, 140, 40), 0.15), (METAL4, (170, 60, 200), 0.5),
                (METAL5, (40, 40, 40), 0.2)]
     (x0, y0), (x1, y1) = top.bounding_box()
     scale = 4.0

@@ -4,12 +4,13 @@ import sys
 
 import numpy as np
 
-from maitrim import blocks, measure, model, post, stimulus
+from maitrim import blocks, measure, model, post, records, stimulus
 from maitrim.measure import MeasureError
 from maitrim.model import ModelError
 from maitrim.ngspice import ROOT, SimulationError, environment
+from maitrim.product import MAITRIM as PRODUCT
 
-FULL_SCALE = model.CODES - 1
+FULL_SCALE = PRODUCT.full_code
 DECK = ROOT / "benches/agreement.sp"
 RECORD = "agreement.txt"
 
@@ -41,7 +42,7 @@ def main():
         # Build the model from its block runs at this corner
         points, cells = blocks.run_cells(env)
         curve = blocks.run_output_curve(env)
-        leakage = points[model.ALL_OFF]["outp"]
+        leakage = points[records.ALL_OFF]["outp"]
         outp_model, outn_model = model_currents(cells, curve, leakage, codes)
         print(f"model at code {FULL_SCALE}, trim code 16: OUTP {outp_model[0] * 1e6:.3f} uA, "
               f"OUTN {outn_model[0] * 1e6:.4f} uA, OUTP at {curve.supply_v - curve.load_p_ohm * outp_model[0]:.4f} V",

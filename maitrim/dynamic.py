@@ -6,10 +6,10 @@ import time
 
 import numpy as np
 
-from maitrim import blocks, measure, model, post, response, spectrum, stimulus
+from maitrim import blocks, measure, model, post, records, response, spectrum, stimulus
 from maitrim.measure import MeasureError
 from maitrim.model import ModelError
-from maitrim.ngspice import ROOT, Job, SimulationError, deck_body, environment
+from maitrim.ngspice import ROOT, SimulationError, environment
 
 DECK = ROOT / "benches/dynamic.sp"
 CODINGS = {"rtc": True, "thermometer": False}
@@ -82,6 +82,22 @@ def error_terms(codes, error_lsb):
     return terms
 
 
+def difference_harmonic_dbc(measured, modelled, order=3):
+    """A harmonic of the transistors less the model, against the transistors' tone, in dBc.
+
+    The code rounding is common to both records and drops out of their difference.
+    """
+    measured, modelled = np.asarray(measured, float), np.asarray(modelled, float)
+    if measured.shape != modelled.shape or measured.size != stimulus.DYNAMIC_SAMPLES:
+        raise ModelError(f"{measured.size} and {modelled.size} samples, where the record has "
+                         f"{stimulus.DYNAMIC_SAMPLES}")
+    tone = np.abs(np.fft.rfft(measured)[stimulus.DYNAMIC_CYCLES]) ** 2
+    harmonic = np.abs(np.fft.rfft(measured - modelled)[harmonic_bin(order)]) ** 2
+    if not tone > 0:
+        raise ModelError("the transistor record has no tone")
+    return float(10 * np.log10(max(harmonic, 1e-300) / tone))
+
+
 def worst_gap(gaps):
     """The gap of larger magnitude, with its sign."""
     values = list(gaps.values())
@@ -91,42 +107,34 @@ def worst_gap(gaps):
 
 
 def main():
-    jobs = []
     try:
         env = environment()
         codes = np.array(stimulus.dynamic_codes())
         lead = stimulus.DYNAMIC_LEAD
+        before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
 
-        # Start both full-DAC transients
-        print(f"full-DAC decks: {stimulus.DYNAMIC_CYCLES} cycles in {stimulus.DYNAMIC_SAMPLES} samples after "
-              f"{lead} lead-in samples, RTC on and off, trim code 16, no mismatch", flush=True)
-        start = time.monotonic()
-        for name in CODINGS:
-            (env["folder"] / f"dynamic_{name}.txt").unlink(missing_ok=True)
-            body = deck_body(DECK, {"dynamic_rtc.hex": f"dynamic_{name}.hex",
-                                    "wrdata dynamic.txt": f"wrdata dynamic_{name}.txt"})
-            jobs.append((name, Job(f"dynamic_{name}", f"* Maitrim dynamic, {name}", body, env)))
-
-        # Build the model from its block runs meanwhile
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # Build the model from its block runs
         points, cells = blocks.run_cells(env)
         curve = blocks.run_output_curve(env)
         step = response.run_step(env)
+        dac = model.Dac(cells, curve, points[records.ALL_OFF]["outp"])
+        switching = response.switching_from_step(step)
+
+        # Run the full-DAC transients one after the other, since signoff counts this bench as one job
+        print(f"full-DAC decks: {stimulus.DYNAMIC_CYCLES} cycles in {stimulus.DYNAMIC_SAMPLES} samples after "
+              f"{lead} lead-in samples, RTC on and off, trim code 16, no mismatch", flush=True)
+        for name in CODINGS:
+            (env["folder"] / f"dynamic_{name}.txt").unlink(missing_ok=True)
+            replace = {"dynamic_rtc.hex": f"dynamic_{name}.hex", "wrdata dynamic.txt": f"wrdata dynamic_{name}.txt"}
+            blocks.timed_run(f"dynamic_{name}", f"* Maitrim dynamic, {name}", DECK, env, replace)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        dac = model.Dac(cells, curve, points[model.ALL_OFF]["outp"])
-        switching = model.Switching.from_response(step)
-
-        # Wait for the transients
-        for name, job in jobs:
-            seconds = job.wait()
-            cpu += seconds
-            print(f"dynamic_{name}: ngspice took {seconds:.1f} s of CPU", flush=True)
         print(f"every deck together took {cpu / 60:.1f} min of CPU, {(time.monotonic() - start) / 60:.1f} min "
               f"in all", flush=True)
 
         # Compare the record sample by sample
-        figures, errors, sfdr_gaps, hd3_gaps, records = {}, {}, {}, {}, [codes[lead:]]
+        figures, errors, sfdr_gaps, hd3_gaps, hd3_differences = {}, {}, {}, {}, {}
+        columns = [codes[lead:]]
         for name, rtc_on in CODINGS.items():
             measured = transistor_samples(env["folder"] / f"dynamic_{name}.txt", codes.size)[lead:]
             modelled = model.output_sequence(dac, codes, rtc_on, switching)[0][lead:]
@@ -135,6 +143,7 @@ def main():
             transistors, models = tone_figures(measured), tone_figures(modelled)
             sfdr_gaps[name] = models["sfdr_db"] - transistors["sfdr_db"]
             hd3_gaps[name] = models["hd3_dbc"] - transistors["hd3_dbc"]
+            hd3_differences[name] = difference_harmonic_dbc(measured, modelled)
             offset, linear, square = error_terms(codes[lead - 1:], error)
             print(f"{name}: transistors SFDR {transistors['sfdr_db']:.2f} dB (bin {transistors['spur_bin']}), "
                   f"HD2 {transistors['hd2_dbc']:.2f}, HD3 {transistors['hd3_dbc']:.2f} dBc; model SFDR "
@@ -144,26 +153,26 @@ def main():
                   f"{linear * 1e3:+.3f} mLSB a code of step {square:+.3f} LSB per 10^4 codes squared of step "
                   f"times its magnitude", flush=True)
             figures[name] = (transistors, models)
-            records += [measured, modelled]
+            columns += [measured, modelled]
 
         # Keep the samples for the datasheet and the trace
         names = [f"{name}_{side}_a" for name in CODINGS for side in ("transistors", "model")]
-        np.savetxt(env["folder"] / "dynamic_samples.txt", np.column_stack(records),
+        np.savetxt(env["folder"] / "dynamic_samples.txt", np.column_stack(columns),
                    header="code " + " ".join(names), fmt="%.9e")
+        sfdr_gap, hd3_gap = worst_gap(sfdr_gaps), worst_gap(hd3_gaps)
     except (MeasureError, ModelError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
-        for _, job in jobs:
-            job.stop()
         return 1
 
     print(f"error_rms_lsb = {max(errors.values()):.4g}")
-    print(f"sfdr_gap_db = {worst_gap(sfdr_gaps):.4g}")
-    print(f"hd3_gap_db = {worst_gap(hd3_gaps):.4g}")
+    print(f"sfdr_gap_db = {sfdr_gap:.4g}")
+    print(f"hd3_gap_db = {hd3_gap:.4g}")
     for name in CODINGS:
         transistors, models = figures[name]
         print(f"error_rms_{name}_lsb = {errors[name]:.4g}")
         print(f"sfdr_transistor_{name}_db = {transistors['sfdr_db']:.4g}")
         print(f"sfdr_model_{name}_db = {models['sfdr_db']:.4g}")
+        print(f"hd3_difference_{name}_dbc = {hd3_differences[name]:.4g}")
     print(f"cpu_min = {cpu / 60:.3g}")
     return 0
 

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from maitrim import blocks, model
+from maitrim import blocks, model, records
 from maitrim.model import ModelError
 from maitrim.ngspice import ROOT, SimulationError, environment
+from maitrim.product import MAITRIM as PRODUCT
 
 SOURCES = ROOT / "spice/source_array.sp"
 
@@ -57,7 +58,7 @@ def source_parts(path=SOURCES):
 
 def pelgrom_estimate(points):
     """Unit sigma that the kit's coefficients give at the array's gm/ID, as a fraction."""
-    ratio = model.gm_over_id(points[model.ALL_OFF], points["raised"])
+    ratio = model.gm_over_id(points[records.ALL_OFF], points["raised"])
     parts = source_parts()
     if "D0" not in parts:
         raise ModelError(f"{SOURCES}: no source devices for D0")
@@ -87,15 +88,15 @@ def main():
         env = environment()
         points, cells = blocks.run_cells(env)
         curve = blocks.run_output_curve(env)
-        off = points[model.ALL_OFF]
+        off = points[records.ALL_OFF]
 
         # Estimate the spread from the kit's coefficients
         ratio = model.gm_over_id(off, points["raised"])
         parts = source_parts()
-        if "D0" not in parts or any(f"DB{bit}" not in parts for bit in range(model.BINARY_BITS)):
+        if "D0" not in parts or any(f"DB{bit}" not in parts for bit in range(PRODUCT.binary_bits)):
             raise ModelError(f"{SOURCES}: no source devices for D0 or a binary cell")
         estimate = model.cell_sigma(parts["D0"], ratio)
-        binary_estimates = [model.cell_sigma(parts[f"DB{bit}"], ratio) for bit in range(model.BINARY_BITS)]
+        binary_estimates = [model.cell_sigma(parts[f"DB{bit}"], ratio) for bit in range(PRODUCT.binary_bits)]
         print(f"array gm/ID {ratio:.3f} /V (overdrive 2 ID/gm {2 / ratio * 1e3:.0f} mV), "
               f"unit of {len(parts['D0'])} parts of {parts['D0'][0][0]:g} um x {parts['D0'][0][1]:g} um", flush=True)
 
@@ -112,7 +113,7 @@ def main():
               f"(unit {np.argmin(cells.units)}), highest {np.max(cells.units) * 1e6:.4f} uA "
               f"(unit {np.argmax(cells.units)})", flush=True)
         print("binary cell  current uA  off share %  Pelgrom sigma %", flush=True)
-        for bit in range(model.BINARY_BITS):
+        for bit in range(PRODUCT.binary_bits):
             print(f"bit {bit}        {cells.binary[bit] * 1e6:10.4f}  {errors[bit] * 100:+11.3f}  "
                   f"{binary_estimates[bit] * 100:15.3f}", flush=True)
         print(f"endpoint LSB {lsb * 1e6:.5f} uA, full scale {transfer[-1] * 1e6:.3f} uA untrimmed, "
@@ -131,7 +132,7 @@ def main():
     print(f"inl_lsb = {model.worst(inl):.5g}")
     print(f"unit_sigma_pct = {sigma * 100:.5g}")
     print(f"pelgrom_sigma_pct = {estimate * 100:.5g}")
-    for bit in range(model.BINARY_BITS):
+    for bit in range(PRODUCT.binary_bits):
         print(f"binary{bit}_error_pct = {errors[bit] * 100:.5g}")
     return 0
 

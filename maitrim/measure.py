@@ -136,3 +136,23 @@ def correctable_range(gains, middle=16, tolerance=0.01):
             if stop >= low and start < low:
                 low, grown = start, True
     return low, high
+
+
+def falling_edges(time, value, level=None):
+    """Times at which a record falls through a level, its mid-swing by default, interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if level is None:
+        level = (np.max(value) + np.min(value)) / 2
+    below = value < level
+    starts = np.nonzero(~below[:-1] & below[1:])[0]
+    fall = value[starts + 1] - value[starts]
+    return time[starts] + (level - value[starts]) * (time[starts + 1] - time[starts]) / fall
+
+
+def edge_near(edges, nominal, window):
+    """The one edge within a window of a nominal time."""
+    near = np.asarray(edges)[np.abs(np.asarray(edges) - nominal) <= window]
+    if near.size != 1:
+        raise MeasureError(f"{near.size} CLK falling edges within {window * 1e9:g} ns of {nominal * 1e9:.3f} ns, "
+                           f"where one is expected")
+    return float(near[0])

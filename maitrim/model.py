@@ -1,30 +1,20 @@
 """Maitrim behavioural model"""
 
 import math
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from maitrim import rtc
+from maitrim.product import MAITRIM
 
-UNITS = 32
-BINARY_BITS = rtc.LSB_BITS
-CODES = UNITS << BINARY_BITS
-PERIOD_S = 20e-9
+PRODUCT = MAITRIM
 
 # Kit mismatch of sg13_hv_nmos, per square root of gate area, and absolute on W and L
 VT_SIGMA_V_UM = 7e-3
 BETA_SIGMA_UM = 0.005
 WIDTH_SIGMA_UM = 3e-3
 LENGTH_SIGMA_UM = 3e-3
-
-RECORD_NAMES = ("outp", "outn", "bias")
-
-# Points of the output curve deck's sweeps, 5 mV apart
-CURVE_POINTS = {"units": 101, "binary": 91}
-ALL_OFF = "-1"
 
 
 class ModelError(RuntimeError):
@@ -41,83 +31,11 @@ class Cells:
     def __post_init__(self):
         self.units = np.asarray(self.units, float)
         self.binary = np.asarray(self.binary, float)
-        if self.units.shape != (UNITS,) or self.binary.shape != (BINARY_BITS,):
+        if self.units.shape != (PRODUCT.units,) or self.binary.shape != (PRODUCT.binary_bits,):
             raise ModelError(f"{self.units.size} units and {self.binary.size} binary cells, "
-                             f"where the array has {UNITS} and {BINARY_BITS}")
+                             f"where the array has {PRODUCT.units} and {PRODUCT.binary_bits}")
         if not (np.all(np.isfinite(self.units)) and np.all(np.isfinite(self.binary))):
             raise ModelError("a cell current is not a number")
-
-
-# Mismatch record
-
-def read_labelled_record(path, names):
-    """Read a record of points, each opened by 'record LABEL' and holding 'name = value' lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such record")
-    points, label = {}, None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-
-        # Open a point at its label
-        if words[0] == "record":
-            if len(words) != 2 or words[1] in points:
-                raise ModelError(f"{path}:{number}: bad or repeated label '{line.strip()}'")
-            label = words[1]
-            points[label] = {}
-            continue
-
-        # Take one value of the open point
-        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line.strip())
-        if label is None or match is None or match.group(1) not in names:
-            raise ModelError(f"{path}:{number}: unreadable line '{line.strip()}'")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ModelError(f"{path}:{number}: unreadable number '{match.group(2)}'") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}:{number}: {match.group(1)} is {value}")
-        points[label][match.group(1)] = value
-    return points
-
-
-def read_record(path):
-    """Read the mismatch deck's record: each operating point by its label, as outp, outn and bias."""
-    points = read_labelled_record(path, RECORD_NAMES)
-
-    # Check that every point is whole
-    if not points:
-        raise ModelError(f"{path}: empty record")
-    for label, values in points.items():
-        missing = [name for name in RECORD_NAMES if name not in values]
-        if missing:
-            raise ModelError(f"{path}: point {label} lacks {', '.join(missing)}")
-    return points
-
-
-def cells_from_record(points):
-    """Each cell's OUTP current less the reading with every cell on OUTN."""
-    labels = [ALL_OFF] + [str(index) for index in range(UNITS + BINARY_BITS)]
-    missing = [label for label in labels if label not in points]
-    if missing:
-        raise ModelError(f"the record lacks point {', '.join(missing)}")
-    off = points[ALL_OFF]["outp"]
-    currents = np.array([points[str(index)]["outp"] - off for index in range(UNITS + BINARY_BITS)])
-    return Cells(currents[:UNITS], currents[UNITS:])
-
-
-def current_balance(points):
-    """Largest departure of OUTP plus OUTN from the all-off total over the cell points, as a fraction.
-
-    Every cell current reaches one output or the other, so a point whose sum strays was not solved.
-    """
-    total = points[ALL_OFF]["outn"] + points[ALL_OFF]["outp"]
-    if not total > 0:
-        raise ModelError(f"the all-off point carries {total:.3e} A")
-    labels = [str(index) for index in range(UNITS + BINARY_BITS)]
-    return max(abs((points[label]["outp"] + points[label]["outn"]) / total - 1) for label in labels)
 
 
 # Output curve
@@ -170,28 +88,6 @@ class OutputCurve:
         return float(np.interp(voltage, voltages, np.gradient(currents, voltages)))
 
 
-def read_output_curve(folder, points=None):
-    """Read the output curve deck's two sweeps, each with the number of points that the deck sweeps."""
-    from maitrim.measure import MeasureError, read_print_table
-    points = points or CURVE_POINTS
-    names = ["voltage", "current", "top", "supply", "outn_voltage", "outn_current"]
-    sweeps = {}
-    for group in ("units", "binary"):
-        path = Path(folder) / f"curve_{group}.txt"
-        try:
-            sweeps[group] = read_print_table(path, names, points[group])
-        except MeasureError as error:
-            raise ModelError(str(error)) from None
-    units, binary = sweeps["units"], sweeps["binary"]
-
-    # Loads at about full-scale current, OUTP from its own sweep and OUTN while the units sit on it
-    supply = float(np.median(units["supply"]))
-    load_p = float(np.median((units["top"] - units["voltage"]) / units["current"]))
-    load_n = float(np.median((binary["supply"] - binary["outn_voltage"]) / binary["outn_current"]))
-    return OutputCurve(units["voltage"], units["current"], binary["voltage"], binary["current"],
-                       supply, load_p, load_n)
-
-
 # Static output
 
 class Dac:
@@ -242,7 +138,7 @@ class Dac:
         return outp, outn
 
 
-def unit_selection(counts, pointers, units=UNITS):
+def unit_selection(counts, pointers, units=PRODUCT.units):
     """Rows of unit selections: count units round the ring from each pointer."""
     offsets = (np.arange(units)[None, :] - np.asarray(pointers)[:, None]) % units
     return offsets < np.asarray(counts)[:, None]
@@ -250,14 +146,14 @@ def unit_selection(counts, pointers, units=UNITS):
 
 def binary_selection(codes):
     """Rows of binary cell selections, bit 0 first."""
-    return (np.asarray(codes)[:, None] >> np.arange(BINARY_BITS)[None, :] & 1).astype(bool)
+    return (np.asarray(codes)[:, None] >> np.arange(PRODUCT.binary_bits)[None, :] & 1).astype(bool)
 
 
 def pointer_sequence(samples, rtc_on=True, seed=rtc.DEFAULT_SEED):
     """The encoder's pointer at each sample from reset, by its own rule."""
     if not rtc_on:
         return np.zeros(samples, int)
-    encoder = rtc.RtcEncoder(units=UNITS, seed=seed)
+    encoder = rtc.RtcEncoder(units=PRODUCT.units, seed=seed)
     pointers = np.empty(samples, int)
     for sample in range(samples):
         encoder.encode(0)
@@ -268,15 +164,16 @@ def pointer_sequence(samples, rtc_on=True, seed=rtc.DEFAULT_SEED):
 def selections(codes, rtc_on=False, seed=rtc.DEFAULT_SEED):
     """Unit and binary selections of a code sequence from reset."""
     codes = np.asarray(codes, int)
-    if np.any(codes < 0) or np.any(codes >= CODES):
+    if np.any(codes < 0) or np.any(codes >= PRODUCT.codes):
         raise ModelError("a code is out of range")
     pointers = pointer_sequence(codes.size, rtc_on, seed)
-    return unit_selection(codes >> BINARY_BITS, pointers), binary_selection(codes & ((1 << BINARY_BITS) - 1))
+    bits = PRODUCT.binary_bits
+    return unit_selection(codes >> bits, pointers), binary_selection(codes & ((1 << bits) - 1))
 
 
 def static_transfer(cells, rtc_on=False, curve=None, leakage_a=0.0):
     """OUTP current at every code, in code order, from one pass of the encoder."""
-    units_on, binary_on = selections(np.arange(CODES), rtc_on)
+    units_on, binary_on = selections(np.arange(PRODUCT.codes), rtc_on)
     return Dac(cells, curve, leakage_a).currents(units_on, binary_on)[0]
 
 
@@ -320,8 +217,8 @@ def unit_sigma(cells):
 
 def binary_errors(cells):
     """Each binary cell against its share of the mean unit, as a fraction."""
-    share = np.mean(cells.units) / (1 << BINARY_BITS)
-    return cells.binary / (share * 2.0 ** np.arange(BINARY_BITS)) - 1
+    share = np.mean(cells.units) / (1 << PRODUCT.binary_bits)
+    return cells.binary / (share * 2.0 ** np.arange(PRODUCT.binary_bits)) - 1
 
 
 def part_sigma(width_um, length_um, gm_over_id):
@@ -357,7 +254,6 @@ def gm_over_id(low, high):
 
 # Switching
 
-CELLS = UNITS + BINARY_BITS
 SWITCHING_TERMS = ("late_on_s", "late_off_s", "glitch_on_p_c", "glitch_off_p_c", "glitch_on_n_c", "glitch_off_n_c")
 
 
@@ -380,15 +276,16 @@ class Switching:
     glitch_off_n_c: np.ndarray
     group: tuple = (0.0, 0.0, 0.0, 0.0)
     group_units: int = 8
-    unit_a: float = 32e-6
+    unit_a: float = PRODUCT.unit_a
 
     def __post_init__(self):
         for name in SWITCHING_TERMS:
             values = np.asarray(getattr(self, name), float)
             if values.ndim == 0:
-                values = np.full(CELLS, float(values))
-            if values.shape != (CELLS,):
-                raise ModelError(f"{name} holds {values.size} values, where the array has {CELLS} switch pairs")
+                values = np.full(PRODUCT.cells, float(values))
+            if values.shape != (PRODUCT.cells,):
+                raise ModelError(f"{name} holds {values.size} values, where the array has {PRODUCT.cells} "
+                                 f"switch pairs")
             if not np.all(np.isfinite(values)):
                 raise ModelError(f"a switching term ({name}) is not a number")
             setattr(self, name, values)
@@ -399,54 +296,10 @@ class Switching:
             raise ModelError(f"a group step of {self.group_units} units of {self.unit_a:.3e} A can't scale")
         for name in ("late_on_s", "late_off_s"):
             late = getattr(self, name)
-            if np.any(late < 0) or np.any(late >= PERIOD_S):
-                pair = int(np.argmax((late < 0) | (late >= PERIOD_S)))
+            if np.any(late < 0) or np.any(late >= PRODUCT.period_s):
+                pair = int(np.argmax((late < 0) | (late >= PRODUCT.period_s)))
                 raise ModelError(f"pair {pair} settles {late[pair] * 1e9:.3f} ns late ({name}), outside one "
                                  f"clock period")
-
-    @classmethod
-    def from_response(cls, step):
-        """Terms from the cell step deck.
-
-        Each pair's delay is unit 0's, moved by the time between its own gate crossing and unit 0's
-        at the same edge. The units take unit 0's glitch, and each binary cell its own, which is its
-        measured charge less its current times its own delay.
-        """
-        unit = step.unit
-        if len(step.binary) != BINARY_BITS:
-            raise ModelError(f"{len(step.binary)} binary steps, where the array has {BINARY_BITS} binary cells")
-        for name in ("crossing_on_s", "crossing_off_s"):
-            if np.shape(getattr(step, name)) != (CELLS,):
-                raise ModelError(f"{name} holds {np.size(getattr(step, name))} times, where the array has "
-                                 f"{CELLS} switch pairs")
-        offset_on = step.crossing_on_s - step.crossing_on_s[0]
-        offset_off = step.crossing_off_s - step.crossing_off_s[0]
-        late_on = unit.delay_rise_s + offset_on
-        late_off = unit.delay_fall_s + offset_off
-
-        # Take the glitch of the units from unit 0, of each binary cell from its own step
-        currents = np.concatenate([np.full(UNITS, unit.unit_a), [cell.unit_a for cell in step.binary]])
-        charges = {name: np.concatenate([np.full(UNITS, getattr(unit, name)),
-                                         [getattr(cell, name) for cell in step.binary]])
-                   for name in ("charge_on_c", "charge_off_c", "charge_on_n_c", "charge_off_n_c")}
-        own_on = currents * np.concatenate([np.full(UNITS, late_on[0]), late_on[UNITS:]])
-        own_off = currents * np.concatenate([np.full(UNITS, late_off[0]), late_off[UNITS:]])
-        glitches = (charges["charge_on_c"] + own_on, charges["charge_off_c"] - own_off,
-                    charges["charge_on_n_c"] - own_on, charges["charge_off_n_c"] + own_off)
-        if step.group is None:
-            return cls(late_on, late_off, *glitches)
-
-        # Take what the group step moves beyond its units' own charges, each pair at its own delay
-        from maitrim.response import GROUP_UNITS
-        members = slice(16, 16 + GROUP_UNITS)
-        own = (np.sum(glitches[0][members] - unit.unit_a * late_on[members]),
-               np.sum(glitches[1][members] + unit.unit_a * late_off[members]),
-               np.sum(glitches[2][members] + unit.unit_a * late_on[members]),
-               np.sum(glitches[3][members] - unit.unit_a * late_off[members]))
-        measured = (step.group.charge_on_c, step.group.charge_off_c, step.group.charge_on_n_c,
-                    step.group.charge_off_n_c)
-        excess = tuple(whole - parts for whole, parts in zip(measured, own))
-        return cls(late_on, late_off, *glitches, group=excess, group_units=GROUP_UNITS, unit_a=unit.unit_a)
 
 
 def switching_currents(switching, unit_currents, binary_currents, units_on, binary_on):
@@ -466,15 +319,17 @@ def switching_currents(switching, unit_currents, binary_currents, units_on, bina
     outp = late + turned_on @ switching.glitch_on_p_c + turned_off @ switching.glitch_off_p_c
     outn = -late + turned_on @ switching.glitch_on_n_c + turned_off @ switching.glitch_off_n_c
 
-    # Add the step's collective charge, none for one unit and the group step's excess at its size
+    # Add the step's collective charge, none up to one unit and the group step's excess at its size
     # The group step's excess is taken to grow with the square of the net step, which is the
     # form that the full DAC's error beyond the single-cell charges shows on a full-scale tone.
     size = (turned_on @ currents - turned_off @ currents) / switching.unit_a
-    share = (size ** 2 - np.abs(size)) / (switching.group_units ** 2 - switching.group_units)
+    magnitude = np.abs(size)
+    share = np.where(magnitude > 1, (size ** 2 - magnitude) / (switching.group_units ** 2 - switching.group_units),
+                     0.0)
     on_p, off_p, on_n, off_n = switching.group
     outp = outp + share * np.where(size > 0, on_p, off_p)
     outn = outn + share * np.where(size > 0, on_n, off_n)
-    return outp / PERIOD_S, outn / PERIOD_S
+    return outp / PRODUCT.period_s, outn / PRODUCT.period_s
 
 
 # Sampled output

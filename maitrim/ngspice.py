@@ -1,6 +1,7 @@
 """Deck runs for command benches"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -26,10 +27,21 @@ def environment():
 
 
 def write_spiceinit(folder):
+    """Write the run folder's start-up file once.
+
+    Runs side by side share the folder, and an ngspice that is starting may be reading the file,
+    so it is never rewritten in place: a new text goes to a temporary file that is then renamed.
+    """
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
     lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    temporary = path.with_name(f".spiceinit.{os.getpid()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
 
 
 def deck_body(path, replace=None):
@@ -53,13 +65,16 @@ def write_deck(name, title, body, env):
 
 
 def check_log(deck, log, returncode):
-    """Refuse a failed run, and an operating point that fell back to a transient, which leaves latches undefined."""
+    """Refuse a failed run, an operating point that fell back to a transient, which leaves latches undefined,
+    and a starting point on a node that the circuit lacks, which ngspice only warns of."""
     text = log.read_text(errors="replace")
     if returncode != 0 or "simulation(s) aborted" in text or "Error:" in text and "doAnalyses" in text:
         raise SimulationError(f"ngspice failed on {deck} (exit {returncode}); see {log}")
     for failure in OP_FAILURES:
         if failure.lower() in text.lower():
             raise SimulationError(f"{log}: '{failure}' in the ngspice log")
+    if missing := re.search(r"(?im)^warning\s*:\s*(?:ic|nodeset) on non-existent node.*$", text):
+        raise SimulationError(f"{log}: {missing[0].strip()}")
 
 
 def run(name, title, body, env):
@@ -70,6 +85,34 @@ def run(name, title, body, env):
                                 stderr=subprocess.STDOUT)
     check_log(deck, log, result.returncode)
     return env["folder"]
+
+
+def sparse_body(body):
+    """The deck with SPARSE in place of KLU on its option lines."""
+    option = re.compile(r"(?im)^(\s*\.?options?\b[^\n]*?\s)klu\b")
+    if not option.search(body):
+        raise SimulationError("the deck sets no klu option, so a SPARSE run would be the same run")
+    return option.sub(r"\1sparse", body)
+
+
+def run_solved(name, title, body, env):
+    """Run a deck with KLU and, if its operating point or its run fails, once more with SPARSE.
+
+    The second run has its own deck and log (NAME_sparse), so that the KLU log stays. A deck that
+    ngspice did not get as far as simulating is not run again. Returns the solver that gave the record.
+    """
+    try:
+        run(name, title, body, env)
+    except SimulationError as error:
+        log = env["folder"] / f"{name}.log"
+        if "Doing analysis" not in (log.read_text(errors="replace") if log.is_file() else ""):
+            raise
+        print(f"{error}; {name} runs again with SPARSE as {name}_sparse", flush=True)
+        run(f"{name}_sparse", title, sparse_body(body), env)
+        print(f"{name}: SPARSE gave the record, after KLU failed (see {log.name})", flush=True)
+        return "SPARSE"
+    print(f"{name}: KLU gave the record", flush=True)
+    return "KLU"
 
 
 class Job:

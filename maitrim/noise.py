@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from maitrim.model import ModelError, read_labelled_record
+from maitrim.model import ModelError
 from maitrim.ngspice import ROOT, SimulationError, deck_body, environment, run
+from maitrim.records import read_labelled_record
 
 DECK = ROOT / "benches/noise.sp"
 OPERATING_RECORD = "noise_op.txt"

@@ -9,22 +9,24 @@ import numpy as np
 
 from maitrim import blocks, measure
 from maitrim.measure import MeasureError
-from maitrim.model import BINARY_BITS, CELLS, UNITS, ModelError
+from maitrim.model import ModelError, Switching
 from maitrim.ngspice import ROOT, SimulationError, environment
+from maitrim.product import MAITRIM as PRODUCT
 
 DECK = ROOT / "benches/cell_step.sp"
 RECORD = "cell_step.txt"
 OUTP, OUTN, CLOCK = "i(vsensep)", "i(vsensen)", "v(clk)"
-PERIOD = 20e-9
 EDGE_SEARCH = 2e-9
 
 # CLK falling edges of the deck at which cells toggle
-BINARY_EDGES = tuple(40e-9 + 40e-9 * bit for bit in range(BINARY_BITS))
+BINARY_EDGES = tuple(40e-9 + 40e-9 * bit for bit in range(PRODUCT.binary_bits))
 UNIT_EDGE = 240e-9
 TOGGLE_EDGE = 280e-9
 RETURN_EDGE = 300e-9
 GROUP_EDGE = 320e-9
+GROUP_FIRST = 16
 GROUP_UNITS = 8
+GROUP_NAME = f"units {GROUP_FIRST} to {GROUP_FIRST + GROUP_UNITS - 1}"
 
 # Each gate pair crosses within this time of its edge
 CROSSING_WINDOW = 3e-9
@@ -34,7 +36,6 @@ LEVEL_WINDOW = 1e-9
 LEVEL_GUARD = 0.2e-9
 
 # Checks
-UNIT_NOMINAL_A = 32e-6
 STEP_RANGE = 0.25
 SETTLE_BAND_A = 1.023e-6
 REPEAT_TOLERANCE_A = 0.1e-6
@@ -44,7 +45,7 @@ BALANCE_FLOOR_A = 0.05e-6
 
 def gate_columns():
     """Record columns of every switch pair's gates, units first, then the binary cells from bit 0."""
-    names = [str(unit) for unit in range(UNITS)] + [f"b{bit}" for bit in range(BINARY_BITS)]
+    names = [str(unit) for unit in range(PRODUCT.units)] + [f"b{bit}" for bit in range(PRODUCT.binary_bits)]
     return [(f"v(xdac.gp{name})", f"v(xdac.gn{name})") for name in names]
 
 
@@ -95,16 +96,10 @@ class CellStep:
 
 def falling_edge(time_s, clock, near):
     """The 50% point of the CLK falling edge closest to a nominal time."""
-    half = (np.max(clock) + np.min(clock)) / 2
-    above = clock >= half
-    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
-    times = [time_s[k] + (half - clock[k]) * (time_s[k + 1] - time_s[k]) / (clock[k + 1] - clock[k])
-             for k in crossings]
-    times = [edge for edge in times if abs(edge - near) <= EDGE_SEARCH]
-    if len(times) != 1:
-        raise ModelError(f"{len(times)} CLK falling edges within {EDGE_SEARCH * 1e9:g} ns of "
-                         f"{near * 1e9:g} ns, where one is expected")
-    return times[0]
+    try:
+        return measure.edge_near(measure.falling_edges(time_s, clock), near, EDGE_SEARCH)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def integral(time_s, value, start, stop):
@@ -128,7 +123,7 @@ def half_time(time_s, current, edge, start, final, name):
     The last crossing is taken because the gate feedthrough can swing the current past 50% first.
     """
     remaining = (final - current) / (final - start)
-    window = np.nonzero((time_s >= edge) & (time_s <= edge + PERIOD))[0]
+    window = np.nonzero((time_s >= edge) & (time_s <= edge + PRODUCT.period_s))[0]
     crossed = np.nonzero((remaining[window[:-1]] > 0.5) & (remaining[window[1:]] <= 0.5))[0]
     if crossed.size == 0:
         raise ModelError(f"{name}: no step through its 50% point within one period of the edge at "
@@ -156,8 +151,8 @@ def gate_crossing(time_s, difference, edge, name):
 def read_step(time_s, outp, outn, clock, on_near, nominal_a, name):
     """Levels and charges of one cell turned on at the edge near a time and off one period later."""
     on_edge = falling_edge(time_s, clock, on_near)
-    off_edge = falling_edge(time_s, clock, on_near + PERIOD)
-    end_edge = falling_edge(time_s, clock, on_near + 2 * PERIOD)
+    off_edge = falling_edge(time_s, clock, on_near + PRODUCT.period_s)
+    end_edge = falling_edge(time_s, clock, on_near + 2 * PRODUCT.period_s)
 
     # Read the settled levels
     before_p, before_n = level(time_s, outp, on_edge), level(time_s, outn, on_edge)
@@ -170,12 +165,13 @@ def read_step(time_s, outp, outn, clock, on_near, nominal_a, name):
         raise ModelError(f"{name}: OUTP steps by {step * 1e6:.3f} uA, more than {STEP_RANGE:.0%} from "
                          f"{nominal_a * 1e6:.0f} uA")
     if abs((off_n - on_n) - step) > max(BALANCE_TOLERANCE * step, BALANCE_FLOOR_A):
-        raise ModelError(f"{name}: OUTN steps by {(on_n - off_n) * 1e6:.3f} uA against {step * 1e6:.3f} uA on OUTP")
+        raise ModelError(f"{name}: OUTN falls by {(off_n - on_n) * 1e6:.3f} uA where OUTP rises by "
+                         f"{step * 1e6:.3f} uA")
 
     # Check settling within half a period, then the levels with the cell off
     for output, current, edge, final in (("OUTP on", outp, on_edge, on_p), ("OUTP off", outp, off_edge, off_p),
                                          ("OUTN on", outn, on_edge, on_n), ("OUTN off", outn, off_edge, off_n)):
-        middle = level(time_s, current, edge + PERIOD / 2)
+        middle = level(time_s, current, edge + PRODUCT.period_s / 2)
         if abs(middle - final) > SETTLE_BAND_A:
             raise ModelError(f"{name}, {output}: {abs(middle - final) * 1e6:.3f} uA from its final value half a "
                              f"period after the edge, outside {SETTLE_BAND_A * 1e6:.3f} uA")
@@ -185,10 +181,10 @@ def read_step(time_s, outp, outn, clock, on_near, nominal_a, name):
                              f"after it, with the cell off both times")
 
     # Integrate the charge of each toggle over the period that it starts
-    charges = (integral(time_s, outp - on_p, on_edge, on_edge + PERIOD),
-               integral(time_s, outp - off_p, off_edge, off_edge + PERIOD),
-               integral(time_s, outn - on_n, on_edge, on_edge + PERIOD),
-               integral(time_s, outn - off_n, off_edge, off_edge + PERIOD))
+    charges = (integral(time_s, outp - on_p, on_edge, on_edge + PRODUCT.period_s),
+               integral(time_s, outp - off_p, off_edge, off_edge + PRODUCT.period_s),
+               integral(time_s, outn - on_n, on_edge, on_edge + PRODUCT.period_s),
+               integral(time_s, outn - off_n, off_edge, off_edge + PRODUCT.period_s))
     return Step(step, off_p, on_p, *charges), (on_edge, off_edge)
 
 
@@ -203,11 +199,11 @@ def read_response(path):
         if not np.all(np.isfinite(values)):
             raise ModelError(f"{path}: {name} holds a value that is not a number")
     time_s, outp, outn, clock = data["time"], data[OUTP], data[OUTN], data[CLOCK]
-    if time_s[-1] < GROUP_EDGE + 2 * PERIOD - LEVEL_GUARD:
+    if time_s[-1] < GROUP_EDGE + 2 * PRODUCT.period_s - LEVEL_GUARD:
         raise ModelError(f"{path}: the record ends at {time_s[-1] * 1e9:.3f} ns, before the last level")
 
     # Step unit 0, then time its current
-    step, (on_edge, off_edge) = read_step(time_s, outp, outn, clock, UNIT_EDGE, UNIT_NOMINAL_A, "unit 0")
+    step, (on_edge, off_edge) = read_step(time_s, outp, outn, clock, UNIT_EDGE, PRODUCT.unit_a, "unit 0")
     delay_rise = half_time(time_s, outp, on_edge, step.outp_off_a, step.outp_on_a, "unit 0 turn-on")
     delay_fall = half_time(time_s, outp, off_edge, step.outp_on_a, step.outp_off_a, "unit 0 turn-off")
     unit = Response(**vars(step), delay_rise_s=delay_rise, delay_fall_s=delay_fall,
@@ -220,14 +216,14 @@ def read_response(path):
         raise ModelError("unit 0: its gates do not turn on and then off with its current")
 
     # Step each binary cell
-    binary = [read_step(time_s, outp, outn, clock, edge, UNIT_NOMINAL_A / 2 ** (BINARY_BITS - bit), f"bit {bit}")[0]
+    binary = [read_step(time_s, outp, outn, clock, edge, PRODUCT.binary_a(bit), f"bit {bit}")[0]
               for bit, edge in enumerate(BINARY_EDGES)]
 
     # Time every pair's gates where all toggle and toggle back
     edges = [falling_edge(time_s, clock, near) for near in (TOGGLE_EDGE, RETURN_EDGE)]
-    crossing_on, crossing_off = np.zeros(CELLS), np.zeros(CELLS)
+    crossing_on, crossing_off = np.zeros(PRODUCT.cells), np.zeros(PRODUCT.cells)
     for index, (positive, negative) in enumerate(columns):
-        name = f"unit {index}" if index < UNITS else f"bit {index - UNITS}"
+        name = f"unit {index}" if index < PRODUCT.units else f"bit {index - PRODUCT.units}"
         found = [gate_crossing(time_s, data[positive] - data[negative], edge, name) for edge in edges]
         if sorted(direction for _, direction in found) != [-1, 1]:
             raise ModelError(f"{name}: its gates do not turn on at one of the edges near {TOGGLE_EDGE * 1e9:g} "
@@ -238,8 +234,8 @@ def read_response(path):
             else:
                 crossing_off[index] = delay
 
-    # Step units 16 to 23 together across mid-scale
-    group = read_step(time_s, outp, outn, clock, GROUP_EDGE, GROUP_UNITS * UNIT_NOMINAL_A, "units 16 to 23")[0]
+    # Step the group of units together across mid-scale
+    group = read_step(time_s, outp, outn, clock, GROUP_EDGE, GROUP_UNITS * PRODUCT.unit_a, GROUP_NAME)[0]
 
     result = CellStep(unit, binary, crossing_on, crossing_off, own_on, own_off, group)
     figures = [*vars(unit).values(), *(value for cell in binary + [group] for value in vars(cell).values()),
@@ -250,8 +246,46 @@ def read_response(path):
     return result
 
 
-# Solver of the deck's second run, when KLU can't solve its operating point
-SPARSE = {"option klu method=trap": "option method=trap"}
+def switching_from_step(step):
+    """The model's switching terms from the cell step deck.
+
+    Each pair's delay is unit 0's, moved by the time between its own gate crossing and unit 0's
+    at the same edge. The units take unit 0's glitch, and each binary cell its own, which is its
+    measured charge less its current times its own delay.
+    """
+    units = PRODUCT.units
+    unit = step.unit
+    if len(step.binary) != PRODUCT.binary_bits:
+        raise ModelError(f"{len(step.binary)} binary steps, where the array has {PRODUCT.binary_bits} binary cells")
+    for name in ("crossing_on_s", "crossing_off_s"):
+        if np.shape(getattr(step, name)) != (PRODUCT.cells,):
+            raise ModelError(f"{name} holds {np.size(getattr(step, name))} times, where the array has "
+                             f"{PRODUCT.cells} switch pairs")
+    late_on = unit.delay_rise_s + step.crossing_on_s - step.crossing_on_s[0]
+    late_off = unit.delay_fall_s + step.crossing_off_s - step.crossing_off_s[0]
+
+    # Take the glitch of the units from unit 0, of each binary cell from its own step
+    currents = np.concatenate([np.full(units, unit.unit_a), [cell.unit_a for cell in step.binary]])
+    charges = {name: np.concatenate([np.full(units, getattr(unit, name)),
+                                     [getattr(cell, name) for cell in step.binary]])
+               for name in ("charge_on_c", "charge_off_c", "charge_on_n_c", "charge_off_n_c")}
+    own_on = currents * np.concatenate([np.full(units, late_on[0]), late_on[units:]])
+    own_off = currents * np.concatenate([np.full(units, late_off[0]), late_off[units:]])
+    glitches = (charges["charge_on_c"] + own_on, charges["charge_off_c"] - own_off,
+                charges["charge_on_n_c"] - own_on, charges["charge_off_n_c"] + own_off)
+    if step.group is None:
+        return Switching(late_on, late_off, *glitches)
+
+    # Take what the group step moves beyond its units' own charges, each pair at its own delay
+    members = slice(GROUP_FIRST, GROUP_FIRST + GROUP_UNITS)
+    own = (np.sum(glitches[0][members] - unit.unit_a * late_on[members]),
+           np.sum(glitches[1][members] + unit.unit_a * late_off[members]),
+           np.sum(glitches[2][members] + unit.unit_a * late_on[members]),
+           np.sum(glitches[3][members] - unit.unit_a * late_off[members]))
+    measured = (step.group.charge_on_c, step.group.charge_off_c, step.group.charge_on_n_c,
+                step.group.charge_off_n_c)
+    excess = tuple(whole - parts for whole, parts in zip(measured, own))
+    return Switching(late_on, late_off, *glitches, group=excess, group_units=GROUP_UNITS, unit_a=unit.unit_a)
 
 
 def log_text(path):
@@ -266,13 +300,7 @@ def run_step(env):
     print("cell step deck: the DAC top at mid-scale, unit 0 and each binary cell stepped alone, then every cell "
           "toggled and back, trim code 16", flush=True)
     try:
-        try:
-            blocks.timed_run("cell_step", "* Maitrim cell step", DECK, env)
-        except SimulationError as error:
-            if "singular matrix" not in log_text(folder / "cell_step.log"):
-                raise
-            print(f"{error}; KLU met a singular matrix, so the deck runs again with SPARSE", flush=True)
-            blocks.timed_run("cell_step", "* Maitrim cell step", DECK, env, replace=SPARSE)
+        blocks.timed_run("cell_step", "* Maitrim cell step", DECK, env, retry=True)
     except SimulationError as error:
         # Name the kit cells that the bench's netlist lacks, which the DAC top instantiates
         log = log_text(folder / "cell_step.log")
@@ -306,7 +334,7 @@ def report(step):
           f"{np.std(spread, ddof=1) * 1e12:.2f} ps sigma over the pairs", flush=True)
     if step.group is not None:
         group = step.group
-        print(f"units 16 to 23 together: step {group.unit_a * 1e6:.3f} uA, charge on OUTP "
+        print(f"{GROUP_NAME} together: step {group.unit_a * 1e6:.3f} uA, charge on OUTP "
               f"{group.charge_on_c * 1e15:+.3f} fC on, {group.charge_off_c * 1e15:+.3f} fC off; on OUTN "
               f"{group.charge_on_n_c * 1e15:+.3f} and {group.charge_off_n_c * 1e15:+.3f} fC", flush=True)
 

@@ -5,10 +5,11 @@ import sys
 
 import numpy as np
 
-from maitrim import blocks, model
+from maitrim import blocks, linearity, model, noise, records, response
 from maitrim.measure import MeasureError
 from maitrim.model import ModelError
 from maitrim.ngspice import SimulationError, environment
+from maitrim.product import MAITRIM as PRODUCT
 
 SAMPLE_RATE_HZ = 50e6
 RECORD = 8192
@@ -18,9 +19,9 @@ TONE_BIN = 627
 
 def tone_codes(samples, tone_bin=TONE_BIN, record=RECORD):
     """Full-scale sine on the code grid, the tone bin's whole cycles in each record."""
-    middle = (model.CODES - 1) / 2
+    middle = (PRODUCT.codes - 1) / 2
     phase = 2 * np.pi * tone_bin * np.arange(samples) / record
-    return np.clip(np.round(middle + middle * np.sin(phase)), 0, model.CODES - 1).astype(int)
+    return np.clip(np.round(middle + middle * np.sin(phase)), 0, PRODUCT.codes - 1).astype(int)
 
 
 def averaged_power(signal, record=RECORD):
@@ -69,7 +70,6 @@ def write_spectrum(path, results):
 
 
 def main():
-    from maitrim import linearity, noise, response
     try:
         env = environment()
         seed = os.environ.get("SIGNOFF_SEED")
@@ -85,19 +85,19 @@ def main():
         curve = blocks.run_output_curve(env)
         step = response.run_step(env)
         noise_estimate = noise.run_noise(env)
-        dac = model.Dac(cells, curve, points[model.ALL_OFF]["outp"])
-        switching = model.Switching.from_response(step)
+        dac = model.Dac(cells, curve, points[records.ALL_OFF]["outp"])
+        switching = response.switching_from_step(step)
         noise_rms = noise_estimate.model_rms_a()
         response.report(step)
-        print(f"switching: units late by {np.min(switching.late_on_s[:model.UNITS]) * 1e9:.4f} to "
-              f"{np.max(switching.late_on_s[:model.UNITS]) * 1e9:.4f} ns on and "
-              f"{np.min(switching.late_off_s[:model.UNITS]) * 1e9:.4f} to "
-              f"{np.max(switching.late_off_s[:model.UNITS]) * 1e9:.4f} ns off, unit glitch "
+        print(f"switching: units late by {np.min(switching.late_on_s[:PRODUCT.units]) * 1e9:.4f} to "
+              f"{np.max(switching.late_on_s[:PRODUCT.units]) * 1e9:.4f} ns on and "
+              f"{np.min(switching.late_off_s[:PRODUCT.units]) * 1e9:.4f} to "
+              f"{np.max(switching.late_off_s[:PRODUCT.units]) * 1e9:.4f} ns off, unit glitch "
               f"{switching.glitch_on_p_c[0] * 1e15:+.3f} and {switching.glitch_off_p_c[0] * 1e15:+.3f} fC on OUTP",
               flush=True)
         print("switching: binary glitch on OUTP " + ", ".join(
-            f"bit {bit} {switching.glitch_on_p_c[model.UNITS + bit] * 1e15:+.3f}/"
-            f"{switching.glitch_off_p_c[model.UNITS + bit] * 1e15:+.3f} fC" for bit in range(model.BINARY_BITS)),
+            f"bit {bit} {switching.glitch_on_p_c[PRODUCT.units + bit] * 1e15:+.3f}/"
+            f"{switching.glitch_off_p_c[PRODUCT.units + bit] * 1e15:+.3f} fC" for bit in range(PRODUCT.binary_bits)),
             flush=True)
         print(f"noise: {noise_rms * 1e9:.2f} nA rms of differential current from {SAMPLE_RATE_HZ / RECORD:.0f} Hz "
               f"to {SAMPLE_RATE_HZ / 2e6:.0f} MHz, an estimate from .noise of the held circuit "

@@ -32,8 +32,11 @@ def function_words():
 
 
 def step_codes():
-    """Major-carry steps both ways, then full-scale steps both ways, one code a cycle."""
-    return [511, 512, 511, 512, 511, 0, 1023, 0, 1023, 0]
+    """A major-carry step each way, then a full-scale step each way, one code a cycle.
+
+    With RTC off every repeat of a step settles exactly as the first, so each is taken once.
+    """
+    return [511, 512, 511, 0, 1023, 0]
 
 
 def step_words():
@@ -76,8 +79,8 @@ def dynamic_thermometer_words():
     return [word(code) for code in dynamic_codes()]
 
 
-def testmode_words(hold=2):
-    """Each unit alone in test mode, a few cycles each."""
+def testmode_words(hold=1):
+    """Each unit alone in test mode, hold cycles each."""
     words = [word(0)] * 2
     for unit in range(32):
         words += [word(0, test_en=1, test_sel=unit)] * hold

@@ -8,7 +8,7 @@ from maitrim import measure, post, stimulus, trim
 from maitrim.measure import MeasureError
 from maitrim.ngspice import ROOT, SimulationError, environment, deck_body, run
 
-HOLD = 2
+HOLD = 1
 
 
 def unit_currents(folder):

@@ -31,8 +31,9 @@ XSP OUTP GP S AVSS sg13_hv_nmos w=0.62u l=0.45u ng=2 as=0.2108p ad=0.1178p ps=2.
 XSN OUTN GN S AVSS sg13_hv_nmos w=0.62u l=0.45u ng=2 as=0.2108p ad=0.1178p ps=2.6u pd=1.38u
 .ends
 
-* Two fingers of 0.31 um, the kit's narrowest with contacts, so twice its weight
+* One finger of 0.31 um, the kit's narrowest with contacts, gives 0.99 of the
+* 1 uA share of a unit's gate charge; two fingers gave twice that
 .subckt switch_pair_b0 S GP GN OUTP OUTN AVSS
-XSP OUTP GP S AVSS sg13_hv_nmos w=0.62u l=0.45u ng=2 as=0.2108p ad=0.1178p ps=2.6u pd=1.38u
-XSN OUTN GN S AVSS sg13_hv_nmos w=0.62u l=0.45u ng=2 as=0.2108p ad=0.1178p ps=2.6u pd=1.38u
+XSP OUTP GP S AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
+XSN OUTN GN S AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
 .ends

@@ -133,3 +133,17 @@ def test_dynamic_command_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(variable, raising=False)
     assert dynamic.main() == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("level", [-70.0, -85.0])
+def test_difference_harmonic_reads_what_one_record_adds(level):
+    print(f"model without the third harmonic, transistors with it at {level} dBc")
+    measured, modelled = tone({3: level}), tone({})
+    assert dynamic.difference_harmonic_dbc(measured, modelled) == pytest.approx(level, abs=0.01)
+    assert dynamic.difference_harmonic_dbc(modelled, measured) == pytest.approx(level, abs=0.01)
+
+
+def test_difference_harmonic_refuses_a_short_record():
+    print("record one sample short")
+    with pytest.raises(ModelError, match="samples"):
+        dynamic.difference_harmonic_dbc(tone({})[:-1], tone({})[:-1])

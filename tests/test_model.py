@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from maitrim import linearity, model
+from maitrim import linearity, model, records, response
 from maitrim.model import ModelError
+from maitrim.product import MAITRIM as PRODUCT
 
 UNIT = 32e-6
 BINARY = 1e-6 * 2.0 ** np.arange(5)
@@ -138,34 +139,34 @@ def test_gm_over_id_from_raised_reference():
 
 def test_record_gives_cells_less_the_all_off_reading(tmp_path):
     path = write_record(tmp_path / "mismatch.txt", full_record(off=2e-9))
-    test = model.cells_from_record(model.read_record(path))
+    test = records.cells_from_record(records.read_record(path))
     assert test.units == pytest.approx(np.full(32, UNIT), rel=1e-9)
     assert test.binary == pytest.approx(BINARY, rel=1e-9)
 
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises(ModelError, match="no such record"):
-        model.read_record(tmp_path / "none.txt")
+        records.read_record(tmp_path / "none.txt")
 
 
 def test_empty_record_fails(tmp_path):
     (tmp_path / "mismatch.txt").write_text("\n")
     with pytest.raises(ModelError, match="empty record"):
-        model.read_record(tmp_path / "mismatch.txt")
+        records.read_record(tmp_path / "mismatch.txt")
 
 
 def test_garbled_number_fails(tmp_path):
     path = write_record(tmp_path / "mismatch.txt", full_record())
     path.write_text(path.read_text().replace("outp = 3.2", "outp = 3,2", 1))
     with pytest.raises(ModelError, match="unreadable"):
-        model.read_record(path)
+        records.read_record(path)
 
 
 def test_stray_line_fails(tmp_path):
     path = write_record(tmp_path / "mismatch.txt", full_record())
     path.write_text("Error: no such vector outp\n" + path.read_text())
     with pytest.raises(ModelError, match="unreadable line"):
-        model.read_record(path)
+        records.read_record(path)
 
 
 def test_point_without_a_value_fails(tmp_path):
@@ -174,7 +175,7 @@ def test_point_without_a_value_fails(tmp_path):
     lines.remove(next(line for line in lines if line.startswith("bias")))
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ModelError, match="lacks bias"):
-        model.read_record(path)
+        records.read_record(path)
 
 
 def test_missing_cell_point_fails(tmp_path):
@@ -182,18 +183,18 @@ def test_missing_cell_point_fails(tmp_path):
     del points["36"]
     path = write_record(tmp_path / "mismatch.txt", points)
     with pytest.raises(ModelError, match="lacks point 36"):
-        model.cells_from_record(model.read_record(path))
+        records.cells_from_record(records.read_record(path))
 
 
 def test_balanced_record_passes_and_a_lost_current_shows(tmp_path):
     points = full_record()
-    balanced = model.read_record(write_record(tmp_path / "balanced.txt", points))
-    assert model.current_balance(balanced) == pytest.approx(0, abs=1e-9)
+    balanced = records.read_record(write_record(tmp_path / "balanced.txt", points))
+    assert records.current_balance(balanced) == pytest.approx(0, abs=1e-9)
     outp, outn, bias = points["16"]
     points["16"] = (outp - 0.47e-6, outn, bias)
-    lost = model.read_record(write_record(tmp_path / "lost.txt", points))
-    print(f"0.47 uA lost at unit 16 gives {model.current_balance(lost):.2e}")
-    assert model.current_balance(lost) == pytest.approx(0.47e-6 / (1.055e-3 + 2e-9), rel=1e-6)
+    lost = records.read_record(write_record(tmp_path / "lost.txt", points))
+    print(f"0.47 uA lost at unit 16 gives {records.current_balance(lost):.2e}")
+    assert records.current_balance(lost) == pytest.approx(0.47e-6 / (1.055e-3 + 2e-9), rel=1e-6)
 
 
 # Source sizes
@@ -230,7 +231,6 @@ OFFSETS_OFF_S = {5: -10e-12, 9: 30e-12, 34: -5e-12}
 
 def cell_step():
     """A cell step with round figures: unit 0 of 32 uA, binary cells of their nominal currents."""
-    from maitrim import response
     unit = response.Response(UNIT, 480e-6, 512e-6, -36e-15, 40e-15, 36.5e-15, -40.5e-15,
                              UNIT_DELAY_ON_S, UNIT_DELAY_OFF_S, -4e-15, -1.6e-15)
     binary = [response.Step(current, 480e-6, 480e-6 + current, 1.5e-15 * (bit + 1), -2e-15, -1e-15, 2.5e-15)
@@ -244,7 +244,7 @@ def cell_step():
 
 
 def test_each_pair_is_late_by_unit_0_delay_and_its_own_offset():
-    switching = model.Switching.from_response(cell_step())
+    switching = response.switching_from_step(cell_step())
     for pair in (0, 5, 9, 20, 34):
         print(f"pair {pair}: late {switching.late_on_s[pair] * 1e12:.1f} ps on, "
               f"{switching.late_off_s[pair] * 1e12:.1f} ps off")
@@ -261,7 +261,7 @@ def test_each_pair_is_late_by_unit_0_delay_and_its_own_offset():
 
 def test_units_take_unit_0_glitch_whatever_their_offset():
     # Glitch is the charge less the unit's current times unit 0's own delay
-    switching = model.Switching.from_response(cell_step())
+    switching = response.switching_from_step(cell_step())
     print(f"unit glitch {switching.glitch_on_p_c[9] * 1e15:+.3f} and {switching.glitch_off_p_c[9] * 1e15:+.3f} fC "
           f"on OUTP, {switching.glitch_on_n_c[9] * 1e15:+.3f} and {switching.glitch_off_n_c[9] * 1e15:+.3f} on OUTN")
     for pair in (0, 5, 9, 31):
@@ -272,7 +272,7 @@ def test_units_take_unit_0_glitch_whatever_their_offset():
 
 
 def test_each_binary_cell_takes_its_own_glitch():
-    switching = model.Switching.from_response(cell_step())
+    switching = response.switching_from_step(cell_step())
     late_on = UNIT_DELAY_ON_S + 10e-12
     late_off = UNIT_DELAY_OFF_S - 5e-12
     print(f"bit 2: glitch {switching.glitch_on_p_c[34] * 1e15:+.4f} fC on, bit 0 "
@@ -285,14 +285,14 @@ def test_each_binary_cell_takes_its_own_glitch():
 
 
 def test_toggled_pairs_carry_their_own_charges():
-    switching = model.Switching.from_response(cell_step())
+    switching = response.switching_from_step(cell_step())
     units_on = np.zeros((6, 32), bool)
     binary_on = np.zeros((6, 5), bool)
     units_on[1, 5] = True
     units_on[2, 9] = True
     binary_on[4, 2] = True
     outp, outn = model.switching_currents(switching, np.full(32, UNIT), BINARY, units_on, binary_on)
-    charge_p, charge_n = outp * model.PERIOD_S, outn * model.PERIOD_S
+    charge_p, charge_n = outp * PRODUCT.period_s, outn * PRODUCT.period_s
     print("OUTP charge a period, fC: " + " ".join(f"{value * 1e15:+.3f}" for value in charge_p))
     print("OUTN charge a period, fC: " + " ".join(f"{value * 1e15:+.3f}" for value in charge_n))
 
@@ -325,7 +325,7 @@ def test_group_excess_grows_with_the_square_of_the_net_step(excess):
     units_on[3, :5] = True
     binary_on = np.zeros((6, 5), bool)
     outp, outn = model.switching_currents(flat, np.full(32, UNIT), BINARY, units_on, binary_on)
-    charge_p, charge_n = outp * model.PERIOD_S, outn * model.PERIOD_S
+    charge_p, charge_n = outp * PRODUCT.period_s, outn * PRODUCT.period_s
     print("group excess " + " ".join(f"{value * 1e15:+g}" for value in excess) + " fC; OUTP a period: "
           + " ".join(f"{value * 1e15:+.4f}" for value in charge_p))
 
@@ -339,10 +339,9 @@ def test_group_excess_grows_with_the_square_of_the_net_step(excess):
 
 
 def test_group_excess_is_the_group_charge_less_its_units_own():
-    from maitrim import response
     step = cell_step()
     step.group = response.Step(8 * UNIT, 480e-6, 736e-6, -300e-15, 310e-15, 305e-15, -312e-15)
-    switching = model.Switching.from_response(step)
+    switching = response.switching_from_step(step)
     own_on = 8 * (-36e-15)
     own_off = 8 * 40e-15
     print(f"group excess {[round(value * 1e15, 4) for value in switching.group]} fC")
@@ -351,6 +350,41 @@ def test_group_excess_is_the_group_charge_less_its_units_own():
     assert switching.group[2] == pytest.approx(305e-15 - 8 * 36.5e-15, abs=TIGHT)
     assert switching.group[3] == pytest.approx(-312e-15 + 8 * 40.5e-15, abs=TIGHT)
     assert switching.unit_a == UNIT and switching.group_units == 8
+
+
+def test_group_members_carry_their_own_delays():
+    # Unit 17 turns on 20 ps late and off 12 ps early, unit 22 on 10 ps early; unit 15 and unit 24
+    # lie outside the group, so their offsets must not reach its excess
+    step = cell_step()
+    step.crossing_on_s[17] += 20e-12
+    step.crossing_off_s[17] -= 12e-12
+    step.crossing_on_s[22] -= 10e-12
+    step.crossing_on_s[15] += 40e-12
+    step.crossing_off_s[24] += 40e-12
+    step.group = response.Step(8 * UNIT, 480e-6, 736e-6, -300e-15, 310e-15, 305e-15, -312e-15)
+    switching = response.switching_from_step(step)
+    print(f"group excess with offset members {[round(value * 1e15, 4) for value in switching.group]} fC")
+
+    # A member that turns on late delivers less of its own current in the group's period
+    assert switching.group[0] == pytest.approx(-300e-15 - (8 * -36e-15 - UNIT * 10e-12), abs=TIGHT)
+    assert switching.group[1] == pytest.approx(310e-15 - (8 * 40e-15 - UNIT * 12e-12), abs=TIGHT)
+    assert switching.group[2] == pytest.approx(305e-15 - (8 * 36.5e-15 + UNIT * 10e-12), abs=TIGHT)
+    assert switching.group[3] == pytest.approx(-312e-15 - (8 * -40.5e-15 + UNIT * 12e-12), abs=TIGHT)
+
+
+def test_steps_of_one_unit_or_less_take_no_group_share():
+    flat = model.Switching(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, group=(6e-15, -5e-15, -6.5e-15, 5.5e-15), group_units=8,
+                           unit_a=UNIT)
+    units_on = np.zeros((5, 32), bool)
+    binary_on = np.zeros((5, 5), bool)
+    binary_on[1, 4] = True
+    binary_on[2, :] = True
+    units_on[3, 0] = True
+    outp, outn = model.switching_currents(flat, np.full(32, UNIT), BINARY, units_on, binary_on)
+    charge_p, charge_n = outp * PRODUCT.period_s, outn * PRODUCT.period_s
+    print("half a unit on, 31/32 of a unit, one unit on and off: OUTP "
+          + " ".join(f"{value * 1e15:+.4f}" for value in charge_p) + " fC")
+    assert np.all(charge_p == 0) and np.all(charge_n == 0)
 
 
 def test_broken_group_terms_fail():
@@ -365,19 +399,19 @@ def test_broken_cell_steps_fail():
     step = cell_step()
     step.binary = step.binary[:4]
     with pytest.raises(ModelError, match="4 binary steps"):
-        model.Switching.from_response(step)
+        response.switching_from_step(step)
     step = cell_step()
     step.crossing_off_s = step.crossing_off_s[:36]
     with pytest.raises(ModelError, match="crossing_off_s holds 36"):
-        model.Switching.from_response(step)
+        response.switching_from_step(step)
     step = cell_step()
     step.crossing_on_s[12] = np.nan
     with pytest.raises(ModelError, match="not a number"):
-        model.Switching.from_response(step)
+        response.switching_from_step(step)
     step = cell_step()
     step.crossing_on_s[7] -= 2e-9
     with pytest.raises(ModelError, match="pair 7 settles"):
-        model.Switching.from_response(step)
+        response.switching_from_step(step)
 
 
 def test_switching_terms_broadcast_and_refuse_wrong_lengths():

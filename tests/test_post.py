@@ -133,8 +133,9 @@ def test_step_figures_from_known_exponentials(tmp_path):
     columns = {"time": time, "i(vsensep)": outp, "i(vsensen)": 1.055e-3 - outp, "v(clk)": clock, "v(avdd)": supply,
                "v(outp)": supply - 250 * outp, "v(outn)": supply - 250 * (1.055e-3 - outp)}
 
-    # Lift OUTN 40 mV above the supply for 0.1 ns after the first full-scale edge, and OUTP 25 mV after the next
-    for name, index, lift in (("v(outn)", 5, 0.040), ("v(outp)", 6, 0.025)):
+    # Lift OUTN 40 mV above the supply for 0.1 ns after the full-scale rise, and OUTP 25 mV after the fall
+    rise = codes.index(1023)
+    for name, index, lift in (("v(outn)", rise, 0.040), ("v(outp)", rise + 1, 0.025)):
         spike = (time > post.switch_edge(index)) & (time < post.switch_edge(index) + 0.1e-9)
         columns[name] = np.where(spike, 3.3 + lift, columns[name])
     for name in [f"v(xh.xdac.xarray.s{i})" for i in range(32)] + [f"v(xh.xdac.xarray.sb{i})" for i in range(5)]:
@@ -157,7 +158,7 @@ def test_step_peak_takes_the_higher_output_in_both_orders(tmp_path):
     outp = np.zeros_like(time)
     for index, code in enumerate(codes):
         outp[time >= post.switch_edge(index)] = code * 1e-6
-    late = time > post.switch_edge(6)
+    late = time > post.switch_edge(codes.index(1023))
     for high, low in (("v(outp)", "v(outn)"), ("v(outn)", "v(outp)")):
         columns = {"time": time, "i(vsensep)": outp, "i(vsensen)": 1.055e-3 - outp, "v(clk)": clock,
                    "v(avdd)": np.full_like(time, 3.0), high: np.where(late, 3.06, 2.9), low: np.where(late, 3.01, 2.9)}

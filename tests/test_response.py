@@ -16,7 +16,9 @@ OFF_A = 480e-6
 UNIT_A = 32e-6
 TOTAL_A = 1055e-6
 GROUP_A = 8 * 32e-6
-DELAY_S = 0.6e-9
+# Turn-off is faster than turn-on, so that a swap of the two edges shows
+DELAY_ON_S = 0.6e-9
+DELAY_OFF_S = 0.45e-9
 TAU_S = 0.25e-9
 GRID_S = 10e-12
 STOP_S = 362e-9
@@ -57,7 +59,7 @@ def pulse(time_s, centre, charge, width=50e-12):
 def cell_pulse(time_s, on_edge, current, glitch_on=0.0, glitch_off=0.0, tau=TAU_S):
     """A cell on from one CLK edge to the next through a delayed single pole, with glitch pulses."""
     off_edge = on_edge + 20e-9
-    on = single_pole(time_s, on_edge + DELAY_S, tau) - single_pole(time_s, off_edge + DELAY_S, tau)
+    on = single_pole(time_s, on_edge + DELAY_ON_S, tau) - single_pole(time_s, off_edge + DELAY_OFF_S, tau)
     return current * on + pulse(time_s, on_edge + 0.3e-9, glitch_on) + pulse(time_s, off_edge + 0.3e-9, glitch_off)
 
 
@@ -68,7 +70,7 @@ def ideal_outp(unit_glitches=(0.0, 0.0), binary_glitches=None, tau=TAU_S, unit_a
         for bit, edge in enumerate(response.BINARY_EDGES):
             glitches = binary_glitches[bit] if binary_glitches else (0.0, 0.0)
             current = current + cell_pulse(time_s, edge, 1e-6 * 2 ** bit, *glitches)
-        toggled = single_pole(time_s, 280e-9 + DELAY_S) - single_pole(time_s, 300e-9 + DELAY_S)
+        toggled = single_pole(time_s, 280e-9 + DELAY_ON_S) - single_pole(time_s, 300e-9 + DELAY_OFF_S)
         return current + 95e-6 * toggled + cell_pulse(time_s, 320e-9, GROUP_A, *group_glitches)
     return outp
 
@@ -130,9 +132,9 @@ def record(path, outp, outn=None, stop=STOP_S, grid=GRID_S, pair_gates=None):
     return path
 
 
-def linear_charge(current):
+def linear_charge(current, delay=DELAY_ON_S):
     """Charge that a delayed single pole misses against an instant step at the clock's 50% point."""
-    return current * (DELAY_S - CLOCK_HALF_S + TAU_S)
+    return current * (delay - CLOCK_HALF_S + TAU_S)
 
 
 @pytest.fixture(scope="module")
@@ -145,20 +147,22 @@ def plain(tmp_path_factory):
 
 def test_unit_step_reads_back(plain):
     unit = plain.unit
-    half = DELAY_S - CLOCK_HALF_S + TAU_S * math.log(2)
+    half_on = DELAY_ON_S - CLOCK_HALF_S + TAU_S * math.log(2)
+    half_off = DELAY_OFF_S - CLOCK_HALF_S + TAU_S * math.log(2)
     print(f"unit 0: {unit.unit_a * 1e6:.4f} uA, 50% at {unit.delay_rise_s * 1e12:.2f} and "
-          f"{unit.delay_fall_s * 1e12:.2f} ps against {half * 1e12:.2f} ps")
+          f"{unit.delay_fall_s * 1e12:.2f} ps against {half_on * 1e12:.2f} and {half_off * 1e12:.2f} ps")
     assert unit.unit_a == pytest.approx(UNIT_A, rel=1e-6)
     assert unit.outp_off_a == pytest.approx(OFF_A, rel=1e-9)
-    assert unit.delay_rise_s == pytest.approx(half, abs=DELAY_TOLERANCE_S)
-    assert unit.delay_fall_s == pytest.approx(half, abs=DELAY_TOLERANCE_S)
+    assert unit.delay_rise_s == pytest.approx(half_on, abs=DELAY_TOLERANCE_S)
+    assert unit.delay_fall_s == pytest.approx(half_off, abs=DELAY_TOLERANCE_S)
 
     # A single pole misses its current times its start plus tau, on OUTP at turn-on and OUTN at turn-off
+    off_charge = linear_charge(UNIT_A, DELAY_OFF_S)
     assert unit.charge_on_c == pytest.approx(-linear_charge(UNIT_A), abs=CHARGE_TOLERANCE_C)
-    assert unit.charge_off_c == pytest.approx(linear_charge(UNIT_A), abs=CHARGE_TOLERANCE_C)
+    assert unit.charge_off_c == pytest.approx(off_charge, abs=CHARGE_TOLERANCE_C)
     assert unit.charge_on_n_c == pytest.approx(linear_charge(UNIT_A), abs=CHARGE_TOLERANCE_C)
-    assert unit.charge_off_n_c == pytest.approx(-linear_charge(UNIT_A), abs=CHARGE_TOLERANCE_C)
-    assert unit.residue_c == pytest.approx(0.0, abs=CHARGE_TOLERANCE_C)
+    assert unit.charge_off_n_c == pytest.approx(-off_charge, abs=CHARGE_TOLERANCE_C)
+    assert unit.residue_c == pytest.approx(off_charge - linear_charge(UNIT_A), abs=CHARGE_TOLERANCE_C)
 
 
 def test_single_pole_leaves_its_tail_beyond_the_half_point_as_glitch(plain):
@@ -177,9 +181,9 @@ def test_binary_steps_read_back_their_own_currents_and_charges(plain):
               f"{cell.charge_off_c * 1e15:+.4f} fC")
         assert cell.unit_a == pytest.approx(current, rel=1e-6)
         assert cell.charge_on_c == pytest.approx(-linear_charge(current), abs=CHARGE_TOLERANCE_C)
-        assert cell.charge_off_c == pytest.approx(linear_charge(current), abs=CHARGE_TOLERANCE_C)
+        assert cell.charge_off_c == pytest.approx(linear_charge(current, DELAY_OFF_S), abs=CHARGE_TOLERANCE_C)
         assert cell.charge_on_n_c == pytest.approx(linear_charge(current), abs=CHARGE_TOLERANCE_C)
-        assert cell.charge_off_n_c == pytest.approx(-linear_charge(current), abs=CHARGE_TOLERANCE_C)
+        assert cell.charge_off_n_c == pytest.approx(-linear_charge(current, DELAY_OFF_S), abs=CHARGE_TOLERANCE_C)
 
 
 def test_every_pair_reads_its_own_crossings_in_either_order_of_edges(plain):
@@ -215,7 +219,7 @@ def test_group_step_reads_its_current_and_charges(tmp_path, plain):
           f"{plain.group.charge_off_c * 1e15:+.3f} fC off")
     assert plain.group.unit_a == pytest.approx(GROUP_A, rel=1e-4)
     assert plain.group.charge_on_c == pytest.approx(-linear_charge(GROUP_A), abs=20 * CHARGE_TOLERANCE_C)
-    assert plain.group.charge_off_c == pytest.approx(linear_charge(GROUP_A), abs=20 * CHARGE_TOLERANCE_C)
+    assert plain.group.charge_off_c == pytest.approx(linear_charge(GROUP_A, DELAY_OFF_S), abs=20 * CHARGE_TOLERANCE_C)
     assert plain.group.charge_on_n_c == pytest.approx(linear_charge(GROUP_A), abs=20 * CHARGE_TOLERANCE_C)
 
 
@@ -244,7 +248,7 @@ def test_early_swing_past_half_is_not_the_crossing(tmp_path, plain):
 def test_outputs_are_read_in_their_own_columns(tmp_path):
     print("OUTN held flat while OUTP steps")
     path = record(tmp_path / "cell_step.txt", ideal_outp(), outn=lambda time_s: np.full_like(time_s, 575e-6))
-    with pytest.raises(ModelError, match="OUTN steps by"):
+    with pytest.raises(ModelError, match="OUTN falls by 0.000 uA where OUTP rises by 32.000"):
         response.read_response(path)
 
 
@@ -436,7 +440,8 @@ def test_run_falls_back_on_sparse_after_a_singular_matrix(tmp_path, monkeypatch,
         text = (cwd / command[-1]).read_text()
         decks.append(text)
         if "option klu" in text:
-            stdout.write("Warning: singular matrix:  check node xdac.vbn\nDC solution failed\n")
+            stdout.write("Doing analysis at TEMP = 27\nWarning: singular matrix:  check node xdac.vbn\n"
+                         "DC solution failed\n")
             return subprocess.CompletedProcess(command, 1)
         stdout.write("Doing analysis at TEMP = 27\n")
         (cwd / response.RECORD).write_text("\n".join(good_lines) + "\n")
@@ -444,7 +449,8 @@ def test_run_falls_back_on_sparse_after_a_singular_matrix(tmp_path, monkeypatch,
 
     monkeypatch.setattr(ngspice.subprocess, "run", run)
     step = response.run_step(environment(tmp_path))
-    assert len(decks) == 2 and "option method=trap" in decks[1]
+    assert len(decks) == 2 and "option sparse method=trap" in decks[1]
+    assert (tmp_path / "run/cell_step.log").is_file() and (tmp_path / "run/cell_step_sparse.log").is_file()
     assert step.unit.unit_a == pytest.approx(UNIT_A, rel=1e-6)
 
 

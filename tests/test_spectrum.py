@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from maitrim import model, rtc, spectrum
+from maitrim import model, records, rtc, spectrum
 from maitrim.model import ModelError
+from maitrim.product import MAITRIM as PRODUCT
 
 UNIT = 32e-6
 BINARY = 1e-6 * 2.0 ** np.arange(5)
@@ -136,18 +137,18 @@ def test_curve_outside_its_range_and_broken_curves_fail():
 
 def test_missing_and_garbled_curve_records_fail(tmp_path):
     with pytest.raises(ModelError):
-        model.read_output_curve(tmp_path)
+        records.read_output_curve(tmp_path)
     header = "Index   v-sweep   voltage   current   top   supply   outn_voltage   outn_current"
     for group in ("units", "binary"):
         rows = [f"{index}\t0\t{3.0 + 0.01 * index}\t1e-3\t3.3\t3.3\t3.0\t1e-3" for index in range(5)]
         (tmp_path / f"curve_{group}.txt").write_text("\n".join([header] + rows) + "\n")
     points = {"units": 5, "binary": 5}
-    assert model.read_output_curve(tmp_path, points).load_p_ohm == pytest.approx(280, rel=1e-6)
+    assert records.read_output_curve(tmp_path, points).load_p_ohm == pytest.approx(280, rel=1e-6)
     with pytest.raises(ModelError):
-        model.read_output_curve(tmp_path)
+        records.read_output_curve(tmp_path)
     (tmp_path / "curve_binary.txt").write_text(header + "\n0\t0\t3.0\tgarbled\t3.3\t3.3\t3.0\t1e-3\n")
     with pytest.raises(ModelError):
-        model.read_output_curve(tmp_path, points)
+        records.read_output_curve(tmp_path, points)
 
 
 # Switching
@@ -161,7 +162,7 @@ def test_one_unit_toggled_on_and_off_moves_its_periods():
     codes = np.array([0, 0, 32, 32, 0, 0])
     units_on, binary_on = model.selections(codes)
     outp, outn = model.switching_currents(switching(1e-9, 2e-15), *dac.cell_currents(), units_on, binary_on)
-    period = model.PERIOD_S
+    period = PRODUCT.period_s
     assert outp[2] == pytest.approx((-UNIT * 1e-9 + 2e-15) / period)
     assert outn[2] == pytest.approx((UNIT * 1e-9 + 2e-15) / period)
     assert outp[4] == pytest.approx((UNIT * 1e-9 + 2e-15) / period)
@@ -178,7 +179,7 @@ def test_equal_delays_without_glitch_act_as_a_linear_filter():
 
     # Each period loses late / T of its step: H = 1 - (late / T)(1 - exp(-j w))
     omega = 2 * np.pi * np.arange(still_power.size) / spectrum.RECORD
-    response = np.abs(1 - late / model.PERIOD_S * (1 - np.exp(-1j * omega))) ** 2
+    response = np.abs(1 - late / PRODUCT.period_s * (1 - np.exp(-1j * omega))) ** 2
     largest = np.argsort(still_power[1:])[-6:] + 1
     for index in largest:
         assert moving_power[index] == pytest.approx(still_power[index] * response[index], rel=1e-3)
