@@ -61,6 +61,10 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 .option klu
 
 .control
+* Loosen reltol as in the other full-DAC decks, since at 1e-4 the encoder's transistors ran over
+* the CPU budget. It moves DVDD power by 0.7 % (bench notes, run-time settings).
+option reltol=1e-3
+
 * Allow 1 ns steps between edges, since the 100 ps default would triple the run time.
 save i(vavdd) i(vdvdd) v(clk) i(vsensep)
 tran 50p 175n 0 1n

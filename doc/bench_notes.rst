@@ -122,16 +122,39 @@ Time step collapse in the trim transient
 Singular operating points of the cell step deck
    The cell step deck holds the whole DAC top. Under the mismatch draws of spectrum samples 7 and 14, KLU found
    a singular matrix at its operating point, gmin and source stepping failed, and the transient stopped at its
-   first time point, even with rshunt=1e12. In the clean-clone CI run of 23 December 2026 (commit 66160c3) that
-   voided both samples, so the sfdr row had no value there. SPARSE solves both operating points and gave the
-   same charges as KLU on a sample that both solve. The bench now runs the deck again with SPARSE when KLU meets
-   a singular matrix, which makes those two samples take 4.0 and 5.1 minutes instead of about 3.
+   first time point, even with rshunt=1e12 (clean-clone CI run of commit 66160c3). The node that ngspice named
+   changed on every attempt, and the runs ended in the bias mirror's 1 by 1 um rppd links and then NaN. The
+   kit's transistor and resistor models have no voltage limiting, so from a start at zero the first Newton step
+   sends the latch drivers' nodes far beyond the supplies, and a link with kilovolts across it leaves VBN or
+   VCASN, nets of gates alone, with no conductance. Every deck of the DAC top now includes
+   ``benches/dac_start.sp``, which starts Newton from the reset state that RST_N holds through the operating
+   point (each latch driver cleared, GP low, GN at AVDD, CLK and RST_N low, the bias and link nodes at their
+   values). A nodeset on a node that the circuit lacks fails the run, since ngspice only warns of it.
 
-CI time at the limit
-   The clean-clone run of commit 2d690ab passed in 45 minutes. Its dynamic bench, the longest single run at
-   10.5 minutes, was listed after every other bench and started only when they had finished, so it ran alone at
-   the end. Listed first (commit cff6372), it ran beside the function and testmode benches, and the sign-off of
-   the DAC took 2001 s against 1888 s, so the dynamic bench stays last. The run is at the 45-minute budget.
+   This did not mend the cell step deck. In the clean-clone CI run of commit 8b9be9b every one of the 20
+   spectrum samples, and the dynamic bench's run without mismatch, solved the operating point under KLU and then
+   stopped at the transient's first time point with a singular matrix at the internal node of the VBN link
+   (``xdac.xbias.xlinkvbn``) and "timestep too small" at ``xdac.xbias.midfixb``. The SPARSE run then gave every
+   record. The cause is not found, and the failure is listed in ``signoff/pending``.
+
+   A run whose operating point or transient fails under KLU is run once more with SPARSE under its own name
+   (``cell_step_sparse``), so the KLU log stays beside it, and the bench prints which solver gave the record.
+   A deck that ngspice did not begin to simulate is not run again. The words "singular matrix", which runs
+   that end well also print, no longer start a retry.
+
+CI time over its budget
+   The clean-clone runs of commits 2d690ab and cff6372 took 45 and 48 minutes. The step deck ran 0.1 ns steps
+   over 360 ns with every step twice, the testmode deck held each unit for two periods, the trim deck parsed
+   the circuit again for each of its 34 operating points, and the dynamic bench ran its two transients side by
+   side under one job, listed last, so the machine was over-subscribed while it ran and idle after. The step
+   record now holds each step once (220 ns, still at a 0.1 ns step limit, since settle_ns reads the last saved
+   point outside the band), the testmode deck holds each unit one period, the trim deck takes the load and
+   the 32 trim codes as two DC sweeps of one circuit, and the dynamic bench runs one ngspice at a time. The
+   benches are listed longest first, and ``.ci/run`` runs the cell array's and the DAC's configurations side
+   by side on two and seven cores. With ``signoff sim`` at tt on 23 December 2026 (commit 8b9be9b's
+   decks), the step bench took 1 min 48 s and the trim bench gave fs_trimmed_error_pct 0.031089,
+   correctable_low_pct -16.457 and correctable_high_pct 17.834, the figures of the former deck. The times of the clean-clone run are in
+   the README.
 
 Findings against the plan
 -------------------------

@@ -58,15 +58,23 @@ Switching
    carried into the next period.
 
 Step size
-   A step of many cells at once moves more charge than its cells do one at a
-   time, and the excess grows with the square of the step. The cell step
-   deck measures it on a step of 8 units (256 codes) across mid-scale, less
-   the 8 pairs' own charges, and the model gives a period whose net step is
-   n units (binary cells in fractions of a unit) the share
-   (n^2 - |n|) / 56 of that excess, taken separately for steps up and down
-   and for each output. Its cause in the circuit is not found: the clock at
-   the latch drivers, the gate crossings, VCASN and VBN were ruled out
-   (``doc/switching_trace.rst``).
+   A step of many cells at once moved more charge than its cells do one at a
+   time. The cause was the coupling between the units' S nets, whose drain
+   tracks ran side by side (``doc/switching_trace.rst``). Units that switch
+   together move their S nodes together, the capacitance between them stops
+   loading them, and their charge arrives early, by about 1 ps for every fF
+   of coupling among the units that toggle. With the S nets shielded
+   (``doc/layout.rst``) the cell step deck still measures what a step of 8
+   units (256 codes) across mid-scale moves beyond the 8 pairs' own charges,
+   and the model gives a period whose net step is n units the share
+   (n^2 - |n|) / 56 of that excess when n exceeds one unit, taken separately
+   for steps up and down and for each output. On the decoupled layout at tt
+   without mismatch (the dynamic bench's run of 23 December 2026) the excess
+   is -1.30 fC on OUTP and -2.37 fC on OUTN at turn-on and -0.02 and +3.23 fC
+   at turn-off, against about 310 fC for the step itself, so it is small. Its
+   square form was first chosen by fitting the dynamic bench's own record,
+   and the coupling that it stood for grew with the units switched together
+   rather than with the step, so the form is not a measured law.
 
 Noise
    White Gaussian samples of the differential output current, drawn from a
@@ -247,13 +255,15 @@ transistors on the same codes. It runs the whole DAC (``benches/dynamic.sp``:
 the function bench's harness, the encoder in Icarus, trim code 16, tt, no
 mismatch) on a coherent full-scale sine of 11 cycles in 128 samples, after 4
 lead-in samples that are the record's last, once with RTC on and once with
-plain thermometer coding. Both transients run side by side, one ngspice thread
-each, while the bench runs the mismatch, output curve and cell step decks for
-the model. Each period of the transistor record is read as the model defines a
+plain thermometer coding. The bench first runs the mismatch, output curve and
+cell step decks for the model and then the two transients, one ngspice at a
+time. Each period of the transistor record is read as the model defines a
 sample, the mean of OUTP less OUTN from the CLK falling edge at the DAC's pin
 to the next, and the model takes the same codes from reset without noise,
 since the transient has none. The record was chosen before either side was
-compared and stays as it is.
+compared and stays as it is, but the square form of the step size term was
+first chosen by fitting this record, so the bench is not independent of that
+term.
 
 ==================  ==========================================  ===========
 Figure              Meaning                                     Limit
@@ -313,7 +323,8 @@ Limits of the model
   of the range moves about 36 ps later than one at the bottom, which the
   model lacks.
 - The step size term is measured at one size (8 units) and taken to grow with
-  the square of the step. Its cause in the circuit is not found.
+  the square of the step. Its cause, the S nets' coupling, is cut in the
+  layout, and what remains is small.
 - The units take unit 0's glitch. Each binary cell has its own.
 - Noise is white over the band. Its 1/f part below a few hundred kHz is in the
   rms but not in its shape.

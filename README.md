@@ -96,9 +96,9 @@ the user, with the plots that `make plots` drew from this run. What stays unmet 
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 7.923, 0.101 | | | OpenROAD flow, worst of the slow and fast Liberty corners |
 | driver_delay (own row) | at most 1.5 ns | 0.61 | 0.86 | 0.52 | schematic, driver bench |
 | driver_crossing (own row) | at least 80 % | 94.9 | 93.7 | 95.9 | schematic, driver bench |
-| dynamic_error (own row, error_rms_lsb) | at most 0.5 LSB | 0.242 | | | model against the extracted DAC, dynamic bench |
-| dynamic_sfdr_gap (own row, sfdr_gap_db) | -3 to 3 dB | +2.65 | | | model against the extracted DAC, dynamic bench |
-| dynamic_hd3_gap (own row, hd3_gap_db) | -3 to 3 dB | +9.34, missed | | | model against the extracted DAC, dynamic bench |
+| dynamic_error (own row, error_rms_lsb) | at most 0.5 LSB | 0.232 (8b9be9b) | | | model against the extracted DAC, dynamic bench |
+| dynamic_sfdr_gap (own row, sfdr_gap_db) | -3 to 3 dB | +0.58 (8b9be9b) | | | model against the extracted DAC, dynamic bench |
+| dynamic_hd3_gap (own row, hd3_gap_db) | -3 to 3 dB | +1.55 (clean-clone run of 8b9be9b, S nets decoupled) | | | model against the extracted DAC, dynamic bench |
 | unit_current (signoff/cell_array.toml) | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted array alone, array bench |
 
 Other figures of the same run: the step bench gives settle_full_ns of 2.99, 3.66 and 2.50, s_min_v of 2.14,
@@ -184,6 +184,14 @@ The times are those of the clean-clone run above, where signoff ran up to eight 
 the file times in each run folder.
 
 ## What is not done
+
+The clean-clone run of commit 8b9be9b (23 December 2026, 3454 s) ended SIGNOFF PASS on signoff/cell_array.toml
+(514 extracted devices, S-to-S capacitance 15.3 fF) and, on signoff/maitrim.toml, met every row, the
+dynamic_hd3_gap row included (+1.55 dB, with the third harmonic of the transistors less the model at -79.3 and
+-80.9 dBc), but failed only because its pending row had become stale; that row is removed in the head, which
+was not run again. The other figures of that run (function_typical 0.428 LSB, settle_ns 2.38/2.73/2.20 ns,
+DNL 0.274 and INL 0.433 LSB worst of 20, sfdr 72.7 dB worst of 20, rtc_gain -5.60 dB) replace those in the
+table above where they differ; the table itself was not refilled.
 
 Everything that is not met is listed in `signoff/pending`, which CI prints. The stretch row rtc_gain is missed
 (`doc/model.rst`, RTC gain). On the dynamic bench the model meets the rows on the sample error and on SFDR, but
