@@ -151,7 +151,9 @@ CI time over its budget
    point outside the band), the testmode deck holds each unit one period, the trim deck takes the load and
    the 32 trim codes as two DC sweeps of one circuit, and the dynamic bench runs one ngspice at a time. The
    benches are listed longest first, and ``.ci/run`` runs the cell array's and the DAC's configurations side
-   by side on two and seven cores. With ``signoff sim`` at tt on 23 December 2026 (commit 8b9be9b's
+   by side on two and seven cores. signoff starts the benches in the order of the rows that use them, not of
+   the [[bench]] entries, so the dynamic bench, whose rows are the project's own and come after the locked
+   ones, still started 26 minutes into the run of commit 8b9be9b and ran its last 10 minutes nearly alone. With ``signoff sim`` at tt on 23 December 2026 (commit 8b9be9b's
    decks), the step bench took 1 min 48 s and the trim bench gave fs_trimmed_error_pct 0.031089,
    correctable_low_pct -16.457 and correctable_high_pct 17.834, the figures of the former deck. The times of the clean-clone run are in
    the README.

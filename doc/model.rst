@@ -277,7 +277,7 @@ hd3_gap_db          the same for the third harmonic (bin 33)    -3 to 3
 
 The bench also prints each coding's SFDR on both sides and a fit of the
 difference to the step and to the step times its magnitude. It takes about
-12 minutes at tt and 23 to 26 minutes of CPU.
+11 minutes at tt and 22 minutes of CPU, one ngspice at a time (clean-clone run of commit 8b9be9b).
 
 The third harmonic of this record is set mostly by the codes' own rounding
 (-77.3 dBc in the settled outputs), and the dynamic error adds to it with its
@@ -296,6 +296,8 @@ cell's own charges, real clock path
 The same and the step size term       0.242        +2.65        +9.34
 The same and a delay that follows     0.219        +2.65        +9.70
 the output level (not adopted)
+S nets decoupled in the layout, the   0.232        +0.58        +1.55
+step size term measured again
 ====================================  ===========  ===========  ===========
 
 In the first attempt the difference held +0.13 to +0.15 LSB per 10^4 codes
@@ -311,8 +313,13 @@ at code 0 to +1 at code 1023) and a step down 5.7 ps earlier, read off the
 transistor record itself. It lowers the sample error (0.219 and 0.119 LSB rms
 with RTC on and off) but leaves the third harmonic's gap (+5.19 and +9.70 dB),
 so it is not the gap's cause, and it is not adopted, since it was taken from
-the record that the bench judges. hd3_gap_db stays missed and is listed in
-``signoff/pending``.
+the record that the bench judges. The fourth row is the clean-clone CI run
+of commit 8b9be9b, on the layout whose S nets are shielded: the difference
+then holds +0.033 and +0.018 LSB per 10^4 codes squared of step times its
+magnitude (RTC on and off), the transistors read an SFDR of 73.7 dB both
+ways and the model 74.3 and 74.2 dB, and the row is met. The third
+harmonic of the transistors less the model, which the record's code rounding
+does not reach, is -79.3 and -80.9 dBc.
 
 Limits of the model
 -------------------

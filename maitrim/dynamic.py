@@ -25,8 +25,7 @@ def harmonic_bin(order, cycles=stimulus.DYNAMIC_CYCLES, samples=stimulus.DYNAMIC
 
 def switching_edges(time_s, clock, words):
     """CLK falling edges at the DAC's pin that move the switches for each word, and the one after the last."""
-    level = (np.max(clock) + np.min(clock)) / 2
-    crossings = post.falling_crossings(time_s, clock, level)
+    crossings = measure.falling_edges(time_s, clock)
     edges = []
     for index in range(words + 1):
         nominal = post.switch_edge(index)

@@ -4,7 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-LSB = 1e-6
+from maitrim.product import MAITRIM
+
+LSB = MAITRIM.lsb_a
 
 
 class MeasureError(RuntimeError):

@@ -9,12 +9,13 @@ import numpy as np
 
 from maitrim import measure, stimulus, trim
 from maitrim.measure import MeasureError
+from maitrim.product import MAITRIM
 
-PERIOD = 20e-9
+PERIOD = MAITRIM.period_s
 FIRST_RISE = 50e-9
 RESET_RELEASE = 30e-9
 LATENCY = 2
-ARRAY_UA = 32 * 32 + 31
+ARRAY_UA = MAITRIM.array_a / MAITRIM.lsb_a
 FULL_SCALE_A = trim.FULL_SCALE_A
 BAND_A = 1.023e-6
 
@@ -27,12 +28,6 @@ def switch_edge(index):
 def settled_sample(time, value, index):
     """Output for player word index, read just before the next switching edge."""
     return measure.settled_value(time, value, switch_edge(index + 1) - 0.2e-9)
-
-
-def falling_crossings(time, value, level):
-    below = value < level
-    starts = np.nonzero(~below[:-1] & below[1:])[0]
-    return time[starts] + (level - value[starts]) * (time[starts + 1] - time[starts]) / (value[starts + 1] - value[starts])
 
 
 def function_figures(folder):
@@ -61,7 +56,7 @@ def step_figures(folder):
                                 ["i(vsensep)", "i(vsensen)", "v(clk)", "v(avdd)"] + outputs + snodes)
     time = data["time"]
     level = 0.5 * float(os.environ.get("SIGNOFF_DVDD", "1.2"))
-    edges = falling_crossings(time, data["v(clk)"], level)
+    edges = measure.falling_edges(time, data["v(clk)"], level)
     codes = stimulus.step_codes()
 
     # Step settling, worst of both outputs

@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from maitrim import measure
+from maitrim.product import MAITRIM
 from maitrim.measure import MeasureError
 from maitrim.ngspice import KIT, ROOT, SimulationError, deck_body, environment, run
 
-PERIOD = 20e-9
+PERIOD = MAITRIM.period_s
 FIRST_RISE = 50e-9
 LAUNCH_DELAY = 0.5e-9
 EDGE = 100e-12

@@ -3,8 +3,9 @@
 import numpy as np
 
 from maitrim.measure import MeasureError
+from maitrim.product import MAITRIM
 
-FULL_SCALE_A = 1023e-6
+FULL_SCALE_A = MAITRIM.full_scale_a
 TEST_CURRENT_A = 1e-3
 MIDDLE = 16
 CODES = 32

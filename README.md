@@ -66,57 +66,57 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone on 23 December 2026 (`signoff run` on
-each configuration, one ngspice thread a run) of commit 2d690ab, which took 45 minutes on 8 cores. The dynamic
-bench, listed last, started when the others had finished and ran alone for its last 10 minutes. A clean-clone
-run with it listed first (commit cff6372) took longer, so it stays last. signoff/cell_array.toml ended
-SIGNOFF PASS and signoff/maitrim.toml ended SIGNOFF OPEN, with dynamic_hd3_gap the only open row. The cell array is its drawn layout, extracted by
-Magic with capacitance, in every full-DAC bench and in every block deck of the model. The bias mirror, latch
-drivers, load resistors and kit buffers are schematic transistors with junction areas and estimated wire loads.
-The mid trim code 16 was chosen at every corner. The datasheet (`doc/datasheet.md`) gives the same figures for
-the user, with the plots that `make plots` drew from this run. What stays unmet is listed, with its reason, in
-`signoff/pending`.
+each configuration, one ngspice thread a run, the two configurations side by side on two and seven cores) of
+commit 8b9be9b, which took 3454 s (57.6 minutes) on 8 cores while other simulations ran on the same machine.
+signoff/cell_array.toml ended SIGNOFF PASS. signoff/maitrim.toml met every row and caught every fault, but ended
+SIGNOFF FAIL because its pending row for dynamic_hd3_gap, which that run met, had not been removed yet; the
+following commits remove that row and change no circuit or bench (the edge finder, period and LSB now come
+from one place in the Python code). The cell array is its drawn layout, extracted by Magic with capacitance, in
+every full-DAC bench and in every block deck of the model. The bias mirror, latch drivers, load resistors and
+kit buffers are schematic transistors with junction areas and estimated wire loads. The mid trim code 16 was
+chosen at every corner. The datasheet (`doc/datasheet.md`) still holds the figures of the earlier run of commit
+2d690ab and was not refilled. What stays unmet is listed, with its reason, in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| function_typical (error_lsb) | at most 2 LSB | 0.326 | | | extracted array, function bench |
-| function_corners (fit_error_lsb) | at most 2 LSB | 0.073 | 0.088 | 0.068 | extracted array, function bench |
+| function_typical (error_lsb) | at most 2 LSB | 0.428 | | | extracted array, function bench |
+| function_corners (fit_error_lsb) | at most 2 LSB | 0.087 | 0.073 | 0.062 | extracted array, function bench |
 | fs_trimmed (fs_trimmed_error_pct) | -1 to 1 % | 0.031 | 0.158 | -0.108 | extracted array, trim bench |
 | trim_reach_low (correctable_low_pct) | at most -15 % | -16.46 | -16.33 | -16.60 | extracted array, trim bench |
 | trim_reach_high (correctable_high_pct) | at least 15 % | 17.83 | 17.83 | 17.83 | extracted array, trim bench |
 | fs_untrimmed (stretch) | -5 to 5 % | 0.031 | 0.158 | -0.108 | extracted array, trim bench |
 | test_unit (unit_lsb, all 32 units) | 30.4 to 33.6 LSB | 32.01 | 32.05 | 31.96 | extracted array, testmode bench |
-| settling (settle_ns) | at most 15 ns | 2.08 | 2.54 | 2.00 | extracted array, step bench |
+| settling (settle_ns) | at most 15 ns | 2.38 | 2.73 | 2.20 | extracted array, step bench |
 | power (total_mw) | at most 12 mW | 3.97 | | | extracted array with the synthesised encoder, power bench |
-| dnl (dnl_lsb, worst of 20 samples) | at most 0.7 LSB | 0.309 | | | model from the extracted array's cell currents, linearity bench |
-| inl (inl_lsb, worst of 20 samples) | at most 1.0 LSB | 0.504 | | | model from the extracted array's cell currents, linearity bench |
-| sfdr (sfdr_db, worst of 20 samples) | at least 60 dB | 71.7 | | | model from extracted block runs, spectrum bench |
-| rtc_gain (stretch, worst of 20 samples) | at least 10 dB | -4.52, missed | | | model from extracted block runs, spectrum bench |
-| model_agreement (fs_error_pct) | at most 1 % | 0.0007 | 0.0008 | 0.0005 | model against the extracted DAC, agreement bench |
+| dnl (dnl_lsb, worst of 20 samples) | at most 0.7 LSB | 0.274 | | | model from the extracted array's cell currents, linearity bench |
+| inl (inl_lsb, worst of 20 samples) | at most 1.0 LSB | 0.433 | | | model from the extracted array's cell currents, linearity bench |
+| sfdr (sfdr_db, worst of 20 samples) | at least 60 dB | 72.7 | | | model from extracted block runs, spectrum bench |
+| rtc_gain (stretch, worst of 20 samples) | at least 10 dB | -5.60, missed | | | model from extracted block runs, spectrum bench |
+| model_agreement (fs_error_pct) | at most 1 % | 0.0002 | 0.0004 | 0.0092 | model against the extracted DAC, agreement bench |
 | encoder_failures, encoder_checks, encoder_reset | 0, at least 1000, 0 | 0, 4326, 0 | | | Icarus, encoder bench |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 7.923, 0.101 | | | OpenROAD flow, worst of the slow and fast Liberty corners |
 | driver_delay (own row) | at most 1.5 ns | 0.61 | 0.86 | 0.52 | schematic, driver bench |
 | driver_crossing (own row) | at least 80 % | 94.9 | 93.7 | 95.9 | schematic, driver bench |
-| dynamic_error (own row, error_rms_lsb) | at most 0.5 LSB | 0.232 (8b9be9b) | | | model against the extracted DAC, dynamic bench |
-| dynamic_sfdr_gap (own row, sfdr_gap_db) | -3 to 3 dB | +0.58 (8b9be9b) | | | model against the extracted DAC, dynamic bench |
-| dynamic_hd3_gap (own row, hd3_gap_db) | -3 to 3 dB | +1.55 (clean-clone run of 8b9be9b, S nets decoupled) | | | model against the extracted DAC, dynamic bench |
+| dynamic_error (own row, error_rms_lsb) | at most 0.5 LSB | 0.232 | | | model against the extracted DAC, dynamic bench |
+| dynamic_sfdr_gap (own row, sfdr_gap_db) | -3 to 3 dB | +0.58 | | | model against the extracted DAC, dynamic bench |
+| dynamic_hd3_gap (own row, hd3_gap_db) | -3 to 3 dB | +1.55 | | | model against the extracted DAC, dynamic bench |
 | unit_current (signoff/cell_array.toml) | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted array alone, array bench |
 
-Other figures of the same run: the step bench gives settle_full_ns of 2.99, 3.66 and 2.50, s_min_v of 2.14,
-1.80 and 2.49 V (tt, slow, fast), against at least 0.9 V at slow, and a peak of the outputs above AVDD
-(peak_mv) of 111, 91 and 129 mV. The trim bench measures loads of 250.2, 272.1 and 228.9 ohm and chooses code
+Other figures of the same run: the step bench gives settle_full_ns of 3.28, 3.66 and 3.20, s_min_v of 2.17,
+1.82 and 2.52 V (tt, slow, fast), against at least 0.9 V at slow, and a peak of the outputs above AVDD
+(peak_mv) of 110, 90 and 128 mV. The trim bench measures loads of 250.2, 272.1 and 228.9 ohm and chooses code
 16 after two readings at every corner. Against the ideal code, which only the typical row judges, the function
-bench reads 1.65 LSB at slow and 1.22 LSB at fast. With RST_N held low, OUTP carries under 0.03 nA. The power
-bench gives 3.76 mW from AVDD and 0.21 mW from DVDD. Over the 20 samples the unit sigma is 0.145 to 0.249 %,
-against a Pelgrom estimate of 0.193 % from the kit's mismatch coefficients. The cell array configuration ends
-SIGNOFF PASS with no DRC error, an LVS match of 342 devices and 516 extracted transistors. The spectrum bench
-gives an SFDR of 71.7 to 78.2 dB with RTC on and 67.5 to 79.8 dB with plain thermometer coding over the 20 samples,
-and a noise estimate of 77.5 to 77.8 nA rms from .noise (an SNR of 79.4 dB for a full-scale sine). On the
-dynamic bench's record the transistors read an SFDR of 71.6 dB with RTC on and 73.7 dB without, and
-the model 74.2 and 74.1 dB. The agreement bench's other codes (512, 511, 341, 682) agree within
-0.055 LSB. The routed encoder holds 661 cells. Each planted fault was caught in that run: the trim segment fault
-(trim_reach_high), the binary slot fault (dnl), the LFSR period fault (encoder_failures) and the layout's
-misrouted drain (LVS). `make rc-check` (outside CI, 23 December 2026) puts the current at code 1023 on the RC
-extraction within 0.015 % of the capacitance-only one at every corner.
+bench reads 1.65 LSB at slow and 1.21 LSB at fast. The power bench gives 3.76 mW from AVDD and 0.21 mW from
+DVDD. Over the 20 samples the unit sigma is 0.141 to 0.226 %, against a Pelgrom estimate of 0.193 %. The cell
+array ends SIGNOFF PASS with no DRC error, an LVS match of 342 devices and 514 extracted transistors, and the
+capacitance between its S nets is 15.3 fF (`doc/layout.rst`). The spectrum bench gives an SFDR of 72.7 to 81.9
+dB with RTC on and 67.9 to 81.7 dB with plain thermometer coding over the 20 samples, and a noise estimate of
+77.4 to 77.8 nA rms from .noise (an SNR of 79.4 dB). Every one of its cell step runs fell back on SPARSE after
+KLU failed at the first time step (`doc/bench_notes.rst`). On the dynamic bench's record the transistors read
+an SFDR of 73.7 dB with RTC on and 73.7 dB without, the model 74.3 and 74.2 dB, and the third harmonic of the
+transistors less the model is -79.3 and -80.9 dBc. The agreement bench's other codes agree within 0.083 LSB.
+The routed encoder holds 661 cells. Each planted fault was caught: the trim segment fault (trim_reach_high),
+the binary slot fault (dnl), the LFSR period fault (encoder_failures) and the layout's misrouted drain (LVS).
 
 ## Using it
 
@@ -163,41 +163,35 @@ and the command benches in `maitrim/testmode.py`, `maitrim/power.py`, `maitrim/l
 `doc/bench_notes.rst` describes the shared harness, the simulator settings, the timing of a reading and the
 failures met. Every full-DAC bench and the linearity bench simulate the extracted cell array.
 
-| Bench | What it runs | Wall time of one run, one thread, up to eight runs side by side |
+| Bench | What it runs | Minutes of one run in the clean-clone run of 8b9be9b (one ngspice thread a run, about eight side by side) |
 |---|---|---|
-| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 10.6 to 11.1 min a corner |
-| step | 511 to 512 and back twice, then 0 to 1023 and back twice, RTC off | 3.0 to 3.1 min a corner |
-| trim | static deck: the load measured with 1 mA, then code 1023 at each trim code, one operating point each | 1.2 min at tt and fast, 4.4 min at slow |
-| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 5.7 to 6.0 min at tt and fast, 9.3 min at slow |
-| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | about 7 min at tt |
-| linearity | the mismatch and output curve decks, then the model's DNL and INL | about 1 min a sample, 20 samples at tt |
-| spectrum | the mismatch, output curve, cell step (the DAC top) and noise decks, then the model's tone with RTC on and off | 2.7 to 3.1 min a sample, 20 samples at tt; 4.0 and 5.1 min for the two samples whose cell step ran again with SPARSE |
-| agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 2.3 to 2.7 min a corner |
-| dynamic | the whole DAC on a coherent sine with RTC on and off, two runs side by side, and the model on the same codes from its block decks | 10.5 min at tt, 22 to 23 min of CPU |
-| flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | about 2.5 min, once |
-| driver | one latch driver on its switch pair with the loads | about 20 s |
-| bias | the bias mirror and source array, every trim code (no row, so outside `signoff run`) | about 1 min |
-| encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | about 1 min |
-| array | signoff/cell_array.toml: each unit alone on the extracted array, with DRC and LVS | about 5 min in all |
+| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 13.2 to 14.2 a corner |
+| step | 511 to 512 and back, then 0 to 1023 and back, RTC off | 5.2 to 8.4 a corner (1.8 at tt run alone) |
+| trim | static deck: the load and code 1023 at each trim code as two DC sweeps | 1.8 a corner |
+| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 5.4 to 6.0 a corner |
+| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | 13.9 at tt |
+| linearity | the mismatch and output curve decks, then the model's DNL and INL | 0.9 to 1.2 a sample, 20 samples at tt |
+| spectrum | the mismatch, output curve, cell step (the DAC top) and noise decks, then the model's tone with RTC on and off | 3.2 to 4.2 a sample, 20 samples at tt, each cell step run twice (KLU, then SPARSE) |
+| agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 2.3 to 2.5 a corner |
+| dynamic | the model's block decks, then the whole DAC on a coherent sine with RTC on and then off, one ngspice at a time | 10.9 wall at tt, 22 of CPU |
+| flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | 2.5, once |
+| driver | one latch driver on its switch pair with the loads | 0.4 to 0.5 a corner |
+| bias | the bias mirror and source array, every trim code (no row, so outside `signoff run`) | about 1 |
+| encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | under 1 |
+| array | signoff/cell_array.toml: each unit alone on the extracted array, with DRC and LVS | 5.4 of spec, 2.1 of DRC, in all |
 
-The times are those of the clean-clone run above, where signoff ran up to eight runs side by side, read from
-the file times in each run folder.
+The times are read from the file times in each run folder; for a run of one ngspice thread the wall time is
+its CPU time, less the slowing of a loaded machine.
 
 ## What is not done
 
-The clean-clone run of commit 8b9be9b (23 December 2026, 3454 s) ended SIGNOFF PASS on signoff/cell_array.toml
-(514 extracted devices, S-to-S capacitance 15.3 fF) and, on signoff/maitrim.toml, met every row, the
-dynamic_hd3_gap row included (+1.55 dB, with the third harmonic of the transistors less the model at -79.3 and
--80.9 dBc), but failed only because its pending row had become stale; that row is removed in the head, which
-was not run again. The other figures of that run (function_typical 0.428 LSB, settle_ns 2.38/2.73/2.20 ns,
-DNL 0.274 and INL 0.433 LSB worst of 20, sfdr 72.7 dB worst of 20, rtc_gain -5.60 dB) replace those in the
-table above where they differ; the table itself was not refilled.
-
 Everything that is not met is listed in `signoff/pending`, which CI prints. The stretch row rtc_gain is missed
-(`doc/model.rst`, RTC gain). On the dynamic bench the model meets the rows on the sample error and on SFDR, but
-its third harmonic is 9.3 dB above the transistors' (`doc/model.rst`, dynamic bench), and the cause of the
-step size term that the model carries is not found (`doc/switching_trace.rst`). The routed encoder holds more
-cells than the plan's budget, because of the buffers that the flow adds. The noise estimate leaves out the
-reference's noise. The full-DAC benches were not run at the crossings of the ranges. The driver row and the
-return-to-zero mode are not built, and the outputs still rise above AVDD at a full-scale step (peak_mv of the
-step bench). No package has been substituted.
+(`doc/model.rst`, RTC gain). Every cell step run falls back on SPARSE after KLU fails at its first time step
+(`doc/bench_notes.rst`), and the clean-clone run took 57.6 minutes against the aim of 35, with the step, power
+and spectrum benches over their CPU budgets and the dynamic bench started last, since signoff starts benches in
+the order of the rows. The model still carries a small step size term, measured on a step of 8 units, whose
+cause (the S nets' coupling) is cut in the layout (`doc/model.rst`). The routed encoder holds more cells than
+the plan's budget, because of the buffers that the flow adds. The noise estimate leaves out the reference's
+noise. The full-DAC benches were not run at the crossings of the ranges. The driver row, the return-to-zero
+mode and Maitrim-12 are not built, and the outputs still rise above AVDD at a full-scale step (peak_mv of the
+step bench). The datasheet was not refilled from the latest run. No package has been substituted.
