@@ -238,6 +238,13 @@ was -0.35 fC in sample 1 and -1.09 fC in sample 2.
    82.1 to 78.2 dB, toward it, because the model now carries each pair's own
    timing and the step size term.
 
+6. The 20 samples of the clean-clone CI run of commit 8b9be9b, with the
+   S nets decoupled in the layout and the 1 uA switch pair at one finger: a
+   gain of -5.60 to 8.76 dB, with RTC on from 72.7 to 81.9 dB and plain
+   thermometer coding from 67.9 to 81.7 dB. The new layout orders the
+   extracted devices differently, so each sample number draws another
+   mismatch than in run 5.
+
 One design change was made, the scaled binary switches, which took the binary
 cells' feedthrough out of the spectrum. The second harmonic that the units'
 residues make under RTC's pointer jumps remains. Balancing a unit's turn-on
