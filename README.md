@@ -73,7 +73,8 @@ SIGNOFF FAIL because its pending row for dynamic_hd3_gap, which that run met, ha
 following commits remove that row and change no circuit or bench (the edge finder, period and LSB now come
 from one place in the Python code). The cell array is its drawn layout, extracted by Magic with capacitance, in
 every full-DAC bench and in every block deck of the model. The bias mirror, latch drivers, load resistors and
-kit buffers are schematic transistors with junction areas and estimated wire loads. The mid trim code 16 was
+kit buffers are schematic transistors with junction areas and estimated wire loads. A second clean-clone run, of commit 18f5764 (the same circuits and benches), exited 0 in 3307 s (55.1 minutes)
+with both configurations at SIGNOFF PASS and gave the same figures. The mid trim code 16 was
 chosen at every corner. The datasheet (`doc/datasheet.md`) still holds the figures of the earlier run of commit
 2d690ab and was not refilled. What stays unmet is listed, with its reason, in `signoff/pending`.
 
