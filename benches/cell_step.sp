@@ -119,8 +119,11 @@ save i(vsensep) i(vsensen) v(clk) v(xdac.gp0) v(xdac.gn0) v(xdac.gp1) v(xdac.gn1
 * by 0.01 fC and the pairs' gate timing by 1.9 ps rms, at a sixth of the CPU time. 1 Tohm
 * from every node to ground (3 pA at most) keeps the diagonal usable. Looser settings move
 * the figures: reltol=1e-3, chgtol=1e-12 or trtol=20 each moved unit 0's turn-on glitch by
-* 0.5 to 2.2 fC on one sample. The bench runs the deck again with SPARSE only if KLU fails.
-option klu method=trap reltol=1e-4 chgtol=1e-13 rshunt=1e12
+* 0.5 to 2.2 fC on one sample. KLU's default pivot threshold of 0.001 took a pivot near zero
+* at the VBN link's inner node at the first time point and stopped there with a singular matrix;
+* 0.1 makes it take the larger entry of the column. The bench runs the deck again with SPARSE
+* only if KLU fails.
+option klu pivrel=0.1 method=trap reltol=1e-4 chgtol=1e-13 rshunt=1e12
 tran 0.1n 362n 0 2n
 set wr_singlescale
 set wr_vecnames

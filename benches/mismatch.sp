@@ -1,8 +1,5 @@
 * Maitrim mismatch deck
 
-* Selected cell on OUTP (unit 0 to 31, binary bit b as 32 + b, -1 for none)
-.param selected=-1 reference=32u
-
 * Supplies
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
@@ -12,7 +9,7 @@ VSENSEP avdd rtopp 0
 VSENSEN avdd rtopn 0
 
 * Reference current, like a cascoded PMOS mirror
-IREF avdd iref {reference}
+IREF avdd iref 32u
 RREF avdd iref 1g
 CREF avdd iref 1p
 
@@ -32,83 +29,81 @@ XARRAY vbn vcasn 0
 + gpb4 gpb3 gpb2 gpb1 gpb0 gnb4 gnb3 gnb2 gnb1 gnb0 outp outn cell_array
 XLOAD rtopp rtopn outp outn 0 load_resistors
 
-* Unit switch gates at AVDD or AVSS, as the latch drivers hold them
-VGP31 gp31 0 {selected == 31 ? vdd : 0}
-VGN31 gn31 0 {selected == 31 ? 0 : vdd}
-VGP30 gp30 0 {selected == 30 ? vdd : 0}
-VGN30 gn30 0 {selected == 30 ? 0 : vdd}
-VGP29 gp29 0 {selected == 29 ? vdd : 0}
-VGN29 gn29 0 {selected == 29 ? 0 : vdd}
-VGP28 gp28 0 {selected == 28 ? vdd : 0}
-VGN28 gn28 0 {selected == 28 ? 0 : vdd}
-VGP27 gp27 0 {selected == 27 ? vdd : 0}
-VGN27 gn27 0 {selected == 27 ? 0 : vdd}
-VGP26 gp26 0 {selected == 26 ? vdd : 0}
-VGN26 gn26 0 {selected == 26 ? 0 : vdd}
-VGP25 gp25 0 {selected == 25 ? vdd : 0}
-VGN25 gn25 0 {selected == 25 ? 0 : vdd}
-VGP24 gp24 0 {selected == 24 ? vdd : 0}
-VGN24 gn24 0 {selected == 24 ? 0 : vdd}
-VGP23 gp23 0 {selected == 23 ? vdd : 0}
-VGN23 gn23 0 {selected == 23 ? 0 : vdd}
-VGP22 gp22 0 {selected == 22 ? vdd : 0}
-VGN22 gn22 0 {selected == 22 ? 0 : vdd}
-VGP21 gp21 0 {selected == 21 ? vdd : 0}
-VGN21 gn21 0 {selected == 21 ? 0 : vdd}
-VGP20 gp20 0 {selected == 20 ? vdd : 0}
-VGN20 gn20 0 {selected == 20 ? 0 : vdd}
-VGP19 gp19 0 {selected == 19 ? vdd : 0}
-VGN19 gn19 0 {selected == 19 ? 0 : vdd}
-VGP18 gp18 0 {selected == 18 ? vdd : 0}
-VGN18 gn18 0 {selected == 18 ? 0 : vdd}
-VGP17 gp17 0 {selected == 17 ? vdd : 0}
-VGN17 gn17 0 {selected == 17 ? 0 : vdd}
-VGP16 gp16 0 {selected == 16 ? vdd : 0}
-VGN16 gn16 0 {selected == 16 ? 0 : vdd}
-VGP15 gp15 0 {selected == 15 ? vdd : 0}
-VGN15 gn15 0 {selected == 15 ? 0 : vdd}
-VGP14 gp14 0 {selected == 14 ? vdd : 0}
-VGN14 gn14 0 {selected == 14 ? 0 : vdd}
-VGP13 gp13 0 {selected == 13 ? vdd : 0}
-VGN13 gn13 0 {selected == 13 ? 0 : vdd}
-VGP12 gp12 0 {selected == 12 ? vdd : 0}
-VGN12 gn12 0 {selected == 12 ? 0 : vdd}
-VGP11 gp11 0 {selected == 11 ? vdd : 0}
-VGN11 gn11 0 {selected == 11 ? 0 : vdd}
-VGP10 gp10 0 {selected == 10 ? vdd : 0}
-VGN10 gn10 0 {selected == 10 ? 0 : vdd}
-VGP9 gp9 0 {selected == 9 ? vdd : 0}
-VGN9 gn9 0 {selected == 9 ? 0 : vdd}
-VGP8 gp8 0 {selected == 8 ? vdd : 0}
-VGN8 gn8 0 {selected == 8 ? 0 : vdd}
-VGP7 gp7 0 {selected == 7 ? vdd : 0}
-VGN7 gn7 0 {selected == 7 ? 0 : vdd}
-VGP6 gp6 0 {selected == 6 ? vdd : 0}
-VGN6 gn6 0 {selected == 6 ? 0 : vdd}
-VGP5 gp5 0 {selected == 5 ? vdd : 0}
-VGN5 gn5 0 {selected == 5 ? 0 : vdd}
-VGP4 gp4 0 {selected == 4 ? vdd : 0}
-VGN4 gn4 0 {selected == 4 ? 0 : vdd}
-VGP3 gp3 0 {selected == 3 ? vdd : 0}
-VGN3 gn3 0 {selected == 3 ? 0 : vdd}
-VGP2 gp2 0 {selected == 2 ? vdd : 0}
-VGN2 gn2 0 {selected == 2 ? 0 : vdd}
-VGP1 gp1 0 {selected == 1 ? vdd : 0}
-VGN1 gn1 0 {selected == 1 ? 0 : vdd}
-VGP0 gp0 0 {selected == 0 ? vdd : 0}
-VGN0 gn0 0 {selected == 0 ? 0 : vdd}
-
-* Binary switch gates, bit b selected as 32 + b
-VGPB4 gpb4 0 {selected == 36 ? vdd : 0}
-VGNB4 gnb4 0 {selected == 36 ? 0 : vdd}
-VGPB3 gpb3 0 {selected == 35 ? vdd : 0}
-VGNB3 gnb3 0 {selected == 35 ? 0 : vdd}
-VGPB2 gpb2 0 {selected == 34 ? vdd : 0}
-VGNB2 gnb2 0 {selected == 34 ? 0 : vdd}
-VGPB1 gpb1 0 {selected == 33 ? vdd : 0}
-VGNB1 gnb1 0 {selected == 33 ? 0 : vdd}
-VGPB0 gpb0 0 {selected == 32 ? vdd : 0}
-VGNB0 gnb0 0 {selected == 32 ? 0 : vdd}
+* Switch gates at AVDD or AVSS, as the latch drivers hold them, every cell on OUTN to start
+VGP31 gp31 0 0
+VGN31 gn31 0 {vdd}
+VGP30 gp30 0 0
+VGN30 gn30 0 {vdd}
+VGP29 gp29 0 0
+VGN29 gn29 0 {vdd}
+VGP28 gp28 0 0
+VGN28 gn28 0 {vdd}
+VGP27 gp27 0 0
+VGN27 gn27 0 {vdd}
+VGP26 gp26 0 0
+VGN26 gn26 0 {vdd}
+VGP25 gp25 0 0
+VGN25 gn25 0 {vdd}
+VGP24 gp24 0 0
+VGN24 gn24 0 {vdd}
+VGP23 gp23 0 0
+VGN23 gn23 0 {vdd}
+VGP22 gp22 0 0
+VGN22 gn22 0 {vdd}
+VGP21 gp21 0 0
+VGN21 gn21 0 {vdd}
+VGP20 gp20 0 0
+VGN20 gn20 0 {vdd}
+VGP19 gp19 0 0
+VGN19 gn19 0 {vdd}
+VGP18 gp18 0 0
+VGN18 gn18 0 {vdd}
+VGP17 gp17 0 0
+VGN17 gn17 0 {vdd}
+VGP16 gp16 0 0
+VGN16 gn16 0 {vdd}
+VGP15 gp15 0 0
+VGN15 gn15 0 {vdd}
+VGP14 gp14 0 0
+VGN14 gn14 0 {vdd}
+VGP13 gp13 0 0
+VGN13 gn13 0 {vdd}
+VGP12 gp12 0 0
+VGN12 gn12 0 {vdd}
+VGP11 gp11 0 0
+VGN11 gn11 0 {vdd}
+VGP10 gp10 0 0
+VGN10 gn10 0 {vdd}
+VGP9 gp9 0 0
+VGN9 gn9 0 {vdd}
+VGP8 gp8 0 0
+VGN8 gn8 0 {vdd}
+VGP7 gp7 0 0
+VGN7 gn7 0 {vdd}
+VGP6 gp6 0 0
+VGN6 gn6 0 {vdd}
+VGP5 gp5 0 0
+VGN5 gn5 0 {vdd}
+VGP4 gp4 0 0
+VGN4 gn4 0 {vdd}
+VGP3 gp3 0 0
+VGN3 gn3 0 {vdd}
+VGP2 gp2 0 0
+VGN2 gn2 0 {vdd}
+VGP1 gp1 0 0
+VGN1 gn1 0 {vdd}
+VGP0 gp0 0 0
+VGN0 gn0 0 {vdd}
+VGPB4 gpb4 0 0
+VGNB4 gnb4 0 {vdd}
+VGPB3 gpb3 0 0
+VGNB3 gnb3 0 {vdd}
+VGPB2 gpb2 0 0
+VGNB2 gnb2 0 {vdd}
+VGPB1 gpb1 0 0
+VGNB1 gnb1 0 {vdd}
+VGPB0 gpb0 0 0
+VGNB0 gnb0 0 {vdd}
 
 * Start Newton near the answer
 * Without these guesses every operating point went through gmin stepping, about
@@ -118,26 +113,36 @@ VGNB0 gnb0 0 {selected == 32 ? 0 : vdd}
 .option klu itl1=400
 
 .control
-save i(vsensep) i(vsensen) v(vbn)
+save i(vsensep) i(vsensen) v(vbn) v(avdd)
 
-* Every cell on OUTN, then each cell alone on OUTP
-let selection = -1
-while selection < 37
-  alterparam selected = $&selection
-  reset
+* Every cell on OUTN, then each cell alone on OUTP (record 32 + b for binary bit b), then every
+* cell on OUTN again, which must repeat the first reading. The selected cell's two gate sources
+* are altered in place, so the circuit is parsed once and each operating point starts from the
+* one before (44 s of parsing and gmin stepping against about 8 s, with the same record).
+op
+let outp = i(vsensep)
+let outn = i(vsensen)
+let bias = v(vbn)
+echo "record -1" >> mismatch.txt
+print outp outn bias >> mismatch.txt
+let supply = v(avdd)
+set supply = "$&supply"
+destroy all
+let selection = 0
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 b0 b1 b2 b3 b4
+  alter vgp$cell dc = $supply
+  alter vgn$cell dc = 0
   op
   let outp = i(vsensep)
   let outn = i(vsensen)
   let bias = v(vbn)
   echo "record $&selection" >> mismatch.txt
   print outp outn bias >> mismatch.txt
+  alter vgp$cell dc = 0
+  alter vgn$cell dc = $supply
   destroy all
   let selection = selection + 1
 end
-
-* Every cell on OUTN again, which must repeat the first reading
-alterparam selected = -1
-reset
 op
 let outp = i(vsensep)
 let outn = i(vsensen)
@@ -147,8 +152,7 @@ print outp outn bias >> mismatch.txt
 destroy all
 
 * Raise the reference by 1% for gm/ID of the array
-alterparam reference = 32.32u
-reset
+alter iref dc = 32.32u
 op
 let outp = i(vsensep)
 let outn = i(vsensen)

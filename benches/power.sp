@@ -57,8 +57,9 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 * Start Newton from the reset state
 .include benches/dac_start.sp
 
-* Use KLU, which runs this deck about a fifth faster than SPARSE with the same record
-.option klu
+* Use KLU with a pivot threshold of 0.1, which ran this deck at tt in 5.0 min against 9.6 min at
+* KLU's default threshold, with total_mw 3.9758 against 3.9763
+.option klu pivrel=0.1
 
 .control
 * Loosen reltol as in the other full-DAC decks, since at 1e-4 the encoder's transistors ran over

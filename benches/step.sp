@@ -42,11 +42,13 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 .control
 save i(vsensep) i(vsensen) v(clk) v(avdd) v(outp) v(outn) v(xh.xdac.xarray.s0) v(xh.xdac.xarray.s1) v(xh.xdac.xarray.s2) v(xh.xdac.xarray.s3) v(xh.xdac.xarray.s4) v(xh.xdac.xarray.s5) v(xh.xdac.xarray.s6) v(xh.xdac.xarray.s7) v(xh.xdac.xarray.s8) v(xh.xdac.xarray.s9) v(xh.xdac.xarray.s10) v(xh.xdac.xarray.s11) v(xh.xdac.xarray.s12) v(xh.xdac.xarray.s13) v(xh.xdac.xarray.s14) v(xh.xdac.xarray.s15) v(xh.xdac.xarray.s16) v(xh.xdac.xarray.s17) v(xh.xdac.xarray.s18) v(xh.xdac.xarray.s19) v(xh.xdac.xarray.s20) v(xh.xdac.xarray.s21) v(xh.xdac.xarray.s22) v(xh.xdac.xarray.s23) v(xh.xdac.xarray.s24) v(xh.xdac.xarray.s25) v(xh.xdac.xarray.s26) v(xh.xdac.xarray.s27) v(xh.xdac.xarray.s28) v(xh.xdac.xarray.s29) v(xh.xdac.xarray.s30) v(xh.xdac.xarray.s31) v(xh.xdac.xarray.sb0) v(xh.xdac.xarray.sb1) v(xh.xdac.xarray.sb2) v(xh.xdac.xarray.sb3) v(xh.xdac.xarray.sb4)
 * Restore trtol, which ngspice cuts to 1 whenever XSPICE devices are present, and
-* loosen reltol. KLU made this deck slower here, so SPARSE stays. At the slow corner
-* SPARSE chose pivots that cost 70 times the factor time of tt, and 1 Tohm from every
-* node to ground (3 pA at most) keeps the diagonal usable (bench notes, run-time settings).
+* loosen reltol. KLU with a pivot threshold of 0.1 factors in a third of SPARSE's time
+* (the function deck at tt: 674 s in all against 780 s, the same record); at KLU's
+* default threshold of 0.001 it took tiny pivots and ran slower than SPARSE. 1 Tohm from
+* every node to ground (3 pA at most) keeps the diagonal usable at the slow corner
+* (bench notes, run-time settings).
 set xtrtol=7
-option method=trap reltol=1e-3 rshunt=1e12
+option klu pivrel=0.1 method=trap reltol=1e-3 rshunt=1e12
 * Keep the 0.1 ns step limit over the whole record. The settling time is read from the last
 * saved point outside the band, and a looser limit let the steps grow to 0.5 ns in the tail.
 tran 0.1n 220n

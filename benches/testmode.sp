@@ -49,11 +49,13 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 .control
 save i(vsensep) i(vsensen)
 * Restore trtol, which ngspice cuts to 1 whenever XSPICE devices are present, and
-* loosen reltol. KLU made this deck slower here, so SPARSE stays. At the slow corner
-* SPARSE chose pivots that cost 70 times the factor time of tt, and 1 Tohm from every
-* node to ground (3 pA at most) keeps the diagonal usable (bench notes, run-time settings).
+* loosen reltol. KLU with a pivot threshold of 0.1 factors in a third of SPARSE's time
+* (the function deck at tt: 674 s in all against 780 s, the same record); at KLU's
+* default threshold of 0.001 it took tiny pivots and ran slower than SPARSE. 1 Tohm from
+* every node to ground (3 pA at most) keeps the diagonal usable at the slow corner
+* (bench notes, run-time settings).
 set xtrtol=7
-option method=trap reltol=1e-3 rshunt=1e12
+option klu pivrel=0.1 method=trap reltol=1e-3 rshunt=1e12
 tran 2n 790n
 set wr_singlescale
 set wr_vecnames

@@ -23,9 +23,27 @@ Run-time settings
 
 Every full-DAC transient runs with ``set xtrtol=7`` (ngspice cuts trtol to 1 whenever XSPICE devices are
 present), reltol=1e-3, rshunt=1e12 and trapezoidal integration. The function and testmode decks limit the time step to 2 ns
-and the step deck to 0.1 ns, which its settling reader needs. KLU, which helped on the function deck where the
-plan measured it, made both decks slower here, so SPARSE stays. The power deck has no XSPICE device and keeps
-its own settings.
+and the step deck to 0.1 ns, which its settling reader needs. Every deck of the DAC top solves with KLU at a
+pivot threshold of 0.1 (``pivrel=0.1``). At KLU's default threshold of 0.001 it made these decks slower than
+SPARSE (the table below) and stopped the cell step deck at its first time point; at 0.1 it is the faster
+solver. The power deck has no XSPICE device and keeps its own settings.
+
+With ``pivrel=0.1``, measured at tt on 23 December 2026 on the decks of the working tree after commit
+8cdc5c4, one ngspice thread a run and up to six runs side by side:
+
+=================================  =============================================  ==============================
+Deck                               Time                                           Figures
+=================================  =============================================  ==============================
+function, SPARSE                   780 s (load 602 s, factor 110 s, solve 27 s)   the same 10226 time points
+function, KLU, pivrel=0.1          674 s (load 590 s, factor 37 s, solve 9 s)     and 40016 iterations
+step, SPARSE                       2 min 13 s at tt, with the extraction          settle_ns 2.37642
+step, KLU, pivrel=0.1              93 s at tt, 2 min 54 s at slow                 record within 0.2 pA and 0.1 nV
+power, KLU at 0.001                9 min 35 s                                     total_mw 3.9763
+power, KLU, pivrel=0.1             4 min 59 s                                     total_mw 3.9758
+dynamic, KLU, pivrel=0.1           849 s (RTC on) and 717 s (off)                 the figures of SPARSE
+=================================  =============================================  ==============================
+
+Most of a full-DAC transient is the models' evaluation (the matrix load), which no solver setting changes.
 
 The comparisons below were run at tt on the schematic, one ngspice thread a run, with up to eight runs side
 by side (``signoff sim signoff/maitrim.toml BENCH --corner tt`` with the deck's settings changed). Wall times
@@ -135,7 +153,14 @@ Singular operating points of the cell step deck
    spectrum samples, and the dynamic bench's run without mismatch, solved the operating point under KLU and then
    stopped at the transient's first time point with a singular matrix at the internal node of the VBN link
    (``xdac.xbias.xlinkvbn``) and "timestep too small" at ``xdac.xbias.midfixb``. The SPARSE run then gave every
-   record. The cause is not found, and the failure is listed in ``signoff/pending``.
+   record.
+
+   The cause was KLU's pivot threshold. At its default of 0.001 KLU accepts a pivot a thousand times smaller
+   than the largest entry of its column, and at the first time point, where the capacitors enter the
+   matrix, it took one near zero at the VBN link's inner node. Runs of 14 spectrum samples outside CI with
+   ``pivrel=0.1`` solved every one under KLU with unchanged figures, and the cell step deck now sets it.
+   In ``signoff sim signoff/maitrim.toml spectrum --corner tt --samples 2`` on 23 December 2026 both
+   samples solved under KLU, with the cell step deck taking 84 and 87 s of CPU.
 
    A run whose operating point or transient fails under KLU is run once more with SPARSE under its own name
    (``cell_step_sparse``), so the KLU log stays beside it, and the bench prints which solver gave the record.
@@ -157,6 +182,14 @@ CI time over its budget
    decks), the step bench took 1 min 48 s and the trim bench gave fs_trimmed_error_pct 0.031089,
    correctable_low_pct -16.457 and correctable_high_pct 17.834, the figures of the former deck. The times of the clean-clone run are in
    the README.
+
+   The dynamic bench's two codings are now two benches of a configuration of their own
+   (``signoff/dynamic.toml``), which ``.ci/run`` starts beside the DAC's on two cores, so that both start
+   with the run. The mismatch deck alters the selected cell's two gate sources in place of ``alterparam``
+   and ``reset``, so the circuit is parsed once and each operating point starts from the one before: 9.1 s
+   against 59.5 s for the same record, to every printed digit, in a rerun of spectrum sample 1 at tt. Every
+   deck of the DAC top takes KLU at a pivot threshold of 0.1 (run-time settings above), and the tests run
+   beside the sign-off.
 
 Findings against the plan
 -------------------------

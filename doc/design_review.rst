@@ -227,7 +227,8 @@ finding is listed with its fix and what now covers it.
        outputs, so the error follows the number of pairs on, which is not linear in the code. The binary
        switches are scaled with their current (``doc/switching_trace.rst``). The dynamic bench holds the model
        to the transistors.
-     - dynamic bench (dynamic_error, dynamic_sfdr_gap, dynamic_hd3_gap); tests/test_dynamic.py.
+     - dynamic benches (dynamic_error, dynamic_sfdr_gap and dynamic_hd3_gap, each for RTC on and off,
+       ``signoff/dynamic.toml``); tests/test_dynamic.py.
    * - 29
      - The model applied unit 0's switching charges, taken under one mismatch draw, to all 37 pairs, which
        made the second harmonic coherent over the pairs.

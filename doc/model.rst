@@ -257,34 +257,40 @@ at worst). The rtc_gain row is printed as missed by signoff and stands in
 Dynamic bench
 -------------
 
-The dynamic bench (``python3 -m maitrim.dynamic``) holds the model to the
-transistors on the same codes. It runs the whole DAC (``benches/dynamic.sp``:
-the function bench's harness, the encoder in Icarus, trim code 16, tt, no
-mismatch) on a coherent full-scale sine of 11 cycles in 128 samples, after 4
-lead-in samples that are the record's last, once with RTC on and once with
-plain thermometer coding. The bench first runs the mismatch, output curve and
-cell step decks for the model and then the two transients, one ngspice at a
-time. Each period of the transistor record is read as the model defines a
-sample, the mean of OUTP less OUTN from the CLK falling edge at the DAC's pin
-to the next, and the model takes the same codes from reset without noise,
-since the transient has none. The record was chosen before either side was
-compared and stays as it is, but the square form of the step size term was
-first chosen by fitting this record, so the bench is not independent of that
-term.
+The dynamic bench holds the model to the transistors on the same codes. It runs the whole DAC
+(``benches/dynamic.sp``: the function bench's harness, the encoder in Icarus, trim code 16, tt, no
+mismatch) on a coherent full-scale sine of 11 cycles in 128 samples, after 4 lead-in samples that are the
+record's last, once with RTC on and once with plain thermometer coding. Each coding is a bench of its own
+(``python3 -m maitrim.dynamic rtc`` and ``thermometer``, benches dynamic_rtc and dynamic_thermometer of
+``signoff/dynamic.toml``), which first runs the mismatch, output curve and cell step decks for the model
+and then its transient. The two run side by side as two jobs, in a configuration apart from
+``signoff/maitrim.toml`` so that they start with the run rather than after every row of the
+specification. Each period of the transistor record is read as the model defines a sample, the mean of
+OUTP less OUTN from the CLK falling edge at the DAC's pin to the next, and the model takes the same codes
+from reset without noise, since the transient has none. The record was chosen before either side was
+compared and stays as it is, but the square form of the step size term was first chosen by fitting this
+record, so the bench is not independent of that term.
 
 ==================  ==========================================  ===========
 Figure              Meaning                                     Limit
 ==================  ==========================================  ===========
 error_rms_lsb       transistors less model, sample by sample,   at most 0.5
-                    rms, worse of the two codings
+                    rms
 sfdr_gap_db         model less transistors, SFDR of the         -3 to 3
-                    128-sample record, the larger magnitude
+                    128-sample record
 hd3_gap_db          the same for the third harmonic (bin 33)    -3 to 3
 ==================  ==========================================  ===========
 
-The bench also prints each coding's SFDR on both sides and a fit of the
-difference to the step and to the step times its magnitude. It takes about
-11 minutes at tt and 22 minutes of CPU, one ngspice at a time (clean-clone run of commit 8b9be9b).
+Each coding's three figures are rows of their own (dynamic_error_rtc, dynamic_sfdr_gap_rtc,
+dynamic_hd3_gap_rtc and the same for thermometer). Each bench also prints the SFDR on both sides, the
+third harmonic of the transistors less the model, and a fit of the difference to the step and to the
+step times its magnitude. With ``signoff sim signoff/maitrim.toml dynamic --corner tt`` on 23 December
+2026 (both codings in one bench, the KLU pivot threshold of 0.1 of the working tree after commit 8cdc5c4),
+the mismatch, output curve and cell step decks took 2.5 minutes of CPU and the transients 14.1 (RTC on)
+and 12.0 minutes (off), with error_rms 0.2317 and 0.2228 LSB, sfdr_gap +0.58 and +0.41 dB and hd3_gap
++1.55 and +0.88 dB (the thermometer figures read from that run's records by the split command). The
+worse of each pair is the figure of the clean-clone run of commit 8b9be9b, which used SPARSE, to the
+digits that it printed.
 
 The third harmonic of this record is set mostly by the codes' own rounding
 (-77.3 dBc in the settled outputs), and the dynamic error adds to it with its

@@ -97,15 +97,13 @@ def difference_harmonic_dbc(measured, modelled, order=3):
     return float(10 * np.log10(max(harmonic, 1e-300) / tone))
 
 
-def worst_gap(gaps):
-    """The gap of larger magnitude, with its sign."""
-    values = list(gaps.values())
-    if not values or not all(np.isfinite(values)):
-        raise ModelError("no finite gaps to take the worst of")
-    return max(values, key=abs)
-
-
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in CODINGS:
+        print(f"usage: python3 -m maitrim.dynamic {'|'.join(CODINGS)}", file=sys.stderr)
+        return 2
+    name = argv[0]
+    rtc_on = CODINGS[name]
     try:
         env = environment()
         codes = np.array(stimulus.dynamic_codes())
@@ -119,59 +117,46 @@ def main():
         dac = model.Dac(cells, curve, points[records.ALL_OFF]["outp"])
         switching = response.switching_from_step(step)
 
-        # Run the full-DAC transients one after the other, since signoff counts this bench as one job
-        print(f"full-DAC decks: {stimulus.DYNAMIC_CYCLES} cycles in {stimulus.DYNAMIC_SAMPLES} samples after "
-              f"{lead} lead-in samples, RTC on and off, trim code 16, no mismatch", flush=True)
-        for name in CODINGS:
-            (env["folder"] / f"dynamic_{name}.txt").unlink(missing_ok=True)
-            replace = {"dynamic_rtc.hex": f"dynamic_{name}.hex", "wrdata dynamic.txt": f"wrdata dynamic_{name}.txt"}
-            blocks.timed_run(f"dynamic_{name}", f"* Maitrim dynamic, {name}", DECK, env, replace)
+        # One coding a bench, so that the two transients run side by side as two jobs of signoff
+        print(f"full-DAC deck: {stimulus.DYNAMIC_CYCLES} cycles in {stimulus.DYNAMIC_SAMPLES} samples after "
+              f"{lead} lead-in samples, {'RTC on' if rtc_on else 'RTC off'}, trim code 16, no mismatch", flush=True)
+        (env["folder"] / f"dynamic_{name}.txt").unlink(missing_ok=True)
+        replace = {"dynamic_rtc.hex": f"dynamic_{name}.hex", "wrdata dynamic.txt": f"wrdata dynamic_{name}.txt"}
+        blocks.timed_run(f"dynamic_{name}", f"* Maitrim dynamic, {name}", DECK, env, replace)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         print(f"every deck together took {cpu / 60:.1f} min of CPU, {(time.monotonic() - start) / 60:.1f} min "
               f"in all", flush=True)
 
         # Compare the record sample by sample
-        figures, errors, sfdr_gaps, hd3_gaps, hd3_differences = {}, {}, {}, {}, {}
-        columns = [codes[lead:]]
-        for name, rtc_on in CODINGS.items():
-            measured = transistor_samples(env["folder"] / f"dynamic_{name}.txt", codes.size)[lead:]
-            modelled = model.output_sequence(dac, codes, rtc_on, switching)[0][lead:]
-            error = (measured - modelled) / measure.LSB
-            errors[name] = float(np.sqrt(np.mean(error ** 2)))
-            transistors, models = tone_figures(measured), tone_figures(modelled)
-            sfdr_gaps[name] = models["sfdr_db"] - transistors["sfdr_db"]
-            hd3_gaps[name] = models["hd3_dbc"] - transistors["hd3_dbc"]
-            hd3_differences[name] = difference_harmonic_dbc(measured, modelled)
-            offset, linear, square = error_terms(codes[lead - 1:], error)
-            print(f"{name}: transistors SFDR {transistors['sfdr_db']:.2f} dB (bin {transistors['spur_bin']}), "
-                  f"HD2 {transistors['hd2_dbc']:.2f}, HD3 {transistors['hd3_dbc']:.2f} dBc; model SFDR "
-                  f"{models['sfdr_db']:.2f} dB (bin {models['spur_bin']}), HD2 {models['hd2_dbc']:.2f}, "
-                  f"HD3 {models['hd3_dbc']:.2f} dBc", flush=True)
-            print(f"{name}: transistors less model {errors[name]:.3f} LSB rms, fitted as {offset:+.3f} LSB "
-                  f"{linear * 1e3:+.3f} mLSB a code of step {square:+.3f} LSB per 10^4 codes squared of step "
-                  f"times its magnitude", flush=True)
-            figures[name] = (transistors, models)
-            columns += [measured, modelled]
+        measured = transistor_samples(env["folder"] / f"dynamic_{name}.txt", codes.size)[lead:]
+        modelled = model.output_sequence(dac, codes, rtc_on, switching)[0][lead:]
+        error = (measured - modelled) / measure.LSB
+        error_rms = float(np.sqrt(np.mean(error ** 2)))
+        transistors, models = tone_figures(measured), tone_figures(modelled)
+        hd3_difference = difference_harmonic_dbc(measured, modelled)
+        offset, linear, square = error_terms(codes[lead - 1:], error)
+        print(f"transistors SFDR {transistors['sfdr_db']:.2f} dB (bin {transistors['spur_bin']}), "
+              f"HD2 {transistors['hd2_dbc']:.2f}, HD3 {transistors['hd3_dbc']:.2f} dBc; model SFDR "
+              f"{models['sfdr_db']:.2f} dB (bin {models['spur_bin']}), HD2 {models['hd2_dbc']:.2f}, "
+              f"HD3 {models['hd3_dbc']:.2f} dBc", flush=True)
+        print(f"transistors less model {error_rms:.3f} LSB rms, fitted as {offset:+.3f} LSB "
+              f"{linear * 1e3:+.3f} mLSB a code of step {square:+.3f} LSB per 10^4 codes squared of step "
+              f"times its magnitude", flush=True)
 
         # Keep the samples for the datasheet and the trace
-        names = [f"{name}_{side}_a" for name in CODINGS for side in ("transistors", "model")]
-        np.savetxt(env["folder"] / "dynamic_samples.txt", np.column_stack(columns),
-                   header="code " + " ".join(names), fmt="%.9e")
-        sfdr_gap, hd3_gap = worst_gap(sfdr_gaps), worst_gap(hd3_gaps)
+        np.savetxt(env["folder"] / f"dynamic_{name}_samples.txt", np.column_stack([codes[lead:], measured, modelled]),
+                   header=f"code {name}_transistors_a {name}_model_a", fmt="%.9e")
     except (MeasureError, ModelError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"error_rms_lsb = {max(errors.values()):.4g}")
-    print(f"sfdr_gap_db = {sfdr_gap:.4g}")
-    print(f"hd3_gap_db = {hd3_gap:.4g}")
-    for name in CODINGS:
-        transistors, models = figures[name]
-        print(f"error_rms_{name}_lsb = {errors[name]:.4g}")
-        print(f"sfdr_transistor_{name}_db = {transistors['sfdr_db']:.4g}")
-        print(f"sfdr_model_{name}_db = {models['sfdr_db']:.4g}")
-        print(f"hd3_difference_{name}_dbc = {hd3_differences[name]:.4g}")
+    print(f"error_rms_lsb = {error_rms:.4g}")
+    print(f"sfdr_gap_db = {models['sfdr_db'] - transistors['sfdr_db']:.4g}")
+    print(f"hd3_gap_db = {models['hd3_dbc'] - transistors['hd3_dbc']:.4g}")
+    print(f"sfdr_transistor_db = {transistors['sfdr_db']:.4g}")
+    print(f"sfdr_model_db = {models['sfdr_db']:.4g}")
+    print(f"hd3_difference_dbc = {hd3_difference:.4g}")
     print(f"cpu_min = {cpu / 60:.3g}")
     return 0
 

@@ -65,11 +65,14 @@ def write_deck(name, title, body, env):
 
 
 def check_log(deck, log, returncode):
-    """Refuse a failed run, an operating point that fell back to a transient, which leaves latches undefined,
-    and a starting point on a node that the circuit lacks, which ngspice only warns of."""
+    """Refuse a failed run, an error in the deck's control lines, which ngspice prints and then goes on past,
+    an operating point that fell back to a transient, which leaves latches undefined, and a starting point
+    on a node that the circuit lacks, which ngspice only warns of."""
     text = log.read_text(errors="replace")
     if returncode != 0 or "simulation(s) aborted" in text or "Error:" in text and "doAnalyses" in text:
         raise SimulationError(f"ngspice failed on {deck} (exit {returncode}); see {log}")
+    if error := re.search(r"(?m)^\s*Error\b.*$", text):
+        raise SimulationError(f"{log}: '{error[0].strip()}' in the ngspice log")
     for failure in OP_FAILURES:
         if failure.lower() in text.lower():
             raise SimulationError(f"{log}: '{failure}' in the ngspice log")

@@ -120,19 +120,17 @@ def test_error_terms_return_known_coefficients(square):
         dynamic.error_terms(codes[1:], error)
 
 
-def test_worst_gap_keeps_the_sign_of_the_larger_magnitude():
-    assert dynamic.worst_gap({"rtc": 1.5, "thermometer": -2.5}) == -2.5
-    assert dynamic.worst_gap({"rtc": -2.5, "thermometer": 1.5}) == -2.5
-    assert dynamic.worst_gap({"rtc": 4.0, "thermometer": -0.5}) == 4.0
-    with pytest.raises(ModelError):
-        dynamic.worst_gap({"rtc": np.nan, "thermometer": 1.0})
-
-
 def test_dynamic_command_outside_signoff_fails(monkeypatch, capsys):
     for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(variable, raising=False)
-    assert dynamic.main() == 1
+    assert dynamic.main(["rtc"]) == 1
     assert "not run by signoff" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [[], ["rtz"], ["rtc", "thermometer"]])
+def test_dynamic_command_takes_one_coding(argv, capsys):
+    assert dynamic.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("level", [-70.0, -85.0])

@@ -38,6 +38,15 @@ def test_unsolved_operating_point_fails(tmp_path, monkeypatch, line):
         ngspice.run("deck", "* deck", ".end", environment(tmp_path))
 
 
+@pytest.mark.parametrize("line", ["Error: RHS \"v(avdd)\" invalid", "Error: no assignment found.",
+                                  "Error on line 268 or its substitute:"])
+def test_control_line_error_fails(tmp_path, monkeypatch, line):
+    print(f"a run that exits 0 after '{line}'")
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_ngspice(f"Doing analysis at TEMP = 27\n{line}\n"))
+    with pytest.raises(SimulationError, match="Error"):
+        ngspice.run("deck", "* deck", ".end", environment(tmp_path))
+
+
 def test_nonzero_exit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice.subprocess, "run", fake_ngspice("", code=1))
     with pytest.raises(SimulationError, match="exit 1"):

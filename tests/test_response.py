@@ -449,7 +449,7 @@ def test_run_falls_back_on_sparse_after_a_singular_matrix(tmp_path, monkeypatch,
 
     monkeypatch.setattr(ngspice.subprocess, "run", run)
     step = response.run_step(environment(tmp_path))
-    assert len(decks) == 2 and "option sparse method=trap" in decks[1]
+    assert len(decks) == 2 and "option sparse pivrel=0.1 method=trap" in decks[1] and "option klu" not in decks[1]
     assert (tmp_path / "run/cell_step.log").is_file() and (tmp_path / "run/cell_step_sparse.log").is_file()
     assert step.unit.unit_a == pytest.approx(UNIT_A, rel=1e-6)
 
