@@ -189,7 +189,15 @@ CI time over its budget
    and ``reset``, so the circuit is parsed once and each operating point starts from the one before: 9.1 s
    against 59.5 s for the same record, to every printed digit, in a rerun of spectrum sample 1 at tt. Every
    deck of the DAC top takes KLU at a pivot threshold of 0.1 (run-time settings above), and the tests run
-   beside the sign-off.
+   beside the sign-off. The clean-clone run of commit 3f94d32 then exited 0 in 1294 s (21.6 minutes): the
+   DAC's spec phase took 1096 s and its faults 169 s, the dynamic benches 13.3 and 13.1 minutes from the
+   start, and every bench stayed within its CPU budget (README, Benches).
+
+Step plot from the former record
+   When the step record was shortened to hold each step once, the datasheet's step plot kept the windows of
+   the former record, so its panel titled "major carry" showed the full-scale step and its other panel ran
+   past the record's end. ``maitrim/plot.py`` now finds each window from the codes of
+   ``stimulus.step_codes``, and the plots were written again from the clean-clone run of commit 3f94d32.
 
 Findings against the plan
 -------------------------

@@ -110,11 +110,12 @@ def step_plot(folder, output):
     data = measure.read_columns(Path(folder) / "step.txt", ["i(vsensep)", "i(vsensen)"])
     time = data["time"]
 
-    # Draw the major carry and the full-scale steps
+    # Draw the major carry and the full-scale steps, each from its step up to the edge after its step back
+    codes = stimulus.step_codes()
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.5))
-    for axis, first, last, title in ((left, 1, 4, "major carry 511 to 512 and back"),
-                                     (right, 5, 8, "full scale 0 to 1023 and back")):
-        start, end = post.switch_edge(first) - 5e-9, post.switch_edge(last) + 5e-9
+    for axis, first, title in ((left, codes.index(512), "major carry 511 to 512 and back"),
+                               (right, codes.index(1023), "full scale 0 to 1023 and back")):
+        start, end = post.switch_edge(first) - 5e-9, post.switch_edge(first + 2) - 0.5e-9
         window = (time >= start) & (time <= end)
         for name, label in (("i(vsensep)", "OUTP"), ("i(vsensen)", "OUTN")):
             axis.plot(time[window] * 1e9, data[name][window] * 1e6, label=label, linewidth=0.8)

@@ -65,18 +65,15 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone on 23 December 2026 (`signoff run` on
-each configuration, one ngspice thread a run, the two configurations side by side on two and seven cores) of
-commit 8b9be9b, which took 3454 s (57.6 minutes) on 8 cores while other simulations ran on the same machine.
-signoff/cell_array.toml ended SIGNOFF PASS. signoff/maitrim.toml met every row and caught every fault, but ended
-SIGNOFF FAIL because its pending row for dynamic_hd3_gap, which that run met, had not been removed yet; the
-following commits remove that row and change no circuit or bench (the edge finder, period and LSB now come
-from one place in the Python code). The cell array is its drawn layout, extracted by Magic with capacitance, in
-every full-DAC bench and in every block deck of the model. The bias mirror, latch drivers, load resistors and
-kit buffers are schematic transistors with junction areas and estimated wire loads. A second clean-clone run, of commit 18f5764 (the same circuits and benches), exited 0 in 3307 s (55.1 minutes)
-with both configurations at SIGNOFF PASS and gave the same figures. The mid trim code 16 was
-chosen at every corner. The datasheet (`doc/datasheet.md`) still holds the figures of the earlier run of commit
-2d690ab and was not refilled. What stays unmet is listed, with its reason, in `signoff/pending`.
+Every figure below comes from the run of `.ci/run` on a clean clone on 23 December 2026 of commit 3f94d32
+(`signoff run` on each configuration, one ngspice thread a run, the three configurations side by side on one,
+two and seven cores), which exited 0 in 1294 s (21.6 minutes) on 8 cores with signoff/cell_array.toml,
+signoff/dynamic.toml and signoff/maitrim.toml each at SIGNOFF PASS and every planted fault caught. The cell
+array is its drawn layout, extracted by Magic with capacitance, in every full-DAC bench and in every block deck
+of the model. The bias mirror, latch drivers, load resistors and kit buffers are schematic transistors with
+junction areas and estimated wire loads. The mid trim code 16 was chosen at every corner. The datasheet
+(`doc/datasheet.md`) is filled from the same run. What stays unmet is listed, with its reason, in
+`signoff/pending`.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -88,19 +85,19 @@ chosen at every corner. The datasheet (`doc/datasheet.md`) still holds the figur
 | fs_untrimmed (stretch) | -5 to 5 % | 0.031 | 0.158 | -0.108 | extracted array, trim bench |
 | test_unit (unit_lsb, all 32 units) | 30.4 to 33.6 LSB | 32.01 | 32.05 | 31.96 | extracted array, testmode bench |
 | settling (settle_ns) | at most 15 ns | 2.38 | 2.73 | 2.20 | extracted array, step bench |
-| power (total_mw) | at most 12 mW | 3.97 | | | extracted array with the synthesised encoder, power bench |
+| power (total_mw) | at most 12 mW | 3.98 | | | extracted array with the synthesised encoder, power bench |
 | dnl (dnl_lsb, worst of 20 samples) | at most 0.7 LSB | 0.274 | | | model from the extracted array's cell currents, linearity bench |
 | inl (inl_lsb, worst of 20 samples) | at most 1.0 LSB | 0.433 | | | model from the extracted array's cell currents, linearity bench |
 | sfdr (sfdr_db, worst of 20 samples) | at least 60 dB | 72.7 | | | model from extracted block runs, spectrum bench |
 | rtc_gain (stretch, worst of 20 samples) | at least 10 dB | -5.60, missed | | | model from extracted block runs, spectrum bench |
-| model_agreement (fs_error_pct) | at most 1 % | 0.0002 | 0.0004 | 0.0092 | model against the extracted DAC, agreement bench |
+| model_agreement (fs_error_pct) | at most 1 % | 0.0092 | 0.0004 | 0.0002 | model against the extracted DAC, agreement bench |
 | encoder_failures, encoder_checks, encoder_reset | 0, at least 1000, 0 | 0, 4326, 0 | | | Icarus, encoder bench |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 7.923, 0.101 | | | OpenROAD flow, worst of the slow and fast Liberty corners |
 | driver_delay (own row) | at most 1.5 ns | 0.61 | 0.86 | 0.52 | schematic, driver bench |
 | driver_crossing (own row) | at least 80 % | 94.9 | 93.7 | 95.9 | schematic, driver bench |
-| dynamic_error (own row, error_rms_lsb) | at most 0.5 LSB | 0.232 | | | model against the extracted DAC, dynamic bench |
-| dynamic_sfdr_gap (own row, sfdr_gap_db) | -3 to 3 dB | +0.58 | | | model against the extracted DAC, dynamic bench |
-| dynamic_hd3_gap (own row, hd3_gap_db) | -3 to 3 dB | +1.55 | | | model against the extracted DAC, dynamic bench |
+| dynamic_error_rtc, dynamic_error_thermometer (own rows, error_rms_lsb) | at most 0.5 LSB | 0.232, 0.223 | | | model against the extracted DAC, dynamic benches (signoff/dynamic.toml) |
+| dynamic_sfdr_gap_rtc, dynamic_sfdr_gap_thermometer (own rows, sfdr_gap_db) | -3 to 3 dB | +0.58, +0.41 | | | model against the extracted DAC, dynamic benches |
+| dynamic_hd3_gap_rtc, dynamic_hd3_gap_thermometer (own rows, hd3_gap_db) | -3 to 3 dB | +1.55, +0.88 | | | model against the extracted DAC, dynamic benches |
 | unit_current (signoff/cell_array.toml) | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted array alone, array bench |
 
 Other figures of the same run: the step bench gives settle_full_ns of 3.28, 3.66 and 3.20, s_min_v of 2.17,
@@ -109,14 +106,14 @@ Other figures of the same run: the step bench gives settle_full_ns of 3.28, 3.66
 16 after two readings at every corner. Against the ideal code, which only the typical row judges, the function
 bench reads 1.65 LSB at slow and 1.21 LSB at fast. The power bench gives 3.76 mW from AVDD and 0.21 mW from
 DVDD. Over the 20 samples the unit sigma is 0.141 to 0.226 %, against a Pelgrom estimate of 0.193 %. The cell
-array ends SIGNOFF PASS with no DRC error, an LVS match of 342 devices and 514 extracted transistors, and the
-capacitance between its S nets is 15.3 fF (`doc/layout.rst`). The spectrum bench gives an SFDR of 72.7 to 81.9
-dB with RTC on and 67.9 to 81.7 dB with plain thermometer coding over the 20 samples, and a noise estimate of
-77.4 to 77.8 nA rms from .noise (an SNR of 79.4 dB). Every one of its cell step runs fell back on SPARSE after
-KLU failed at the first time step (`doc/bench_notes.rst`). On the dynamic bench's record the transistors read
-an SFDR of 73.7 dB with RTC on and 73.7 dB without, the model 74.3 and 74.2 dB, and the third harmonic of the
-transistors less the model is -79.3 and -80.9 dBc. The agreement bench's other codes agree within 0.083 LSB.
-The routed encoder holds 661 cells. Each planted fault was caught: the trim segment fault (trim_reach_high),
+array ends SIGNOFF PASS with no DRC error, an LVS match and 514 extracted transistors, and the capacitance
+between its S nets is 15.3 fF (`doc/layout.rst`). The spectrum bench gives an SFDR of 72.7 to 81.9 dB with RTC
+on and 67.9 to 81.7 dB with plain thermometer coding over the 20 samples, and a noise estimate of 77.4 to 77.8
+nA rms from .noise (an SNR of 79.4 dB). Every cell step run, the 20 of the spectrum bench and the two of the
+dynamic benches, solved under KLU. On the dynamic benches' record the transistors read an SFDR of 73.7 dB with
+RTC on and 73.7 dB without, the model 74.3 and 74.2 dB, and the third harmonic of the transistors less the
+model is -79.3 and -80.9 dBc. The agreement bench's other codes agree within 0.083 LSB (tt), 0.049 (slow) and
+0.036 (fast). The routed encoder holds 661 cells. Each planted fault was caught: the trim segment fault (trim_reach_high),
 the binary slot fault (dnl), the LFSR period fault (encoder_failures) and the layout's misrouted drain (LVS).
 
 ## Using it
@@ -138,7 +135,8 @@ Run the tests:
 
 Both make the Python environment in `build/venv` on first use, so no other set-up is needed. `.ci/run` does all
 of this from a clean clone: it installs what it needs, builds the d_cosim image, the synthesised encoder and the
-layout, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
+layout, runs `signoff run` on every configuration in `signoff/` with `make test` beside them, and prints
+`signoff/pending`.
 
 While you work on one bench, run it at one corner:
 
@@ -159,40 +157,39 @@ capacitance-only extraction at tt, slow and fast, outside CI (`doc/layout.rst`, 
 
 Plain ngspice decks are in `benches/`, the readers that turn their records into figures in `maitrim/post.py`,
 and the command benches in `maitrim/testmode.py`, `maitrim/power.py`, `maitrim/linearity.py`,
-`maitrim/spectrum.py`, `maitrim/agreement.py` and `flow/run.py`. The model and its block decks are described in
+`maitrim/spectrum.py`, `maitrim/agreement.py`, `maitrim/dynamic.py` and `flow/run.py`. The model and its block decks are described in
 `doc/model.rst`.
 `doc/bench_notes.rst` describes the shared harness, the simulator settings, the timing of a reading and the
 failures met. Every full-DAC bench and the linearity bench simulate the extracted cell array.
 
-| Bench | What it runs | Minutes of one run in the clean-clone run of 8b9be9b (one ngspice thread a run, about eight side by side) |
+| Bench | What it runs | Minutes of one run in the clean-clone run of 3f94d32 (one ngspice thread a run, nine or ten side by side for the first 13 minutes) |
 |---|---|---|
-| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 13.2 to 14.2 a corner |
-| step | 511 to 512 and back, then 0 to 1023 and back, RTC off | 5.2 to 8.4 a corner (1.8 at tt run alone) |
-| trim | static deck: the load and code 1023 at each trim code as two DC sweeps | 1.8 a corner |
-| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 5.4 to 6.0 a corner |
-| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | 13.9 at tt |
-| linearity | the mismatch and output curve decks, then the model's DNL and INL | 0.9 to 1.2 a sample, 20 samples at tt |
-| spectrum | the mismatch, output curve, cell step (the DAC top) and noise decks, then the model's tone with RTC on and off | 3.2 to 4.2 a sample, 20 samples at tt, each cell step run twice (KLU, then SPARSE) |
-| agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 2.3 to 2.5 a corner |
-| dynamic | the model's block decks, then the whole DAC on a coherent sine with RTC on and then off, one ngspice at a time | 10.9 wall at tt, 22 of CPU |
+| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 10.8 to 11.7 a corner |
+| step | 511 to 512 and back, then 0 to 1023 and back, RTC off | 1.9 to 2.4 a corner |
+| trim | static deck: the load and code 1023 at each trim code as two DC sweeps | 1.5 to 1.7 a corner |
+| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 4.2 to 4.5 a corner |
+| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | 4.2 at tt |
+| linearity | the mismatch and output curve decks, then the model's DNL and INL | 0.24 to 0.55 a sample, 20 samples at tt |
+| spectrum | the mismatch, output curve, cell step (the DAC top) and noise decks, then the model's tone with RTC on and off | 1.7 to 2.4 a sample, 20 samples at tt (1.6 to 2.0 of it in ngspice, by its own count) |
+| agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 1.0 to 1.5 a corner |
+| dynamic_rtc, dynamic_thermometer | signoff/dynamic.toml: the model's block decks, then the whole DAC on a coherent sine, one bench each with RTC on and off | 13.3 and 13.1 at tt, 11.1 and 11.0 of CPU |
 | flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | 2.5, once |
-| driver | one latch driver on its switch pair with the loads | 0.4 to 0.5 a corner |
+| driver | one latch driver on its switch pair with the loads | 0.3 a corner |
 | bias | the bias mirror and source array, every trim code (no row, so outside `signoff run`) | about 1 |
 | encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | under 1 |
-| array | signoff/cell_array.toml: each unit alone on the extracted array, with DRC and LVS | 5.4 of spec, 2.1 of DRC, in all |
+| array | signoff/cell_array.toml on one core: each unit alone on the extracted array, with DRC and LVS | 1.6, 7.0 and 1.4 (tt, slow, fast), DRC 1.9 |
 
 The times are read from the file times in each run folder; for a run of one ngspice thread the wall time is
-its CPU time, less the slowing of a loaded machine.
+its CPU time, less the slowing of a loaded machine. In that run the DAC's spec phase took 1096 s and its three
+planted faults 169 s side by side, and the tests ran beside the sign-off.
 
 ## What is not done
 
 Everything that is not met is listed in `signoff/pending`, which CI prints. The stretch row rtc_gain is missed
-(`doc/model.rst`, RTC gain). Every cell step run falls back on SPARSE after KLU fails at its first time step
-(`doc/bench_notes.rst`), and the clean-clone run took 57.6 minutes against the aim of 35, with the step, power
-and spectrum benches over their CPU budgets and the dynamic bench started last, since signoff starts benches in
-the order of the rows. The model still carries a small step size term, measured on a step of 8 units, whose
-cause (the S nets' coupling) is cut in the layout (`doc/model.rst`). The routed encoder holds more cells than
+(`doc/model.rst`, RTC gain). The model still carries a small group term and the dynamic benches fit a step size
+term of +0.03 LSB per 10^4 codes squared, what is left after the S nets' coupling was cut in the layout
+(`doc/model.rst`). The routed encoder holds more cells than
 the plan's budget, because of the buffers that the flow adds. The noise estimate leaves out the reference's
 noise. The full-DAC benches were not run at the crossings of the ranges. The driver row, the return-to-zero
 mode and Maitrim-12 are not built, and the outputs still rise above AVDD at a full-scale step (peak_mv of the
-step bench). The datasheet was not refilled from the latest run. No package has been substituted.
+step bench). No package has been substituted.

@@ -78,12 +78,13 @@ from the clock as the encoder's registers see it, which lags the CLK pin by the 
 
 ## Performance
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 23 December 2026, which ran
-`signoff run signoff/maitrim.toml` and `signoff run signoff/cell_array.toml` at the three corners. The column
-"From" says what was simulated. "Extracted" means the whole DAC or the block decks on transistors with the cell
-array as its drawn layout extracted by Magic with capacitance, and the other blocks as schematic transistors.
-"Model" means the Python model built from such block runs at the same corner and sample. Rows with 20 samples
-give the worst sample, with fixed mismatch seeds at tt. The limits are the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 3f94d32 on 23 December 2026,
+which ran `signoff run` on signoff/maitrim.toml, signoff/dynamic.toml and signoff/cell_array.toml at the three
+corners and ended SIGNOFF PASS on each. The column "From" says what was simulated. "Extracted" means the whole
+DAC or the block decks on transistors with the cell array as its drawn layout extracted by Magic with
+capacitance, and the other blocks as schematic transistors. "Model" means the Python model built from such block
+runs at the same corner and sample. Rows with 20 samples give the worst sample, with fixed mismatch seeds at tt.
+The limits are the specification's, except where a row says that it is the project's own.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
@@ -91,19 +92,19 @@ give the worst sample, with fixed mismatch seeds at tt. The limits are the speci
 | Untrimmed full-scale error (stretch) | -5 to 5 % | 0.031 | 0.158 | -0.108 | extracted, trim bench |
 | Trim range, low end | at most -15 % | -16.46 | -16.33 | -16.60 | extracted, trim bench |
 | Trim range, high end | at least 15 % | 17.83 | 17.83 | 17.83 | extracted, trim bench |
-| Major-carry settling to 0.1 % | at most 15 ns | 2.08 | 2.54 | 2.00 | extracted, step bench |
-| DNL, RTC off, untrimmed, worst of 20 | at most 0.7 LSB | 0.309 | | | model from extracted cells, linearity bench |
-| INL, RTC off, untrimmed, worst of 20 | at most 1.0 LSB | 0.504 | | | model from extracted cells, linearity bench |
-| SFDR, full-scale tone, RTC on, worst of 20 | at least 60 dB | 71.7 | | | model, spectrum bench |
-| RTC gain over plain thermometer coding, worst of 20 (stretch) | at least 10 dB | -4.52 (missed) | | | model, spectrum bench |
+| Major-carry settling to 0.1 % | at most 15 ns | 2.38 | 2.73 | 2.20 | extracted, step bench |
+| DNL, RTC off, untrimmed, worst of 20 | at most 0.7 LSB | 0.274 | | | model from extracted cells, linearity bench |
+| INL, RTC off, untrimmed, worst of 20 | at most 1.0 LSB | 0.433 | | | model from extracted cells, linearity bench |
+| SFDR, full-scale tone, RTC on, worst of 20 | at least 60 dB | 72.7 | | | model, spectrum bench |
+| RTC gain over plain thermometer coding, worst of 20 (stretch) | at least 10 dB | -5.60 (missed) | | | model, spectrum bench |
 | Test mode, each unit after trim | 30.4 to 33.6 LSB | 32.01 | 32.05 | 31.96 | extracted, testmode bench |
-| Total power at 50 MS/s | at most 12 mW | 3.97 | | | extracted, with the synthesised encoder on transistors, power bench |
-| Model against transistors, full scale | at most 1 % | 0.0007 | 0.0008 | 0.0005 | model and extracted, agreement bench |
-| Model against transistors on a coherent sine, rms of the sample errors (the project's own row) | at most 0.5 LSB | 0.242 | | | model and extracted, dynamic bench |
-| Model less transistors, SFDR of that sine (the project's own row) | -3 to 3 dB | +2.65 | | | model and extracted, dynamic bench |
-| Model less transistors, third harmonic of that sine (the project's own row) | -3 to 3 dB | +9.34 (missed) | | | model and extracted, dynamic bench |
-| Ramp and sine, error against the ideal code | at most 2 LSB | 0.33 | | | extracted, function bench |
-| Ramp and sine, error against the record's own line | at most 2 LSB | 0.073 | 0.087 | 0.069 | extracted, function bench |
+| Total power at 50 MS/s | at most 12 mW | 3.98 | | | extracted, with the synthesised encoder on transistors, power bench |
+| Model against transistors, full scale | at most 1 % | 0.0092 | 0.0004 | 0.0002 | model and extracted, agreement bench |
+| Model against transistors on a coherent sine, rms of the sample errors, RTC on and off (the project's own rows) | at most 0.5 LSB | 0.232, 0.223 | | | model and extracted, dynamic benches |
+| Model less transistors, SFDR of that sine, RTC on and off (the project's own rows) | -3 to 3 dB | +0.58, +0.41 | | | model and extracted, dynamic benches |
+| Model less transistors, third harmonic of that sine, RTC on and off (the project's own rows) | -3 to 3 dB | +1.55, +0.88 | | | model and extracted, dynamic benches |
+| Ramp and sine, error against the ideal code | at most 2 LSB | 0.43 | | | extracted, function bench |
+| Ramp and sine, error against the record's own line | at most 2 LSB | 0.087 | 0.073 | 0.062 | extracted, function bench |
 | Encoder bench failures, checks, reset unknowns | 0, at least 1000, 0 | 0, 4326, 0 | | | RTL in Icarus, encoder bench |
 | Encoder flow violations | 0 | 0 | | | OpenROAD flow, slow and fast Liberty |
 | Encoder setup slack, worst of slow and fast | at least 0 ns | 7.923 | | | OpenROAD flow |
@@ -112,24 +113,24 @@ give the worst sample, with fixed mismatch seeds at tt. The limits are the speci
 | Switch gate crossing (the project's own row) | at least 80 % | 94.9 | 93.7 | 95.9 | schematic, driver bench |
 | Unit current of the drawn array alone | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted, array bench |
 
-Over the 20 samples at tt, the DNL runs from 0.101 to 0.309 LSB, the INL from 0.128 to 0.504 LSB, the SFDR with
-RTC on from 71.7 to 78.2 dB, and with plain thermometer coding from 67.5 to 79.8 dB. The unit sigma is 0.145 to
-0.249 %. Every row of the specification is met except the stretch row on RTC gain (`doc/model.rst`, RTC gain).
-The model's SFDR is held to the whole DAC on transistors by the dynamic bench, a coherent sine of 128 samples at
-tt without mismatch, on which the transistors read 71.6 dB with RTC on and 73.7 dB with plain
-thermometer coding and the model 74.2 and 74.1 dB. The model's third harmonic on that record is
-9.3 dB above the transistors', which misses the project's own row (`doc/model.rst`, dynamic bench).
+Over the 20 samples at tt, the DNL runs from 0.112 to 0.274 LSB, the INL from 0.201 to 0.433 LSB, the SFDR with
+RTC on from 72.7 to 81.9 dB, and with plain thermometer coding from 67.9 to 81.7 dB. The unit sigma is 0.141 to
+0.226 %. Every row of the specification is met except the stretch row on RTC gain (`doc/model.rst`, RTC gain).
+The model's SFDR is held to the whole DAC on transistors by the dynamic benches, a coherent sine of 128 samples
+at tt without mismatch, on which the transistors read 73.7 dB with RTC on and 73.7 dB with plain thermometer
+coding and the model 74.3 and 74.2 dB (`doc/model.rst`, dynamic bench).
 
 Other figures of the same run:
 
 | Figure | tt | slow | fast | From |
 |---|---|---|---|---|
-| Full-scale step settling to 0.1 %, ns | 2.99 | 3.66 | 2.50 | extracted, step bench |
-| Lowest cascode drain voltage while switching, V | 2.14 | 1.80 | 2.49 | extracted, step bench |
-| Peak of OUTP and OUTN above AVDD at a full-scale step, mV | 111 | 91 | 129 | extracted, step bench |
+| Full-scale step settling to 0.1 %, ns | 3.28 | 3.66 | 3.20 | extracted, step bench |
+| Lowest cascode drain voltage while switching, V | 2.17 | 1.82 | 2.52 | extracted, step bench |
+| Peak of OUTP and OUTN above AVDD at a full-scale step, mV | 110 | 90 | 128 | extracted, step bench |
+| Ramp and sine, error against the ideal code (judged at tt only), LSB | 0.43 | 1.65 | 1.21 | extracted, function bench |
 | Load resistance that the tester measures, ohm | 250.2 | 272.1 | 228.9 | extracted, trim bench |
 | Trim code chosen, readings taken | 16, 2 | 16, 2 | 16, 2 | extracted, trim bench |
-| Model against transistors at codes 512, 511, 341, 682, largest, LSB | 0.048 | 0.055 | 0.041 | agreement bench |
+| Model against transistors at codes 512, 511, 341, 682, largest, LSB | 0.083 | 0.049 | 0.036 | agreement bench |
 | Model full scale at code 1023, uA | 1023.32 | 1024.62 | 1021.89 | model, agreement bench |
 
 ## Plots
@@ -196,7 +197,7 @@ falls, the RTC pointer restarts its period, so the next code opens a full period
 ## Power
 
 At 50 MS/s with the full-scale tone of the spectrum row, the whole DAC with the synthesised encoder on the kit's
-transistor netlists draws 3.97 mW at tt: 3.76 mW from AVDD and 0.21 mW from DVDD (power bench, averaged over
+transistor netlists draws 3.98 mW at tt: 3.76 mW from AVDD and 0.21 mW from DVDD (power bench, averaged over
 four clock cycles). Nearly all of the analog power is the 1.055 mA that the array steers to one output or the
 other at every code, with the bias mirror's own 32 uA and the latch drivers' switching. The routed encoder
 holds port, clock-tree and hold buffers that the synthesised netlist does not have, so its DVDD power will be
@@ -211,9 +212,9 @@ add your reference's noise to these figures.
 
 | Figure, differential output current at tt | Value |
 |---|---|
-| Density at 1 MHz, code 1023 | 29.3 to 29.7 pA/sqrt(Hz) |
-| Rms from fs/8192 to fs/2 that a full-scale sine sees | 77.5 to 77.8 nA |
-| SNR of a full-scale sine over that band | 79.35 to 79.41 dB |
+| Density at 1 MHz, code 1023 | 29.1 to 29.5 pA/sqrt(Hz) |
+| Rms from fs/8192 to fs/2 that a full-scale sine sees | 77.4 to 77.8 nA |
+| SNR of a full-scale sine over that band | 79.35 to 79.43 dB |
 
 The figures come from the noise deck that the spectrum bench runs for each of the 20 samples. At full scale the
 bias mirror's diodes give most of the noise at 1 MHz, at mid scale the load resistors do (`doc/noise.rst`).
