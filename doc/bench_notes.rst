@@ -191,7 +191,9 @@ CI time over its budget
    deck of the DAC top takes KLU at a pivot threshold of 0.1 (run-time settings above), and the tests run
    beside the sign-off. The clean-clone run of commit 3f94d32 then exited 0 in 1294 s (21.6 minutes): the
    DAC's spec phase took 1096 s and its faults 169 s, the dynamic benches 13.3 and 13.1 minutes from the
-   start, and every bench stayed within its CPU budget (README, Benches).
+   start. Every bench's wall time under that load was within its CPU budget except the spectrum bench's,
+   1.7 to 2.4 minutes a sample against 2, of which its ngspice runs took 1.6 to 2.0 minutes of CPU by their
+   own count (README, Benches).
 
 Step plot from the former record
    When the step record was shortened to hold each step once, the datasheet's step plot kept the windows of
