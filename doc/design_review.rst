@@ -288,15 +288,18 @@ finding is listed with its fix and what now covers it.
      - A sample that could fail CI at random, and lost evidence
      - Every deck of the DAC top starts Newton from the reset state (``benches/dac_start.sp``). A SPARSE
        retry follows only a failed run, under its own deck and log name, and the bench prints which solver
-       gave the record.
-     - The spectrum bench over 20 samples; tests/test_ngspice.py.
+       gave the record. KLU's pivot threshold, at 0.001 the cause of the first-step failures, is 0.1.
+     - The spectrum bench over 20 samples, all solved under KLU in the clean-clone run of commit 3f94d32;
+       tests/test_ngspice.py.
    * - 37
      - A clean clone's CI took 45 to 49 minutes. The step deck ran 0.1 ns steps over 360 ns, and the dynamic
        bench ran two transients under one job and was started last.
      - No room for the return-to-zero rows and the 12-bit product
-     - The step record keeps one step of each kind, the dynamic bench runs one ngspice at a time, the
-       benches are listed longest first, and the two configurations run side by side.
-     - The clean-clone run's times in the README.
+     - The step record keeps one step of each kind, every deck of the DAC top solves with KLU at a pivot
+       threshold of 0.1, the mismatch deck alters its gate sources in place, the dynamic bench's codings are
+       two benches of their own configuration that start with the run, and the configurations and the tests
+       run side by side.
+     - The clean-clone run of commit 3f94d32, 21.6 minutes, and its times in the README.
    * - 38
      - ``make rc-check`` looped ``signoff sim`` over the corners, parsed its logs and judged its own 0.1% limit
        with an exit code. Nothing checks that the bias mirror's AVSS comes from the array's return tap alone.
