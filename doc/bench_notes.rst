@@ -193,7 +193,8 @@ CI time over its budget
    DAC's spec phase took 1096 s and its faults 169 s, the dynamic benches 13.3 and 13.1 minutes from the
    start. Every bench's wall time under that load was within its CPU budget except the spectrum bench's,
    1.7 to 2.4 minutes a sample against 2, of which its ngspice runs took 1.6 to 2.0 minutes of CPU by their
-   own count (README, Benches).
+   own count (README, Benches). A second clean-clone run, of commit b94d3f8, exited 0 in 1574 s with the
+   same figures.
 
 Step plot from the former record
    When the step record was shortened to hold each step once, the datasheet's step plot kept the windows of

@@ -68,7 +68,10 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 Every figure below comes from the run of `.ci/run` on a clean clone on 23 December 2026 of commit 3f94d32
 (`signoff run` on each configuration, one ngspice thread a run, the three configurations side by side on one,
 two and seven cores), which exited 0 in 1294 s (21.6 minutes) on 8 cores with signoff/cell_array.toml,
-signoff/dynamic.toml and signoff/maitrim.toml each at SIGNOFF PASS and every planted fault caught. The cell
+signoff/dynamic.toml and signoff/maitrim.toml each at SIGNOFF PASS and every planted fault caught. A second
+clean-clone run, of commit b94d3f8 (which changes only documents, the plots and the step plot's windows), gave
+the same verdicts and figures and exited 0 in 1574 s (26.2 minutes), its DAC spec phase taking 1319 s against
+1096 s on the same machine, so the run time varies by about a fifth from run to run. The cell
 array is its drawn layout, extracted by Magic with capacitance, in every full-DAC bench and in every block deck
 of the model. The bias mirror, latch drivers, load resistors and kit buffers are schematic transistors with
 junction areas and estimated wire loads. The mid trim code 16 was chosen at every corner. The datasheet
