@@ -118,7 +118,7 @@ save i(vsensep) i(vsensen) v(vbn) v(avdd)
 * Every cell on OUTN, then each cell alone on OUTP (record 32 + b for binary bit b), then every
 * cell on OUTN again, which must repeat the first reading. The selected cell's two gate sources
 * are altered in place, so the circuit is parsed once and each operating point starts from the
-* one before (44 s of parsing and gmin stepping against about 8 s, with the same record).
+* one before (9.1 s against 59.5 s of CPU at tt on one sample, with the same record).
 op
 let outp = i(vsensep)
 let outn = i(vsensen)

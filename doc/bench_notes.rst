@@ -196,6 +196,13 @@ CI time over its budget
    own count (README, Benches). A second clean-clone run, of commit b94d3f8, exited 0 in 1574 s with the
    same figures.
 
+A control-line error that passed
+   The first cut of the altered mismatch deck read the supply as ``v(avdd)``, which the deck did not save.
+   ngspice printed "Error: RHS "v(avdd)" invalid" and "no assignment found", left every gate source where
+   it was, exited 0 and wrote a full record of wrong currents, and the run passed, since the runner refused
+   an "Error:" line only beside a failed analysis. The deck now saves ``v(avdd)``, and ``maitrim/ngspice.py``
+   refuses every line that begins with "Error" (tests/test_ngspice.py). No good run of any deck printed one.
+
 Step plot from the former record
    When the step record was shortened to hold each step once, the datasheet's step plot kept the windows of
    the former record, so its panel titled "major carry" showed the full-scale step and its other panel ran

@@ -263,7 +263,8 @@ mismatch) on a coherent full-scale sine of 11 cycles in 128 samples, after 4 lea
 record's last, once with RTC on and once with plain thermometer coding. Each coding is a bench of its own
 (``python3 -m maitrim.dynamic rtc`` and ``thermometer``, benches dynamic_rtc and dynamic_thermometer of
 ``signoff/dynamic.toml``), which first runs the mismatch, output curve and cell step decks for the model
-and then its transient. The two run side by side as two jobs, in a configuration apart from
+and then its transient. The block decks thus run once in each bench, about 2 minutes of CPU more in all,
+so that neither bench waits on the other. The two run side by side as two jobs, in a configuration apart from
 ``signoff/maitrim.toml`` so that they start with the run rather than after every row of the
 specification. Each period of the transistor record is read as the model defines a sample, the mean of
 OUTP less OUTN from the CLK falling edge at the DAC's pin to the next, and the model takes the same codes

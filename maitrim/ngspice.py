@@ -116,27 +116,3 @@ def run_solved(name, title, body, env):
         return "SPARSE"
     print(f"{name}: KLU gave the record", flush=True)
     return "KLU"
-
-
-class Job:
-    """One deck running in the background, one ngspice thread like every other run."""
-
-    def __init__(self, name, title, body, env):
-        self.deck, self.log = write_deck(name, title, body, env)
-        self.handle = open(self.log, "w")
-        self.process = subprocess.Popen(["ngspice", "-b", self.deck.name], cwd=env["folder"], stdout=self.handle,
-                                        stderr=subprocess.STDOUT)
-
-    def wait(self):
-        """Wait for the run and check its log; returns the CPU time that it took."""
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.handle.close()
-        check_log(self.deck, self.log, self.process.returncode)
-        return usage.ru_utime + usage.ru_stime
-
-    def stop(self):
-        if self.process.returncode is None:
-            self.process.kill()
-            self.process.wait()
-        self.handle.close()

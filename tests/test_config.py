@@ -6,6 +6,7 @@ from maitrim.ngspice import ROOT
 
 
 def read(name):
+    """A configuration in signoff/, as written (its includes not read in)."""
     with open(ROOT / "signoff" / name, "rb") as handle:
         return tomllib.load(handle)
 
@@ -17,11 +18,14 @@ def test_dynamic_configuration_has_the_locked_corners():
     assert dynamic["kit"] == locked["kit"] and dynamic["kind"] == locked["kind"]
 
 
-def test_dynamic_configuration_simulates_the_same_cells_and_options():
-    product, dynamic = read("maitrim.toml"), read("dynamic.toml")
-    assert dynamic["library"] == product["library"]
-    assert dynamic["cell"] == product["cell"]
-    assert dynamic["spice"] == product["spice"]
+def test_both_dac_configurations_take_their_cells_and_options_from_one_file():
+    shared = "signoff/common/dac.toml"
+    for name in ("maitrim.toml", "dynamic.toml"):
+        configuration = read(name)
+        included = configuration["include"]
+        print(f"{name} includes {included}")
+        assert shared in ([included] if isinstance(included, str) else included)
+        assert not {"library", "cell", "spice"} & configuration.keys()
 
 
 def test_every_dynamic_row_is_judged_at_typical_for_both_codings():

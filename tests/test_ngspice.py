@@ -114,17 +114,17 @@ def test_nodeset_on_missing_node_fails(tmp_path, monkeypatch):
         ngspice.run("deck", "* deck", ".end", environment(tmp_path))
 
 
-def test_background_run_that_fails(tmp_path, monkeypatch):
+def test_failing_process_fails_the_run(tmp_path, monkeypatch):
+    print("a real process in ngspice's place that prints a start and exits 3")
     folder = tmp_path / "bin"
     folder.mkdir()
     fake = folder / "ngspice"
     fake.write_text("#!/bin/sh\necho 'Doing analysis at TEMP = 27'\nexit 3\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    job = ngspice.Job("deck", "* deck", ".end", environment(tmp_path))
     with pytest.raises(SimulationError, match="exit 3"):
-        job.wait()
-    assert "Doing analysis" in job.log.read_text()
+        ngspice.run("deck", "* deck", ".end", environment(tmp_path))
+    assert "Doing analysis" in (tmp_path / "deck.log").read_text()
 
 
 def test_start_up_file_is_replaced_whole(tmp_path):

@@ -165,7 +165,7 @@ and the command benches in `maitrim/testmode.py`, `maitrim/power.py`, `maitrim/l
 `doc/bench_notes.rst` describes the shared harness, the simulator settings, the timing of a reading and the
 failures met. Every full-DAC bench and the linearity bench simulate the extracted cell array.
 
-| Bench | What it runs | Minutes of one run in the clean-clone run of 3f94d32 (one ngspice thread a run, nine or ten side by side for the first 13 minutes) |
+| Bench | What it runs | CPU minutes of one run in the clean-clone run of 3f94d32, read as its wall time (one ngspice thread a run; ten runs shared eight cores for the first 8 minutes and nine until minute 13, which adds up to a fifth) |
 |---|---|---|
 | function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 10.8 to 11.7 a corner |
 | step | 511 to 512 and back, then 0 to 1023 and back, RTC off | 1.9 to 2.4 a corner |
@@ -183,7 +183,8 @@ failures met. Every full-DAC bench and the linearity bench simulate the extracte
 | array | signoff/cell_array.toml on one core: each unit alone on the extracted array, with DRC and LVS | 1.6, 7.0 and 1.4 (tt, slow, fast), DRC 1.9 |
 
 The times are read from the file times in each run folder; for a run of one ngspice thread the wall time is
-its CPU time, less the slowing of a loaded machine. In that run the DAC's spec phase took 1096 s and its three
+its CPU time, plus its waits on a machine with more runs than cores. The two DAC configurations take their
+leaf blocks, drawn core and simulator options from one file, `signoff/common/dac.toml`. In that run the DAC's spec phase took 1096 s and its three
 planted faults 169 s side by side, and the tests ran beside the sign-off.
 
 ## What is not done
