@@ -50,6 +50,10 @@ VDB2 db2 0 pwl(0 0 110n 0 110.1n {dvdd} 130n {dvdd} 130.1n 0 270n 0 270.1n {dvdd
 VDB3 db3 0 pwl(0 0 150n 0 150.1n {dvdd} 170n {dvdd} 170.1n 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0)
 VDB4 db4 0 pwl(0 0 190n 0 190.1n {dvdd} 210n {dvdd} 210.1n 0 270n 0 270.1n {dvdd} 290n {dvdd} 290.1n 0)
 
+* Mode input, NRZ; the spectrum bench sets it high for the RTZ run
+VRTZ rtzsrc 0 0
+XBRTZ rtz rtzsrc bdvdd 0 sg13g2_buf_2
+
 * Logic output drivers
 XBU31 u31 dhigh bdvdd 0 sg13g2_buf_2
 XBU30 u30 dhigh bdvdd 0 sg13g2_buf_2
@@ -93,7 +97,7 @@ XBB0 b0 db0 bdvdd 0 sg13g2_buf_2
 XDAC avdd 0 dvdd 0 iref clk rst_n trim4 trim3 trim2 trim1 trim0
 + u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16
 + u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0
-+ b4 b3 b2 b1 b0 outp outn rtopp rtopn maitrim_dac
++ b4 b3 b2 b1 b0 rtz outp outn rtopp rtopn maitrim_dac
 XCP outp 0 cap_cmim w=25.8u l=25.8u
 XCN outn 0 cap_cmim w=25.8u l=25.8u
 

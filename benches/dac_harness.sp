@@ -9,14 +9,14 @@
 ASAMPLE [CLK RST_N] [DCLK DRST_N] logic_in
 APLAYER [DRST_N DCLK] [ DU31 DU30 DU29 DU28 DU27 DU26 DU25 DU24 DU23 DU22 DU21 DU20 DU19 DU18 DU17
 + DU16 DU15 DU14 DU13 DU12 DU11 DU10 DU9 DU8 DU7 DU6 DU5 DU4 DU3 DU2 DU1 DU0 DB4 DB3 DB2 DB1 DB0
-+ ] player
++ DRTZ ] player
 
 * Encoder outputs at 1.2 V with 100 ps edges
 .model logic_out dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p)
 AOUT [ DU31 DU30 DU29 DU28 DU27 DU26 DU25 DU24 DU23 DU22 DU21 DU20 DU19 DU18 DU17 DU16 DU15 DU14
-+ DU13 DU12 DU11 DU10 DU9 DU8 DU7 DU6 DU5 DU4 DU3 DU2 DU1 DU0 DB4 DB3 DB2 DB1 DB0 ] [ EU31 EU30 EU29
-+ EU28 EU27 EU26 EU25 EU24 EU23 EU22 EU21 EU20 EU19 EU18 EU17 EU16 EU15 EU14 EU13 EU12 EU11 EU10 EU9
-+ EU8 EU7 EU6 EU5 EU4 EU3 EU2 EU1 EU0 EB4 EB3 EB2 EB1 EB0 ] logic_out
++ DU13 DU12 DU11 DU10 DU9 DU8 DU7 DU6 DU5 DU4 DU3 DU2 DU1 DU0 DB4 DB3 DB2 DB1 DB0 DRTZ ] [ EU31 EU30
++ EU29 EU28 EU27 EU26 EU25 EU24 EU23 EU22 EU21 EU20 EU19 EU18 EU17 EU16 EU15 EU14 EU13 EU12 EU11 EU10
++ EU9 EU8 EU7 EU6 EU5 EU4 EU3 EU2 EU1 EU0 EB4 EB3 EB2 EB1 EB0 ERTZ ] logic_out
 
 * Output drivers of the logic
 XBU31 U31 EU31 BDVDD 0 sg13g2_buf_2
@@ -56,11 +56,12 @@ XBB3 B3 EB3 BDVDD 0 sg13g2_buf_2
 XBB2 B2 EB2 BDVDD 0 sg13g2_buf_2
 XBB1 B1 EB1 BDVDD 0 sg13g2_buf_2
 XBB0 B0 EB0 BDVDD 0 sg13g2_buf_2
+XBRTZ RTZ ERTZ BDVDD 0 sg13g2_buf_2
 
 * DAC
 XDAC AVDD 0 DVDD 0 IREF CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 U31 U30 U29 U28 U27 U26 U25 U24 U23
 + U22 U21 U20 U19 U18 U17 U16 U15 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0 B4 B3 B2 B1 B0
-+ OUTP OUTN RTOPP RTOPN maitrim_dac
++ RTZ OUTP OUTN RTOPP RTOPN maitrim_dac
 
 * Start Newton from the reset state
 .include benches/dac_start.sp

@@ -17,7 +17,7 @@ XBRST rst_n rst_src dvdd_buf 0 sg13g2_buf_2
 
 * Device under test
 XDRV dvdd_drv 0 avdd_drv 0 clk rst_n d gp gn latch_driver
-XSW s gp gn outp outn 0 switch_pair
+XSW s gp gn avdd 0 outp outn avdd 0 switch_pair
 
 * Estimated wire load of each gate net
 CGP gp 0 10f

@@ -3,7 +3,7 @@
 .include spice/maitrim_dac.sp
 .include benches/dac_harness.sp
 
-* Ramp then sine, RTC on
+* Ramp then sine, RTC on, then a shorter ramp and sine in RTZ mode
 * The stimulus file goes as +stimulus:FILE, since numparam would evaluate a path after an equals sign.
 .model player d_cosim(simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+stimulus:$ROOT/tests/cases/function.hex"])
@@ -49,7 +49,7 @@ save i(vsensep) i(vsensen)
 * (bench notes, run-time settings).
 set xtrtol=7
 option klu pivrel=0.1 method=trap reltol=1e-3 rshunt=1e12
-tran 2n 2730n
+tran 2n 3370n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt i(vsensep) i(vsensen)

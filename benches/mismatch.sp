@@ -23,10 +23,10 @@ XBT0 trim0 0 dvdd 0 sg13g2_buf_2
 
 * Bias mirror, cell array and loads
 XBIAS avdd 0 dvdd 0 iref trim4 trim3 trim2 trim1 trim0 vbn vcasn bias_mirror
-XARRAY vbn vcasn 0
+XARRAY avdd vbn vcasn 0
 + gp31 gp30 gp29 gp28 gp27 gp26 gp25 gp24 gp23 gp22 gp21 gp20 gp19 gp18 gp17 gp16 gp15 gp14 gp13 gp12 gp11 gp10 gp9 gp8 gp7 gp6 gp5 gp4 gp3 gp2 gp1 gp0
 + gn31 gn30 gn29 gn28 gn27 gn26 gn25 gn24 gn23 gn22 gn21 gn20 gn19 gn18 gn17 gn16 gn15 gn14 gn13 gn12 gn11 gn10 gn9 gn8 gn7 gn6 gn5 gn4 gn3 gn2 gn1 gn0
-+ gpb4 gpb3 gpb2 gpb1 gpb0 gnb4 gnb3 gnb2 gnb1 gnb0 outp outn cell_array
++ gpb4 gpb3 gpb2 gpb1 gpb0 gnb4 gnb3 gnb2 gnb1 gnb0 avdd 0 outp outn cell_array
 XLOAD rtopp rtopn outp outn 0 load_resistors
 
 * Switch gates at AVDD or AVSS, as the latch drivers hold them, every cell on OUTN to start

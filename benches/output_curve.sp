@@ -28,10 +28,10 @@ XBT0 trim0 0 dvdd 0 sg13g2_buf_2
 * Bias mirror, cell array and loads
 * Every unit shares one pair of gate nets, and every binary cell another.
 XBIAS avdd 0 dvdd 0 iref trim4 trim3 trim2 trim1 trim0 vbn vcasn bias_mirror
-XARRAY vbn vcasn 0
+XARRAY avdd vbn vcasn 0
 + gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu gpu
 + gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu gnu
-+ gpb gpb gpb gpb gpb gnb gnb gnb gnb gnb outp outn cell_array
++ gpb gpb gpb gpb gpb gnb gnb gnb gnb gnb avdd 0 outp outn cell_array
 XLOAD rtopp rtopn outp outn 0 load_resistors
 
 * Switch gates at AVDD or AVSS, as the latch drivers hold them

@@ -36,21 +36,22 @@ XBT0 trim0 0 bdvdd 0 sg13g2_buf_2
 
 * Sine codes and mode inputs from the upstream register
 * The bench writes power_inputs.sp: one PWL source and one sg13g2_buf_2 on bdvdd for each of
-* code9..code0, rtc_en (high), test_en and test_sel4..test_sel0 (low).
+* code9..code0, rtc_en (high), rtz_en (low, then high from the middle of the record), test_en
+* and test_sel4..test_sel0 (low).
 .include power_inputs.sp
 
 * Encoder on the DAC's logic supply
-XENC clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 rtc_en test_en
+XENC clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 rtc_en rtz_en test_en
 + test_sel4 test_sel3 test_sel2 test_sel1 test_sel0
 + u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16
-+ u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0 b4 b3 b2 b1 b0
++ u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0 b4 b3 b2 b1 b0 rtz
 + dvdd 0 rtc_encoder
 
 * DAC with 1 pF on each output
 XDAC avdd 0 dvdd 0 iref clk rst_n trim4 trim3 trim2 trim1 trim0
 + u31 u30 u29 u28 u27 u26 u25 u24 u23 u22 u21 u20 u19 u18 u17 u16
 + u15 u14 u13 u12 u11 u10 u9 u8 u7 u6 u5 u4 u3 u2 u1 u0 b4 b3 b2 b1 b0
-+ outp outn rtopp rtopn maitrim_dac
++ rtz outp outn rtopp rtopn maitrim_dac
 XCP outp 0 cap_cmim w=25.8u l=25.8u
 XCN outn 0 cap_cmim w=25.8u l=25.8u
 

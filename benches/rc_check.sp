@@ -29,10 +29,10 @@ von gon 0 {vdd}
 voff goff 0 0
 
 * Cell array with its return tap as one more terminal
-xarray vbn vcasn 0 goff gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon
+xarray avdd vbn vcasn 0 goff gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon
 + gon gon gon gon gon gon gon gon gon gon gon gon gon goff goff goff goff goff goff goff goff goff
 + goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff
-+ goff goff goff gon gon gon gon gon goff goff goff goff goff outp outn avss_tap cell_array_kelvin
++ goff goff goff gon gon gon gon gon goff goff goff goff goff avdd 0 outp outn avss_tap cell_array_kelvin
 
 * Shunt every node with 1 Tohm, without which KLU finds the RC matrix singular at fast
 .option klu rshunt=1e12

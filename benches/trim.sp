@@ -39,9 +39,9 @@ VHIGH ghigh 0 {vdd}
 
 * Bias mirror, cell array and loads
 XBIAS avdd 0 dvdd 0 iref trim4 trim3 trim2 trim1 trim0 vbn vcasn bias_mirror
-XARRAY vbn vcasn 0 glow gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon 
+XARRAY avdd vbn vcasn 0 glow gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon gon 
 + ghigh goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff goff 
-+ gon gon gon gon gon goff goff goff goff goff outp outn cell_array
++ gon gon gon gon gon goff goff goff goff goff avdd 0 outp outn cell_array
 XLOAD rtopp rtopn outp outn 0 load_resistors
 XCP outp 0 cap_cmim w=25.8u l=25.8u
 XCN outn 0 cap_cmim w=25.8u l=25.8u

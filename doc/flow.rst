@@ -60,7 +60,7 @@ Variable                        Value                       Reason
 ``HOLD_SLACK_MARGIN``           0.1 ns                      room for the step from estimated to routed wires
 ``CORE_UTILIZATION``            40 %                        room for repair buffers, placement density 0.60
 ``CTS_CLUSTER_SIZE``            8                           Liberty's fanout limit of 8 binds the tree too
-``CTS_BUF_DISTANCE``            50 um                       buffers every branch of the H-tree (see below)
+``CTS_BUF_DISTANCE``            50 um                       keeps every tree buffer within the fanout limit
 ``SKIP_CTS_REPAIR_TIMING``      1                           repair runs in ``POST_CTS_TCL`` instead
 ``POST_CTS_TCL``                ``flow/post_cts.tcl``       re-reads the SDC with the tree built, then repairs
 ``MAKE_TRACKS``                 ``flow/tracks.tcl``         0.48 um in x and 0.42 um in y on Metal1 to Metal5
@@ -79,8 +79,9 @@ then, so the path is passed as ``ENCODER_SDC_FILE``.
 The clock tree is an H-tree of four levels over 16 clusters of registers. At a
 buffer distance of 100 um its inner branches are shorter than the distance and
 get no buffer, so the root buffer drives all 16 leaf buffers against Liberty's
-limit of 8. At 50 um every branch is buffered. The root then drives 2, the
-leaves drive 4 or 5 registers each, and the tree has 27 buffers in four stages.
+limit of 8. At 50 um the root drives 4 buffers, each of them drives 4 leaf
+buffers, and each leaf drives 5 of the 80 registers, 21 buffers in three
+stages.
 
 The platform's own tracks do not fall on the cells' pin grid. With the tracks
 of ``flow/tracks.tcl`` and the lower global routing capacity, detailed routing
@@ -107,10 +108,10 @@ all                                ``set_timing_derate`` 0.95 early,       5% on
 all inputs                         driven by ``sg13g2_buf_4``              a buffered bus from the microcontroller
 all nets                           ``set_max_fanout`` 8                    Liberty's limit, stated for every tool
 ``code``, ``rtc_en``,              input delay 6.0 ns max, 0.1 ns min      30% of the period for the microcontroller's
-``test_en``, ``test_sel``          at CLK rising                           registers and wires, and a fast clock to
-                                                                           output alone as the least, for a tight hold
-``unit_on``, ``bin_on``            output delay 1.0 ns max, 0 ns min       the latch drivers' masters close at CLK falling,
-                                   to CLK falling, load 10 fF              and the outputs settle 1 ns before it
+``rtz_en``, ``test_en``,           at CLK rising                           registers and wires, and a fast clock to
+``test_sel``                                                               output alone as the least, for a tight hold
+``unit_on``, ``bin_on``,           output delay 1.0 ns max, 0 ns min       the latch drivers' masters close at CLK falling,
+``rtz_on``                         to CLK falling, load 10 fF              and the outputs settle 1 ns before it
 ``rst_n``                          max delay 10 ns, clock latency          released while CLK is held, so its release meets
                                    ignored, no hold check                  no clock edge (the zero input delay only marks
                                                                            the port as constrained)
@@ -158,8 +159,8 @@ Cell count
 ----------
 
 The architecture budgets the encoder at 600 cells at most. The project's own
-synthesis (``build/synth/rtc_encoder.stat``) maps it to 470 cells, and the
-flow's synthesis (``synth_stat.txt`` in the reports) to 556, of which 46 are
+synthesis (``build/synth/rtc_encoder.stat``) maps it to 472 cells, and the
+flow's synthesis (``synth_stat.txt`` in the reports) to 558, of which 46 are
 buffers that ABC adds for speed. Both synthesis counts are within the budget.
 The layout holds more, because placement removes those 46 buffers and then
 adds port, fanout, clock tree and hold buffers of its own, as listed below.
@@ -169,26 +170,33 @@ except fill, and it is above the 600 of the budget.
 ====================================  =======
 Cells in ``6_final.odb``              Count
 ====================================  =======
-logic and flip-flops from synthesis   510
-input port buffers                    18
-output port buffers                   37
-fanout buffers from placement         49
-clock tree buffers                    27
-clock tree dummy loads                2
-hold buffers                          18
+logic and flip-flops from synthesis   512
+input port buffers                    19
+output port buffers                   38
+fanout buffers from placement         51
+clock tree buffers                    21
+hold buffers                          20
 total                                 661
 ====================================  =======
+
+The flow's synthesis is sensitive to how the RTL is written. With ``rtz_on``
+in an ``always_ff`` block of its own, the same logic came out of the flow's
+synthesis at 663 cells, 60 of them buffers, and the layout held 768. The
+``rtz_on`` register therefore shares the block of ``unit_on`` and ``bin_on``,
+which gives the 558 above, two flip-flops more than before the RTZ bit.
 
 Results
 -------
 
-These figures come from ``make -s flow-bench``, run on 22 December 2026.
+These figures come from ``signoff sim signoff/maitrim.toml flow --corner tt -j 1``,
+which runs ``make -s flow-bench``, on 23 December 2026 with the RTZ bit in
+the RTL.
 
 ==================================  =========  =========  =====================================
 Figure                              slow       fast       Note
 ==================================  =========  =========  =====================================
-``setup_slack_ns``                  7.923      8.609      reset bound at slow, ``unit_on`` at fast
-``hold_slack_ns``                   0.312      0.101      register to register
+``setup_slack_ns``                  8.027      8.619      reset bound at slow, ``bin_on`` at fast
+``hold_slack_ns``                   0.316      0.105      register to register
 ``constraint_gaps``                 0          0          lines from ``check_setup``
 ``max_slew_violations``             0          0
 ``max_capacitance_violations``      0          0
@@ -200,34 +208,32 @@ Figure                     Value
 =========================  =========================================================
 ``violations``             0 (routing DRC 0, antenna nets 0, limit checks 0)
 ``antenna_pins``           0
-``setup_slack_ns``         7.923
-``hold_slack_ns``          0.101
-``cells``                  661, fill excluded, 78 of them flip-flops
-``cell_area_um2``          10044.5, in a die of 181.6 x 181.6 um (48% of the core)
+``setup_slack_ns``         8.027
+``hold_slack_ns``          0.105
+``cells``                  661, fill excluded, 80 of them flip-flops
+``cell_area_um2``          10269.5, in a die of 182.4 x 182.4 um (49% of the core)
 =========================  =========================================================
 
 At the slow corner the worst setup path is the reset bound. The reset tree is
-a chain of five ``sg13g2_buf_1`` with 1.76 ns of delay against the 10 ns bound.
-The worst clocked path is a ``unit_on`` output at 8.335 ns. At the fast corner
-the output paths are worst. The clock latency is about 0.54 ns at the slow
-corner. Repair after the tree added 18 hold buffers, and repair after global
-routing found nothing left to do. ORFS's own final report, with both corners
-loaded in one session, gives a worst setup slack of 7.92 ns and no max slew,
-max capacitance or max fanout violation, as the bench does.
+a chain of five ``sg13g2_buf_1`` with 1.65 ns of delay against the 10 ns bound.
+The worst clocked path is a ``unit_on`` output at 8.363 ns. At the fast corner
+the output paths are worst. The clock latency is about 0.48 ns at the slow
+corner. Repair after the tree added 20 hold buffers, and repair after global
+routing found nothing left to do. ORFS's own final report gives a worst setup
+slack of 8.03 ns and no max slew, max capacitance or max fanout violation, as
+the bench does.
 
-The bench took 138 s of wall time and 155 s of user CPU on the shared machine.
-ORFS took 136 s of it, detailed routing 77 s, global routing 9 s and the clock
-tree 6 s. The remainder is synthesis, placement, fill, the final report and
-make's own overhead. Measuring both corners takes a few seconds. The same
-bench run through ``signoff sim signoff/maitrim.toml flow --corner tt`` on the
-same day gave identical figures and layout, and took 158 s, with ORFS at 155 s
-and detailed routing at 92 s.
+The run took 186 s of wall time and 207 s of user CPU on the shared machine.
+ORFS took 183 s of it, detailed routing 122 s, global routing 12 s and the
+clock tree 6 s. The remainder is synthesis, placement, fill, the final report
+and make's own overhead. Measuring both corners takes a few seconds.
 
 Fill cells are placed after detailed routing, and the bench runs no DRC deck
 after them.
 
 The KLayout deck of the platform (``sg13g2_minimal``) was run once by hand on
-``6_final.gds`` through the ORFS ``drc`` target. It reports 15 items, all of
+``6_final.gds`` through the ORFS ``drc`` target, on the layout from before the
+RTZ bit, and has not been run on the current one. It reports 15 items, all of
 them density rules (Metal1 to TopMetal2, Activ and GatPoly, and the metal fill
 rules such as ``M1Fil.h/k``), because the block has no fill. It reports
 nothing else. The density rules apply to the whole chip, whose fill is not

@@ -2,7 +2,7 @@ Cell array layout
 =================
 
 The cell array holds the 32 unit sources, the binary sources, a ring of dummy
-parts and the 37 switch pairs in one layout of 180.2 um by 152.5 um. It is
+parts and the 37 switch pairs in one layout of 180.2 um by 160.7 um. It is
 drawn by a gdstk script (``layout/cell_array.py``), which places and wires
 devices that the kit's KLayout PCell draws once for each size. You build it
 with ``make layout``, which writes ``build/layout/cell_array.gds`` and the
@@ -15,7 +15,8 @@ may run at once.
 Every device size sits in one table at the top of the script. If the binary
 widths move, you change that table alone. The script stops if the binary
 stack no longer fits a part's height, if the drain tracks of a row need slots
-closer than 0.82 um, or if the array exceeds 700 devices.
+closer than 0.82 um, if a binary pair's RTZ devices reach higher than the unit
+pair's, or if the array exceeds 700 devices.
 
 Floorplan
 ---------
@@ -52,25 +53,85 @@ Metal4 shields under the AVSS grid lines are tied to them by Via4. A track
 therefore has AVSS on both sides and above, and it crosses another unit's S
 line only under the plane. An S line has AVSS on both sides and below.
 
-The switch row lies under the matrix. A pair is one diffusion with S, OUTP, S,
-OUTN and S contacts, so it holds four fingers of 5 um by 0.45 um. OUTP and OUTN
-are Metal2 buses of 1.4 um width across the row. Each device's two fingers are
-joined by a poly bar below the diffusion, and a straight Metal2 gate wire of
-3.5 um runs from there to the pin at the bottom edge. All 74 gate wires are the
-same shape.
-
-The binary pairs have the same shape with narrower fingers: 2.5, 1.25 and
-0.63 um for the 16, 8 and 4 uA cells and 0.31 um for the 2 uA cell, all at
-0.45 um length. The 1 uA pair has one finger of 0.31 um a device, which gives
-0.99 of its share of a unit's gate charge, where two fingers gave twice it. Its
-drains are the outer columns, and the pair is shifted so that the shared S
-column lies where every other pair has it. The binary drain contacts reach up
-in Metal1 to the OUTP and OUTN bus vias, and their S join sits above the OUTN
-bus, so every pair meets the buses and its S line at the same places. The
-reason for the scaling is in ``doc/switching_trace.rst``.
+The switch row lies under the matrix and is described in the next section.
 
 One ThickGateOx region covers the whole array, so no marker edge lies between
 devices.
+
+Switch row
+----------
+
+Each of the 37 pairs is one strip of diffusion, 3.62 um wide at a 4.5 um pitch,
+with five columns 0.83 um apart and four one-finger devices of 0.45 um length
+between them:
+
+::
+
+    OUTP | isolation | AP | switch | S | switch | AN | isolation | OUTN
+
+The AP and AN columns have no contact and no metal. Node A is therefore only
+the 0.38 um of diffusion between a switch gate and an isolation gate, joined by
+a neck of Activ to its RTZ device. The two RTZ devices of a pair are one
+two-finger PCell placed 0.54 um above the strip, with AP, AVDD and AN on its
+three columns, so its AVDD column lies over S. Each neck is 0.24 um wide and
+keeps the 0.07 um poly to Activ space from the gate end caps on both sides. For
+a unit pair node A is 2.71 um2 of diffusion, which Magic splits evenly between
+the three devices that share it.
+
+The isolation devices stand between the switches and the output columns, and
+the output buses run above the RTZ devices, more than 6 um above the unit strips.
+The extracted wiring between a unit's switch gate net and OUTP and OUTN is
+0.027 fF, against 0.324 fF in the two-finger row, where the buses crossed the
+switch fingers.
+
+Every strip starts at the same height, so the 74 switch gates are contacted
+alike below their strips, and a straight Metal2 wire of 3.5 um runs from each
+contact to its pin at the bottom edge. S climbs to its Metal4 line through a
+via stack on the S column, 0.3 um below the top of the strip (in the middle of
+the strips under 0.6 um). The horizontal lines of the row are given below, in
+um from the strip base at y = -17.19 um.
+
+==========  ========  ===============  ===============================================
+Line        Layer     Place (um)       Connects
+==========  ========  ===============  ===============================================
+ISO         Metal3    -1.45 to -0.35   Isolation gates, contacted below the strips
+RZ          Metal3    8.09 to 9.09     RTZ gates, contacted above the RTZ devices
+AVDD        Metal2    9.59 to 10.59    RTZ drain columns
+OUTP        Metal2    11.19 to 12.59   OUTP columns
+OUTN        Metal2    13.19 to 14.59   OUTN columns
+==========  ========  ===============  ===============================================
+
+The lines clear the unit pair's RTZ devices, which end at 7.54 um. A binary
+pair has a shorter strip and RTZ devices just above it, so its node A stays in
+proportion to its current. Its RTZ gates reach the RZ line by a Metal2 riser,
+and its RTZ drain and output columns reach the AVDD line and the buses in
+Metal1.
+
+The device widths follow ``spice/switch_pair.sp``. The switch and isolation
+devices are 5, 2.5, 1.26, 0.62, 0.31 and 0.31 um wide for the unit and the 16
+to 1 uA cells, and the RTZ devices 2, 1, 0.5, 0.31, 0.31 and 0.31 um. A unit
+strip is therefore 5 um tall and the 1 uA strip 0.31 um.
+
+The capacitances below come from ac probes at 1 MHz on the extracted array of
+the full run below, at tt, with unit 0 on OUTP, the binary cells on OUTN, ISO at
+AVDD and RZ at 0 V. Node A was probed on the side whose switch is off, where it
+is isolated. On the conducting side the probe also sees the S node through the
+switch.
+
+==========================  ===========  =================
+Node                        Wiring (fF)  Total at the bias
+==========================  ===========  =================
+A of a unit (XSW0, AN)      0.15         4.2 fF
+A of the 16 uA cell (AP)    0.08         2.2 fF
+A of the 8 uA cell (AP)     0.04         1.1 fF
+A of the 1 uA cell (AP)     0.02         0.44 fF
+ISO line                    61           242 fF
+RZ line                     60           174 fF
+==========================  ===========  =================
+
+The ISO figure is small-signal. A conducting isolation device follows its
+gate at the source, so its channel adds little, and an edge on ISO that turns
+the devices on or off moves more charge.
 
 Ports
 -----
@@ -89,6 +150,9 @@ GN31 to GN0            Metal2    Gate wire ends at the bottom edge
 GPB4 to GPB0           Metal2    Gate wire ends at the bottom edge
 GNB4 to GNB0           Metal2    Gate wire ends at the bottom edge
 OUTP, OUTN             Metal2    Left end of the output buses
+AVDD                   Metal2    Left end of the AVDD line
+ISO                    Metal3    Left end of the ISO line
+RZ                     Metal3    Left end of the RZ line
 =====================  ========  ===============================================
 
 The switch pairs are ordered from left to right as below, where B4 to B0 are
@@ -148,7 +212,7 @@ Device count
 ------------
 
 Magic keeps one transistor for every drawn finger. The extracted netlist holds
-514 devices, against the 700 that the full-DAC benches allow.
+590 devices, against the 700 that the full-DAC benches allow.
 
 ===========================  ===========  =========
 Group                        Drawn        Devices
@@ -156,13 +220,13 @@ Group                        Drawn        Devices
 Unit parts                   128 parts    256
 Binary sources               6 parts      12
 Dummy parts                  50 parts     100
-Switch pairs                 37 pairs     146
-Total                                     514
+Switch pairs                 37 pairs     222
+Total                                     590
 ===========================  ===========  =========
 
-LVS merges the two fingers of each switch and drops the 100 shorted dummies,
-so it compares 342 devices with the schematic. The 1 uA pair has one finger a
-device, so its two devices come back from Magic as two.
+A switch pair holds six one-finger devices: two switches, two isolation
+devices and two RTZ devices. LVS drops the 100 shorted dummies, so it compares
+490 devices with the schematic.
 
 Sign-off
 --------
@@ -182,23 +246,26 @@ time.
 ==================  ===================================  ==========
 Check               Result                               Time
 ==================  ===================================  ==========
-DRC                 No violation                         16 s
-LVS                 342 devices and 79 ports match       4 s
-Extraction          5482 fF of wiring, 514 devices       4 s
-Unit current, tt    32.010 uA for each of the 32 units
-Unit current, slow  32.052 uA for each of the 32 units
-Unit current, fast  31.964 uA for each of the 32 units
-Unit current row    Met at all three corners             187 s
-Planted fault       Caught by LVS                        13 s
-Whole run           SIGNOFF PASS                         3 min 19 s
+DRC                 No violation                         15 s
+LVS                 490 devices and 82 ports match       4 s
+Extraction          5619 fF of wiring, 590 devices       4 s
+Unit current, tt    32.009 uA for each of the 32 units
+Unit current, slow  32.051 uA for each of the 32 units
+Unit current, fast  31.963 uA for each of the 32 units
+Unit current row    Met at all three corners             633 s
+Planted fault       Caught by LVS                        15 s
+Whole run           SIGNOFF PASS                         10 min 48 s
 ==================  ===================================  ==========
 
 The unit current limits are 30.4 to 33.6 uA.
 
 Run alone with ``signoff run -j 1 signoff/cell_array.toml --only drc``, DRC
 takes 18 s on one core. ``signoff extract signoff/cell_array.toml cell_array``
-takes about 4 s, and ``make layout`` about 5 s. The wiring grew from 3840 fF
-in the earlier layout, mostly between the S nets and their new AVSS shields.
+takes about 4 s, and ``make layout`` about 6 s. The wiring grew from 3840 fF
+in the earlier layout, mostly between the S nets and their new AVSS shields,
+and from 5482 fF in the two-finger switch row, mostly on the ISO and RZ lines.
+The unit current row took 187 s on the two-finger row. The 633 s of this run
+came with 148 more devices, on a machine shared with other runs.
 
 The row has no mismatch samples, and the extraction keeps no wire resistance,
 so every unit prints the same current. The current differs from 32 uA only by
@@ -230,35 +297,38 @@ netlist with known answers.
 
 The table compares the earlier layout (commit 0a8810e), whose drain tracks
 ran side by side on Metal3 at a 0.52 um pitch, with the present one. Both
-columns come from the two commands above, run on 23 December 2026, and the
+columns come from ``layout/coupling.py`` on the extracted netlist, run on 23
+December 2026, the present one on the netlist of the full run above. The
 extraction takes no corner.
 
 ==============================  ==========================  ==========================
 Figure                          Earlier layout              Present layout
 ==============================  ==========================  ==========================
-S-to-S total                    916.6 fF, 660 capacitors    15.3 fF, 331 capacitors
-S-to-S between units            879.5 fF, 492 capacitors    14.2 fF, 298 capacitors
-Largest pair                    44.3 fF, S26 to S30         0.27 fF, S21 to S28
-Unit S wiring                   39.2 to 109.1 fF            71.0 to 106.9 fF
+S-to-S total                    916.6 fF, 660 capacitors    9.1 fF, 328 capacitors
+S-to-S between units            879.5 fF, 492 capacitors    8.8 fF, 298 net pairs
+Largest pair                    44.3 fF, S26 to S30         0.09 fF, S8 to S29
+Unit S wiring                   39.2 to 109.1 fF            69.5 to 105.4 fF
 Unit S wiring spread            69.9 fF                     35.9 fF
-Unit S wiring mean              75.1 fF                     85.4 fF
+Unit S wiring mean              75.1 fF                     83.9 fF
 ==============================  ==========================  ==========================
 
 The next table gives the S wiring of each binary cell and its ratio per uA to
-the mean of the units, which is 2.35 fF/uA before and 2.67 fF/uA now.
+the mean of the units, which is 2.35 fF/uA before and 2.62 fF/uA now.
 
 ======  =====  ====================  ====================
 Cell    S net  Earlier layout        Present layout
 ======  =====  ====================  ====================
-16 uA   SB4    26.6 fF, 0.71         26.6 fF, 0.62
-8 uA    SB3    15.9 fF, 0.85         22.7 fF, 1.07
-4 uA    SB2    17.9 fF, 1.90         5.4 fF, 0.50
-2 uA    SB1    17.7 fF, 3.76         5.8 fF, 1.08
-1 uA    SB0    15.4 fF, 6.56         5.8 fF, 2.17
+16 uA   SB4    26.6 fF, 0.71         25.5 fF, 0.61
+8 uA    SB3    15.9 fF, 0.85         21.7 fF, 1.03
+4 uA    SB2    17.9 fF, 1.90         4.4 fF, 0.42
+2 uA    SB1    17.7 fF, 3.76         4.8 fF, 0.91
+1 uA    SB0    15.4 fF, 6.56         6.3 fF, 2.40
 ======  =====  ====================  ====================
 
 The capacitance that the units' S nets had to each other now goes to AVSS, so
-their mean grew by 10 fF. Their spread comes from the track lengths, since the
+their mean grew by 9 fF. The two-finger switch row gave 15.3 fF between S nets
+and a unit mean of 85.4 fF, since its S columns were joined in Metal1 under the
+output buses. Their spread comes from the track lengths, since the
 S lines are all alike, and with the present switch order it is half the
 earlier spread. The stack's S lines end in the bottom part row, which cut the
 4, 2 and 1 uA cells to about a third. The 8 and 16 uA lines still reach the top
@@ -319,7 +389,9 @@ edge pins.
 The table gives full scale at each corner. The earlier figures come from
 ``make rc-check`` on the layout of commit aebe3a5, with its one AVSS label
 serving as both pin and tap, and the present figures from the same check on
-the present layout, run on 23 December 2026. The capacitance-only figures
+the two-finger switch row of commit 63d2007, run on 23 December 2026. The check
+was not run again on the present switch row, whose matrix and AVSS grid are
+unchanged. The capacitance-only figures
 agree within 0.001 uA for both.
 
 ======  ========  ================  ================  ==============  ==============
@@ -401,6 +473,11 @@ plane left a sliver of 0.11 um, so such holes are merged. It also found an
 M1.d error on the gate contact of the one-finger 1 uA switch, 0.23 um by 0.32
 um, so that contact is widened to 0.29 um.
 
+The first LVS run of the present switch row failed on every switch and
+isolation device, because the device table still held the 10 um unit switch
+while ``spice/switch_pair.sp`` had moved to 5 um. The table now follows the
+schematic.
+
 Limits of this cut
 ------------------
 
@@ -410,6 +487,13 @@ that matters, and ``make rc-check`` checks it. Nothing checks the routing of
 the bias mirror's AVSS to the return tap until the DAC is drawn.
 
 Antenna rules are not run. The switch row has no dummy pairs at its ends.
+The A nodes carry no metal, so they have no labels. The extracted netlist names
+them after the schematic (``xsw0_ap``, ``xswb4_an``).
+
+The output columns pass under the RZ line and beside the RTZ gate risers. The
+extraction gives 2.72 fF from RZ to OUTP and 2.24 fF to OUTN, so an RZ edge of
+3.3 V puts about 1.6 fC more on OUTP than on OUTN. ISO couples 3.3 fF to each
+output, evenly.
 
 The S lines of the units near the edges of the switch row need the most track,
 so the units' S wiring still spreads over 36 fF. The binary cells other than

@@ -26,7 +26,8 @@ export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 # Clock tree
 # Cluster the registers in eights, Liberty's fanout limit. At a buffer distance
 # of 100 um the H-tree leaves its inner branches unbuffered and the root drives
-# all 16 leaf buffers, so the distance is 50 um, which buffers every branch.
+# all 16 leaf buffers, so the distance is 50 um, where no tree buffer drives
+# more than 5.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 

@@ -3,8 +3,8 @@
 source /opt/signoff/sdc.tcl
 
 set clk_period 20.0
-set inputs [get_ports {code[*] rtc_en test_en test_sel[*]}]
-set outputs [get_ports {unit_on[*] bin_on[*]}]
+set inputs [get_ports {code[*] rtc_en rtz_en test_en test_sel[*]}]
+set outputs [get_ports {unit_on[*] bin_on[*] rtz_on}]
 
 # Clock
 create_clock -name clk -period $clk_period [get_ports clk]

@@ -21,18 +21,25 @@ DEVICES = {
     "cascode_b1": (2.11, 1.0, 1),
     "source_b0": (1.11, 9.0, 1),
     "cascode_b0": (1.11, 1.0, 1),
-    "switch": (10.0, 0.45, 2),
-    "switch_b4": (5.0, 0.45, 2),
-    "switch_b3": (2.5, 0.45, 2),
-    "switch_b2": (1.26, 0.45, 2),
-    "switch_b1": (0.62, 0.45, 2),
+    "switch": (5.0, 0.45, 1),
+    "switch_b4": (2.5, 0.45, 1),
+    "switch_b3": (1.26, 0.45, 1),
+    "switch_b2": (0.62, 0.45, 1),
+    "switch_b1": (0.31, 0.45, 1),
     "switch_b0": (0.31, 0.45, 1),
+    "return": (4.0, 0.45, 2),
+    "return_b4": (2.0, 0.45, 2),
+    "return_b3": (1.0, 0.45, 2),
+    "return_narrow": (0.62, 0.45, 2),
 }
 
-# Draw each binary switch pair with its own device
-# The 1 uA pair has one finger of 0.31 um a device, the kit's narrowest with
-# contacts, so its gate charge is 0.99 of its share of a unit's.
-BINARY_SWITCHES = {4: "switch_b4", 3: "switch_b3", 2: "switch_b2", 1: "switch_b1", 0: "switch_b0"}
+# Draw each binary switch pair with its own devices (switch and isolation, RTZ)
+# The RTZ devices of a pair are one two-finger PCell whose outer columns are the
+# two A nodes, so each finger is one RTZ device. The three smallest pairs keep
+# 0.31 um RTZ fingers, the kit's narrowest with contacts.
+BINARY_SWITCHES = {4: ("switch_b4", "return_b4"), 3: ("switch_b3", "return_b3"),
+                   2: ("switch_b2", "return_narrow"), 1: ("switch_b1", "return_narrow"),
+                   0: ("switch_b0", "return_narrow")}
 
 # Name the outputs
 GDS_PATH = "build/layout/cell_array.gds"
@@ -44,6 +51,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 PSD = (14, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
@@ -101,14 +109,19 @@ SWITCH_ORDER = ["D15", "D23", "D6", "D4", "D7", "D24", "D29", "D14", "D11", "D16
                 "D2", "D25", "D0", "D20", "DB3", "DB4", "DB0", "DB2", "DB1", "D1", "D31", "D30", "D5",
                 "D22", "D18", "D27", "D10", "D17", "D8", "D19", "D9", "D21", "D28", "D3"]
 
-# Place the switch row
+# Place the switch row (um from a pair's lower left corner)
+# Every pair's strip starts at the same height, so that all 74 gate contacts and
+# gate wires are alike, and the lines above it clear the unit pair's RTZ devices.
 SWITCH_PITCH = 4.5
-SWITCH_OUTP_Y = 1.5
-SWITCH_OUTN_Y = 3.5
-SWITCH_JOIN_LOW = 4.6
-SWITCH_Y = -9.0
-SWITCH_S_X = 1.81
 GATE_WIRE_LENGTH = 3.5
+ISO_LINE = (-1.45, -0.35)
+RETURN_GAP = 0.54
+RETURN_TOP = DEVICES["switch"][0] + RETURN_GAP + DEVICES["return"][0] / DEVICES["return"][2]
+RZ_LINE = (RETURN_TOP + 0.55, RETURN_TOP + 1.55)
+AVDD_LINE = (RZ_LINE[1] + 0.5, RZ_LINE[1] + 1.5)
+OUTP_BUS = (AVDD_LINE[1] + 0.6, AVDD_LINE[1] + 2.0)
+OUTN_BUS = (OUTP_BUS[1] + 0.6, OUTP_BUS[1] + 2.0)
+SWITCH_Y = round(-2.6 - OUTN_BUS[1], 3)
 
 # Place the straps beside the matrix
 MATRIX_WIDTH = (COLUMNS + 2) * SLOT_PITCH_X
@@ -393,60 +406,96 @@ def check_centroids(slots):
 
 # Switch pairs
 
-def make_switch(pcells, device="switch", name="switch_pair"):
-    """Build one switch pair: OUTP device, shared S diffusion, OUTN device."""
+def copy_device(cell, pcell, x, y, bare_columns):
+    """Copy a PCell's shapes to (x, y), without contacts or Metal1 on the bare columns."""
+    for polygon in pcell.polygons:
+        (x0, _), (x1, _) = polygon.bounding_box()
+        layer = (polygon.layer, polygon.datatype)
+        if layer in (CONT, METAL1, METAL1_PIN) and any(abs((x0 + x1) / 2 - c) < 0.2 for c in bare_columns):
+            continue
+        cell.add(polygon.copy().translate(x, y))
+
+
+def make_switch(pcells, device="switch", rtz="return", name="switch_pair"):
+    """Build one switch pair: OUTP, isolation, AP, switch, S, switch, AN, isolation, OUTN."""
     cell = gdstk.Cell(name)
     activ, gates, columns = device_geometry(pcells[device])
-    shift = columns[-1] - columns[0]
-
-    # Share the middle S column, at the same place in every pair
-    # A two-finger device has S on its outer columns and its drain in the middle.
-    # A one-finger device has only two columns, so its outer column is the drain
-    # and the pair is moved right until the shared column lines up.
-    if len(columns) == 3:
-        offset = 0.0
-        source_columns = [columns[0], columns[-1], columns[-1] + shift]
-        drain_p, drain_n = columns[1], columns[1] + shift
-    else:
-        offset = SWITCH_S_X - columns[-1]
-        source_columns = [columns[-1] + offset]
-        drain_p, drain_n = columns[0] + offset, columns[-1] + shift + offset
-    cell.add(gdstk.Reference(pcells[device], (offset, 0)))
-    cell.add(gdstk.Reference(pcells[device], (offset + shift, 0)))
+    pitch = columns[1] - columns[0]
     height = activ[3]
-    s_x = source_columns[len(source_columns) // 2]
 
-    # Join the S columns above the Activ, or above the OUTN bus contact for a short device
-    join = max(height, SWITCH_JOIN_LOW)
-    for x in source_columns:
-        rect(cell, METAL1, x - 0.08, height - 0.10, x + 0.08, join + 0.30)
-    rect(cell, METAL1, source_columns[0] - 0.08, join + 0.30, source_columns[-1] + 0.08, join + 0.62)
-    via_stack(cell, s_x, join + 0.46, 1, 4)
+    # Place the four devices on one strip, the A columns without contacts
+    # Node A is the diffusion between the switch and the isolation gates alone,
+    # so that its capacitance is the junction and the two gate overlaps.
+    column = [round(columns[0] + index * pitch, 3) for index in range(5)]
+    gate = [(round(gates[0][0] + index * pitch, 3), round(gates[0][1] + index * pitch, 3)) for index in range(4)]
+    for index in range(4):
+        bare = [columns[1]] if index in (0, 2) else [columns[0]]
+        copy_device(cell, pcells[device], index * pitch, 0.0, bare)
 
-    # Tie the drains to the OUTP and OUTN buses, reaching up from a short device
-    for x, y in ((drain_p, SWITCH_OUTP_Y), (drain_n, SWITCH_OUTN_Y)):
-        if height < y + PAD:
-            rect(cell, METAL1, x - 0.08, height - 0.10, x + 0.08, y + PAD)
-        via_stack(cell, x, y, 1, 2)
+    # Place the two RTZ devices above the strip, their AVDD column over S
+    # Narrow Activ necks carry A up between the gate end caps, at the 0.07 um
+    # poly to Activ space on both sides.
+    rtz_activ, rtz_gates, rtz_columns = device_geometry(pcells[rtz])
+    rtz_x = column[1] - rtz_columns[0]
+    rtz_y = round(height + RETURN_GAP, 3)
+    rtz_top = round(rtz_y + rtz_activ[3], 3)
+    copy_device(cell, pcells[rtz], rtz_x, rtz_y, [rtz_columns[0], rtz_columns[-1]])
+    for left, right in ((gate[0], gate[1]), (gate[2], gate[3])):
+        rect(cell, ACTIV, left[1] + 0.07, height - 0.01, right[0] - 0.07, rtz_y + 0.01)
 
-    # Join each device's fingers below the Activ and contact them
+    # Climb from S to its Metal4 line inside the strip
+    s_x = column[2]
+    s_y = round(max(height - 0.30, height / 2), 3)
+    rect(cell, METAL1, s_x - PAD, s_y - 0.17, s_x + PAD, s_y + 0.17)
+    via_stack(cell, s_x, s_y, 1, 4)
+
+    # Contact the four gates below the strip
     gate_x = []
-    for start in (offset, offset + shift):
-        x0, x1 = gates[0][0] + start, gates[-1][1] + start
-        rect(cell, GATPOLY, x0, -0.70, x1, -0.18)
-        contact_row(cell, x0 + 0.10, x1 - 0.10, -0.60, -0.44)
-        centre = (x0 + x1) / 2
-        half = max((x1 - x0) / 2 - 0.11, PAD)
+    for left, right in gate:
+        rect(cell, GATPOLY, left, -0.70, right, -0.18)
+        contact_row(cell, left + 0.10, right - 0.10, -0.60, -0.44)
+        centre = round((left + right) / 2, 3)
+        half = max((right - left) / 2 - 0.11, PAD)
         rect(cell, METAL1, centre - half, -0.68, centre + half, -0.36)
-        square(cell, VIA1, centre, -0.52, VIA / 2)
-        square(cell, METAL2, centre, -0.52, PAD)
         gate_x.append(centre)
 
-    # Run equal gate wires down to the pins
-    for x in gate_x:
+    # Run equal switch gate wires down to the pins
+    for x in gate_x[1:3]:
+        square(cell, VIA1, x, -0.52, VIA / 2)
+        square(cell, METAL2, x, -0.52, PAD)
         rect(cell, METAL2, x - 0.15, -0.52 - GATE_WIRE_LENGTH, x + 0.15, -0.375)
-    geometry = {"s_x": s_x, "s_y": join + 0.46, "gates": gate_x,
-                "width": activ[2] + shift + offset, "height": height, "fingers": 2 * len(gates)}
+
+    # Tie the isolation gates to the ISO line
+    for x in (gate_x[0], gate_x[3]):
+        via_stack(cell, x, -0.52, 1, 3)
+
+    # Contact the RTZ gates above their devices and climb to the RZ line
+    rz_y = sum(RZ_LINE) / 2
+    for left, right in rtz_gates:
+        left, right = left + rtz_x, right + rtz_x
+        x = round((left + right) / 2, 3)
+        rect(cell, GATPOLY, left, rtz_top, right, rtz_top + 0.41)
+        contact_row(cell, left + 0.10, right - 0.10, rtz_top + 0.18, rtz_top + 0.34)
+        rect(cell, METAL1, x - PAD, rtz_top + 0.10, x + PAD, rtz_top + 0.42)
+        square(cell, VIA1, x, rtz_top + 0.26, VIA / 2)
+        rect(cell, METAL2, x - PAD, rtz_top + 0.26 - PAD, x + PAD, rz_y + 0.26)
+        square(cell, VIA2, x, rz_y, VIA / 2)
+        square(cell, METAL3, x, rz_y, PAD)
+
+    # Run the RTZ drain column up to the AVDD line
+    avdd_x = rtz_columns[1] + rtz_x
+    avdd_y = sum(AVDD_LINE) / 2
+    rect(cell, METAL1, avdd_x - 0.08, rtz_top - 0.10, avdd_x + 0.08, avdd_y)
+    via_stack(cell, avdd_x, avdd_y, 1, 2)
+
+    # Run the outer columns up to the OUTP and OUTN buses
+    for x, bus in ((column[0], OUTP_BUS), (column[4], OUTN_BUS)):
+        y = sum(bus) / 2
+        rect(cell, METAL1, x - 0.08, height - 0.10, x + 0.08, y)
+        via_stack(cell, x, y, 1, 2)
+
+    geometry = {"s_x": s_x, "s_y": s_y, "gates": gate_x[1:3], "width": activ[2] + 3 * pitch,
+                "height": height, "return_top": rtz_top, "fingers": 6}
     return cell, geometry
 
 
@@ -592,8 +641,8 @@ def build():
     pcells = make_pcells()
     parts = make_parts(pcells)
     switch, switch_geometry = make_switch(pcells)
-    binary_switches = {bit: make_switch(pcells, device, f"switch_pair_b{bit}")
-                       for bit, device in BINARY_SWITCHES.items()}
+    binary_switches = {bit: make_switch(pcells, device, rtz, f"switch_pair_b{bit}")
+                       for bit, (device, rtz) in BINARY_SWITCHES.items()}
     slots = assign_slots()
     check_centroids(slots)
 
@@ -618,20 +667,26 @@ def build():
         pin_y = SWITCH_Y - 0.52 - GATE_WIRE_LENGTH + 0.2
         label(top, METAL2, f"{gate}{number}", x + geometry["gates"][0], pin_y)
         label(top, METAL2, f"{gate.replace('P', 'N')}{number}", x + geometry["gates"][1], pin_y)
-    print(f"  switch row: {len(nets)} pairs at {SWITCH_PITCH} um pitch", flush=True)
+    print(f"  switch row: {len(nets)} pairs at {SWITCH_PITCH} um pitch, strips based at {SWITCH_Y:.2f} um", flush=True)
+
+    # Stop if a binary pair's RTZ devices reach the lines drawn for the unit's
+    tallest = max(geometry["return_top"] for _, geometry in binary_switches.values())
+    if tallest > switch_geometry["return_top"]:
+        sys.exit(f"a binary pair's RTZ devices end at {tallest:.2f} um, above the unit pair's")
 
     # Place Metal4 shields midway between the S lines, and an AVSS grid line over every other one
     lines = sorted(track_x.values())
     shields = [(a + b) / 2 for a, b in zip(lines, lines[1:])]
     grid = shields[::2]
 
-    # Draw the output buses over the switch row
+    # Draw the ISO line under the strips, and the RZ and AVDD lines and the output buses above them
     bus_x0 = switch_x0 - 0.5
     bus_x1 = switch_x0 + (len(nets) - 1) * SWITCH_PITCH + switch_geometry["width"] + 0.5
-    rect(top, METAL2, bus_x0, SWITCH_Y + 0.8, bus_x1, SWITCH_Y + 2.2)
-    rect(top, METAL2, bus_x0, SWITCH_Y + 2.8, bus_x1, SWITCH_Y + 4.2)
-    label(top, METAL2, "OUTP", bus_x0 + 0.5, SWITCH_Y + 1.5)
-    label(top, METAL2, "OUTN", bus_x0 + 0.5, SWITCH_Y + 3.5)
+    for layer, name, (low, high) in ((METAL3, "ISO", ISO_LINE), (METAL3, "RZ", RZ_LINE),
+                                     (METAL2, "AVDD", AVDD_LINE), (METAL2, "OUTP", OUTP_BUS),
+                                     (METAL2, "OUTN", OUTN_BUS)):
+        rect(top, layer, bus_x0, SWITCH_Y + low, bus_x1, SWITCH_Y + high)
+        label(top, layer, name, bus_x0 + 0.5, SWITCH_Y + (low + high) / 2)
 
     # Place parts in the matrix with its dummy ring, and list the drains of each row
     unit_cell, unit_geometry, _ = parts["unit"]
@@ -704,7 +759,7 @@ def build():
         rect(top, METAL4, x - S_LINE_WIDTH / 2, bottom, x + S_LINE_WIDTH / 2, end)
 
     # Shield every S line from its neighbours with Metal4 AVSS lines
-    shield_bottom = SWITCH_Y + switch_geometry["s_y"] - 0.5
+    shield_bottom = SWITCH_Y + min(s_y.values()) - 0.5
     for x in shields:
         rect(top, METAL4, x - SHIELD_WIDTH / 2, shield_bottom, x + SHIELD_WIDTH / 2, unit_top + 0.5)
 
@@ -743,10 +798,9 @@ def build():
     # Cover every device with one thick-oxide region
     rect(top, THICKGATEOX, -1.0, SWITCH_Y - 1.0, MATRIX_WIDTH + 1.0, matrix_top + 2.0)
 
-    # Collect the cells
-    binary_cells = [cell for cell, _ in binary_switches.values()]
-    for cell in list(pcells.values()) + [p[0] for p in parts.values()] + [switch] + binary_cells + [top]:
-        library.add(cell)
+    # Collect the cells that the array uses
+    # The switch pairs copy their PCells' shapes, so those PCells stay out of the file.
+    library.add(top, *top.dependencies(True))
 
     # Write the GDS under a private name and move it into place
     # A build running beside this one must never read half a file.

@@ -21,18 +21,20 @@ TONE = 627
 RECORD = 8192
 FULL_SCALE = 1023
 
-# Average one RTC pointer period once the pipeline holds sine codes
+# Average one RTC pointer period once the pipeline holds sine codes, in NRZ mode and then,
+# after RTZ_EN rises with word RTZ_FROM, in RTZ mode
 FILL_CYCLES = 2
 CYCLES = 4
+RTZ_FROM = FILL_CYCLES + CYCLES
 PLAYED_LSB = 16
-STOP = FIRST_RISE + (FILL_CYCLES + CYCLES) * PERIOD + PERIOD / 4
+STOP = FIRST_RISE + (RTZ_FROM + FILL_CYCLES + CYCLES) * PERIOD + PERIOD / 4
 
 ENCODER = ROOT / "build/synth/rtc_encoder.spice"
 KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-ENCODER_PORTS = (["clk", "rst_n"] + [f"code_{bit}" for bit in range(9, -1, -1)] + ["rtc_en", "test_en"]
+ENCODER_PORTS = (["clk", "rst_n"] + [f"code_{bit}" for bit in range(9, -1, -1)] + ["rtc_en", "rtz_en", "test_en"]
                  + [f"test_sel_{bit}" for bit in range(4, -1, -1)]
                  + [f"unit_on_{unit}" for unit in range(31, -1, -1)]
-                 + [f"bin_on_{bit}" for bit in range(4, -1, -1)] + ["VDD", "VSS"])
+                 + [f"bin_on_{bit}" for bit in range(4, -1, -1)] + ["rtz_on", "VDD", "VSS"])
 
 
 def sine_code(n):
@@ -62,9 +64,12 @@ def code_sources(count):
         lines.append(f"VCODE{bit} codesrc{bit} 0 pwl({text})")
         lines.append(f"XBCODE{bit} code{bit} codesrc{bit} bdvdd 0 sg13g2_buf_2")
 
-    # Tie the mode inputs: RTC on, test mode off
+    # Tie the mode inputs: RTC on, test mode off, RTZ from word RTZ_FROM
     lines.append("VRTCEN rtcsrc 0 {dvdd}")
     lines.append("XBRTCEN rtc_en rtcsrc bdvdd 0 sg13g2_buf_2")
+    start = launch_time(RTZ_FROM) * 1e9
+    lines.append(f"VRTZEN rtzsrc 0 pwl(0 0 {start:.4f}n 0 {start + EDGE * 1e9:.4f}n {{dvdd}})")
+    lines.append("XBRTZEN rtz_en rtzsrc bdvdd 0 sg13g2_buf_2")
     lines.append("XBTESTEN test_en 0 bdvdd 0 sg13g2_buf_2")
     for bit in range(4, -1, -1):
         lines.append(f"XBTESTSEL{bit} test_sel{bit} 0 bdvdd 0 sg13g2_buf_2")
@@ -215,7 +220,7 @@ def main():
         (folder / "encoder_cells.spice").write_text(cells)
         print(f"encoder: {used} kit cell types, {taken} taken from the kit, {used - taken} from the netlist",
               flush=True)
-        count = FILL_CYCLES + CYCLES + 2
+        count = RTZ_FROM + FILL_CYCLES + CYCLES + 2
         inputs, codes = code_sources(count)
         (folder / "power_inputs.sp").write_text(inputs)
         print(f"codes: {', '.join(str(code) for code in codes)}", flush=True)
@@ -229,10 +234,13 @@ def main():
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         print(f"ngspice took {cpu:.0f} s of CPU", flush=True)
 
-        # Average over whole cycles after the pipeline fills
-        start = FIRST_RISE + FILL_CYCLES * PERIOD
-        figures, (begin, end) = power_figures(folder / "power.txt", vdd, dvdd, start, CYCLES)
-        print(f"averaged {CYCLES} clock cycles from {begin * 1e9:.2f} to {end * 1e9:.2f} ns", flush=True)
+        # Average over whole cycles after the pipeline fills, in each mode
+        figures = {}
+        for prefix, first in (("", FILL_CYCLES), ("rtz_", RTZ_FROM + FILL_CYCLES)):
+            mode, (begin, end) = power_figures(folder / "power.txt", vdd, dvdd, FIRST_RISE + first * PERIOD, CYCLES)
+            figures.update({prefix + name: value for name, value in mode.items()})
+            print(f"{'RTZ' if prefix else 'NRZ'}: averaged {CYCLES} clock cycles from {begin * 1e9:.2f} to "
+                  f"{end * 1e9:.2f} ns", flush=True)
 
         # Check that the DAC played the sine, since a stalled encoder would also draw little
         error, count = played_error_lsb(folder / "power.txt", codes)
@@ -242,7 +250,7 @@ def main():
     except (MeasureError, SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name in ("total_mw", "avdd_mw", "dvdd_mw"):
+    for name in ("total_mw", "avdd_mw", "dvdd_mw", "rtz_total_mw", "rtz_avdd_mw", "rtz_dvdd_mw"):
         print(f"{name} = {figures[name]:.5g}")
     return 0
 

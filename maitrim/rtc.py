@@ -10,6 +10,9 @@ DEFAULT_SEED = 0xACE1
 # Seed of the 8-unit selection example: its first leap gives pointer 6
 RING8_SEED = 0xACF1
 
+# Input register after reset (code, rtc_en, test_en, test_sel, rtz_en)
+RESET_SAMPLE = (0, False, False, 0, False)
+
 
 def ring_bits(units):
     """Return W, the pointer width of a ring of units, a power of two."""
@@ -58,6 +61,7 @@ def unit_mask(count, pointer, units):
 class Output:
     unit_on: int
     bin_on: int
+    rtz_on: int
 
 
 class RtcEncoder:
@@ -76,25 +80,29 @@ class RtcEncoder:
         self.count = 0
         self.lfsr = self.seed
 
-    def encode(self, code, rtc_en=True, test_en=False, test_sel=0):
-        """Return the outputs for one sample and advance the pointer schedule."""
+    def encode(self, code, rtc_en=True, test_en=False, test_sel=0, rtz_en=False):
+        """Return the outputs for one sample and advance the pointer schedule.
+
+        RTZ_EN passes to rtz_on in every mode and has no effect on the selection.
+        """
         if not 0 <= code < self.units << LSB_BITS:
             raise ValueError(f"code {code} is out of range")
         count = code >> LSB_BITS
         lsbs = code & ((1 << LSB_BITS) - 1)
+        rtz_on = int(bool(rtz_en))
 
         # Test mode selects one unit and restarts the period afterwards
         if test_en:
             if not 0 <= test_sel < self.units:
                 raise ValueError(f"test_sel {test_sel} is out of range")
             self.count = 0
-            return Output(1 << test_sel, 0)
+            return Output(1 << test_sel, 0, rtz_on)
 
         # Plain thermometer coding from unit 0, count cleared, LFSR held
         if not rtc_en:
             self.pointer = 0
             self.count = 0
-            return Output(unit_mask(count, 0, self.units), lsbs)
+            return Output(unit_mask(count, 0, self.units), lsbs, rtz_on)
 
         # Leap the LFSR W steps once a period is complete, take the new pointer
         if self.count == PERIOD:
@@ -102,4 +110,28 @@ class RtcEncoder:
             self.pointer = self.lfsr % self.units
             self.count = 0
         self.count += 1
-        return Output(unit_mask(count, self.pointer, self.units), lsbs)
+        return Output(unit_mask(count, self.pointer, self.units), lsbs, rtz_on)
+
+
+class RegisteredEncoder:
+    """The encoder with its input and output registers, one call a CLK rising edge."""
+
+    def __init__(self, units=32, seed=DEFAULT_SEED):
+        self.rule = RtcEncoder(units=units, seed=seed)
+        self.reset()
+
+    def reset(self):
+        """Clear both registers and restart the rule, as RST_N low does."""
+        self.rule.reset()
+        self.sample = RESET_SAMPLE
+        self.output = Output(0, 0, 0)
+
+    def clock(self, code, rtc_en=True, test_en=False, test_sel=0, rtz_en=False):
+        """Load the output register from the held sample, then capture this one.
+
+        The output returned is that of the sample captured by the previous call,
+        so every sample reaches the outputs one call after its own.
+        """
+        self.output = self.rule.encode(*self.sample)
+        self.sample = (code, rtc_en, test_en, test_sel, rtz_en)
+        return self.output

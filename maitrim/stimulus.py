@@ -8,11 +8,11 @@ FULL_SCALE = 1023
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
 
-def word(code=0, rtc_en=0, test_en=0, test_sel=0):
-    """Pack one player word {rtc_en, test_en, test_sel[4:0], code[9:0]}."""
+def word(code=0, rtc_en=0, test_en=0, test_sel=0, rtz_en=0):
+    """Pack one player word {rtz_en, rtc_en, test_en, test_sel[4:0], code[9:0]}."""
     if not 0 <= code <= FULL_SCALE or not 0 <= test_sel <= 31:
         raise ValueError(f"code {code} or test_sel {test_sel} out of range")
-    return (rtc_en << 16) | (test_en << 15) | (test_sel << 10) | code
+    return (rtz_en << 17) | (rtc_en << 16) | (test_en << 15) | (test_sel << 10) | code
 
 
 def ramp_codes(count=64):
@@ -27,8 +27,19 @@ def sine_codes(count=64, cycles=5):
             for n in range(count)]
 
 
+def function_codes():
+    """Ramp and sine in NRZ mode."""
+    return ramp_codes() + sine_codes()
+
+
+def rtz_function_codes():
+    """A shorter ramp and sine that follow in RTZ mode, after the mode change."""
+    return ramp_codes(16) + sine_codes(16, 3)
+
+
 def function_words():
-    return [word(code, rtc_en=1) for code in ramp_codes() + sine_codes()]
+    return ([word(code, rtc_en=1) for code in function_codes()]
+            + [word(code, rtc_en=1, rtz_en=1) for code in rtz_function_codes()])
 
 
 def step_codes():
@@ -39,8 +50,14 @@ def step_codes():
     return [511, 512, 511, 0, 1023, 0]
 
 
+def rtz_step_codes():
+    """Data phases that follow in RTZ mode: both sides of the major carry, full scale on
+    each output, and code 0 after full scale, where ISO's rise lifts the outputs most."""
+    return [511, 512, 0, 1023, 0]
+
+
 def step_words():
-    return [word(code) for code in step_codes()]
+    return [word(code) for code in step_codes()] + [word(code, rtz_en=1) for code in rtz_step_codes()]
 
 
 AGREEMENT_HOLD = 2
@@ -79,6 +96,14 @@ def dynamic_thermometer_words():
     return [word(code) for code in dynamic_codes()]
 
 
+def dynamic_rtz_rtc_words():
+    return [word(code, rtc_en=1, rtz_en=1) for code in dynamic_codes()]
+
+
+def dynamic_rtz_thermometer_words():
+    return [word(code, rtz_en=1) for code in dynamic_codes()]
+
+
 def testmode_words(hold=1):
     """Each unit alone in test mode, hold cycles each."""
     words = [word(0)] * 2
@@ -94,6 +119,8 @@ SEQUENCES = {
     "testmode": testmode_words,
     "dynamic_rtc": dynamic_rtc_words,
     "dynamic_thermometer": dynamic_thermometer_words,
+    "dynamic_rtz_rtc": dynamic_rtz_rtc_words,
+    "dynamic_rtz_thermometer": dynamic_rtz_thermometer_words,
 }
 
 

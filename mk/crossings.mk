@@ -4,7 +4,7 @@
 
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_OUT := build/crossings
-CROSSINGS_BENCHES := driver bias trim
+CROSSINGS_BENCHES := driver bias trim step
 CROSSINGS_CASES := slow_hot fast_cold fast_hot_low sf fs contention rppd_wcs rppd_bcs
 
 # Run each bench at each case, one ngspice at a time

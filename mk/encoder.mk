@@ -19,8 +19,14 @@ build/cosim/encoder_player.vvp: benches/cosim/encoder_player.sv $(ENCODER_RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-cosim-smoke: build/cosim/encoder_player.vvp
+cosim-smoke: build/cosim/encoder_player.vvp build/cosim/cosim_smoke.hex
 	cd build/cosim && ngspice -b ../../benches/cosim/smoke.sp
+
+# Smoke words with RTZ_EN set in word 1, a code, and word 4, a test sample.
+# Adding 2 to the first of the five hex digits sets bit 17.
+build/cosim/cosim_smoke.hex: tests/cases/cosim_smoke.hex
+	@mkdir -p $(@D)
+	awk '/^[0-9a-fA-F]/ { if (count == 1 || count == 4) $$0 = substr($$0, 1, 1) + 2 substr($$0, 2); count++ } { print }' $< > $@
 
 # Kit cell netlists of the encoder
 synth: build/synth/rtc_encoder.spice

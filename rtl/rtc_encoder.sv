@@ -8,10 +8,12 @@ module rtc_encoder #(
   input  logic                 rst_n,
   input  logic [$clog2(N)+4:0] code,
   input  logic                 rtc_en,
+  input  logic                 rtz_en,
   input  logic                 test_en,
   input  logic [$clog2(N)-1:0] test_sel,
   output logic [N-1:0]         unit_on,
-  output logic [4:0]           bin_on
+  output logic [4:0]           bin_on,
+  output logic                 rtz_on
 );
 
   localparam int W = $clog2(N);
@@ -28,6 +30,7 @@ module rtc_encoder #(
   // Input register
   logic [W+4:0] code_q;
   logic         rtc_q;
+  logic         rtz_q;
   logic         test_q;
   logic [W-1:0] sel_q;
 
@@ -35,11 +38,13 @@ module rtc_encoder #(
     if (!rst_n) begin
       code_q <= '0;
       rtc_q  <= 1'b0;
+      rtz_q  <= 1'b0;
       test_q <= 1'b0;
       sel_q  <= '0;
     end else begin
       code_q <= code;
       rtc_q  <= rtc_en;
+      rtz_q  <= rtz_en;
       test_q <= test_en;
       sel_q  <= test_sel;
     end
@@ -109,12 +114,15 @@ module rtc_encoder #(
     if (!rst_n) begin
       unit_on <= '0;
       bin_on  <= '0;
+      rtz_on  <= 1'b0;
     end else if (test_q) begin
       unit_on <= N'(1) << sel_q;
       bin_on  <= '0;
+      rtz_on  <= rtz_q;
     end else begin
       unit_on <= selection;
       bin_on  <= code_q[4:0];
+      rtz_on  <= rtz_q;
     end
   end
 

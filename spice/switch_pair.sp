@@ -1,39 +1,77 @@
 * Switch pair
-.subckt switch_pair S GP GN OUTP OUTN AVSS
-* 10u/0.45u gives 2 ID/gm of 0.14 to 0.17 V at 32 uA, two fingers share the drain
-XSP OUTP GP S AVSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XSN OUTN GN S AVSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+.subckt switch_pair S GP GN ISO RZ OUTP OUTN AVDD AVSS
+
+* Steer the cell current
+* The isolation device sets the drain A, so the switch sits near the edge of triode and S
+* stays at 2.06 V at tt and 1.73 V at slow. 5 um, one finger, keeps node A small: after a
+* switch turns off, A recharges from the output through the isolation device in weak
+* inversion, and that tail scales with C_A (at 10 um it was 0.68 uA at the end of a
+* full-scale step's period at tt, at 5 um 0.38 uA).
+XSP AP GP S AVSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.9p ps=10.68u pd=0.76u
+XSN AN GN S AVSS sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.9p ps=10.68u pd=0.76u
+
+* Isolate the outputs
+* A cascode with ISO at AVDD. The switch's width, so the two share one strip of diffusion.
+* Its gate-drain overlap couples ISO's rise into the outputs, 25 mV at tt in RTZ mode.
+XIP OUTP ISO AP AVSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0p ad=1.7p ps=0u pd=10.68u
+XIN OUTN ISO AN AVSS sg13_hv_nmos w=5u l=0.45u ng=1 as=0p ad=1.7p ps=0u pd=10.68u
+
+* Return to zero
+* Carries 32 uA from AVDD with RZ high and holds A at 2.08 V at tt (1.77 V at slow), 70 mV
+* below its data-phase level, so S stays up and each data phase draws little charge.
+* 2 um keeps the RZ line near 5 fF a gate.
+XRP AVDD RZ AP AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRN AVDD RZ AN AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends
 
 * Binary switch pairs
-* Each toggle couples the full gate swing through the gate-drain overlap into the
-* outputs, 7 to 9 fC a switch for the unit's 10 um. The binary switches are scaled
-* with their current, so that this charge follows the code rather than the number
-* of pairs that toggle, and they keep the unit's current density.
-.subckt switch_pair_b4 S GP GN OUTP OUTN AVSS
-XSP OUTP GP S AVSS sg13_hv_nmos w=5u l=0.45u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-XSN OUTN GN S AVSS sg13_hv_nmos w=5u l=0.45u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+* Each toggle couples the gate swing through the gate-drain overlap into node A, and each
+* data phase draws C_A times the swing of A from the outputs. All three devices scale with
+* the cell's current, so that these charges follow the code rather than the number of
+* pairs that toggle, and the switches keep the unit's current density.
+.subckt switch_pair_b4 S GP GN ISO RZ OUTP OUTN AVDD AVSS
+XSP AP GP S AVSS sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.95p ps=5.68u pd=0.76u
+XSN AN GN S AVSS sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.95p ps=5.68u pd=0.76u
+XIP OUTP ISO AP AVSS sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0p ad=0.85p ps=0u pd=5.68u
+XIN OUTN ISO AN AVSS sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0p ad=0.85p ps=0u pd=5.68u
+XRP AVDD RZ AP AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRN AVDD RZ AN AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends
 
-.subckt switch_pair_b3 S GP GN OUTP OUTN AVSS
-XSP OUTP GP S AVSS sg13_hv_nmos w=2.5u l=0.45u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-XSN OUTN GN S AVSS sg13_hv_nmos w=2.5u l=0.45u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+.subckt switch_pair_b3 S GP GN ISO RZ OUTP OUTN AVDD AVSS
+XSP AP GP S AVSS sg13_hv_nmos w=1.26u l=0.45u ng=1 as=0.4284p ad=0.4788p ps=3.2u pd=0.76u
+XSN AN GN S AVSS sg13_hv_nmos w=1.26u l=0.45u ng=1 as=0.4284p ad=0.4788p ps=3.2u pd=0.76u
+XIP OUTP ISO AP AVSS sg13_hv_nmos w=1.26u l=0.45u ng=1 as=0p ad=0.4284p ps=0u pd=3.2u
+XIN OUTN ISO AN AVSS sg13_hv_nmos w=1.26u l=0.45u ng=1 as=0p ad=0.4284p ps=0u pd=3.2u
+XRP AVDD RZ AP AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRN AVDD RZ AN AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends
 
-* 0.63 um fingers, the nearest width on the 10 nm grid with contacts
-.subckt switch_pair_b2 S GP GN OUTP OUTN AVSS
-XSP OUTP GP S AVSS sg13_hv_nmos w=1.26u l=0.45u ng=2 as=0.4284p ad=0.2394p ps=3.88u pd=2.02u
-XSN OUTN GN S AVSS sg13_hv_nmos w=1.26u l=0.45u ng=2 as=0.4284p ad=0.2394p ps=3.88u pd=2.02u
+* 0.62 um and below: the narrowest widths with contacts set the floor, so the RTZ devices
+* of the three smallest cells and both devices of the two smallest stay at 0.31 um.
+.subckt switch_pair_b2 S GP GN ISO RZ OUTP OUTN AVDD AVSS
+XSP AP GP S AVSS sg13_hv_nmos w=0.62u l=0.45u ng=1 as=0.2108p ad=0.2356p ps=1.92u pd=0.76u
+XSN AN GN S AVSS sg13_hv_nmos w=0.62u l=0.45u ng=1 as=0.2108p ad=0.2356p ps=1.92u pd=0.76u
+XIP OUTP ISO AP AVSS sg13_hv_nmos w=0.62u l=0.45u ng=1 as=0p ad=0.2108p ps=0u pd=1.92u
+XIN OUTN ISO AN AVSS sg13_hv_nmos w=0.62u l=0.45u ng=1 as=0p ad=0.2108p ps=0u pd=1.92u
+XRP AVDD RZ AP AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
+XRN AVDD RZ AN AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
 .ends
 
-.subckt switch_pair_b1 S GP GN OUTP OUTN AVSS
-XSP OUTP GP S AVSS sg13_hv_nmos w=0.62u l=0.45u ng=2 as=0.2108p ad=0.1178p ps=2.6u pd=1.38u
-XSN OUTN GN S AVSS sg13_hv_nmos w=0.62u l=0.45u ng=2 as=0.2108p ad=0.1178p ps=2.6u pd=1.38u
+.subckt switch_pair_b1 S GP GN ISO RZ OUTP OUTN AVDD AVSS
+XSP AP GP S AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1178p ps=1.3u pd=0.76u
+XSN AN GN S AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1178p ps=1.3u pd=0.76u
+XIP OUTP ISO AP AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0p ad=0.1054p ps=0u pd=1.3u
+XIN OUTN ISO AN AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0p ad=0.1054p ps=0u pd=1.3u
+XRP AVDD RZ AP AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
+XRN AVDD RZ AN AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
 .ends
 
-* One finger of 0.31 um, the kit's narrowest with contacts, gives 0.99 of the
-* 1 uA share of a unit's gate charge; two fingers gave twice that
-.subckt switch_pair_b0 S GP GN OUTP OUTN AVSS
-XSP OUTP GP S AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
-XSN OUTN GN S AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
+.subckt switch_pair_b0 S GP GN ISO RZ OUTP OUTN AVDD AVSS
+XSP AP GP S AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1178p ps=1.3u pd=0.76u
+XSN AN GN S AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1178p ps=1.3u pd=0.76u
+XIP OUTP ISO AP AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0p ad=0.1054p ps=0u pd=1.3u
+XIN OUTN ISO AN AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0p ad=0.1054p ps=0u pd=1.3u
+XRP AVDD RZ AP AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
+XRN AVDD RZ AN AVSS sg13_hv_nmos w=0.31u l=0.45u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
 .ends

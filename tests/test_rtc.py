@@ -8,6 +8,8 @@ from maitrim.rtc import (
     DEFAULT_SEED,
     PERIOD,
     RING8_SEED,
+    Output,
+    RegisteredEncoder,
     RtcEncoder,
     first_pointer,
     lfsr_leap,
@@ -198,6 +200,73 @@ def test_reset_restores_seed_and_pointer():
         encoder.encode(4 << 5)
     encoder.reset()
     assert (encoder.pointer, encoder.count, encoder.lfsr) == (0, 0, RING8_SEED)
+
+
+# Return-to-zero mode bit
+
+def rtz_stream(encoder, samples):
+    return [encoder.clock(*sample).rtz_on for sample in samples]
+
+
+def test_rtz_follows_two_registers_mid_stream():
+    encoder = RegisteredEncoder()
+    pattern = [0, 0, 1, 1, 0, 1, 0, 0, 1, 0]
+    samples = [(code, True, False, 0, rtz) for code, rtz in zip(range(37, 1023, 97), pattern)]
+    outputs = rtz_stream(encoder, samples)
+    print(f"rtz_en {pattern}, rtz_on {outputs}")
+    assert outputs == [0, 0, 0, 1, 1, 0, 1, 0, 0, 1]
+
+
+def test_rtz_leaves_selection_and_pointer_alone():
+    plain = RegisteredEncoder()
+    rtz = RegisteredEncoder()
+    for index in range(6 * PERIOD):
+        code = (index * 151) % 1024
+        expected = plain.clock(code)
+        actual = rtz.clock(code, rtz_en=index % 3 == 1)
+        assert (actual.unit_on, actual.bin_on) == (expected.unit_on, expected.bin_on)
+    assert (rtz.rule.pointer, rtz.rule.lfsr) == (plain.rule.pointer, plain.rule.lfsr)
+
+
+def test_rtz_follows_rtz_en_in_test_mode():
+    encoder = RegisteredEncoder()
+    samples = [
+        (1023, True, True, 3, 1),
+        (1023, True, True, 9, 0),
+        (512, False, True, 30, 1),
+        (512, False, False, 0, 1),
+        (0, True, False, 0, 0),
+    ]
+    outputs = [encoder.clock(*sample) for sample in samples + [(0, True, False, 0, 0)]]
+    print("test mode outputs " + ", ".join(f"{output.unit_on:#x}/{output.rtz_on}" for output in outputs))
+    assert [output.rtz_on for output in outputs] == [0, 1, 0, 1, 1, 0]
+    assert [output.unit_on for output in outputs[1:4]] == [1 << 3, 1 << 9, 1 << 30]
+    assert [output.bin_on for output in outputs[1:4]] == [0, 0, 0]
+    assert outputs[4].unit_on == 0xFFFF
+
+
+def test_rtz_clears_across_reset():
+    encoder = RegisteredEncoder()
+    before = rtz_stream(encoder, [(100, True, False, 0, 1)] * 3)
+    encoder.reset()
+    print(f"held sample after reset {encoder.sample}, output {encoder.output}")
+    assert encoder.output.rtz_on == 0 and encoder.sample[4] is False
+
+    # The first edge loads the cleared input register, the second the new sample
+    after = rtz_stream(encoder, [(100, True, False, 0, 1)] * 3)
+    print(f"rtz_on before reset {before}, after {after}")
+    assert before == [0, 1, 1]
+    assert after == [0, 1, 1]
+
+
+def test_registers_delay_the_rule_by_one_sample():
+    rule = RtcEncoder()
+    encoder = RegisteredEncoder()
+    samples = [((index * 89) % 1024, index % 11 < 8, index % 13 == 5, index % 32, index % 4 == 0)
+               for index in range(60)]
+    assert encoder.clock(*samples[0]) == Output(0, 0, 0)
+    for previous, sample in zip(samples, samples[1:]):
+        assert encoder.clock(*sample) == rule.encode(*previous)
 
 
 def test_out_of_range_inputs_fail():

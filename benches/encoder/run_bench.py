@@ -23,7 +23,8 @@ from maitrim.rtc import DEFAULT_SEED, RING8_SEED, first_pointer  # noqa: E402
 INSTANCES = [
     ("ring8", {"N": 8, "SEED": RING8_SEED}, ["paper_sequence", "random_ring8"]),
     ("ring32", {}, ["random_rtc_on", "random_rtc_off", "random_mixed",
-                    "full_scale", "test_mode", "reset_mid_period"]),
+                    "full_scale", "test_mode", "reset_mid_period",
+                    "rtz_switching"]),
 ]
 
 
@@ -100,15 +101,23 @@ def run_reset_test(source, build_root):
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     (build_dir / "sim.log").write_text(result.stdout + result.stderr)
     for line in result.stdout.splitlines():
-        if "unknown output bits" in line:
+        if "unknown output bits" in line or "rtz_on is" in line:
             say(line.strip())
     if result.returncode != 0:
         raise BenchError(f"vvp exited with {result.returncode}")
-    match = re.search(r"^reset_unknown = (\d+)$", result.stdout, re.MULTILINE)
-    if not match:
-        raise BenchError("reset testbench printed no reset_unknown line")
-    say(f"reset testbench: {match.group(1)} unknown output bits")
-    return int(match.group(1))
+
+    # Read the unknown bits and the rtz_on checks
+    counts = {}
+    for name in ("reset_unknown", "reset_rtz_checks", "reset_rtz_failures"):
+        match = re.search(rf"^{name} = (\d+)$", result.stdout, re.MULTILINE)
+        if not match:
+            raise BenchError(f"reset testbench printed no {name} line")
+        counts[name] = int(match.group(1))
+    if counts["reset_rtz_checks"] == 0:
+        raise BenchError("reset testbench made no rtz_on checks")
+    say(f"reset testbench: {counts['reset_unknown']} unknown output bits, "
+        f"{counts['reset_rtz_checks']} rtz_on checks, {counts['reset_rtz_failures']} failures")
+    return counts["reset_unknown"], counts["reset_rtz_checks"], counts["reset_rtz_failures"]
 
 
 def main():
@@ -142,7 +151,9 @@ def main():
             instance_checks, instance_failures = run_cocotb(name, parameters, tests, source, build_root)
             checks += instance_checks
             failures += instance_failures
-        reset_unknown = run_reset_test(source, build_root)
+        reset_unknown, reset_checks, reset_failures = run_reset_test(source, build_root)
+        checks += reset_checks
+        failures += reset_failures
     except (BenchError, subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError,
             ValueError, RuntimeError) as error:
         print(f"encoder: bench could not run: {error}", file=sys.stderr)

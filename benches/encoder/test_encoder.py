@@ -9,12 +9,12 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from maitrim.rtc import PERIOD, RtcEncoder
+from maitrim.rtc import PERIOD, RegisteredEncoder
 
 CLOCK_NS = 20
 
-# Input register contents after reset: code 0, RTC and test mode off
-RESET_SAMPLE = (0, 0, 0, 0)
+# Samples are (code, rtc_en, test_en, test_sel, rtz_en)
+ZERO_SAMPLE = (0, 0, 0, 0, 0)
 
 
 class Scoreboard:
@@ -27,33 +27,34 @@ class Scoreboard:
         self.seed = int(os.environ["ENCODER_SEED"], 0)
         if hasattr(dut, "SEED") and int(dut.SEED.value) != self.seed:
             raise RuntimeError(f"RTL SEED {int(dut.SEED.value):#x} differs from {self.seed:#x}")
-        self.model = RtcEncoder(units=self.units, seed=self.seed)
-        self.captured = RESET_SAMPLE
+        self.model = RegisteredEncoder(units=self.units, seed=self.seed)
         self.checks = 0
         self.failures = 0
 
     async def start(self):
-        self.drive(RESET_SAMPLE)
+        self.drive(ZERO_SAMPLE)
         self.dut.rst_n.value = 0
         cocotb.start_soon(Clock(self.dut.clk, CLOCK_NS, unit="ns").start())
         await FallingEdge(self.dut.clk)
         await FallingEdge(self.dut.clk)
-        self.compare((0, 0), "in reset")
+        self.compare((0, 0, 0), "in reset")
         self.dut.rst_n.value = 1
 
     def drive(self, sample):
-        code, rtc_en, test_en, test_sel = sample
+        code, rtc_en, test_en, test_sel, rtz_en = sample
         self.dut.code.value = code
-        self.dut.rtc_en.value = rtc_en
-        self.dut.test_en.value = test_en
+        self.dut.rtc_en.value = int(rtc_en)
+        self.dut.test_en.value = int(test_en)
         self.dut.test_sel.value = test_sel
+        self.dut.rtz_en.value = int(rtz_en)
 
     def outputs(self):
         unit_on = self.dut.unit_on.value
         bin_on = self.dut.bin_on.value
-        if not (unit_on.is_resolvable and bin_on.is_resolvable):
+        rtz_on = self.dut.rtz_on.value
+        if not (unit_on.is_resolvable and bin_on.is_resolvable and rtz_on.is_resolvable):
             return None
-        return unit_on.to_unsigned(), bin_on.to_unsigned()
+        return unit_on.to_unsigned(), bin_on.to_unsigned(), int(rtz_on)
 
     def compare(self, expected, label):
         self.checks += 1
@@ -61,10 +62,10 @@ class Scoreboard:
         if actual != tuple(expected):
             self.failures += 1
             if self.failures <= 10:
-                shown = "unknown" if actual is None else f"{actual[0]:#x} {actual[1]:#04x}"
+                shown = "unknown" if actual is None else f"{actual[0]:#x} {actual[1]:#04x} {actual[2]}"
                 self.dut._log.error(
-                    f"{self.name} {label}: unit_on bin_on {shown}, "
-                    f"expected {expected[0]:#x} {expected[1]:#04x}"
+                    f"{self.name} {label}: unit_on bin_on rtz_on {shown}, "
+                    f"expected {expected[0]:#x} {expected[1]:#04x} {expected[2]}"
                 )
         return actual
 
@@ -72,26 +73,23 @@ class Scoreboard:
         """Drive one sample and check the outputs that the next CLK rising edge loads."""
         self.drive(sample)
         await FallingEdge(self.dut.clk)
-        code, rtc_en, test_en, test_sel = self.captured
-        output = self.model.encode(code, rtc_en, test_en, test_sel)
-        self.captured = sample
-        return self.compare((output.unit_on, output.bin_on), label)
+        output = self.model.clock(*sample)
+        return self.compare((output.unit_on, output.bin_on, output.rtz_on), label)
 
     async def flush(self):
         """Check the last captured sample while the inputs hold a thermometer zero."""
-        await self.apply((0, 0, 0, 0), "flush")
+        await self.apply(ZERO_SAMPLE, "flush")
 
     async def reset_now(self, offset_ns):
         """Pull RST_N low between edges, check the clear, release at a falling edge."""
         await Timer(offset_ns, unit="ns")
         self.dut.rst_n.value = 0
         await Timer(1, unit="ns")
-        self.compare((0, 0), "asynchronous clear")
+        self.compare((0, 0, 0), "asynchronous clear")
         self.model.reset()
-        self.captured = RESET_SAMPLE
         await RisingEdge(self.dut.clk)
         await FallingEdge(self.dut.clk)
-        self.compare((0, 0), "held in reset")
+        self.compare((0, 0, 0), "held in reset")
         self.dut.rst_n.value = 1
 
     def record(self):
@@ -104,8 +102,8 @@ class Scoreboard:
         assert self.failures == 0, f"{self.failures} mismatches"
 
 
-def random_sample(rng, units, rtc_en=1):
-    return (rng.randrange(units << 5), rtc_en, 0, 0)
+def random_sample(rng, units, rtc_en=1, rtz_en=0):
+    return (rng.randrange(units << 5), rtc_en, 0, 0, rtz_en)
 
 
 def rng_for(name):
@@ -129,9 +127,9 @@ async def paper_sequence(dut):
         [0, 1],
         [6, 7, 0, 1, 2, 3],
     ]
-    samples = [(count << 5, 1, 0, 0) for count in (7, 4, 5, 2, 6)]
+    samples = [(count << 5, 1, 0, 0, 0) for count in (7, 4, 5, 2, 6)]
     await board.apply(samples[0])
-    for index, sample in enumerate(samples[1:] + [(0, 1, 0, 0)]):
+    for index, sample in enumerate(samples[1:] + [(0, 1, 0, 0, 0)]):
         actual = await board.apply(sample)
         want = sum(1 << unit for unit in expected[index])
         board.checks += 1
@@ -181,19 +179,22 @@ async def random_rtc_off(dut):
 
 @cocotb.test()
 async def random_mixed(dut):
-    """Every input random, RTC and test mode switching at random lengths."""
+    """Every input random, RTC, RTZ and test mode switching at random lengths."""
     board = Scoreboard(dut, "random_mixed")
     await board.start()
     rng = rng_for(board.name)
     rtc_en = 1
     test_en = 0
+    rtz_en = 0
     for index in range(1500):
         if rng.random() < 0.03:
             rtc_en ^= 1
         if rng.random() < (0.3 if test_en else 0.02):
             test_en ^= 1
+        if rng.random() < 0.1:
+            rtz_en ^= 1
         code = rng.choice([0, 1023, rng.randrange(1024)])
-        await board.apply((code, rtc_en, test_en, rng.randrange(board.units)))
+        await board.apply((code, rtc_en, test_en, rng.randrange(board.units), rtz_en))
     await board.flush()
     board.record()
 
@@ -203,7 +204,7 @@ async def full_scale(dut):
     board = Scoreboard(dut, "full_scale")
     await board.start()
     for index in range(8 * PERIOD):
-        actual = await board.apply((1023, 1, 0, 0))
+        actual = await board.apply((1023, 1, 0, 0, 0))
         if index == 0:
             continue
         board.checks += 1
@@ -220,20 +221,21 @@ async def test_mode(dut):
     await board.start()
     rng = rng_for(board.name)
 
-    # Enter test mode at each phase of the period, sweep every unit
+    # Enter test mode at each phase of the period, sweep every unit with RTZ_EN
+    # changing inside the sweep
     for phase in range(PERIOD + 1):
         for index in range(PERIOD + phase):
             await board.apply(random_sample(rng, board.units))
         for unit in range(board.units):
-            await board.apply((rng.randrange(1024), 1, 1, unit), "test mode")
+            await board.apply((rng.randrange(1024), 1, 1, unit, (unit + phase) % 3 == 0), "test mode")
         for index in range(2 * PERIOD + 1):
             await board.apply(random_sample(rng, board.units), "after test mode")
 
-    # Enter test mode from thermometer coding
+    # Enter test mode from thermometer coding, RTZ_EN held high throughout
     for index in range(3):
-        await board.apply(random_sample(rng, board.units, rtc_en=0))
+        await board.apply(random_sample(rng, board.units, rtc_en=0, rtz_en=1))
     for unit in (0, 31, 5):
-        await board.apply((1023, 0, 1, unit), "test mode")
+        await board.apply((1023, 0, 1, unit, 1), "test mode")
     for index in range(2 * PERIOD + 1):
         await board.apply(random_sample(rng, board.units))
     await board.flush()
@@ -245,11 +247,38 @@ async def reset_mid_period(dut):
     board = Scoreboard(dut, "reset_mid_period")
     await board.start()
     rng = rng_for(board.name)
+
+    # Hold RTZ_EN high into every reset, so that the clear of rtz_on shows
     for stop in (PERIOD + 2, 3 * PERIOD + 1, 2 * PERIOD + 3, 1):
         for index in range(stop):
-            await board.apply(random_sample(rng, board.units))
+            await board.apply(random_sample(rng, board.units, rtz_en=1))
         await board.reset_now(offset_ns=CLOCK_NS / 4)
         for index in range(3 * PERIOD):
-            await board.apply(random_sample(rng, board.units), "after reset")
+            await board.apply(random_sample(rng, board.units, rtz_en=index % 2), "after reset")
+    await board.flush()
+    board.record()
+
+
+@cocotb.test()
+async def rtz_switching(dut):
+    """RTZ_EN changing in mid-stream, in RTC and in thermometer coding."""
+    board = Scoreboard(dut, "rtz_switching")
+    await board.start()
+    rng = rng_for(board.name)
+
+    # Hold RTZ_EN for 1 to 6 samples at a time in each mode
+    for rtc_en in (1, 0):
+        rtz_en = 1
+        for length in range(1, 7):
+            for index in range(length):
+                await board.apply(random_sample(rng, board.units, rtc_en, rtz_en))
+            rtz_en ^= 1
+
+    # Toggle on every sample, then at random
+    for index in range(100):
+        await board.apply(random_sample(rng, board.units, rtz_en=index % 2))
+    for index in range(200):
+        await board.apply(random_sample(rng, board.units, rtc_en=int(rng.random() < 0.8),
+                                        rtz_en=int(rng.random() < 0.5)))
     await board.flush()
     board.record()
