@@ -3,7 +3,7 @@
 .include spice/maitrim_dac.sp
 .include benches/dac_harness.sp
 
-* Ramp then sine, RTC on, then a shorter ramp and sine in RTZ mode
+* Ramp then sine, RTC on, then a short ramp and sine in RTZ mode
 * The stimulus file goes as +stimulus:FILE, since numparam would evaluate a path after an equals sign.
 .model player d_cosim(simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+stimulus:$ROOT/tests/cases/function.hex"])
@@ -34,6 +34,9 @@ XBT2 trim2 0 bdvdd 0 sg13g2_buf_2
 XBT1 trim1 0 bdvdd 0 sg13g2_buf_2
 XBT0 trim0 0 bdvdd 0 sg13g2_buf_2
 
+* Bound the time step through the RTZ data phases, which are read 6 ns after ISO's rise
+.include tests/cases/function_steps.sp
+
 * DAC with 1 pF on each output
 XH avdd dvdd bdvdd iref clk rst_n trim4 trim3 trim2 trim1 trim0 outp outn rtopp rtopn dac_harness
 XCP outp 0 cap_cmim w=25.8u l=25.8u
@@ -49,7 +52,7 @@ save i(vsensep) i(vsensen)
 * (bench notes, run-time settings).
 set xtrtol=7
 option klu pivrel=0.1 method=trap reltol=1e-3 rshunt=1e12
-tran 2n 3370n
+tran 2n 3050n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt i(vsensep) i(vsensen)

@@ -110,7 +110,11 @@ VGNB0 gnb0 0 {vdd}
 * 400 iterations against 50. Some mismatch samples still need about 130
 * iterations from here, so the limit is raised to keep them off gmin stepping.
 .nodeset v(iref)=1.0 v(vbn)=1.0 v(vcasn)=1.45 v(outp)={vdd} v(outn)={vdd-0.26}
-.option klu itl1=400
+* 1 Tohm from every node to ground gives the isolation devices' drains, which leakage alone sets in the
+* off cells, a defined operating point. Without it 12 of the 40 operating points went to gmin or source
+* stepping after the isolation devices were added (86 s against 25 s on sample 1 at tt), and the readings
+* moved by at most 0.11 nA.
+.option klu itl1=400 rshunt=1e12
 
 .control
 save i(vsensep) i(vsensen) v(vbn) v(avdd)
@@ -143,6 +147,12 @@ foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   destroy all
   let selection = selection + 1
 end
+
+* Parse the deck again for the repeat, so that it starts from the first reading's state. From the
+* last cell's state, Newton lands within its tolerance but elsewhere on the flat bias node (VBN
+* 1.1 uV and OUTN 5 nA away on sample 1 at tt), since the isolation devices' drains are set by
+* leakage. The re-parse draws the same mismatch, which this reading checks.
+reset
 op
 let outp = i(vsensep)
 let outn = i(vsensen)

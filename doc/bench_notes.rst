@@ -45,6 +45,15 @@ dynamic, KLU, pivrel=0.1           849 s (RTC on) and 717 s (off)               
 
 Most of a full-DAC transient is the models' evaluation (the matrix load), which no solver setting changes.
 
+The return-to-zero mode made every full-DAC transient slower. On the first 600 ns of the function deck at tt
+(extracted array, one thread, after commit 825a416), the DAC top of commit 63d2007 took 2093 time points,
+8043 iterations and 114 s, and the DAC top with the isolation and RTZ devices and the delayed latch clock took
+2776 points, 13399 iterations and 215 s. Clocking the latch drivers from CLK again, in a copy of that deck,
+gave 2210 points and 177 s, so the delayed clock, which spreads each period's events over two clusters, costs
+about a fifth. A looser trtol is no way out: at ``xtrtol=14`` the same window took 1991 points and 177 s, but
+the co-simulated encoder skipped and repeated codes (the OUTP readings of the first periods were 16, 48, 48,
+80 and 144 uA for codes 16, 32, 48, 64 and 80). The function record's own error figure catches such a run.
+
 The comparisons below were run at tt on the schematic, one ngspice thread a run, with up to eight runs side
 by side (``signoff sim signoff/maitrim.toml BENCH --corner tt`` with the deck's settings changed). Wall times
 vary with the load on the machine.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand against
 the specification and the locked rows. A second review of the plan added two cases (rows 11 and 12), a review of the first cut added rows 13 to 18, and
 a review of the built design held against the full DAC on a coherent sine and an RC extraction added rows 28 to 34, and a
-review of the model's repair, with a search for the step size term on the smallest deck that shows it, added rows 35 to 41. Each case
+review of the model's repair, with a search for the step size term on the smallest deck that shows it, added rows 35 to 41, and a review of the return-to-zero revision added rows 42 to 48. Each case
 that held is listed here with its fix and the test or run that now covers it.
 
 .. list-table::
@@ -327,3 +327,71 @@ finding is listed with its fix and what now covers it.
      - Every figure names its run, ``doc/model.rst`` says where the term's form was chosen, and the dynamic
        bench prints the third harmonic of the transistors less the model beside the row.
      - The README and datasheet against the clean-clone run; the dynamic bench's hd3_difference figures.
+
+Review of the return-to-zero revision
+-------------------------------------
+
+The return-to-zero mode (``doc/rtz_mode.rst``) was reviewed before it was built, against the step records of
+the NRZ design and the CPU times of its benches. Each case is listed with its fix and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - At the 0 to 1023 step 36 GP gates rose before any GN fell, and their overlap lifted OUTP 110 mV above
+       AVDD at tt and 128 mV at fast, so the off switch saw 3.74 V.
+     - Device stress
+     - The isolation devices of the RTZ cell sit between the switches and the outputs in both modes.
+     - The output_peak row (step bench, both modes, every corner).
+   * - 43
+     - In RTZ mode at code 0 the isolation devices conduct only above about 2.8 V, so most of ISO's rise
+       couples through their overlap into outputs that carry no current.
+     - Breaks the peak budget in every RTZ period
+     - ISO falls in 0.09 ns and rises over 1.6 ns through a weak pull-up (44 mV above AVDD at tt with twice
+       the pull-up).
+     - The output_peak row over the RTZ data phases of the step record, the last of them at code 0.
+   * - 44
+     - The RTZ devices drain to AVDD, which the cell array did not list, and the DAC top had no input for
+       rtz_on.
+     - Netlists and LVS
+     - The cell array has AVDD, ISO and RZ ports, and the DAC top an RTZ input and the RTZ driver; both are
+       written by ``scripts/parents.py``.
+     - LVS of the drawn cell array (signoff/cell_array.toml).
+   * - 45
+     - After a switch turns off, its drain recharges from the output through the isolation device in weak
+       inversion, so a full-scale step is short at the end of its period and the model's premise that a
+       step settles within its period fails.
+     - Settling margin and model
+     - The switch drain and the isolation source share one uncontacted diffusion (4.2 fF for a unit), the
+       switch and isolation devices are 5 um (0.68 uA of tail at 10 um, 0.38 uA at 5 um), and the model
+       carries each toggle's tail.
+     - The settling_full row (at most 10 ns), the function bench's tail_ua, the dynamic benches.
+   * - 46
+     - Separate RTZ reruns, the dynamic bench and the driver row would have added about 150 CPU minutes to
+       the 240 budgeted.
+     - Breaks the CI time limit
+     - The function, step and power decks change RTZ_EN in the middle of their records, and the spectrum
+       bench reuses its decks and reruns only the cell step in RTZ mode.
+     - The clean-clone run's time in the README.
+   * - 47
+     - One latch driver with a lumped line capacitor cannot show the margin against the first and last of 37
+       gates at the far end of ISO.
+     - An optimistic margin
+     - The margin is read in the full DAC's step record at the cell array's ISO port, with the extracted
+       array and every toggling driver, and the latch drivers' clock lags by three delay cells.
+     - The rtz_margin row at every corner, ``make crossings``, and the planted fault that clocks the latch
+       drivers from CLK (tests/faults/rtz_clock_undelayed.patch).
+   * - 48
+     - Every on cell draws C_A times the swing of A at each data phase whatever its weight, which would read
+       about -0.3 LSB of DNL at the major carry with unit-sized binary switches.
+     - RTZ linearity
+     - The binary cells' switch, isolation and RTZ devices scale with their current down to 0.31 um.
+     - The binary cells' data-phase charge from the RTZ cell step (``doc/model.rst``) and the rtz_function
+       row.
+

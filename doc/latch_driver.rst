@@ -43,10 +43,13 @@ D            DVDD       high steers the current to OUTP
 GP, GN       AVDD       gates of the switch pair
 ===========  =========  ===========================================
 
-The switch pair is two sg13_hv NMOS devices of 10/0.45 um with two fingers
-each, on the cascode drain S. At 32 uA their overdrive (2 ID/gm) is 0.14 V at
-ss and 0.17 V at tt, from ``sizing/tables/delay_switch.csv``. The binary
-cells of 1 to 16 uA use the same subcircuit.
+The switch pair is two sg13_hv NMOS switches of 5/0.45 um, one finger each,
+on the cascode drain S, with an isolation device between each switch drain
+and its output and an RTZ device from AVDD to each switch drain
+(``doc/rtz_mode.rst``). In NRZ mode the isolation devices are cascodes with
+ISO at AVDD, and they set the switch drains, so the switch that conducts sits
+near the edge of triode. The binary cells scale all six devices with their
+current.
 
 High crossing
 -------------
@@ -79,15 +82,19 @@ the GP and GN crossing, and the worst of rising and falling D is printed.
 ================  ======  ======  ======  =============
 Figure            tt      slow    fast    Target (slow)
 ================  ======  ======  ======  =============
-delay_ns          0.610   0.860   0.519   at most 1.5
-edge_skew_ps      15.4    19.7    12.9    at most 50
-crossing_pct      94.9    93.7    95.9    at least 80
-s_min_v           2.12    1.75    2.48    at least 0.9
+delay_ns          0.586   0.834   0.496   at most 1.5
+edge_skew_ps      15.8    19.8    13.2    at most 50
+crossing_pct      96.9    96.2    97.4    at least 80
+s_min_v           2.01    1.69    2.33    at least 0.9
 reset_outp_ua     0.000   0.000   0.000
-settle_ns         1.80    2.08    1.69
-avdd_ua           5.76    5.28    6.44
+settle_ns         1.92    2.18    1.84
+avdd_ua           5.23    4.80    5.87
 dvdd_ua           2.23    1.94    2.78
 ================  ======  ======  ======  =============
+
+The table above is from the run after the isolation and RTZ devices were added to the switch pair (ISO held
+at AVDD and RZ at AVSS, as in NRZ mode). The crossing table below was run before that change, on the
+two-finger switch pair without them.
 
 ``edge_skew_ps`` is the difference between the delays of rising and falling
 D. Bits that move in opposite directions at one clock edge are skewed by that

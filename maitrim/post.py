@@ -11,10 +11,10 @@ from maitrim import measure, stimulus, trim
 from maitrim.measure import MeasureError
 from maitrim.product import MAITRIM
 
-PERIOD = MAITRIM.period_s
-FIRST_RISE = 50e-9
+PERIOD = stimulus.PERIOD
+FIRST_RISE = stimulus.FIRST_RISE
 RESET_RELEASE = 30e-9
-LATENCY = 2
+LATENCY = stimulus.LATENCY
 ARRAY_UA = MAITRIM.array_a / MAITRIM.lsb_a
 FULL_SCALE_A = trim.FULL_SCALE_A
 BAND_A = 1.023e-6
