@@ -18,7 +18,7 @@
 .nodeset v(xdac.clkr)=0 v(xdac.clkl)=0 v(xdac.xrtz.clkb)={dvdd} v(xdac.xrtz.m)=0 v(xdac.xrtz.mb)={dvdd}
 + v(xdac.xrtz.mf)=0 v(xdac.xrtz.r)=0 v(xdac.xrtz.rb)={dvdd} v(xdac.xrtz.rr)=0 v(xdac.xrtz.l1)={vdd}
 + v(xdac.xrtz.l2)=0 v(xdac.xrtz.g1)=0 v(xdac.xrtz.g2)={vdd} v(xdac.xrtz.g3)=0 v(xdac.xrtz.z1)=0
-+ v(xdac.xrtz.z2)={vdd} v(xdac.xrtz.z3)=0 v(xdac.xrtz.z4)={vdd} v(xdac.isod)={vdd} v(xdac.iso)={vdd} v(xdac.rzd)=0 v(xdac.rz)=0
++ v(xdac.xrtz.z2)={vdd} v(xdac.xrtz.z3)=0 v(xdac.xrtz.z4)={vdd} v(xdac.xrtz.rzn)=0 v(xdac.isod)={vdd} v(xdac.iso)={vdd} v(xdac.rzd)=0 v(xdac.rz)=0
 
 * Outputs with every cell on OUTN
 .nodeset v(outp)={vdd} v(outn)={vdd-0.264}

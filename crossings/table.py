@@ -14,6 +14,7 @@ TITLES = {
     "driver": "Latch driver and switch pair (driver)",
     "bias": "Bias mirror and source array (bias)",
     "trim": "Cell array and loads at full scale (trim)",
+    "step": "Full DAC in NRZ and RTZ mode, RTZ driver and switch gates (step)",
 }
 
 

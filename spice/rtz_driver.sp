@@ -59,11 +59,11 @@ XG3N g3 g2 AVSS AVSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XISON ISO g3 AVSS AVSS sg13_hv_nmos w=60u l=0.45u ng=10 as=11.22p ad=10.2p ps=82.44u pd=68.8u
 XISOP ISO g3 AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Drive RZ from ISO's own level
-* RZ is high while ISO is below about 2.2 V, so it rises right after ISO falls and falls
-* only as ISO rises to where the isolation devices conduct, at every corner. A weak, long
-* pull-down puts the first inverter's threshold high, and a small second stage keeps its
-* load light, since a 20 fF load made RZ fall 1.6 ns after ISO had risen.
+* Sense ISO's own level
+* z4 is low while ISO is below about 2.2 V, so RZ falls only as ISO rises to where the
+* isolation devices conduct, at every corner. A weak, long pull-down puts the first
+* inverter's threshold high, and a small second stage keeps its load light, since a 20 fF
+* load made RZ fall 1.6 ns after ISO had risen.
 XZ1P z1 ISO AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XZ1N z1 ISO AVSS AVSS sg13_hv_nmos w=0.31u l=2u ng=1 as=0.1054p ad=0.1054p ps=1.3u pd=1.3u
 XZ2P z2 z1 AVDD AVDD sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -72,6 +72,12 @@ XZ3P z3 z2 AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XZ3N z3 z2 AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XZ4P z4 z3 AVDD AVDD sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XZ4N z4 z3 AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRZP RZ z4 AVDD AVDD sg13_hv_pmos w=16u l=0.45u ng=4 as=3.4p ad=2.72p ps=23.36u pd=17.36u
-XRZN RZ z4 AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Raise RZ from the logic as the RTZ phase opens, and keep it up until ISO is up
+* A NAND of g2 and z4. Through the chain alone RZ rose 1 ns after ISO fell at ss and 105 C,
+* and with neither device conducting S fell to 0.86 V.
+XRZP1 RZ g2 AVDD AVDD sg13_hv_pmos w=16u l=0.45u ng=4 as=3.4p ad=2.72p ps=23.36u pd=17.36u
+XRZP2 RZ z4 AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRZN1 RZ z4 rzn AVSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRZN2 rzn g2 AVSS AVSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends

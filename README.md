@@ -8,12 +8,14 @@ cells of 16 to 1 uA. A cascode NMOS mirror from a 32 uA reference sets every cur
 level from 1.2 V to the analog supply and makes the gates cross high. The RTC encoder is SystemVerilog.
 
 ```
-             CODE[9:0] RTC_EN TEST_EN TEST_SEL[4:0]
+             CODE[9:0] RTC_EN RTZ_EN TEST_EN TEST_SEL[4:0]
                   |
         +---------v---------+  unit_on[31:0]   +----------------+   GP/GN   +------------------+
  CLK -->|   RTC encoder     |----------------->| 37 latch       |---------->| cell array       |--> OUTP
-RST_N ->|  (1.2 V logic)    |  bin_on[4:0]     | drivers        |           | 37 switch pairs  |--> OUTN
-        +-------------------+                  | (1.2 V -> AVDD)|           | 32 units, binary |
+RST_N ->|  (1.2 V logic)    |  bin_on[4:0]     | drivers        |           | 37 switch pairs, |--> OUTN
+        +-------------------+                  | (1.2 V -> AVDD)|  ISO, RZ  | each with two    |
+                  |  rtz_on                    | RTZ driver     |---------->| isolation and    |
+                  +--------------------------->|                |           | two RTZ devices  |
                                                +----------------+           +--------^---------+
  IREF --> bias mirror (5-bit trim, TRIM[4:0]) --- VBN, VCASN -------------------------+
                                                           RTOPP/RTOPN -- 250 ohm rppd -- OUTP/OUTN
@@ -25,12 +27,13 @@ The blocks, one SPICE subcircuit a file, are in `spice/`:
 |---|---|---|
 | Bias mirror | `spice/bias_mirror.sp` | Cascoded diode of 112 - k 24ths of a part at trim code k, replica cascode bias, static trim level shifters. See `doc/bias_and_array.rst`. |
 | Source array | `spice/source_array.sp` | 32 units of four 8 uA parts, each part one wide finger, and the binary sources. |
-| Switch pair | `spice/switch_pair.sp` | sg13_hv NMOS pair on the cascode drain. The binary pairs are scaled with their current, so that their gate charge follows the code (`doc/switching_trace.rst`). |
+| Switch pair | `spice/switch_pair.sp` | sg13_hv NMOS pair on the cascode drain, an isolation device between each switch and its output (gate ISO) and an RTZ device from AVDD to each switch drain (gate RZ). The binary pairs are scaled with their current. See `doc/rtz_mode.rst`. |
+| RTZ driver | `spice/rtz_driver.sp` | Latch of rtz_on, NOR with CLK, level shifter, a fast pull-down and a weak pull-up on ISO, and RZ driven from ISO's level. See `doc/rtz_mode.rst`. |
 | Latch driver | `spice/latch_driver.sp` | Master-slave latch cleared by RST_N, level shifter, high-crossing gate drivers. See `doc/latch_driver.rst`. |
 | Load resistors | `spice/load_resistors.sp` | Two rppd resistors of 250 ohm, tops on RTOPP and RTOPN. |
 | Cell array | `spice/cell_array.sp` | The drawn core: the source array and 37 switch pairs. Drawn by `layout/cell_array.py`, see `doc/layout.rst`. |
-| DAC top | `spice/maitrim_dac.sp` | Parent: bias, cell array, 37 latch drivers, clock and reset buffers, loads. |
-| RTC encoder | `rtl/rtc_encoder.sv` | Input register, pointer with a randomization period of 4, 16-bit LFSR, test mode, output register. |
+| DAC top | `spice/maitrim_dac.sp` | Parent: bias, cell array, 37 latch drivers, the RTZ driver, clock and reset buffers with three delay cells in the latch drivers' clock, loads. |
+| RTC encoder | `rtl/rtc_encoder.sv` | Input register, pointer with a randomization period of 4, 16-bit LFSR, test mode, output register, and rtz_en through both registers beside the code. |
 
 The cell array's schematic and the DAC top are written by `scripts/parents.py`. The gm/ID, delay and finger
 width tables that the sizes come from are in `sizing/tables/`, written by `make gmid-tables`, `make delay-tables`
@@ -44,6 +47,7 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 | `doc/model.rst` | The behavioural model, its block decks, the spectrum, agreement and dynamic benches, and the RTC gain |
 | `doc/switching_trace.rst` | The trace of the full DAC's switching error to the binary cells' switches, and its fix |
 | `doc/flow.rst` | The encoder's OpenROAD flow and its constraints |
+| `doc/rtz_mode.rst` | The return-to-zero mode: the switch pair's isolation and RTZ devices, the RTZ driver, its timing and the first cuts that missed |
 | `doc/design_review.rst` | Faults found in the plan, the first cut, the model and the flow, with their fixes |
 | `doc/bench_notes.rst` | The DAC benches' harness, simulator settings and the failures met |
 
@@ -54,10 +58,11 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 | AVDD, AVSS | Analog supply, 3.0 to 3.6 V |
 | DVDD, DVSS | Logic supply, 1.2 V +-10% |
 | IREF | Reference current, 32 uA into the pin |
-| CLK | Sample clock, 50 MHz. CODE is captured at CLK rising, and the output moves at the CLK falling edge 1.5 periods later. |
+| CLK | Sample clock, 50 MHz. CODE is captured at CLK rising, and in NRZ mode the output moves at the CLK falling edge 1.5 periods later. |
 | RST_N | Active-low reset. Clears the encoder and, asynchronously, every latch driver, so that every cell steers to OUTN. |
 | CODE[9:0] | Input code |
 | RTC_EN | High for randomized thermometer coding, low for plain thermometer coding |
+| RTZ_EN | High for return-to-zero mode: the outputs carry the code while CLK is high and no current while it is low, and the data phase starts 2 periods after the capture edge |
 | TEST_EN, TEST_SEL[4:0] | Test mode: unit TEST_SEL alone on OUTP, binary cells on OUTN |
 | TRIM[4:0] | Static full-scale trim code, 16 is nominal |
 | OUTP, OUTN | Outputs. OUTP carries code x 1 uA, OUTN carries 1055 uA less that. |

@@ -8,12 +8,14 @@ binary cells of 16 to 1 uA. A cascode NMOS mirror sets every current from the 32
 its outputs to the analog supply and switch the cells at the falling clock edge.
 
 ```
-             CODE[9:0] RTC_EN TEST_EN TEST_SEL[4:0]
+             CODE[9:0] RTC_EN RTZ_EN TEST_EN TEST_SEL[4:0]
                   |
         +---------v---------+  unit_on[31:0]   +----------------+   GP/GN   +------------------+
  CLK -->|   RTC encoder     |----------------->| 37 latch       |---------->| cell array       |--> OUTP
-RST_N ->|  (1.2 V logic)    |  bin_on[4:0]     | drivers        |           | 37 switch pairs  |--> OUTN
-        +-------------------+                  | (1.2 V -> AVDD)|           | 32 units, binary |
+RST_N ->|  (1.2 V logic)    |  bin_on[4:0]     | drivers        |           | 37 switch pairs, |--> OUTN
+        +-------------------+                  | (1.2 V -> AVDD)|  ISO, RZ  | each with two    |
+                  |  rtz_on                    | RTZ driver     |---------->| isolation and    |
+                  +--------------------------->|                |           | two RTZ devices  |
                                                +----------------+           +--------^---------+
  IREF --> bias mirror (5-bit trim, TRIM[4:0]) --- VBN, VCASN -------------------------+
                                                           RTOPP/RTOPN -- 250 ohm rppd -- OUTP/OUTN
@@ -30,6 +32,7 @@ RST_N ->|  (1.2 V logic)    |  bin_on[4:0]     | drivers        |           | 37
 | RST_N | input | Active-low reset. Clears the encoder and, asynchronously, every latch driver, so that every cell steers to OUTN |
 | CODE[9:0] | input | Code, captured at CLK rising |
 | RTC_EN | input | High for randomized thermometer coding, low for plain thermometer coding from unit 0 |
+| RTZ_EN | input | High for return-to-zero mode, low for normal (NRZ) mode. Captured with the code |
 | TEST_EN, TEST_SEL[4:0] | input | Test mode: unit TEST_SEL alone on OUTP |
 | TRIM[4:0] | input | Static full-scale trim code, 16 is nominal |
 | OUTP | output | Code x 1 uA (1023 uA at code 1023) |
@@ -37,10 +40,10 @@ RST_N ->|  (1.2 V logic)    |  bin_on[4:0]     | drivers        |           | 37
 | RTOPP, RTOPN | supply | Tops of the two load resistors. Tie them to AVDD |
 
 The logic inputs are 1.2 V CMOS levels. OUTP and OUTN sit on the loads, so their voltages fall from AVDD by 250
-ohm times their currents, at most about 0.26 V. At a full-scale step the switches' gate swing couples into the
-outputs and lifts them briefly above AVDD, by up to 129 mV at the fast corner (step bench), so a switch that is
-off can see AVDD plus that peak across it. Each output was simulated with 1 pF to AVSS, and the settling
-figures below hold for that load.
+ohm times their currents, at most about 0.26 V. An isolation device between each switch and its output keeps
+the switches' gate swing off the outputs. The outputs rise above AVDD only briefly, by at most PEAK_MAX mV in
+either mode (output_peak below). Each output was simulated with 1 pF to AVSS, and the settling figures below
+hold for that load.
 
 ## Operating conditions
 
@@ -59,16 +62,24 @@ process with best-case resistors and capacitors at 3.6 V, 1.32 V and 105 C.
 
 ## Timing
 
-CODE, RTC_EN, TEST_EN and TEST_SEL are captured at the rising edge of CLK. The encoder registers its selection at
-the next rising edge, and the latch drivers pass it to the switches at the falling edge after that, so the
-output moves at the CLK falling edge 1.5 periods after the edge that captured the code (30 ns at 50 MHz). The
-output then settles to within 0.1% of full scale in the time given under settling below.
+CODE, RTC_EN, RTZ_EN, TEST_EN and TEST_SEL are captured at the rising edge of CLK. The encoder registers its
+selection at the next rising edge, and the latch drivers pass it to the switches at the falling edge after that.
+Their clock passes three delay cells, so the switches move about 1.4 ns (tt) after that falling edge. In NRZ mode
+the output therefore moves at the CLK falling edge 1.5 periods after the edge that captured the code (30 ns at 50
+MHz), and settles to within 0.1% of full scale in the time given under settling below.
+
+In RTZ mode every period is split at CLK falling. While CLK is low (the RTZ phase) both outputs carry no current
+and return to AVDD, and the switches move. While CLK is high (the data phase) the outputs carry the code. The
+data phase of a code starts at the CLK rising edge 2 periods after the edge that captured it, and its output has
+settled when ISO has risen and the time rtz_settling below has passed. RTZ_EN goes through the encoder beside the
+code, so each period is wholly in one mode and you can change the mode at any clock.
 
 | Parameter | Value | Condition |
 |---|---|---|
-| Setup time of CODE, RTC_EN, TEST_EN, TEST_SEL | 14 ns before CLK rising | met with a setup slack of 7.9 ns or more |
+| Setup time of CODE, RTC_EN, RTZ_EN, TEST_EN, TEST_SEL | 14 ns before CLK rising | met with a setup slack of 7.9 ns or more |
 | Hold time of the same inputs | 0.1 ns after CLK rising | met with a hold slack of 0.101 ns or more |
-| Latency | 1.5 periods, capture edge to the output's CLK falling edge | by design |
+| Latency, NRZ mode | 1.5 periods, capture edge to the output's CLK falling edge | by design |
+| Latency, RTZ mode | 2 periods, capture edge to the start of the data phase at CLK rising | by design |
 | RST_N | asynchronous, release while CLK is held | the reset tree is bounded to 10 ns |
 
 The setup and hold times are the input delays with which the encoder's layout closed timing at the slow
