@@ -3,8 +3,9 @@
 .include spice/maitrim_dac.sp
 .include benches/dac_harness.sp
 
-* Coherent full-scale sine after a lead-in of its last samples, RTC on
-* The command bench swaps in the thermometer file for the run with RTC off.
+* Coherent full-scale sine after a lead-in of its last samples, RTC on, NRZ
+* The command bench swaps in the file of each other coding and mode; the RTZ files set
+* rtz_en in every word.
 * The stimulus file goes as +stimulus:FILE, since numparam would evaluate a path after an equals sign.
 .model player d_cosim(simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/cosim/encoder_player.vvp" "+stimulus:$ROOT/tests/cases/dynamic_rtc.hex"])
@@ -43,14 +44,16 @@ XCN outn 0 cap_cmim w=25.8u l=25.8u
 .control
 save i(vsensep) i(vsensen) v(clk)
 * Restore trtol, which ngspice cuts to 1 whenever XSPICE devices are present, and
-* loosen reltol. KLU with a pivot threshold of 0.1 factors in a third of SPARSE's time
-* (the function deck at tt: 674 s in all against 780 s, the same record); at KLU's
-* default threshold of 0.001 it took tiny pivots and ran slower than SPARSE. 1 Tohm from
-* every node to ground (3 pA at most) keeps the diagonal usable at the slow corner
-* (bench notes, run-time settings).
+* integrate at the cell step deck's reltol=1e-4 and chgtol=1e-13, with steps of 2 ns at
+* most. At reltol=1e-3 the full-scale steps came out smeared over 1.5 ns, and the samples
+* differed from a run at these settings by up to 0.78 LSB, in proportion to each period's
+* step (tt, RTC on, NRZ, the first 26 samples). KLU with a pivot threshold of 0.1 factors
+* in a third of SPARSE's time; at KLU's default threshold of 0.001 it took tiny pivots and
+* ran slower than SPARSE. 1 Tohm from every node to ground (3 pA at most) keeps the
+* diagonal usable at the slow corner (bench notes, run-time settings).
 set xtrtol=7
-option klu pivrel=0.1 method=trap reltol=1e-3 rshunt=1e12
-tran 2n 2742n
+option klu pivrel=0.1 method=trap reltol=1e-4 chgtol=1e-13 rshunt=1e12
+tran 0.1n 2742n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata dynamic.txt i(vsensep) i(vsensen) v(clk)

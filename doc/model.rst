@@ -11,9 +11,11 @@ Bench          Block runs, then                                     Figures
 =============  ===================================================  ===========================
 linearity      mismatch deck, output curve deck; the static          dnl_lsb, inl_lsb
                transfer with RTC off
-spectrum       mismatch, output curve, cell step and noise decks;    sfdr_db,
-               a full-scale tone with RTC on and with plain          sfdr_thermometer_db,
-               thermometer coding                                    rtc_gain_db
+spectrum       mismatch, output curve and noise decks, the cell      sfdr_db,
+               step deck in NRZ and in RTZ mode; a full-scale tone   sfdr_thermometer_db,
+               with RTC on and with plain thermometer coding, in     rtc_gain_db, rtz_sfdr_db,
+               both modes                                            rtz_sfdr_thermometer_db,
+                                                                     rtz_rtc_gain_db
 agreement      mismatch and output curve decks; the current at       fs_error_pct
                code 1023 against a full-DAC transient
 =============  ===================================================  ===========================
@@ -54,8 +56,23 @@ Switching
    delays are unit 0's moved by the difference of its gate crossing times
    from unit 0's, so each pair carries its own timing, and every delay
    includes the clock buffer and wire between CLK and the latch drivers.
-   Since the response settles to within a few nA in one period, nothing is
-   carried into the next period.
+   A toggle's charge holds its first period, and the isolation tail below
+   carries the rest into the following periods.
+
+Isolation tail
+   Every switch drives its output through an isolation device, a cascode
+   whose gate (ISO) rests at AVDD in NRZ mode. After a switch turns off, its
+   drain A recharges from that output through the isolation device in weak
+   inversion, so the output keeps a current :math:`q / (t - t_0)` with
+   :math:`t` from the CLK edge, for as long as the switch stays off. At the
+   next turn-on the switch discharges A, and that output misses exactly the
+   charge that the tail gave it. The tail is therefore a memory across
+   periods (design review, finding 27), and the model counts for every side
+   of every pair the periods since its turn-off (see Isolation tail below).
+
+Return to zero
+   In RTZ mode the sample comes from a term of its own in place of the
+   switching term (see Return-to-zero mode below).
 
 Step size
    A step of many cells at once moved more charge than its cells do one at a
@@ -68,10 +85,12 @@ Step size
    units (256 codes) across mid-scale moves beyond the 8 pairs' own charges,
    and the model gives a period whose net step is n units the share
    (n^2 - |n|) / 56 of that excess when n exceeds one unit, taken separately
-   for steps up and down and for each output. On the decoupled layout at tt
-   without mismatch (the dynamic bench's run of 23 December 2026) the excess
-   is -1.30 fC on OUTP and -2.37 fC on OUTN at turn-on and -0.02 and +3.23 fC
-   at turn-off, against about 310 fC for the step itself, so it is small. Its
+   for steps up and down and for each output. With the isolation devices, at
+   tt without mismatch on the schematic (``build/model_dyn_rtc``, 23 December
+   2026), the excess is +2.15 fC on OUTP at turn-off and +1.67 and -1.42 fC on
+   OUTN at turn-on and turn-off, against about 620 fC for the step itself, so
+   it is small. The excess on OUTP at turn-on is the isolation tail's limit
+   and is not carried here. Its
    square form was first chosen by fitting the dynamic bench's own record,
    and the coupling that it stood for grew with the units switched together
    rather than with the step, so the form is not a measured law.
@@ -92,6 +111,64 @@ RTC off the units are taken from unit 0. ``tests/test_spectrum.py`` checks the
 vector form of the selection against the encoder's own ``encode`` for 3000
 samples of the tone, with RTC on and off.
 
+Isolation tail
+--------------
+
+A side (OUTP or OUTN) of a pair that has been off for :math:`j` periods has drawn
+
+.. math::
+
+   D(j) = \min\left( w \, q \ln \frac{jT - t_0}{T - t_0}, \; w L \right)
+
+beyond its first period, with :math:`T` the 20 ns period, :math:`w` the pair's
+share of a unit's drain capacitance (1 for a unit, the switch width over 5 um
+for a binary cell) and :math:`L` the limit below. In period :math:`j \ge 2` of
+its off time the side adds :math:`D(j) - D(j - 1)` to its output, and at its
+turn-on after :math:`N` periods off it takes :math:`D(N)` back. Its first
+period is in the toggle's own charge, so the model never counts it twice. The
+sequence is taken to repeat, and a side that is never on draws nothing.
+
+Both sizes come from the NRZ cell step deck (``doc/settling_model.rst``,
+isolation tail), not from a full-DAC run. :math:`q` and :math:`t_0` are fitted
+to OUTN at the ends of the six periods from 40 to 240 ns, after units 1 to 15
+have left it at 20 ns. The limit :math:`L` is the charge that the first turn-on
+onto OUTP after the operating point returns beyond a turn-on after one period
+off: unit 0 and the binary cells first reach OUTP from the operating point,
+where A sits at its DC level, while units 16 to 23 turn on at 320 ns one period
+after their turn-off. The group step's excess on OUTP at turn-on, divided by
+its 8 units, is that difference, so every pair's turn-on onto OUTP is raised by
+:math:`w L` to refer it to one period off, and the group step's turn-on excess
+on OUTP is zero by construction. The other three excesses stay as measured.
+
+Return-to-zero mode
+-------------------
+
+With the RTZ pin high, every period has an RTZ phase while CLK is low, in
+which ISO is low, both outputs carry no cell current and the switches move,
+and a data phase while CLK is high, in which ISO rises and RZ falls after it.
+Every cell therefore enters each data phase from the same state, and the
+pairs' timing and the isolation tail drop out. A sample is still the mean
+over the period from one CLK falling edge to the next, so it holds the RTZ
+phase's return of the data phase before and the data phase of its own code:
+
+.. math::
+
+   Q_P(k) = \frac{T}{2} I_P(k) + \sum_c s_c(k) S_{P,c} + \sum_c s_c(k - 1) R_{P,c} + F_P
+
+with :math:`I_P(k)` the settled OUTP current of code :math:`k` (the static
+model, output conductance included), :math:`s_c(k)` 1 when cell :math:`c` is on
+OUTP in period :math:`k`, :math:`S_{P,c}` the cell's start charge (the data
+phase's late start beyond half a period of its settled current),
+:math:`R_{P,c}` its return (the fall of the output after ISO falls, in the next
+period) and :math:`F_P` the floor, the charge of a period beyond its cells. OUTN
+is the same with the cells that are off. The sample is :math:`Q / T`.
+
+Every term comes from the cell step deck run in RTZ mode
+(``doc/settling_model.rst``, RTZ mode): the units take unit 0's start and
+return, and each binary cell its own. Each floor is the mean, over the deck's
+periods from 40 ns to unit 0's on period, of the period's charge less the
+model's terms of that period.
+
 Spectrum
 --------
 
@@ -103,7 +180,12 @@ to the Nyquist bin (4096). A spur at the Nyquist bin reads up to 6 dB high,
 since that bin holds the whole tone rather than half of it, which errs on the
 safe side. The differential output (OUTP less OUTN) is judged,
 and the bench also prints OUTP alone. RTC on and plain thermometer coding use
-the same cells, switching terms and noise draw.
+the same cells, switching terms and noise draw, and so do the two modes: the
+mismatch, output curve and noise decks are run once, and only the cell step
+deck is run again, in RTZ mode. The rtz_ figures are the same three as in NRZ
+mode, from the RTZ terms. The bench also prints rtz_binary_error_lsb, the
+largest binary cell's data-phase charge error (``doc/switching_trace.rst``),
+and tail_fc, the tail's :math:`q`.
 
 The codes alone limit the SFDR: the ideal 10-bit tone reads 81.8 dB, with its
 largest spur at bin 1241. So the RTC gain of a sample can be at most 81.8 dB
@@ -152,6 +234,27 @@ thermometer coding, so an RTC gain of 1.84 and 1.47 dB. A sample took 121 and
 125 s with one ngspice at a time: the mismatch deck 45 and 48 s, the output
 curve 4 s, the cell step 65 and 66 s, the noise deck 5 s and the model about
 1 s.
+
+The spectrum bench with the RTZ mode and the isolation tail was run on 23
+December 2026 with ``signoff sim signoff/maitrim.toml spectrum --corner tt
+--samples 3 -j 1 --schematic --out build/model_spectrum``:
+
+==========================  ==========  ==========  ==========
+Figure                      Sample 1    Sample 2    Sample 3
+==========================  ==========  ==========  ==========
+sfdr_db                     76.28       77.30       76.10
+sfdr_thermometer_db         75.55       77.17       76.21
+rtc_gain_db                 +0.73       +0.13       -0.11
+rtz_sfdr_db                 82.27       82.10       81.74
+rtz_sfdr_thermometer_db     72.99       69.95       78.28
+rtz_rtc_gain_db             +9.28       +12.15      +3.46
+rtz_binary_error_lsb        0.094       0.057       0.173
+tail_fc                     0.322       0.284       0.251
+==========================  ==========  ==========  ==========
+
+A sample took about 6.2 minutes of CPU, of which the cell step deck took 142
+to 154 s in NRZ mode and 185 s in RTZ mode. In sample 3 bit 3's data-phase
+charge lies 0.173 LSB from its share and bit 4's 0.121 LSB.
 
 RTC gain
 --------
@@ -260,17 +363,27 @@ Dynamic bench
 The dynamic bench holds the model to the transistors on the same codes. It runs the whole DAC
 (``benches/dynamic.sp``: the function bench's harness, the encoder in Icarus, trim code 16, tt, no
 mismatch) on a coherent full-scale sine of 11 cycles in 128 samples, after 4 lead-in samples that are the
-record's last, once with RTC on and once with plain thermometer coding. Each coding is a bench of its own
-(``python3 -m maitrim.dynamic rtc`` and ``thermometer``, benches dynamic_rtc and dynamic_thermometer of
-``signoff/dynamic.toml``), which first runs the mismatch, output curve and cell step decks for the model
-and then its transient. The block decks thus run once in each bench, about 2 minutes of CPU more in all,
-so that neither bench waits on the other. The two run side by side as two jobs, in a configuration apart from
-``signoff/maitrim.toml`` so that they start with the run rather than after every row of the
-specification. Each period of the transistor record is read as the model defines a sample, the mean of
-OUTP less OUTN from the CLK falling edge at the DAC's pin to the next, and the model takes the same codes
-from reset without noise, since the transient has none. The record was chosen before either side was
-compared and stays as it is, but the square form of the step size term was first chosen by fitting this
-record, so the bench is not independent of that term.
+record's last. Each coding and mode is a bench of its own in ``signoff/dynamic.toml``, which first runs the
+mismatch, output curve and cell step decks for the model (the cell step in the bench's own mode) and then
+its transient:
+
+=======================  ===========================================  =====================
+Bench                    Command                                      Stimulus
+=======================  ===========================================  =====================
+dynamic_rtc              ``python3 -m maitrim.dynamic rtc``           dynamic_rtc.hex
+dynamic_thermometer      ``python3 -m maitrim.dynamic thermometer``   dynamic_thermometer.hex
+dynamic_rtz_rtc          ``python3 -m maitrim.dynamic rtz_rtc``       dynamic_rtz_rtc.hex
+dynamic_rtz_thermometer  ``python3 -m maitrim.dynamic rtz_thermometer``  dynamic_rtz_thermometer.hex
+=======================  ===========================================  =====================
+
+The RTZ stimulus files set rtz_en in every word, so the encoder's rtz_on holds the RTZ pin high from the
+first word. The benches run side by side as jobs, in a configuration apart from ``signoff/maitrim.toml``
+so that they start with the run rather than after every row of the specification. Each period of the
+transistor record is read as the model defines a sample, the mean of OUTP less OUTN from the CLK falling
+edge at the DAC's pin to the next. The model takes the same codes from reset without noise, since the
+transient has none, and it puts 400 periods with every cell on OUTN before them, as the reset does, so
+that the drains that are off from the start have drawn their tail's limit. The record was chosen before
+either side was compared and stays as it is.
 
 ==================  ==========================================  ===========
 Figure              Meaning                                     Limit
@@ -282,16 +395,52 @@ sfdr_gap_db         model less transistors, SFDR of the         -3 to 3
 hd3_gap_db          the same for the third harmonic (bin 33)    -3 to 3
 ==================  ==========================================  ===========
 
-Each coding's three figures are rows of their own (dynamic_error_rtc, dynamic_sfdr_gap_rtc,
-dynamic_hd3_gap_rtc and the same for thermometer). Each bench also prints the SFDR on both sides, the
-third harmonic of the transistors less the model, and a fit of the difference to the step and to the
-step times its magnitude. With ``signoff sim signoff/maitrim.toml dynamic --corner tt`` on 23 December
-2026 (both codings in one bench, the KLU pivot threshold of 0.1 of the working tree after commit 8cdc5c4),
-the mismatch, output curve and cell step decks took 2.5 minutes of CPU and the transients 14.1 (RTC on)
-and 12.0 minutes (off), with error_rms 0.2317 and 0.2228 LSB, sfdr_gap +0.58 and +0.41 dB and hd3_gap
-+1.55 and +0.88 dB (the thermometer figures read from that run's records by the split command). The
-worse of each pair is the figure of the clean-clone run of commit 8b9be9b, which used SPARSE, to the
-digits that it printed.
+Each bench's three figures are rows of their own (dynamic_error_rtc, dynamic_sfdr_gap_rtc,
+dynamic_hd3_gap_rtc, and the same for thermometer, rtz_rtc and rtz_thermometer). The error is given in
+LSB of one output: 1 uA in NRZ mode, and in RTZ mode the step of the model's OUTP sample for one code,
+about a third of that, which the bench prints. Each bench also prints the SFDR on both sides, the third
+harmonic of the transistors less the model, and a fit of the difference to the step and to the step
+times its magnitude.
+
+The deck integrates at the cell step deck's reltol=1e-4 and chgtol=1e-13 with steps of 2 ns at most.
+At reltol=1e-3, as before the isolation devices, the full-scale steps came out smeared over 1.5 ns, and
+the samples of the first 26 periods (RTC on, NRZ) differed from a run at the tighter settings by up to
+0.78 LSB, in proportion to each period's step. The model less the loose record then read 0.84 LSB rms,
+nearly all of it in proportion to the step (-3.7 mLSB a code), while against the tight record the same
+periods read 0.31 LSB rms (the loose run in ``build/model_dev_rtc``, the tight one by hand from the same
+deck with only its option and tran lines changed, both at tt on 23 December 2026).
+
+The benches were run on 23 December 2026 with ``signoff sim signoff/dynamic.toml BENCH --corner tt -j 1
+--schematic --out build/model_dyn_NAME``, after the RTZ driver's last change of that day:
+
+=======================  ==========  ==========  ==========  ============  ============  ========
+Bench                    error_rms   sfdr_gap    hd3_gap     SFDR, trans-  SFDR, model   CPU
+                         LSB         dB          dB          istors, dB    dB            min
+=======================  ==========  ==========  ==========  ============  ============  ========
+dynamic_rtc              0.289       +0.52       -0.52       73.41         73.94         23.2
+dynamic_rtz_rtc          1.689       +9.28       -12.84      64.22         73.50         31.7
+=======================  ==========  ==========  ==========  ============  ============  ========
+
+With RTC on in NRZ mode the difference holds -1.1 mLSB a code of step and -0.010 LSB per 10^4 codes
+squared of step times its magnitude, and the third harmonic of the transistors less the model is -91.4
+dBc. The same model without the isolation tail, rebuilt from that run's folder, reads 0.495 LSB rms, an
+sfdr_gap of +1.01 dB and an hd3_gap of -1.83 dB.
+
+In RTZ mode (RTC on, one LSB of a sample 0.360 uA) the three rows are missed. The transistors read a
+third harmonic of -64.2 dBc that the model lacks (-77.1 dBc), and the difference holds +9.5 mLSB a code
+of step and -0.37 LSB per 10^4 codes squared of step times its magnitude. The data phases of that record
+overshoot by about 12% of their level after RZ falls and settle from 14 to 17 ns into the period, and the
+cell step deck takes each cell's start at mid-scale only, so a start charge that depends on the output
+level is the likely cause; it is not yet traced in the circuit. The RTZ transient took 28.1 minutes of
+CPU at reltol=1e-4, over the bench's former 25. dynamic_thermometer and dynamic_rtz_thermometer were not
+run at this state of the circuit.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The runs below were made on 23 December 2026, before the isolation and RTZ
+devices were added, with ``signoff sim signoff/maitrim.toml dynamic --corner
+tt`` (both codings in one bench) at reltol=1e-3.
 
 The third harmonic of this record is set mostly by the codes' own rounding
 (-77.3 dBc in the settled outputs), and the dynamic error adds to it with its
@@ -338,6 +487,16 @@ does not reach, is -79.3 and -80.9 dBc.
 Limits of the model
 -------------------
 
+- The isolation tail follows one law for every pair, scaled by switch width,
+  and it is fitted to one output after one step of 15 units. Its limit is
+  the group step's excess on OUTP at turn-on, which also holds whatever that
+  group moves beyond its units' own charges at that edge.
+- In RTZ mode each cell's start and return are taken at mid-scale and in
+  proportion to nothing else, so a data phase whose settling depends on the
+  output level or on how many cell inputs move during it is not modelled.
+  Both outputs' settled levels move together by 0.2 to 0.3 uA between periods
+  whose data phases start with a cell input falling and rising, which the
+  start, read from OUTP less OUTN, leaves out.
 - Every unit's step has unit 0's shape, moved by its own gate timing. The
   gates are timed while every cell toggles at once, and each toggle's charge
   is taken at mid-scale. In the dynamic bench's record a step up at the top

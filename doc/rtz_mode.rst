@@ -56,10 +56,11 @@ isolation devices conduct only once ISO passes A plus a threshold, and until
 then the whole swing couples through their overlap into outputs that carry no
 current.
 
-RZ is driven from ISO's own level by an inverter with a high threshold
-(about 2.2 V at tt) and three more stages. RZ therefore rises right after ISO
-falls, so the cell currents find the RTZ devices at once, and falls only once
-ISO has risen to where the isolation devices conduct, at every corner.
+RZ is a NAND of the logic's RTZ phase and ISO's own level, which an inverter
+with a high threshold (about 2.2 V at tt) and three more stages sense. RZ
+therefore rises as the RTZ phase opens, so the cell currents find the RTZ
+devices at once, and falls only once ISO has risen to where the isolation
+devices conduct, at every corner.
 
 The latch drivers' clock passes three kit delay cells (sg13g2_dlygate4sd3_1)
 before its sg13g2_buf_16, in both modes, while the RTZ driver's clock passes
@@ -91,13 +92,13 @@ go on in RTZ mode, so one record gives both modes and shows the mode change.
 =====================================  ================  ======  ======  ======
 Figure (run)                           Limit             tt      slow    fast
 =====================================  ================  ======  ======  ======
-rtz_settle_ns (step)                   at most 5 ns      4.77    4.36    4.12
-rtz_margin_ns (step)                   at least 0.2 ns   0.99    1.26    0.84
-peak_mv, both modes (step)             at most 50 mV     16.8    14.0    18.9
+rtz_settle_ns (step)                   at most 5 ns      4.90    4.24    4.06
+rtz_margin_ns (step)                   at least 0.2 ns   0.94    1.24    0.80
+peak_mv, both modes (step)             at most 50 mV     16.8    14.0    18.8
 settle_full_ns, NRZ (step)             at most 10 ns     6.19    6.63    6.33
-s_min_v, both modes (step)             at least 0.9 V    1.66    1.32    2.00
-iso_fall_ns, 10% to 90% (step)                           0.09    0.12    0.09
-iso_rise_ns, 10% to 90% (step)                           1.57    1.90    1.42
+s_min_v, both modes (step)             at least 0.9 V    1.92    1.57    2.27
+iso_fall_ns, 10% to 90% (step)                           0.10    0.12    0.10
+iso_rise_ns, 10% to 90% (step)                           1.58    1.95    1.42
 rtz_total_mw (power)                   at most 7 mW      4.54
 =====================================  ================  ======  ======  ======
 
@@ -156,6 +157,17 @@ and then in RTZ mode), run with the schematic cell array in build/rtz_dev.
   at tt while the isolation devices were still only half on, the cascode bias
   was disturbed, and tt settled in 5.00 ns, beyond its limit. The 0.31 / 2 um
   pull-down with the small second stage gives 4.77, 4.36 and 4.12 ns.
+* With RZ driven from ISO's level alone, RZ rose 1 ns after ISO fell at the
+  slow_hot crossing (ss, 3.0 V, 105 C, schematic array), neither device
+  conducted in between, and S fell to 0.86 V against at least 0.9 V. RZ now
+  rises from the logic, and S stays at 1.40 V there.
+* The function deck's 2 ns step limit read the RTZ data phases up to 0.7 uA
+  away from a 0.1 ns limit (code 937 read 1.23 uA high, against 1.03 uA at
+  0.1 ns), because a data phase is read only 6 ns after ISO's rise. A PWL
+  source on a node of its own puts breakpoints every 0.5 ns through the RTZ
+  data phases (``tests/cases/function_steps.sp``), which reads within 0.02 uA
+  of the 0.1 ns limit. A PULSE source with the same corners set no
+  breakpoints.
 * xtrtol=14 on the function deck cut its time steps by a quarter, but the
   co-simulated encoder then skipped and repeated codes (the readings at the
   first 22 periods held 48, 48, 80, 144 uA for codes 32, 48, 64, 80). The decks

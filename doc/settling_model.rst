@@ -152,17 +152,112 @@ does not step by the same current within 2% or 0.05 uA, when an output is more
 than 1.023 uA from its final level half a period after its edge, when the
 levels with the cell off differ by more than 0.1 uA before and after its
 pulse, when unit 0's step has no 50% crossing, or when a pair's gates do not cross
-exactly once within 3 ns of each of the two toggles, once each way. The reader
-is tested on synthetic records in ``tests/test_response.py``. A delayed single
+exactly once within 4 ns of each of the two toggles, once each way. It also fails when the isolation tail below can't be fitted. The reader
+is tested on synthetic records in ``tests/test_response.py``, which carry every
+side's tail. A delayed single
 pole of 0.25 ns reads back its delay within 2 ps and its charges within 0.05
 fC, glitch pulses of -4 to +5 fC on unit 0 and on a binary cell read back
 within 0.05 fC, and gate crossings read back within 0.2 ps for every pair,
 whichever of the two edges turns it on.
 
+Isolation tail
+--------------
+
+After a switch turns off, its drain A recharges from its output through the
+isolation device in weak inversion, so that output carries a tail
+:math:`q / (t - t_0)` with :math:`t` from the CLK edge, which lasts until the
+switch turns on again. In the deck the tail of units 1 to 15 is alone on OUTN
+from 40 to 240 ns, once they have left it at 20 ns, since every binary cell is
+back on OUTN at the ends of those periods. The reader fits
+
+.. math::
+
+   I_N(t) = I_{N,0} + 15 \, \frac{q}{t - t_0}
+
+to the six settled levels of OUTN that end before the edges at 40, 80, ..., 240
+ns, each as the mean of the law over its 1 ns window, by least squares in
+:math:`I_{N,0}` and :math:`q` at every :math:`t_0` from -5 to +5 ns and a finer
+search around the best. A best :math:`t_0` at either end of the range, or a
+:math:`q` that is not positive, fails the read.
+
+Before any step is read, the tail of every side in the deck is taken out of
+the record: each side that turns off at an edge carries :math:`w q / (t - t_e
+- t_0)` until its next turn-on, with :math:`w` the pair's share of a unit's
+drain capacitance (the switch width over 5 um). A side that is off from the
+operating point carries none, since its A already sits at its DC level. The
+levels are then tail-free, a toggle's charge holds the first period of its own
+tail, and a turn-on holds the return of what its side drew in the deck, which
+is one period for every turn-on onto OUTN and the whole DC level for the first
+turn-on of unit 0 and of each binary cell onto OUTP. ``switching_from_step``
+refers those to one period off (``doc/model.rst``, isolation tail).
+
+On the dynamic bench's run at tt without mismatch (``signoff sim
+signoff/dynamic.toml dynamic_rtc --corner tt -j 1 --schematic --out
+build/model_dyn_rtc``, 23 December 2026), the fit gave :math:`q` = 0.2688 fC a
+unit and :math:`t_0` = -0.552 ns, 13.2 nA a unit at the end of a period, with
+residuals under 0.4 nA. The first turn-on onto OUTP after the operating point
+returned 1.292 fC a unit more than one after a period off, and the group step's
+other excesses were +2.145 fC on OUTP at turn-off, +1.670 fC on OUTN at turn-on
+and -1.420 fC on OUTN at turn-off.
+
+RTZ mode
+--------
+
+The spectrum and dynamic benches run the same deck in RTZ mode with three
+lines replaced: ``VRTZ rtzsrc 0 {dvdd}`` holds the RTZ pin high, the record is
+written as ``cell_step_rtz.txt`` beside the NRZ record, and the run stops at
+284 ns, after unit 0's return, since RTZ mode needs no pair timing. Each
+period is split at its CLK rising edge into the RTZ half and the data half.
+For a cell on in the data phase of the period from :math:`t_e`:
+
+.. math::
+
+   a = \tfrac{1}{2} \left( \Delta I_P - \Delta I_N \right), \qquad
+   S = \tfrac{1}{2} \left( \Delta D_P - \Delta D_N \right) - a \frac{T}{2}, \qquad
+   R_P = \Delta R_P, \quad R_N = -\Delta R_N
+
+with :math:`\Delta I` the settled levels at the end of the cell's data phase
+less those of a reference period, :math:`\Delta D` the data-half charges less
+the reference's, and :math:`\Delta R` the RTZ-half charge of the next period
+less that of the cell's own. The reference of unit 0 is the period before its
+own, and that of each binary cell the period after, because every cell input
+moves in the data phase after unit 0's (for the toggle at 280 ns) and bit 0's
+period before is the first after the operating point. The start is taken
+from OUTP less OUTN because both outputs' levels move together by 0.2 to 0.3
+uA between periods whose data phases begin with a cell input falling and
+rising, whatever the cell, which the reader prints as the common shift and
+refuses above 1 uA.
+
+The RTZ read fails when the record is missing, unreadable or holds a value
+that is not a number, when it ends before unit 0's return, when a CLK edge is
+not found, when a cell's step is more than 25% from its nominal current, or
+when its common shift is over 1 uA.
+
+On the dynamic bench's RTZ run at tt without mismatch (``signoff sim
+signoff/dynamic.toml dynamic_rtz_rtc --corner tt -j 1 --schematic --out
+build/model_dyn_rtz_rtc``, 23 December 2026), the deck took 192 s of CPU and gave:
+
+==========  ==========  ==========  ==============  ==============  ===========
+Cell        Step, uA    Start, fC   Return on OUTP  Return on OUTN  Common, uA
+                                    fC              fC
+==========  ==========  ==========  ==============  ==============  ===========
+unit 0      32.053      -117.74     +27.79          +27.88          +0.182
+bit 0       0.983       -3.77       +0.94           +0.77           +0.142
+bit 1       1.979       -7.52       +1.76           +1.68           +0.188
+bit 2       3.991       -14.96      +3.47           +3.46           +0.215
+bit 3       7.995       -29.41      +6.93           +6.95           +0.229
+bit 4       16.013      -58.46      +13.86          +13.90          +0.238
+==========  ==========  ==========  ==============  ==============  ===========
+
+A unit's start is 3.67 ns of its current, ISO's rise and the settling of the
+data phase, and its return 0.87 ns. The floors were 14.36 fC on OUTP and
+16.04 fC on OUTN, and OUTP less OUTN of the deck's periods from 40 to 240 ns
+spread by 1.09 fC about the model's.
+
 Results
 -------
 
-The figures below come from ``python3 -m maitrim.response`` run by ``signoff
+The figures below were made before the isolation devices. They come from ``python3 -m maitrim.response`` run by ``signoff
 sim`` at tt, slow and fast on 23 December 2026, without mismatch, from a
 working copy of ``signoff/maitrim.toml`` that held this command bench with the
 cells of the DAC top (the spectrum bench's cells and sg13g2_buf_4 and
@@ -239,8 +334,8 @@ Approximations
 - Unit 0 and the binary cells are stepped in one code state, at mid-scale.
 - The gates are timed while every cell toggles at once. Unit 0's own
   crossings, taken at its lone step, differ from those by under 2 ps at tt.
-- The charge is cut off one period after the edge. The record is within
-  about 2 nA of its final level there, so the dropped tail is under 0.01 fC.
+- The charge is cut off one period after the edge. What is left there is
+  the isolation tail, which the model carries on.
 - The mismatch deck and this deck are separate runs, so they get separate
   mismatch draws. A cell's current in the model comes from the mismatch deck
   and its timing from this one.

@@ -139,3 +139,53 @@ are linear within 1e-5 over 0 to 1.1 mA, and holding VCASN or VBN with 1 nF
 in the same deck left the term unchanged (-29.7 and -30.6 ps against -30.5 ps
 over a step of 273 codes, plain thermometer coding). Its cause is not found,
 so the model carries it as a measured term (``doc/model.rst``, step size).
+
+Binary cells in RTZ mode
+------------------------
+
+In RTZ mode every cell that is on draws C_A times the swing of its drain A
+from its output at the start of each data phase, whatever its weight (design
+review, finding 30), since A falls to the RTZ devices' level in every RTZ
+phase. That charge follows the code only if each binary cell's drain
+capacitance follows its weight, so all three devices of the binary switch
+pairs are scaled with the cell's current, down to the narrowest contacted
+width (0.31 um), which holds the RTZ devices of bits 0 to 2 and every device of
+bits 0 and 1.
+
+The cell step deck in RTZ mode gives each binary cell's whole data-phase
+charge on both outputs, its start and its return included, and the spectrum
+bench prints how far it lies from its current's share of unit 0's, in LSB of
+one thirty-second of unit 0's charge (rtz_binary_error_lsb, the largest of
+the five):
+
+==========  ==========================  ==========================
+Cell        Switch width over its       Data-phase charge error,
+            weight's share of 5 um      LSB
+==========  ==========================  ==========================
+bit 0       2.0                         -0.022
+bit 1       1.0                         -0.034
+bit 2       1.0                         -0.042
+bit 3       1.0                         -0.007
+bit 4       1.0                         +0.045
+==========  ==========================  ==========================
+
+These figures are from the cell step deck of the dynamic bench's RTZ run at
+tt without mismatch (``signoff sim signoff/dynamic.toml dynamic_rtz_rtc
+--corner tt -j 1 --schematic --out build/model_dyn_rtz_rtc``, 23 December
+2026). Every binary cell is within 0.05 LSB, under 0.1 LSB, and bit 0's switches,
+twice its share, do not show beyond the others. The spectrum bench prints the figure for every mismatch sample. Over
+the three samples of ``build/model_spectrum`` (tt, 23 December 2026) the
+largest was 0.094, 0.057 and 0.173 LSB, the last bit 3's, so with mismatch a
+binary cell can exceed 0.1 LSB.
+
+Solver settings of the dynamic deck
+-----------------------------------
+
+With the isolation devices in the circuit, the dynamic deck's former
+tolerances (reltol=1e-3 and trtol=7) smeared every large step of the full DAC
+over about 1.5 ns, from 1.6 to 3.5 ns after the CLK edge, where unit 0's step
+in the cell step deck falls within 0.5 ns. The period means then moved in
+proportion to the step, by up to 0.78 LSB against a run at the cell step
+deck's reltol=1e-4 and chgtol=1e-13 (tt, RTC on, NRZ, the first 26 samples),
+and that was most of the model's error. The deck now integrates at the cell
+step deck's settings (``doc/model.rst``, dynamic bench).

@@ -12,9 +12,15 @@ from maitrim.model import ModelError
 from maitrim.ngspice import ROOT, SimulationError, environment
 
 DECK = ROOT / "benches/dynamic.sp"
-CODINGS = {"rtc": True, "thermometer": False}
+# Benches by name: RTC on, RTZ mode
+CODINGS = {"rtc": (True, False), "thermometer": (False, False), "rtz_rtc": (True, True),
+           "rtz_thermometer": (False, True)}
 OUTP, OUTN, CLOCK = "i(vsensep)", "i(vsensen)", "v(clk)"
 HARMONICS = (2, 3)
+
+# Periods with every cell on OUTN that the model puts before the codes, as the reset before the first
+# word does, long enough that every drain A off since then has drawn its tail's limit
+RESET_PERIODS = 400
 
 
 def harmonic_bin(order, cycles=stimulus.DYNAMIC_CYCLES, samples=stimulus.DYNAMIC_SAMPLES):
@@ -97,29 +103,53 @@ def difference_harmonic_dbc(measured, modelled, order=3):
     return float(10 * np.log10(max(harmonic, 1e-300) / tone))
 
 
+def build_model(points, cells, curve, step_record, rtz):
+    """The model's DAC and its switching terms, NRZ or RTZ, from the block records in the run folder."""
+    dac = model.Dac(cells, curve, points[records.ALL_OFF]["outp"])
+    if rtz:
+        step = response.read_rtz_response(step_record)
+        terms, spread = response.rtz_from_step(step, dac)
+        response.report_rtz(step, terms, spread)
+        return dac, terms
+    step = response.read_response(step_record)
+    response.report(step)
+    return dac, response.switching_from_step(step)
+
+
+def mode_lsb(dac, switching):
+    """One code step of OUTP in the model's samples, held at full scale and at zero; under half a DAC LSB in RTZ mode.
+
+    The error of OUTP less OUTN is given in this step, as in NRZ mode, where it is measure.LSB.
+    """
+    if not isinstance(switching, model.ReturnToZero):
+        return measure.LSB
+    high = model.output_sequence(dac, np.full(4, 1023), False, switching)[1][-1]
+    low = model.output_sequence(dac, np.zeros(4, int), False, switching)[1][-1]
+    return float((high - low) / 1023)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in CODINGS:
         print(f"usage: python3 -m maitrim.dynamic {'|'.join(CODINGS)}", file=sys.stderr)
         return 2
     name = argv[0]
-    rtc_on = CODINGS[name]
+    rtc_on, rtz = CODINGS[name]
     try:
         env = environment()
         codes = np.array(stimulus.dynamic_codes())
         lead = stimulus.DYNAMIC_LEAD
         before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.monotonic()
 
-        # Build the model from its block runs
+        # Run the model's block decks, the cell step in the bench's own mode
         points, cells = blocks.run_cells(env)
         curve = blocks.run_output_curve(env)
-        step = response.run_step(env)
-        dac = model.Dac(cells, curve, points[records.ALL_OFF]["outp"])
-        switching = response.switching_from_step(step)
+        step_record = response.run_deck(env, rtz)
 
-        # One coding a bench, so that the two transients run side by side as two jobs of signoff
+        # One bench a coding and mode, so that the transients run side by side as jobs of signoff
         print(f"full-DAC deck: {stimulus.DYNAMIC_CYCLES} cycles in {stimulus.DYNAMIC_SAMPLES} samples after "
-              f"{lead} lead-in samples, {'RTC on' if rtc_on else 'RTC off'}, trim code 16, no mismatch", flush=True)
+              f"{lead} lead-in samples, {'RTC on' if rtc_on else 'RTC off'}, {'RTZ' if rtz else 'NRZ'} mode, "
+              f"trim code 16, no mismatch", flush=True)
         (env["folder"] / f"dynamic_{name}.txt").unlink(missing_ok=True)
         replace = {"dynamic_rtc.hex": f"dynamic_{name}.hex", "wrdata dynamic.txt": f"wrdata dynamic_{name}.txt"}
         blocks.timed_run(f"dynamic_{name}", f"* Maitrim dynamic, {name}", DECK, env, replace)
@@ -128,10 +158,13 @@ def main(argv=None):
         print(f"every deck together took {cpu / 60:.1f} min of CPU, {(time.monotonic() - start) / 60:.1f} min "
               f"in all", flush=True)
 
-        # Compare the record sample by sample
+        # Build the model and compare the record sample by sample
         measured = transistor_samples(env["folder"] / f"dynamic_{name}.txt", codes.size)[lead:]
-        modelled = model.output_sequence(dac, codes, rtc_on, switching)[0][lead:]
-        error = (measured - modelled) / measure.LSB
+        dac, switching = build_model(points, cells, curve, step_record, rtz)
+        modelled = model.output_sequence(dac, codes, rtc_on, switching, reset_periods=RESET_PERIODS)[0][lead:]
+        lsb = mode_lsb(dac, switching)
+        print(f"one LSB of a sample is {lsb * 1e6:.4f} uA", flush=True)
+        error = (measured - modelled) / lsb
         error_rms = float(np.sqrt(np.mean(error ** 2)))
         transistors, models = tone_figures(measured), tone_figures(modelled)
         hd3_difference = difference_harmonic_dbc(measured, modelled)

@@ -265,7 +265,9 @@ class Switching:
     and a single value stands for every pair. A cell turned onto OUTP delivers its current late, by
     the time from the CLK falling edge at the DAC's pin to its step's 50% point, so OUTP misses the
     cell's current times that time and OUTN keeps it as long. The glitch charges of the switch pair
-    come on top and do not scale with the cell's current.
+    come on top and do not scale with the cell's current. A turn-off's charge holds the first period
+    of its isolation tail, and a turn-on's the return of a side that was off for one period; the
+    tail, if given, carries the rest.
     """
 
     late_on_s: np.ndarray
@@ -277,6 +279,7 @@ class Switching:
     group: tuple = (0.0, 0.0, 0.0, 0.0)
     group_units: int = 8
     unit_a: float = PRODUCT.unit_a
+    tail: "Tail" = None
 
     def __post_init__(self):
         for name in SWITCHING_TERMS:
@@ -329,22 +332,146 @@ def switching_currents(switching, unit_currents, binary_currents, units_on, bina
     on_p, off_p, on_n, off_n = switching.group
     outp = outp + share * np.where(size > 0, on_p, off_p)
     outn = outn + share * np.where(size > 0, on_n, off_n)
+
+    # Carry each side's isolation tail past its first period
+    if switching.tail is not None:
+        outp = outp + tail_charges(switching.tail, ~cells_on)
+        outn = outn + tail_charges(switching.tail, cells_on)
     return outp / PRODUCT.period_s, outn / PRODUCT.period_s
+
+
+# Return to zero
+
+RTZ_TERMS = ("start_p_c", "start_n_c", "return_p_c", "return_n_c")
+
+
+@dataclass
+class ReturnToZero:
+    """Charges of RTZ mode, where every data phase starts from the same state.
+
+    A side that is on in a period's data phase gives its output half a period of its settled
+    current and its start charge, and in the next period's RTZ phase its return, the output's
+    fall after ISO falls. Each term holds one value a pair, the units first, and the floors are
+    each output's charge in a period beyond those of its cells.
+    """
+
+    start_p_c: np.ndarray
+    start_n_c: np.ndarray
+    return_p_c: np.ndarray
+    return_n_c: np.ndarray
+    floor_p_c: float
+    floor_n_c: float
+
+    def __post_init__(self):
+        for name in RTZ_TERMS:
+            values = np.asarray(getattr(self, name), float)
+            if values.ndim == 0:
+                values = np.full(PRODUCT.cells, float(values))
+            if values.shape != (PRODUCT.cells,) or not np.all(np.isfinite(values)):
+                raise ModelError(f"{name} holds {values.size} values, where the array has {PRODUCT.cells} "
+                                 f"finite ones")
+            setattr(self, name, values)
+        if not (math.isfinite(self.floor_p_c) and math.isfinite(self.floor_n_c)):
+            raise ModelError("an RTZ floor is not a number")
+
+
+def rtz_currents(rtz, outp, outn, units_on, binary_on):
+    """Mean OUTP and OUTN current of each RTZ period from the settled currents of its data phase."""
+    cells_on = np.concatenate([np.asarray(units_on, bool), np.asarray(binary_on, bool)], axis=1)
+    before = np.roll(cells_on, 1, axis=0)
+    charge_p = (outp * PRODUCT.period_s / 2 + cells_on @ rtz.start_p_c + before @ rtz.return_p_c + rtz.floor_p_c)
+    charge_n = (outn * PRODUCT.period_s / 2 + ~cells_on @ rtz.start_n_c + ~before @ rtz.return_n_c
+                + rtz.floor_n_c)
+    return charge_p / PRODUCT.period_s, charge_n / PRODUCT.period_s
+
+
+# Isolation tail
+
+@dataclass
+class Tail:
+    """Charge that a switch's drain A draws from its output through the isolation device after the switch turns off.
+
+    The isolation device is in weak inversion, so the current falls as charge / (t - start_s), with t
+    from the CLK edge that turned the switch off, for a unit's side; each pair scales it by its weight.
+    The side returns everything that it drew at its next turn-on. Beyond its first period, a side
+    draws at most limit_c, what a side that was off since the operating point returns beyond one period.
+    """
+
+    charge_c: float
+    start_s: float
+    limit_c: float
+    weights: np.ndarray
+
+    def __post_init__(self):
+        self.weights = np.asarray(self.weights, float)
+        if self.weights.shape != (PRODUCT.cells,) or not np.all(np.isfinite(self.weights)):
+            raise ModelError(f"the tail holds {self.weights.size} weights, where the array has {PRODUCT.cells} pairs")
+        if not (math.isfinite(self.charge_c) and self.charge_c > 0 and self.limit_c > 0):
+            raise ModelError(f"a tail of {self.charge_c:.3e} C up to {self.limit_c:.3e} C is no drain recharging")
+        if not (math.isfinite(self.start_s) and -PRODUCT.period_s / 2 < self.start_s < PRODUCT.period_s / 2):
+            raise ModelError(f"the tail starts {self.start_s * 1e9:.3f} ns from its edge, outside half a period")
+
+    def drawn(self, periods):
+        """Charge that a unit's side has drawn beyond its first period after that many periods off."""
+        periods = np.asarray(periods, float)
+        first = PRODUCT.period_s - self.start_s
+        grown = self.charge_c * np.log(np.maximum(periods * PRODUCT.period_s - self.start_s, first) / first)
+        return np.minimum(grown, self.limit_c)
+
+    def current(self, time_s):
+        """A unit's tail current at times after its edge."""
+        time_s = np.asarray(time_s, float)
+        return np.where(time_s > self.start_s, self.charge_c / np.maximum(time_s - self.start_s, 1e-15), 0.0)
+
+
+NEVER_ON = 10 ** 9
+
+
+def periods_off(off):
+    """Periods that each side has been off, the current one counted, 0 while on; the sequence repeats.
+
+    A side that is never on counts as off for NEVER_ON periods, long past any tail.
+    """
+    off = np.asarray(off, bool)
+    periods = off.shape[0]
+    twice = np.concatenate([off, off])
+    index = np.arange(2 * periods)[:, None]
+    last_on = np.maximum.accumulate(np.where(twice, -1, index), axis=0)
+    count = np.where(twice, index - last_on, 0)[periods:]
+    return np.where(np.all(off, axis=0), NEVER_ON, count)
+
+
+def tail_charges(tail, off):
+    """Each period's tail charge of the sides that are off, less what the sides turned on return."""
+    count = periods_off(off)
+    before = np.roll(count, 1, axis=0)
+    drawn = np.where(count > 1, tail.drawn(count) - tail.drawn(count - 1), 0.0)
+    returned = np.where((count == 0) & (before > 0), tail.drawn(before), 0.0)
+    return (drawn - returned) @ tail.weights
 
 
 # Sampled output
 
-def output_sequence(dac, codes, rtc_on, switching=None, noise_rms_a=0.0, rng=None, seed=rtc.DEFAULT_SEED):
+def output_sequence(dac, codes, rtc_on, switching=None, noise_rms_a=0.0, rng=None, seed=rtc.DEFAULT_SEED,
+                    reset_periods=0):
     """Mean differential output current (OUTP less OUTN) of each clock period, and OUTP alone.
 
-    Noise is drawn as white samples of the given rms, an estimate from .noise of the held circuit.
+    Switching terms of NRZ mode (Switching) or RTZ mode (ReturnToZero) can be given. The sequence
+    repeats, unless reset_periods puts that many periods with every cell on OUTN before it, as after
+    a reset. Noise is drawn as white samples of the given rms, an estimate from .noise of the held circuit.
     """
     units_on, binary_on = selections(codes, rtc_on, seed)
+    if reset_periods:
+        units_on = np.concatenate([np.zeros((reset_periods, PRODUCT.units), bool), units_on])
+        binary_on = np.concatenate([np.zeros((reset_periods, PRODUCT.binary_bits), bool), binary_on])
     outp, outn = dac.currents(units_on, binary_on)
-    if switching is not None:
+    if isinstance(switching, ReturnToZero):
+        outp, outn = rtz_currents(switching, outp, outn, units_on, binary_on)
+    elif switching is not None:
         unit_currents, binary_currents = dac.cell_currents()
         extra_p, extra_n = switching_currents(switching, unit_currents, binary_currents, units_on, binary_on)
         outp, outn = outp + extra_p, outn + extra_n
+    outp, outn = outp[reset_periods:], outn[reset_periods:]
     difference = outp - outn
     if noise_rms_a:
         if rng is None:

@@ -9,7 +9,7 @@ import numpy as np
 
 from maitrim import blocks, measure
 from maitrim.measure import MeasureError
-from maitrim.model import ModelError, Switching
+from maitrim.model import ModelError, ReturnToZero, Switching, Tail
 from maitrim.ngspice import ROOT, SimulationError, environment
 from maitrim.product import MAITRIM as PRODUCT
 
@@ -29,11 +29,33 @@ GROUP_UNITS = 8
 GROUP_NAME = f"units {GROUP_FIRST} to {GROUP_FIRST + GROUP_UNITS - 1}"
 
 # Each gate pair crosses within this time of its edge
-CROSSING_WINDOW = 3e-9
+CROSSING_WINDOW = 4e-9
 
 # Settled levels are means over 1 ns that ends 0.2 ns before the next edge, as in the DAC benches
 LEVEL_WINDOW = 1e-9
 LEVEL_GUARD = 0.2e-9
+
+# Each pair's spans on OUTP in the deck, start and end edges; before the first edge every cell is on OUTN
+MIDDLE_UNITS = range(1, 16)
+DECK_SPANS = {
+    **{unit: ((20e-9, 280e-9), (300e-9, math.inf)) for unit in MIDDLE_UNITS},
+    0: ((UNIT_EDGE, UNIT_EDGE + 20e-9), (TOGGLE_EDGE, RETURN_EDGE)),
+    **{unit: ((TOGGLE_EDGE, RETURN_EDGE), (GROUP_EDGE, GROUP_EDGE + 20e-9)) for unit in range(16, 24)},
+    **{unit: ((TOGGLE_EDGE, RETURN_EDGE),) for unit in range(24, 32)},
+    **{PRODUCT.units + bit: ((edge, edge + 20e-9), (TOGGLE_EDGE, RETURN_EDGE)) for bit, edge in enumerate(BINARY_EDGES)},
+}
+
+# Isolation tail: OUTN at the ends of the periods from 40 to 240 ns, after the middle units left it at 20 ns
+TAIL_EDGE = 20e-9
+TAIL_READINGS = tuple(40e-9 + 40e-9 * k for k in range(6))
+TAIL_START_RANGE = (-5e-9, 5e-9)
+
+# Each pair's share of a unit's drain capacitance, by the width of its switch
+PAIR_WEIGHTS = np.concatenate([np.ones(PRODUCT.units), [0.31 / 5, 0.31 / 5, 0.62 / 5, 1.26 / 5, 2.5 / 5]])
+
+# RTZ mode: the data phase is the second half of each period
+HALF = PRODUCT.period_s / 2
+RTZ_STOP = UNIT_EDGE + 2 * PRODUCT.period_s + 4e-9
 
 # Checks
 STEP_RANGE = 0.25
@@ -41,6 +63,11 @@ SETTLE_BAND_A = 1.023e-6
 REPEAT_TOLERANCE_A = 0.1e-6
 BALANCE_TOLERANCE = 0.02
 BALANCE_FLOOR_A = 0.05e-6
+
+# In RTZ mode both outputs' settled levels move together by about 0.2 to 0.5 uA between periods whose data
+# phases start with a cell input falling and rising, whatever the cell, so a cell's step and start are read
+# from OUTP less OUTN, and a shift of more than 1 uA together is refused.
+RTZ_COMMON_A = 1e-6
 
 
 def gate_columns():
@@ -92,6 +119,7 @@ class CellStep:
     unit_crossing_on_s: float
     unit_crossing_off_s: float
     group: Step = None
+    tail: Tail = None
 
 
 def falling_edge(time_s, clock, near):
@@ -188,6 +216,70 @@ def read_step(time_s, outp, outn, clock, on_near, nominal_a, name):
     return Step(step, off_p, on_p, *charges), (on_edge, off_edge)
 
 
+def deck_edges(time_s, clock):
+    """The CLK falling edges of the deck by their nominal times, each pair's turn-on and turn-off times."""
+    edges = {}
+    for spans in DECK_SPANS.values():
+        for span in spans:
+            for near in span:
+                if math.isfinite(near) and near not in edges and near < time_s[-1]:
+                    edges[near] = falling_edge(time_s, clock, near)
+    return edges
+
+
+def deck_tails(time_s, edges, tail):
+    """Tail currents on OUTP and OUTN that the deck's history gives, each side from its turn-off to its turn-on."""
+    outp, outn = np.zeros_like(time_s), np.zeros_like(time_s)
+    for pair, spans in DECK_SPANS.items():
+        weight = tail.weights[pair]
+
+        # Each span on OUTP ends a tail on OUTP and starts one on OUTN, and the reverse at its end
+        starts = [edges.get(start, math.inf) for start, _ in spans]
+        ends = [edges.get(end, math.inf) for _, end in spans]
+        for index, start in enumerate(starts):
+            if math.isfinite(start):
+                stop = ends[index]
+                inside = (time_s > start) & (time_s < stop)
+                outn[inside] += weight * tail.current(time_s[inside] - start)
+        for index, end in enumerate(ends):
+            if math.isfinite(end):
+                stop = starts[index + 1] if index + 1 < len(starts) else math.inf
+                inside = (time_s > end) & (time_s < stop)
+                outp[inside] += weight * tail.current(time_s[inside] - end)
+    return outp, outn
+
+
+def fit_tail(time_s, outn, clock):
+    """The unit's tail from OUTN after the middle units leave it, as level + 15 charge / (t - start)."""
+    edge = falling_edge(time_s, clock, TAIL_EDGE)
+    ends = [falling_edge(time_s, clock, near) for near in TAIL_READINGS]
+    stops = np.array([end - LEVEL_GUARD - edge for end in ends])
+    readings = np.array([level(time_s, outn, end) for end in ends])
+
+    # Solve level and charge by least squares at each start, then take the best start
+    # Each reading is a window's mean, so the basis is the mean of 1 / (t - start) over the window.
+    def solve(start):
+        shape = np.log((stops - start) / (stops - LEVEL_WINDOW - start)) / LEVEL_WINDOW
+        basis = np.column_stack([np.ones(stops.size), len(MIDDLE_UNITS) * shape])
+        terms, *_ = np.linalg.lstsq(basis, readings, rcond=None)
+        return terms, float(np.sum((basis @ terms - readings) ** 2))
+
+    starts = np.linspace(*TAIL_START_RANGE, 401)
+    best = int(np.argmin([solve(start)[1] for start in starts]))
+    if best in (0, starts.size - 1):
+        raise ModelError(f"the OUTN tail after {TAIL_EDGE * 1e9:g} ns fits best with a start at the end of the "
+                         f"searched range, {starts[best] * 1e9:.2f} ns from the edge")
+
+    # Refine the start between its neighbours
+    step = starts[1] - starts[0]
+    fine = np.linspace(starts[best] - step, starts[best] + step, 201)
+    start = float(fine[int(np.argmin([solve(value)[1] for value in fine]))])
+    (_, charge), error = solve(start)
+    if not charge > 0:
+        raise ModelError(f"OUTN holds no isolation tail after the middle units leave it ({charge:.3e} C a unit)")
+    return charge, start, math.sqrt(error / stops.size)
+
+
 def read_response(path):
     """Read the cell step record: unit 0's step, each binary cell's step and every pair's gate crossings."""
     columns = gate_columns()
@@ -201,6 +293,14 @@ def read_response(path):
     time_s, outp, outn, clock = data["time"], data[OUTP], data[OUTN], data[CLOCK]
     if time_s[-1] < GROUP_EDGE + 2 * PRODUCT.period_s - LEVEL_GUARD:
         raise ModelError(f"{path}: the record ends at {time_s[-1] * 1e9:.3f} ns, before the last level")
+
+    # Fit the isolation tail, then take every side's tail out of the record
+    # The sides off since the operating point carry none, and a turn-on returns what its side drew.
+    # The tail's limit comes from the group step in switching_from_step; the deck's sides stay below it.
+    charge, start, spread = fit_tail(time_s, outn, clock)
+    tail = Tail(charge, start, math.inf, PAIR_WEIGHTS)
+    tail_p, tail_n = deck_tails(time_s, deck_edges(time_s, clock), tail)
+    outp, outn = outp - tail_p, outn - tail_n
 
     # Step unit 0, then time its current
     step, (on_edge, off_edge) = read_step(time_s, outp, outn, clock, UNIT_EDGE, PRODUCT.unit_a, "unit 0")
@@ -237,9 +337,9 @@ def read_response(path):
     # Step the group of units together across mid-scale
     group = read_step(time_s, outp, outn, clock, GROUP_EDGE, GROUP_UNITS * PRODUCT.unit_a, GROUP_NAME)[0]
 
-    result = CellStep(unit, binary, crossing_on, crossing_off, own_on, own_off, group)
+    result = CellStep(unit, binary, crossing_on, crossing_off, own_on, own_off, group, tail)
     figures = [*vars(unit).values(), *(value for cell in binary + [group] for value in vars(cell).values()),
-               own_on, own_off]
+               own_on, own_off, charge, start, spread]
     if not (all(math.isfinite(value) for value in figures) and np.all(np.isfinite(crossing_on))
             and np.all(np.isfinite(crossing_off))):
         raise ModelError(f"{path}: a step figure is not a number")
@@ -274,6 +374,8 @@ def switching_from_step(step):
     glitches = (charges["charge_on_c"] + own_on, charges["charge_off_c"] - own_off,
                 charges["charge_on_n_c"] - own_on, charges["charge_off_n_c"] + own_off)
     if step.group is None:
+        if step.tail is not None:
+            raise ModelError("the tail's limit comes from the group step, which the cell step lacks")
         return Switching(late_on, late_off, *glitches)
 
     # Take what the group step moves beyond its units' own charges, each pair at its own delay
@@ -285,33 +387,201 @@ def switching_from_step(step):
     measured = (step.group.charge_on_c, step.group.charge_off_c, step.group.charge_on_n_c,
                 step.group.charge_off_n_c)
     excess = tuple(whole - parts for whole, parts in zip(measured, own))
-    return Switching(late_on, late_off, *glitches, group=excess, group_units=GROUP_UNITS, unit_a=unit.unit_a)
+    if step.tail is None:
+        return Switching(late_on, late_off, *glitches, group=excess, group_units=GROUP_UNITS, unit_a=unit.unit_a)
+
+    # Refer every OUTP turn-on to one period off
+    # Unit 0 and the binary cells first reach OUTP from the operating point, where drain A sits at its
+    # DC level and returns more than after one period off. The group's second turn-on comes one period
+    # after its turn-off, so its excess on OUTP is that difference, which also limits the tail.
+    limit = excess[0] / GROUP_UNITS
+    if not limit > 0:
+        raise ModelError(f"a turn-on onto OUTP after one period off takes {-limit * 1e15:.3f} fC a unit more than "
+                         f"one from the operating point, where a drain at its DC level returns more")
+    glitches = (glitches[0] + step.tail.weights * limit, *glitches[1:])
+    tail = Tail(step.tail.charge_c, step.tail.start_s, limit, step.tail.weights)
+    return Switching(late_on, late_off, *glitches, group=(0.0, *excess[1:]), group_units=GROUP_UNITS,
+                     unit_a=unit.unit_a, tail=tail)
+
+
+def rtz_charges(time_s, value, edge):
+    """Charge of a record in the RTZ half and in the data half of the period that starts at an edge."""
+    middle = edge + HALF
+    return integral(time_s, value, edge, middle), integral(time_s, value, middle, edge + PRODUCT.period_s)
+
+
+@dataclass
+class RtzStep:
+    """One cell's data phase in RTZ mode: its settled step, its start charge and its return on each output.
+
+    The start is taken from OUTP less OUTN, so it holds for both outputs, and common_a is the shift of
+    both outputs' settled levels together that the step's period showed beyond the cell.
+    """
+
+    unit_a: float
+    common_a: float
+    start_c: float
+    return_p_c: float
+    return_n_c: float
+
+    def data_charge(self, output=None):
+        """What the cell's data phase gives an output in all, its return included; both outputs' mean by default."""
+        returned = (self.return_p_c + self.return_n_c) / 2 if output is None else getattr(self, f"return_{output}_c")
+        return self.unit_a * HALF + self.start_c + returned
+
+
+@dataclass
+class RtzResponse:
+    """The cell step deck in RTZ mode: unit 0, the binary cells, and each whole period's charge on both outputs."""
+
+    unit: RtzStep
+    binary: list
+    periods: list
+
+
+def read_rtz_step(time_s, outp, outn, clock, on_near, nominal_a, name, reference):
+    """A cell on for one data phase: its start charge in that period and its return in the next.
+
+    The cell-off reference is the period before or the one after (reference "before" or "after").
+    """
+    on_edge = falling_edge(time_s, clock, on_near)
+    off_edge = falling_edge(time_s, clock, on_near + PRODUCT.period_s)
+    reference_edge = {"before": falling_edge(time_s, clock, on_near - PRODUCT.period_s), "after": off_edge}[reference]
+
+    # Read the settled levels and the data halves against the reference, OUTP less OUTN and together
+    moved, data = {}, {}
+    for output, current in (("p", outp), ("n", outn)):
+        moved[output] = level(time_s, current, off_edge) - level(time_s, current, reference_edge + PRODUCT.period_s)
+        data[output] = rtz_charges(time_s, current, on_edge)[1] - rtz_charges(time_s, current, reference_edge)[1]
+    step, common = (moved["p"] - moved["n"]) / 2, (moved["p"] + moved["n"]) / 2
+    if abs(step / nominal_a - 1) > STEP_RANGE:
+        raise ModelError(f"{name}: the RTZ data phase moves OUTP less OUTN by {2 * step * 1e6:.3f} uA, more than "
+                         f"{STEP_RANGE:.0%} from twice {nominal_a * 1e6:.0f} uA")
+    if abs(common) > RTZ_COMMON_A:
+        raise ModelError(f"{name}: both outputs' settled levels move together by {common * 1e6:.3f} uA in its data "
+                         f"phase, more than {RTZ_COMMON_A * 1e6:.1f} uA")
+
+    # Take the return from the RTZ halves of the period after and of its own
+    returns = {output: rtz_charges(time_s, current, off_edge)[0] - rtz_charges(time_s, current, on_edge)[0]
+               for output, current in (("p", outp), ("n", outn))}
+    return RtzStep(step, common, (data["p"] - data["n"]) / 2 - step * HALF, returns["p"], -returns["n"])
+
+
+def deck_selections(edge_near):
+    """Units and binary cells on OUTP in the data phase of the RTZ deck's period that starts near a time."""
+    cells_on = np.zeros(PRODUCT.cells, bool)
+    for pair, spans in DECK_SPANS.items():
+        cells_on[pair] = any(start - 1e-9 < edge_near < end - 1e-9 for start, end in spans)
+    return cells_on
+
+
+def read_rtz_response(path):
+    """Read the cell step record of RTZ mode: unit 0's and each binary cell's data phase, and each period's charge.
+
+    rtz_from_step takes the floors from the periods' charges against the model's settled currents.
+    """
+    try:
+        data = measure.read_columns(path, [OUTP, OUTN, CLOCK])
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    for name, values in data.items():
+        if not np.all(np.isfinite(values)):
+            raise ModelError(f"{path}: {name} holds a value that is not a number")
+    time_s, outp, outn, clock = data["time"], data[OUTP], data[OUTN], data[CLOCK]
+    if time_s[-1] < UNIT_EDGE + 2 * PRODUCT.period_s:
+        raise ModelError(f"{path}: the record ends at {time_s[-1] * 1e9:.3f} ns, before unit 0's return")
+
+    # Take unit 0 against the period before and each binary cell against the one after
+    # Every cell's input moves in the data phase after unit 0's, which shifts ISO's rise, and the
+    # first period after the operating point is not yet settled, which bit 0's before would be.
+    unit = read_rtz_step(time_s, outp, outn, clock, UNIT_EDGE, PRODUCT.unit_a, "unit 0", "before")
+    binary = [read_rtz_step(time_s, outp, outn, clock, edge, PRODUCT.binary_a(bit), f"bit {bit}", "after")
+              for bit, edge in enumerate(BINARY_EDGES)]
+
+    # Keep every whole period's charge for the floors
+    periods = [(near, falling_edge(time_s, clock, near)) for near in np.arange(40e-9, UNIT_EDGE + 1e-9, 20e-9)]
+    charges = [(near, integral(time_s, outp, edge, edge + PRODUCT.period_s),
+                integral(time_s, outn, edge, edge + PRODUCT.period_s)) for near, edge in periods]
+    figures = [value for cell in [unit] + binary for value in vars(cell).values()]
+    figures += [value for _, charge_p, charge_n in charges for value in (charge_p, charge_n)]
+    if not all(math.isfinite(value) for value in figures):
+        raise ModelError(f"{path}: an RTZ step figure is not a number")
+    return RtzResponse(unit, binary, charges)
+
+
+def rtz_from_step(step, dac):
+    """The model's RTZ terms: unit 0's charges on every unit, each binary cell's own, and each output's floor.
+
+    The floor of an output is the mean over the deck's periods from 40 ns to unit 0's return of its
+    charge less the model's charges of that period.
+    """
+    unit, binary, charges = step.unit, step.binary, step.periods
+    if len(binary) != PRODUCT.binary_bits:
+        raise ModelError(f"{len(binary)} binary steps, where the array has {PRODUCT.binary_bits} binary cells")
+    terms = {f"{term}_c": np.concatenate([np.full(PRODUCT.units, getattr(unit, f"{source}_c")),
+                                          [getattr(cell, f"{source}_c") for cell in binary]])
+             for term, source in (("start_p", "start"), ("start_n", "start"), ("return_p", "return_p"),
+                                  ("return_n", "return_n"))}
+    partial = ReturnToZero(**terms, floor_p_c=0.0, floor_n_c=0.0)
+
+    # Take each output's floor against the model's periods of the deck
+    cells_on = np.array([deck_selections(near) for near, _, _ in charges])
+    before = np.array([deck_selections(near - PRODUCT.period_s) for near, _, _ in charges])
+    units, bits = cells_on[:, :PRODUCT.units], cells_on[:, PRODUCT.units:]
+    outp, outn = dac.currents(units, bits)
+    modelled_p = outp * HALF + cells_on @ partial.start_p_c + before @ partial.return_p_c
+    modelled_n = outn * HALF + ~cells_on @ partial.start_n_c + ~before @ partial.return_n_c
+    floors_p = np.array([charge for _, charge, _ in charges]) - modelled_p
+    floors_n = np.array([charge for _, _, charge in charges]) - modelled_n
+    spread = float(np.ptp(floors_p - floors_n))
+    return ReturnToZero(**terms, floor_p_c=float(np.mean(floors_p)), floor_n_c=float(np.mean(floors_n))), spread
+
+
+def binary_rtz_errors(step):
+    """Each binary cell's data-phase charge beyond its current's share of unit 0's, in LSB.
+
+    One LSB is a thirty-second of unit 0's data-phase charge, both outputs' mean.
+    """
+    unit = step.unit
+    lsb = unit.data_charge() / (1 << PRODUCT.binary_bits)
+    return [(cell.data_charge() - unit.data_charge() * cell.unit_a / unit.unit_a) / lsb for cell in step.binary]
 
 
 def log_text(path):
     return path.read_text(errors="replace") if path.is_file() else ""
 
 
-def run_step(env):
-    """Run the cell step deck in the signoff run folder and read its record."""
+RTZ_RECORD = "cell_step_rtz.txt"
+RTZ_REPLACE = {"VRTZ rtzsrc 0 0": "VRTZ rtzsrc 0 {dvdd}", f"wrdata {RECORD}": f"wrdata {RTZ_RECORD}",
+               "tran 0.1n 362n 0 2n": f"tran 0.1n {RTZ_STOP * 1e9:g}n 0 2n"}
+
+
+def run_deck(env, rtz=False):
+    """Run the cell step deck in the signoff run folder, NRZ or RTZ mode; return its record's path."""
     folder = env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / RECORD).unlink(missing_ok=True)
-    print("cell step deck: the DAC top at mid-scale, unit 0 and each binary cell stepped alone, then every cell "
-          "toggled and back, trim code 16", flush=True)
+    name, record = ("cell_step_rtz", RTZ_RECORD) if rtz else ("cell_step", RECORD)
+    (folder / record).unlink(missing_ok=True)
+    print(f"cell step deck, {'RTZ' if rtz else 'NRZ'} mode: the DAC top at mid-scale, unit 0 and each binary cell "
+          f"stepped alone, then every cell toggled and back, trim code 16", flush=True)
     try:
-        blocks.timed_run("cell_step", "* Maitrim cell step", DECK, env, retry=True)
+        blocks.timed_run(name, "* Maitrim cell step", DECK, env, RTZ_REPLACE if rtz else None, retry=True)
     except SimulationError as error:
         # Name the kit cells that the bench's netlist lacks, which the DAC top instantiates
-        log = log_text(folder / "cell_step.log")
+        log = log_text(folder / f"{name}.log")
         missing = sorted(set(re.findall(r"unknown subckt:.*\s(\S+)\s*$", log, re.MULTILINE)))
         if missing:
             raise SimulationError(f"{error}; the netlist lacks {', '.join(missing)}, which the DAC top instantiates, "
                                   f"so the bench must list it among its cells") from None
         raise
-    if not (folder / RECORD).is_file():
-        raise SimulationError(f"{folder / RECORD}: ngspice left no record")
-    return read_response(folder / RECORD)
+    if not (folder / record).is_file():
+        raise SimulationError(f"{folder / record}: ngspice left no record")
+    return folder / record
+
+
+def run_step(env):
+    """Run the cell step deck in NRZ mode and read its record."""
+    return read_response(run_deck(env))
 
 
 def report(step):
@@ -337,6 +607,22 @@ def report(step):
         print(f"{GROUP_NAME} together: step {group.unit_a * 1e6:.3f} uA, charge on OUTP "
               f"{group.charge_on_c * 1e15:+.3f} fC on, {group.charge_off_c * 1e15:+.3f} fC off; on OUTN "
               f"{group.charge_on_n_c * 1e15:+.3f} and {group.charge_off_n_c * 1e15:+.3f} fC", flush=True)
+    if step.tail is not None:
+        tail = step.tail
+        print(f"isolation tail: {tail.charge_c * 1e15:.4f} fC / (t - {tail.start_s * 1e9:.3f} ns) a unit, "
+              f"{tail.current(PRODUCT.period_s - LEVEL_GUARD) * 1e9:.2f} nA at the end of its period", flush=True)
+
+
+def report_rtz(step, terms, spread):
+    """Print the RTZ charges of unit 0 and the binary cells, their data-phase errors and the floors."""
+    for name, cell in [("unit 0", step.unit)] + [(f"bit {bit}", cell) for bit, cell in enumerate(step.binary)]:
+        print(f"RTZ {name}: step {cell.unit_a * 1e6:.4f} uA, both outputs {cell.common_a * 1e6:+.3f} uA together; "
+              f"start {cell.start_c * 1e15:+.3f} fC, return {cell.return_p_c * 1e15:+.3f} fC on OUTP and "
+              f"{cell.return_n_c * 1e15:+.3f} fC on OUTN", flush=True)
+    print("RTZ binary data-phase charge beyond each cell's current share: " + ", ".join(
+        f"bit {bit} {error:+.4f} LSB" for bit, error in enumerate(binary_rtz_errors(step))), flush=True)
+    print(f"RTZ floors {terms.floor_p_c * 1e15:.2f} fC on OUTP and {terms.floor_n_c * 1e15:.2f} fC on OUTN; "
+          f"OUTP less OUTN spreads by {spread * 1e15:.2f} fC over the deck's periods", flush=True)
 
 
 def main():

@@ -1,4 +1,4 @@
-"""Spectrum bench: the model's full-scale tone with RTC on and off"""
+"""Spectrum bench: the model's full-scale tone with RTC on and off, NRZ and RTZ"""
 
 import os
 import sys
@@ -49,14 +49,18 @@ def sfdr_db(power, tone_bin=TONE_BIN):
     return float(10 * np.log10(power[tone_bin] / spurs[spur])), spur
 
 
-def spectra(dac, switching, noise_rms_a, seed, records=RECORDS):
-    """Differential spectra with RTC on and with plain thermometer coding, on one noise seed."""
+def spectra(dac, switching, noise_rms_a, seed, records=RECORDS, prefix=""):
+    """Differential spectra with RTC on and with plain thermometer coding, on one noise seed.
+
+    The switching terms set the mode (model.Switching for NRZ, model.ReturnToZero for RTZ), and
+    prefix names the mode's results.
+    """
     codes = tone_codes(records * RECORD)
     results = {}
     for name, rtc_on in (("rtc", True), ("thermometer", False)):
         rng = np.random.default_rng(seed)
         difference, outp = model.output_sequence(dac, codes, rtc_on, switching, noise_rms_a, rng)
-        results[name] = (averaged_power(difference), averaged_power(outp))
+        results[prefix + name] = (averaged_power(difference), averaged_power(outp))
     return results
 
 
@@ -77,16 +81,18 @@ def main():
             raise ModelError(f"SIGNOFF_SEED is '{seed}', where the noise draw needs a whole number")
         seed = int(seed)
 
-        # Run the blocks that the model takes its terms from
+        # Run the blocks that the model takes its terms from, the cell step in both modes
         points, cells = blocks.run_cells(env)
         estimate = linearity.pelgrom_estimate(points)
         sigma = linearity.check_mismatch(cells, estimate)
         print(f"unit sigma {sigma * 100:.4f}%, Pelgrom estimate {estimate * 100:.4f}%", flush=True)
         curve = blocks.run_output_curve(env)
         step = response.run_step(env)
+        rtz_step = response.read_rtz_response(response.run_deck(env, rtz=True))
         noise_estimate = noise.run_noise(env)
         dac = model.Dac(cells, curve, points[records.ALL_OFF]["outp"])
         switching = response.switching_from_step(step)
+        rtz_terms, rtz_spread = response.rtz_from_step(rtz_step, dac)
         noise_rms = noise_estimate.model_rms_a()
         response.report(step)
         print(f"switching: units late by {np.min(switching.late_on_s[:PRODUCT.units]) * 1e9:.4f} to "
@@ -99,14 +105,20 @@ def main():
             f"bit {bit} {switching.glitch_on_p_c[PRODUCT.units + bit] * 1e15:+.3f}/"
             f"{switching.glitch_off_p_c[PRODUCT.units + bit] * 1e15:+.3f} fC" for bit in range(PRODUCT.binary_bits)),
             flush=True)
+        print(f"switching: a side off for more than a period draws at most {switching.tail.limit_c * 1e15:.3f} fC "
+              f"a unit, what the first turn-on onto OUTP after the operating point returns beyond one after a "
+              f"period off", flush=True)
+        response.report_rtz(rtz_step, rtz_terms, rtz_spread)
+        binary_error = max(abs(error) for error in response.binary_rtz_errors(rtz_step))
         print(f"noise: {noise_rms * 1e9:.2f} nA rms of differential current from {SAMPLE_RATE_HZ / RECORD:.0f} Hz "
               f"to {SAMPLE_RATE_HZ / 2e6:.0f} MHz, an estimate from .noise of the held circuit "
               f"(ngspice has no periodic noise analysis)", flush=True)
 
-        # Take the tone with RTC on and off
+        # Take the tone with RTC on and off in both modes
         print(f"model: {RECORDS} periodograms of {RECORD} samples, tone at bin {TONE_BIN}, "
               f"seed {seed}", flush=True)
         results = spectra(dac, switching, noise_rms, seed)
+        results.update(spectra(dac, rtz_terms, noise_rms, seed, prefix="rtz_"))
         write_spectrum(env["folder"] / "spectrum.txt", results)
         figures = {}
         for name, (difference, outp) in results.items():
@@ -121,6 +133,11 @@ def main():
     print(f"sfdr_db = {figures['rtc']:.5g}")
     print(f"sfdr_thermometer_db = {figures['thermometer']:.5g}")
     print(f"rtc_gain_db = {figures['rtc'] - figures['thermometer']:.5g}")
+    print(f"rtz_sfdr_db = {figures['rtz_rtc']:.5g}")
+    print(f"rtz_sfdr_thermometer_db = {figures['rtz_thermometer']:.5g}")
+    print(f"rtz_rtc_gain_db = {figures['rtz_rtc'] - figures['rtz_thermometer']:.5g}")
+    print(f"rtz_binary_error_lsb = {binary_error:.4g}")
+    print(f"tail_fc = {step.tail.charge_c * 1e15:.5g}")
     print(f"noise_rms_na = {noise_rms * 1e9:.5g}")
     print(f"noise_density_fs_pa_rthz = {noise_estimate.density_1mhz_a_rthz['full'] * 1e12:.5g}")
     print(f"noise_snr_db = {noise_estimate.snr_db():.4g}")

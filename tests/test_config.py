@@ -35,3 +35,15 @@ def test_every_dynamic_row_is_judged_at_typical_for_both_codings():
         print(f"{coding}: {sorted(names)}")
         assert names == {f"dynamic_error_{coding}", f"dynamic_sfdr_gap_{coding}", f"dynamic_hd3_gap_{coding}"}
     assert all(row["corners"] == ["tt"] for row in rows)
+
+
+def test_rtz_dynamic_configuration_matches_the_ci_one():
+    with open(ROOT / "dynamic" / "rtz.toml", "rb") as handle:
+        rtz = tomllib.load(handle)
+    dynamic = read("dynamic.toml")
+    print(f"RTZ benches {[bench['name'] for bench in rtz['bench']]}")
+    assert rtz["corner"] == dynamic["corner"] and rtz["include"] == dynamic["include"]
+    for coding in ("rtz_rtc", "rtz_thermometer"):
+        names = {row["name"] for row in rtz["spec"] if row["figure"].startswith(f"dynamic_{coding}.")}
+        assert names == {f"dynamic_error_{coding}", f"dynamic_sfdr_gap_{coding}", f"dynamic_hd3_gap_{coding}"}
+    assert all(row["corners"] == ["tt"] for row in rtz["spec"])

@@ -3,9 +3,10 @@
 import numpy as np
 import pytest
 
-from maitrim import dynamic, post, stimulus
+from maitrim import dynamic, model, post, stimulus
 from maitrim.measure import MeasureError
 from maitrim.model import ModelError
+from maitrim.ngspice import ROOT
 
 SAMPLES = stimulus.DYNAMIC_SAMPLES
 CYCLES = stimulus.DYNAMIC_CYCLES
@@ -127,7 +128,7 @@ def test_dynamic_command_outside_signoff_fails(monkeypatch, capsys):
     assert "not run by signoff" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("argv", [[], ["rtz"], ["rtc", "thermometer"]])
+@pytest.mark.parametrize("argv", [[], ["rtz"], ["rtc", "thermometer"], ["rtz_rtc", "rtz_thermometer"]])
 def test_dynamic_command_takes_one_coding(argv, capsys):
     assert dynamic.main(argv) == 2
     assert "usage" in capsys.readouterr().err
@@ -145,3 +146,37 @@ def test_difference_harmonic_refuses_a_short_record():
     print("record one sample short")
     with pytest.raises(ModelError, match="samples"):
         dynamic.difference_harmonic_dbc(tone({})[:-1], tone({})[:-1])
+
+
+def test_every_coding_has_a_bench_with_its_stimulus_and_rows():
+    import tomllib
+    benches, rows = {}, set()
+    for path in ("signoff/dynamic.toml", "dynamic/rtz.toml"):
+        with open(ROOT / path, "rb") as handle:
+            configuration = tomllib.load(handle)
+        benches.update({bench["name"]: bench["command"] for bench in configuration["bench"]})
+        rows |= {row["figure"] for row in configuration["spec"]}
+    for name, (rtc_on, rtz) in dynamic.CODINGS.items():
+        print(f"{name}: RTC {'on' if rtc_on else 'off'}, {'RTZ' if rtz else 'NRZ'}, {benches[f'dynamic_{name}']}")
+        assert benches[f"dynamic_{name}"] == f"python3 -m maitrim.dynamic {name}"
+        assert (stimulus.CASES / f"dynamic_{name}.hex").is_file()
+        assert {f"dynamic_{name}.{figure}" for figure in ("error_rms_lsb", "sfdr_gap_db", "hd3_gap_db")} <= rows
+
+
+@pytest.mark.parametrize("rtz", [False, True])
+def test_model_without_its_cell_step_record_fails(tmp_path, rtz):
+    print(f"{'RTZ' if rtz else 'NRZ'} model from a run folder that lacks the cell step record")
+    points = {"-1": {"outp": 1e-12, "outn": 1.055e-3, "bias": 1.0}}
+    cells = model.Cells(np.full(32, 32e-6), 1e-6 * 2.0 ** np.arange(5))
+    with pytest.raises(ModelError, match="cell_step"):
+        dynamic.build_model(points, cells, None, tmp_path / ("cell_step_rtz.txt" if rtz else "cell_step.txt"), rtz)
+
+
+def test_rtz_model_of_the_same_codes_has_half_the_nrz_swing():
+    dac = model.Dac(model.Cells(np.full(32, 32e-6), 1e-6 * 2.0 ** np.arange(5)))
+    codes = np.array(stimulus.dynamic_codes())
+    terms = model.ReturnToZero(0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+    nrz = model.output_sequence(dac, codes, True)[0]
+    rtz = model.output_sequence(dac, codes, True, terms)[0]
+    print(f"NRZ swing {np.ptp(nrz) * 1e6:.3f} uA, RTZ {np.ptp(rtz) * 1e6:.3f} uA")
+    assert rtz == pytest.approx(nrz / 2, abs=1e-12)

@@ -421,3 +421,142 @@ def test_switching_terms_broadcast_and_refuse_wrong_lengths():
     assert np.all(switching.late_off_s == 1.2e-9)
     with pytest.raises(ModelError, match="36 values"):
         model.Switching(np.full(36, 1e-9), 1e-9, 0, 0, 0, 0)
+
+
+# Isolation tail
+
+TAIL_C = 0.27e-15
+TAIL_START_S = -0.5e-9
+PERIOD = PRODUCT.period_s
+
+
+def unit_tail(limit=1.3e-15):
+    """A tail on unit 0 alone, so that each side's sum is that unit's."""
+    weights = np.zeros(37)
+    weights[0] = 1.0
+    return model.Tail(TAIL_C, TAIL_START_S, limit, weights)
+
+
+def test_periods_off_count_from_each_turn_off_and_wrap_round():
+    off = np.array([[False], [True], [True], [True], [False], [True]])
+    count = model.periods_off(off)[:, 0]
+    print(f"off {off[:, 0].astype(int)} counts {count}")
+    assert list(count) == [0, 1, 2, 3, 0, 1]
+    assert list(model.periods_off(np.array([[True], [True], [False]]))[:, 0]) == [1, 2, 0]
+
+
+def test_tail_draws_its_log_beyond_the_first_period_and_returns_it_at_turn_on():
+    off = np.zeros((8, 37), bool)
+    off[1:5, 0] = True
+    charges = model.tail_charges(unit_tail(), off)
+    first = PERIOD - TAIL_START_S
+    expected = [TAIL_C * math.log((j * PERIOD - TAIL_START_S) / ((j - 1) * PERIOD - TAIL_START_S)) for j in (2, 3, 4)]
+    print(f"tail {np.round(charges * 1e18, 3)} aC, expected {np.round(np.array(expected) * 1e18, 3)} aC")
+    assert charges[1] == 0.0
+    assert charges[2:5] == pytest.approx(expected, abs=TIGHT)
+    assert charges[5] == pytest.approx(-TAIL_C * math.log((4 * PERIOD - TAIL_START_S) / first), abs=TIGHT)
+    assert np.sum(charges) == pytest.approx(0.0, abs=TIGHT)
+
+
+def test_tail_stops_at_its_limit():
+    off = np.zeros((400, 37), bool)
+    off[1:300, 0] = True
+    charges = model.tail_charges(unit_tail(limit=0.5e-15), off)
+    print(f"drawn {np.sum(charges[:300]) * 1e15:.4f} fC, returned {charges[300] * 1e15:.4f} fC")
+    assert np.sum(charges[:300]) == pytest.approx(0.5e-15, abs=TIGHT)
+    assert charges[300] == pytest.approx(-0.5e-15, abs=TIGHT)
+
+
+def test_tail_of_an_nrz_sequence_follows_a_full_scale_step():
+    dac = model.Dac(cells())
+    codes = np.array([0] * 4 + [1023] * 6 + [0] * 6)
+    tail = model.Tail(TAIL_C, TAIL_START_S, 1.3e-15, np.ones(37))
+    plain = model.Switching(0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+    tailed = model.Switching(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, tail=tail)
+    difference = model.output_sequence(dac, codes, False, tailed)[0] - model.output_sequence(dac, codes, False, plain)[0]
+
+    # The 36 cells of code 1023 turn onto OUTP after ten periods off, their OUTN sides then tail for six
+    returned = 36 * TAIL_C * math.log((10 * PERIOD - TAIL_START_S) / (PERIOD - TAIL_START_S)) / PERIOD
+    returned_n = 36 * TAIL_C * math.log((6 * PERIOD - TAIL_START_S) / (PERIOD - TAIL_START_S)) / PERIOD
+    second = 36 * TAIL_C * math.log((2 * PERIOD - TAIL_START_S) / (PERIOD - TAIL_START_S)) / PERIOD
+    print(f"OUTP less OUTN moved by {np.round(difference * 1e9, 2)} nA; return {-returned * 1e9:.2f} nA, "
+          f"second period {-second * 1e9:.2f} nA")
+    assert difference[4] == pytest.approx(-returned, rel=1e-9)
+    assert difference[5] == pytest.approx(-second, rel=1e-9)
+    assert difference[10] == pytest.approx(returned_n, rel=1e-9)
+    assert np.sum(difference) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_broken_tails_fail():
+    print("a tail of no charge, a start a whole period late, 36 weights")
+    with pytest.raises(ModelError, match="no drain recharging"):
+        model.Tail(0.0, 0.0, 1e-15, np.ones(37))
+    with pytest.raises(ModelError, match="outside half a period"):
+        model.Tail(TAIL_C, PERIOD, 1e-15, np.ones(37))
+    with pytest.raises(ModelError, match="36 weights"):
+        model.Tail(TAIL_C, 0.0, 1e-15, np.ones(36))
+
+
+def test_turn_on_onto_outp_is_referred_to_one_period_off():
+    step = cell_step()
+    step.group = response.Step(8 * UNIT, 480e-6, 736e-6, 0.0, 0.0, 0.0, 0.0)
+    step.tail = unit_tail()
+    plain = response.switching_from_step(cell_step_with_group(step))
+    members = slice(16, 24)
+    own = np.sum(plain.glitch_on_p_c[members] - UNIT * plain.late_on_s[members])
+    step.group.charge_on_c = own + 8 * 1.2e-15
+    switching = response.switching_from_step(step)
+    print(f"limit {switching.tail.limit_c * 1e15:.4f} fC, unit 0 turn-on {plain.glitch_on_p_c[0] * 1e15:.3f} -> "
+          f"{switching.glitch_on_p_c[0] * 1e15:.3f} fC, group excess {switching.group}")
+    assert switching.tail.limit_c == pytest.approx(1.2e-15, abs=TIGHT)
+    assert switching.glitch_on_p_c[0] == pytest.approx(plain.glitch_on_p_c[0] + 1.2e-15, abs=TIGHT)
+    assert switching.glitch_on_p_c[33] == pytest.approx(plain.glitch_on_p_c[33], abs=TIGHT)
+    assert switching.group[0] == 0.0
+    step.group.charge_on_c = own - 8 * 0.1e-15
+    with pytest.raises(ModelError, match="returns more"):
+        response.switching_from_step(step)
+
+
+def cell_step_with_group(step):
+    """The same step without its tail, for the terms before the turn-on is referred."""
+    return response.CellStep(step.unit, step.binary, step.crossing_on_s, step.crossing_off_s,
+                             step.unit_crossing_on_s, step.unit_crossing_off_s, step.group)
+
+
+# Return to zero
+
+def rtz_terms(start=-130e-15, returned=28e-15, floor=(10e-15, 12e-15)):
+    """RTZ terms with unit 0's figures on every unit and binary cells in proportion to their current."""
+    scale = np.concatenate([np.ones(32), BINARY / UNIT])
+    return model.ReturnToZero(start * scale, start * scale, returned * scale, returned * scale, *floor)
+
+
+def test_rtz_period_holds_half_the_settled_current_its_start_and_the_return_before():
+    dac = model.Dac(cells())
+    terms = rtz_terms()
+    codes = np.array([0, 0, 32, 0, 0])
+    outp = model.output_sequence(dac, codes, False, terms)[1]
+    print(f"OUTP {np.round(outp * 1e6, 4)} uA")
+    assert outp[1] == pytest.approx(10e-15 / PERIOD, abs=1e-15)
+    assert outp[2] == pytest.approx((UNIT * PERIOD / 2 - 130e-15 + 10e-15) / PERIOD, abs=1e-15)
+    assert outp[3] == pytest.approx((28e-15 + 10e-15) / PERIOD, abs=1e-15)
+    assert outp[4] == pytest.approx(outp[1], abs=1e-15)
+
+
+def test_rtz_sample_depends_on_its_own_code_and_the_one_before_alone():
+    dac = model.Dac(cells({3: 0.01}))
+    terms = rtz_terms()
+    first = model.output_sequence(dac, np.array([5, 700, 300, 300, 900]), True, terms)[0]
+    second = model.output_sequence(dac, np.array([1000, 700, 300, 300, 900]), True, terms)[0]
+    print(f"samples after 700, 300, 300: {np.round(first[2:4] * 1e6, 4)} and {np.round(second[2:4] * 1e6, 4)} uA")
+    assert first[2:] == pytest.approx(second[2:], abs=1e-15)
+
+
+def test_broken_rtz_terms_fail():
+    print("36 start charges, a NaN return, a NaN floor")
+    with pytest.raises(ModelError, match="36 values"):
+        model.ReturnToZero(np.zeros(36), 0.0, 0.0, 0.0, 0.0, 0.0)
+    with pytest.raises(ModelError, match="return_n_c"):
+        model.ReturnToZero(0.0, 0.0, 0.0, np.full(37, np.nan), 0.0, 0.0)
+    with pytest.raises(ModelError, match="floor"):
+        model.ReturnToZero(0.0, 0.0, 0.0, 0.0, np.nan, 0.0)

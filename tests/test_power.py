@@ -127,6 +127,22 @@ def test_code_sources_switch_after_the_launch_edge():
         assert "50.5000n" in source and "50.6000n" in source
 
 
+def test_rtz_enable_rises_with_its_word():
+    print(f"RTZ_EN launched with word {power.RTZ_FROM}")
+    text, codes = power.code_sources(power.RTZ_FROM + 2)
+    source = text.split("VRTZEN ")[1].split("XBRTZEN")[0]
+    start = power.launch_time(power.RTZ_FROM) * 1e9
+    assert f"{start:.4f}n 0" in source and "{dvdd}" in source
+    assert power.STOP > power.FIRST_RISE + (power.RTZ_FROM + power.FILL_CYCLES + power.CYCLES) * power.PERIOD
+
+
+def test_rtz_window_follows_the_nrz_window(tmp_path):
+    print("two windows, the second in RTZ mode")
+    nrz_end = power.FIRST_RISE + (power.FILL_CYCLES + power.CYCLES) * power.PERIOD
+    rtz_start = power.FIRST_RISE + (power.RTZ_FROM + power.FILL_CYCLES) * power.PERIOD
+    assert rtz_start > nrz_end
+
+
 # Encoder cells
 
 def write_encoder(path, ports):

@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from maitrim import ngspice, response
+from maitrim import model, ngspice, response
 from maitrim.model import ModelError
 from maitrim.ngspice import SimulationError
 
@@ -31,6 +31,10 @@ CROSS_ON_S = 0.75e-9
 CROSS_OFF_S = 0.74e-9
 CROSS_STEP_ON_S = 1e-12
 CROSS_STEP_OFF_S = -0.5e-12
+
+# Isolation tail of a unit's side, as charge / (t - start) after its CLK edge
+TAIL_C = 0.27e-15
+TAIL_START_S = -0.5e-9
 
 # Read-back tolerances on a 10 ps grid
 DELAY_TOLERANCE_S = 2e-12
@@ -113,11 +117,21 @@ def pair_edges(pair):
     return [280e-9], [300e-9]
 
 
-def record(path, outp, outn=None, stop=STOP_S, grid=GRID_S, pair_gates=None):
-    """Write a record as the deck's wrdata does, with OUTN the rest of the array unless given."""
+def deck_tails(time_s, charge=TAIL_C):
+    """Every side's isolation tail in the deck, from its turn-off to its turn-on."""
+    tail = model.Tail(charge, TAIL_START_S, charge, response.PAIR_WEIGHTS)
+    edges = {near: near + CLOCK_HALF_S for spans in response.DECK_SPANS.values() for span in spans for near in span}
+    return response.deck_tails(time_s, edges, tail)
+
+
+def record(path, outp, outn=None, stop=STOP_S, grid=GRID_S, pair_gates=None, tail=TAIL_C):
+    """Write a record as the deck's wrdata does, with OUTN the rest of the array unless given, and the tails."""
     time_s = np.arange(0, stop + grid / 2, grid)
     current = outp(time_s)
     other = TOTAL_A - current if outn is None else outn(time_s)
+    if tail:
+        tail_p, tail_n = deck_tails(time_s, tail)
+        current, other = current + tail_p, other + tail_n
     names, columns = ["time", "i(vsensep)", "i(vsensen)", "v(clk)"], [time_s, current, other, clock(time_s)]
     for pair, (positive, negative) in enumerate(response.gate_columns()):
         if pair_gates is None:
@@ -467,3 +481,118 @@ def test_run_failing_without_a_singular_matrix_is_not_retried(tmp_path, monkeypa
     with pytest.raises(SimulationError):
         response.run_step(environment(tmp_path))
     assert len(calls) == 1
+
+
+# RTZ mode
+
+RTZ_TOTAL_A = 32 * UNIT_A + 31e-6
+DATA_DELAY_S = 3e-9
+RETURN_DELAY_S = 0.3e-9
+
+
+def rtz_currents(time_s, common=None):
+    """OUTP and OUTN of the RTZ deck: each period's cells in its data phase, falling after the next edge.
+
+    common adds a current to both outputs in the periods that it names by their edge in ns.
+    """
+    outp, outn = np.zeros_like(time_s), np.zeros_like(time_s)
+    for index in range(1, round(response.RTZ_STOP / 20e-9) + 1):
+        nominal = 20e-9 * index
+        edge = nominal + CLOCK_HALF_S
+        cells_on = response.deck_selections(nominal)
+        currents = np.concatenate([np.full(32, UNIT_A), 1e-6 * 2.0 ** np.arange(5)])
+        shift = (common or {}).get(20 * index, 0.0)
+        level_p = float(cells_on @ currents) + shift
+        level_n = RTZ_TOTAL_A - float(cells_on @ currents) + shift
+        shape = single_pole(time_s, edge + 10e-9 + DATA_DELAY_S) - single_pole(time_s, edge + 20e-9 + RETURN_DELAY_S)
+        outp, outn = outp + level_p * shape, outn + level_n * shape
+    return outp, outn
+
+
+def rtz_record(path, common=None, swap=False, stop=response.RTZ_STOP):
+    time_s = np.arange(0, stop + GRID_S / 2, GRID_S)
+    outp, outn = rtz_currents(time_s, common)
+    if swap:
+        outp, outn = outn, outp
+    lines = ["time i(vsensep) i(vsensen) v(clk)"]
+    lines += [f"{t:.12e} {p:.12e} {n:.12e} {c:.6e}" for t, p, n, c in zip(time_s, outp, outn, clock(time_s))]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def rtz_plain(tmp_path_factory):
+    return response.read_rtz_response(rtz_record(tmp_path_factory.mktemp("rtz") / response.RTZ_RECORD))
+
+
+def test_rtz_cells_read_back_their_start_and_return(rtz_plain):
+    for name, cell, current in [("unit 0", rtz_plain.unit, UNIT_A)] + [
+            (f"bit {bit}", cell, 1e-6 * 2 ** bit) for bit, cell in enumerate(rtz_plain.binary)]:
+        print(f"{name}: step {cell.unit_a * 1e6:.5f} uA, start {cell.start_c * 1e15:.4f} fC against "
+              f"{-current * (DATA_DELAY_S + TAU_S) * 1e15:.4f}, return {cell.return_p_c * 1e15:.4f} and "
+              f"{cell.return_n_c * 1e15:.4f} fC against {current * (RETURN_DELAY_S + TAU_S) * 1e15:.4f}")
+        assert cell.unit_a == pytest.approx(current, rel=1e-6)
+        assert cell.common_a == pytest.approx(0.0, abs=1e-12)
+        assert cell.start_c == pytest.approx(-current * (DATA_DELAY_S + TAU_S), abs=CHARGE_TOLERANCE_C)
+        for returned in (cell.return_p_c, cell.return_n_c):
+            assert returned == pytest.approx(current * (RETURN_DELAY_S + TAU_S), abs=CHARGE_TOLERANCE_C)
+
+
+def test_rtz_floors_vanish_and_binary_cells_carry_no_error_on_an_ideal_array(rtz_plain):
+    dac = model.Dac(model.Cells(np.full(32, UNIT_A), 1e-6 * 2.0 ** np.arange(5)))
+    terms, spread = response.rtz_from_step(rtz_plain, dac)
+    errors = response.binary_rtz_errors(rtz_plain)
+    print(f"floors {terms.floor_p_c * 1e15:.4f} and {terms.floor_n_c * 1e15:.4f} fC, spread {spread * 1e15:.4f} fC, "
+          f"binary errors {np.round(errors, 5)} LSB")
+    assert terms.floor_p_c == pytest.approx(0.0, abs=CHARGE_TOLERANCE_C)
+    assert terms.floor_n_c == pytest.approx(0.0, abs=CHARGE_TOLERANCE_C)
+    assert spread < CHARGE_TOLERANCE_C
+    assert np.max(np.abs(errors)) < 0.001
+
+
+def test_rtz_common_shift_beyond_a_microampere_fails(tmp_path):
+    print("both outputs 2 uA higher in unit 0's data phase")
+    with pytest.raises(ModelError, match="unit 0: both outputs' settled levels move together by 2.000 uA"):
+        response.read_rtz_response(rtz_record(tmp_path / "cell_step_rtz.txt", common={240: 2e-6}))
+
+
+def test_rtz_swapped_outputs_fail(tmp_path):
+    print("OUTP and OUTN written in each other's columns")
+    with pytest.raises(ModelError, match="unit 0: the RTZ data phase moves OUTP less OUTN by -64.000 uA"):
+        response.read_rtz_response(rtz_record(tmp_path / "cell_step_rtz.txt", swap=True))
+
+
+def test_rtz_record_that_ends_before_unit_0_return_fails(tmp_path):
+    print("record that stops at 250 ns")
+    with pytest.raises(ModelError, match="before unit 0's return"):
+        response.read_rtz_response(rtz_record(tmp_path / "cell_step_rtz.txt", stop=250e-9))
+
+
+def test_missing_or_garbled_rtz_record_fails(tmp_path, rtz_plain):
+    print("no record, then a record with a word in a number's place")
+    with pytest.raises(ModelError, match="cell_step_rtz.txt"):
+        response.read_rtz_response(tmp_path / "cell_step_rtz.txt")
+    path = rtz_record(tmp_path / "cell_step_rtz.txt")
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace(lines[500].split()[1], "garbled")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ModelError):
+        response.read_rtz_response(path)
+
+
+def test_rtz_run_changes_the_mode_and_the_record_name(tmp_path, monkeypatch):
+    print("RTZ deck run: the mode source at DVDD, its own record and a shorter run")
+    decks = []
+
+    def run(command, cwd, stdout, stderr):
+        decks.append((cwd / command[-1]).read_text())
+        stdout.write("Doing analysis at TEMP = 27\n")
+        rtz_record(cwd / response.RTZ_RECORD)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", run)
+    path = response.run_deck(environment(tmp_path), rtz=True)
+    assert path.name == response.RTZ_RECORD
+    assert "VRTZ rtzsrc 0 {dvdd}" in decks[0] and "VRTZ rtzsrc 0 0" not in decks[0]
+    assert f"wrdata {response.RTZ_RECORD}" in decks[0]
+    assert "tran 0.1n 284n 0 2n" in decks[0]

@@ -232,3 +232,49 @@ def test_spectrum_command_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert spectrum.main() == 1
     assert "error:" in capsys.readouterr().err
+
+
+# Return to zero
+
+def rtz(start=-130e-15, returned=28e-15):
+    """RTZ terms in proportion to each cell's nominal current, unit 0's figures on every unit."""
+    scale = np.concatenate([np.ones(32), 2.0 ** np.arange(5) / 32])
+    return model.ReturnToZero(start * scale, start * scale, returned * scale, returned * scale, 5e-15, 6e-15)
+
+
+def test_rtz_terms_in_proportion_to_the_cells_filter_the_codes():
+    dac = model.Dac(exact_cells())
+    codes = spectrum.tone_codes(4 * spectrum.RECORD)
+    results = spectrum.spectra(dac, rtz(), 0.0, seed=1, records=4, prefix="rtz_")
+    assert set(results) == {"rtz_rtc", "rtz_thermometer"}
+    still = spectrum.averaged_power(codes.astype(float))
+
+    # Each period holds half its code, its start and the return of the code before: H = a + b exp(-j w)
+    period = PRODUCT.period_s
+    own, before = (period / 2 - 130e-15 / UNIT) / period, 28e-15 / UNIT / period
+    omega = 2 * np.pi * np.arange(still.size) / spectrum.RECORD
+    gain = np.abs(own + before * np.exp(-1j * omega)) ** 2
+    largest = np.argsort(still[1:])[-6:] + 1
+    for name, (power, _) in results.items():
+        scale = power[spectrum.TONE_BIN] / (still[spectrum.TONE_BIN] * gain[spectrum.TONE_BIN])
+        print(f"{name}: bins {sorted(largest.tolist())} against the filtered codes")
+        for index in largest:
+            assert power[index] == pytest.approx(scale * still[index] * gain[index], rel=1e-6)
+
+
+def test_rtz_binary_start_out_of_proportion_lifts_the_spurs():
+    dac = model.Dac(exact_cells())
+    terms = rtz()
+    terms.start_p_c[32] -= 5e-15
+    terms.start_n_c[32] -= 5e-15
+    sfdr = spectrum.sfdr_db(spectrum.spectra(dac, terms, 0.0, seed=1, records=4)["rtc"][0])[0]
+    print(f"bit 0 with 5 fC more start charge: SFDR {sfdr:.2f} dB with RTC")
+    assert sfdr < 80
+
+
+def test_rtz_rtc_gains_on_a_unit_two_percent_high():
+    dac = model.Dac(exact_cells({7: 0.02}))
+    results = spectrum.spectra(dac, rtz(), 0.0, seed=1, records=4, prefix="rtz_")
+    rtc_sfdr, plain_sfdr = (spectrum.sfdr_db(results[name][0])[0] for name in ("rtz_rtc", "rtz_thermometer"))
+    print(f"RTZ, unit 7 2% high: RTC {rtc_sfdr:.2f} dB, thermometer {plain_sfdr:.2f} dB")
+    assert rtc_sfdr > plain_sfdr
