@@ -42,7 +42,10 @@ VGNB gnb 0 {group == 1 ? 0 : vdd}
 
 * Start Newton near the answer, as in the mismatch deck
 .nodeset v(iref)=1.0 v(vbn)=1.0 v(vcasn)=1.45 v(outp)={vdd} v(outn)={vdd}
-.option klu itl1=400 itl2=200
+* 1 Tohm from every node to ground gives the off isolation devices' drains, which leakage alone sets, a
+* defined operating point. Without it the first operating point of mismatch samples 4 and 14 failed gmin and
+* source stepping and ended in a transient operating point.
+.option klu itl1=400 itl2=200 rshunt=1e12
 
 .control
 set nobreak

@@ -73,9 +73,9 @@ so keep them in step with ``signoff/maitrim.toml``.
 The script ``crossings/table.py`` then reads every log and ``values.csv`` and
 writes the tables below to ``build/crossings/table.rst``. The target fails when
 a run is missing, a run or a row gives no figure, or a binding limit is
-missed. The 24 runs take about 22 minutes of one core. The driver takes about
+missed. The 32 runs take about 50 minutes of one core. The driver takes about
 20 s a case, and the bias and trim benches about 50 s, or two to three minutes
-in the cold cases.
+in the cold cases, and the step bench three to four minutes.
 
 Limits
 ------
@@ -99,6 +99,11 @@ fs_trimmed_error_pct, correctable_low_pct,          The specification's rows on 
 correctable_high_pct                                trim and on the trim range
 fs_untrimmed_error_pct                              The specification's stretch row, which gates
                                                     nothing
+rtz_margin_ns, rtz_settle_ns, peak_mv               The RTZ mode's own rows in the sign-off
+                                                    configuration
+settle_full_ns                                      The NRZ full-scale budget with the isolation
+                                                    devices, 10 ns
+s_min_v (step)                                      Cascode drain budget, in both modes
 ==================================================  =============================================
 
 A figure with no limit is recorded for comparison. gate_area_um2 is left
@@ -113,23 +118,25 @@ Results
 -------
 
 Each cell gives the figure and whether it met its limit. These tables are from
-``make crossings``.
+the runs of ``make crossings``'s command for each bench and case on 23 December
+2026, after the isolation and RTZ devices and the RTZ driver were added, with
+the schematic cell array, tabulated by ``crossings/table.py``.
 
 Latch driver and switch pair (driver)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-=============  ==============  ==========  ===========  ============  ===========  ===========  ===========  ===========  ===========
-Figure         Limit           slow_hot    fast_cold    fast_hot_low  sf           fs           contention   rppd_wcs     rppd_bcs
-=============  ==============  ==========  ===========  ============  ===========  ===========  ===========  ===========  ===========
-delay_ns       at most 1.5 ns  1.0884 met  0.38164 met  0.70802 met   0.62262 met  0.61036 met  0.88317 met  0.61044 met  0.61044 met
-edge_skew_ps   at most 50 ps   21.58 met   11.94 met    17.62 met     14.72 met    16.36 met    20.07 met    15.44 met    15.44 met
-crossing_pct   at least 80 %   95.324 met  94.701 met   95.975 met    95.841 met   93.832 met   92.574 met   94.923 met   94.923 met
-s_min_v        at least 0.9 V  1.8044 met  2.453 met    1.9573 met    2.1032 met   2.1331 met   2.2634 met   2.1209 met   2.1209 met
-reset_outp_ua  none            8.4e-08     1.8e-09      8e-08         8.6e-09      7.9e-09      2.6e-09      8e-09        8.2e-09
-settle_ns      none            2.4751      1.4425       1.9302        1.8193       1.7843       2.0961       1.8617       1.7267
-avdd_ua        none            5.364       6.269        5.4385        5.8701       5.6816       6.8073       5.7565       5.7563
-dvdd_ua        none            1.9569      2.5655       2.1761        2.2257       2.2417       1.9714       2.2332       2.2332
-=============  ==============  ==========  ===========  ============  ===========  ===========  ===========  ===========  ===========
+=============  ==============  ==========  ===========  ============  ===========  ===========  ==========  ===========  ===========
+Figure         Limit           slow_hot    fast_cold    fast_hot_low  sf           fs           contention  rppd_wcs     rppd_bcs
+=============  ==============  ==========  ===========  ============  ===========  ===========  ==========  ===========  ===========
+delay_ns       at most 1.5 ns  1.0605 met  0.36118 met  0.6847 met    0.60173 met  0.58324 met  0.8592 met  0.58641 met  0.58641 met
+edge_skew_ps   at most 50 ps   21.99 met   12.18 met    18 met        15.03 met    16.74 met    20.2 met    15.81 met    15.81 met
+crossing_pct   at least 80 %   97.249 met  96.497 met   97.717 met    97.485 met   96.104 met   94.965 met  96.861 met   96.861 met
+s_min_v        at least 0.9 V  1.6664 met  2.3624 met   1.8069 met    1.9758 met   2.0414 met   2.2062 met  2.0088 met   2.0088 met
+reset_outp_ua  none            4.1e-07     2.7e-09      3.3e-07       3.2e-08      2.4e-08      6.7e-09     2.8e-08      2.8e-08
+settle_ns      none            2.6246      1.5125       2.0549        1.9443       1.8993       2.1861      1.9817       1.8517
+avdd_ua        none            4.8778      5.6918       4.9375        5.3462       5.1453       6.2692      5.226        5.226
+dvdd_ua        none            1.9569      2.5655       2.1761        2.2257       2.2417       1.9714      2.2332       2.2332
+=============  ==============  ==========  ===========  ============  ===========  ===========  ==========  ===========  ===========
 
 Bias mirror and source array (bias)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -160,16 +167,36 @@ Cell array and loads at full scale (trim)
 ======================  =====================================  ============  ===========  ============  ============  ============  ===========  ============  ============
 Figure                  Limit                                  slow_hot      fast_cold    fast_hot_low  sf            fs            contention   rppd_wcs      rppd_bcs
 ======================  =====================================  ============  ===========  ============  ============  ============  ===========  ============  ============
-fs_trimmed_error_pct    at least -1 and at most 1 %            -0.16661 met  0.24837 met  -0.11889 met  0.016628 met  0.046951 met  0.16999 met  0.031155 met  0.031178 met
-fs_untrimmed_error_pct  at least -5 and at most 5 % (stretch)  -0.16661 met  0.24837 met  -0.11889 met  0.016628 met  0.046951 met  0.16999 met  0.031155 met  0.031178 met
-correctable_low_pct     at most -15 %                          -16.642 met   -16.258 met  -16.6 met     -16.47 met    -16.443 met   -16.325 met  -16.457 met   -16.457 met
-correctable_high_pct    at least 15 %                          17.834 met    17.827 met   17.834 met    17.834 met    17.834 met    17.83 met    17.834 met    17.834 met
+fs_trimmed_error_pct    at least -1 and at most 1 %            -0.16861 met  0.24108 met  -0.12089 met  0.014549 met  0.044656 met  0.16632 met  0.028993 met  0.029006 met
+fs_untrimmed_error_pct  at least -5 and at most 5 % (stretch)  -0.16861 met  0.24108 met  -0.12089 met  0.014549 met  0.044656 met  0.16632 met  0.028993 met  0.029006 met
+correctable_low_pct     at most -15 %                          -16.642 met   -16.259 met  -16.6 met     -16.47 met    -16.443 met   -16.326 met  -16.457 met   -16.457 met
+correctable_high_pct    at least 15 %                          17.834 met    17.829 met   17.834 met    17.835 met    17.834 met    17.831 met   17.834 met    17.834 met
 trim_code               none                                   16            16           16            16            16            16           16            16
 trim_readings           none                                   2             2            2             2             2             2            2             2
-load_ohm                none                                   276.14        226          228.88        250.16        250.16        272.08       273.42        226.89
-gain_low                at most 0.86                           0.85713 met   0.85719 met  0.85713 met   0.85713 met   0.85714 met   0.85716 met  0.85714 met   0.85714 met
-gain_high               at least 1.18                          1.1877 met    1.1822 met   1.187 met     1.1852 met    1.1848 met    1.1831 met   1.185 met     1.185 met
+load_ohm                none                                   276.14        225.99       228.88        250.15        250.15        272.08       273.42        226.89
+gain_low                at most 0.86                           0.85713 met   0.85717 met  0.85713 met   0.85713 met   0.85713 met   0.85716 met  0.85713 met   0.85713 met
+gain_high               at least 1.18                          1.1877 met    1.1822 met   1.1871 met    1.1852 met    1.1848 met    1.1832 met   1.185 met     1.185 met
 ======================  =====================================  ============  ===========  ============  ============  ============  ===========  ============  ============
+
+Full DAC in NRZ and RTZ mode, RTZ driver and switch gates (step)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==================  ===============  ==========  ===========  ============  ===========  ===========  ==========  ===========  ===========
+Figure              Limit            slow_hot    fast_cold    fast_hot_low  sf           fs           contention  rppd_wcs     rppd_bcs
+==================  ===============  ==========  ===========  ============  ===========  ===========  ==========  ===========  ===========
+settle_ns           none             5.3013      2.6146       3.9868        3.6685       3.7337       4.3329      3.7348       3.5413
+settle_full_ns      at most 10 ns    9.8739 met  6.015 met    8.5764 met    7.5849 met   7.5576 met   7.7866 met  7.6912 met   7.4912 met
+rtz_settle_ns       at most 5 ns     3.8999 met  2.5462 met   3.5839 met    3.3035 met   3.3404 met   3.4399 met  3.5089 met   3.1069 met
+rtz_margin_ns       at least 0.2 ns  1.3957 met  0.62541 met  1.0174 met    0.90226 met  0.94268 met  1.2383 met  0.94778 met  0.94826 met
+rtz_margin_fall_ns  none             1.3957      0.62541      1.0174        0.90226      0.94268      1.2383      0.94778      0.94826
+rtz_margin_rise_ns  none             9.1174      9.7258       9.4939        9.5133       9.588        8.9833      9.5113       9.5112
+iso_fall_ns         none             0.15142     0.076087     0.12818       0.11063      0.10996      0.12501     0.10241      0.10233
+iso_rise_ns         none             3.0015      1.2574       1.9172        1.5834       2.2062       2.0422      1.8986       1.9017
+s_min_v             at least 0.9 V   1.3976 met  2.1667 met   1.5746 met    1.7602 met   1.8033 met   1.9802 met  1.7898 met   1.7906 met
+peak_nrz_mv         none             3.1571      7.277        4.235         4.8097       5.2203       4.3023      4.8498       5.0795
+peak_rtz_mv         none             17.238      36.235       20.262        27.5         23.593       28.682      27.268       23.614
+peak_mv             at most 50 mV    17.238 met  36.235 met   20.262 met    27.5 met     23.593 met   28.682 met  27.268 met   23.614 met
+==================  ===============  ==========  ===========  ============  ===========  ===========  ==========  ===========  ===========
 
 Findings
 --------
@@ -180,20 +207,30 @@ it does at tt, and the level shifters of the trim bits flip in both directions
 in every case, since the stepped currents of the bias bench match the operating
 points. The smallest margins are these.
 
-==============================  ==================  ===============================================
-Figure                          Worst case          Note
-==============================  ==================  ===============================================
-gain_high                       1.1822, fast_cold   Lowest margin here, 0.19% of the limit
-delay_ns                        1.088 ns, slow_hot  0.23 ns more than at the locked slow corner
+==============================  ======================  ==================================================
+Figure                          Worst case              Note
+==============================  ======================  ==================================================
+gain_high                       1.1822, fast_cold       Lowest margin of the static rows, 0.19% of the limit
+settle_full_ns                  9.87 ns, slow_hot       0.13 ns from the 10 ns budget, on the schematic
+                                                        array, whose node A is larger than the drawn one's
+rtz_margin_ns                   0.63 ns, fast_cold      The RTZ driver's clock is the faster one when cold
+rtz_settle_ns                   3.90 ns, slow_hot
+peak_mv                         36.2 mV, fast_cold      ISO rises in 1.26 ns there
+delay_ns                        1.061 ns, slow_hot      0.23 ns more than at the locked slow corner
 step_max_pct                    1.31%, slow_hot
-crossing_pct                    92.6%, contention
-s_min_v                         1.80 V, slow_hot
-fs_untrimmed_error_pct          +0.25%, fast_cold   -0.17% at slow_hot
-==============================  ==================  ===============================================
+crossing_pct                    95.0%, contention
+s_min_v                         1.40 V, slow_hot        Step record, at the start of an RTZ phase
+fs_untrimmed_error_pct          +0.24%, fast_cold       -0.17% at slow_hot
+==============================  ======================  ==================================================
 
-The driver's own row at the locked slow corner, which is cold, reads 0.86 ns in
-the sign-off run. At ss the hot end therefore sets the driver's delay, and the
-CI rows do not see its worst case. The delay still keeps 0.41 ns of margin.
+The step bench at the crossings first read S at 0.86 V at slow_hot, where RZ
+rose 1 ns after ISO fell and neither the isolation nor the RTZ devices carried
+the cell currents. RZ now rises from the logic as the RTZ phase opens
+(``doc/rtz_mode.rst``), and the table above is from that driver.
+
+The driver's own row at the locked slow corner, which is cold, reads 0.83 ns in
+the driver bench. At ss the hot end therefore sets the driver's delay, and the
+CI rows do not see its worst case. The delay still keeps 0.44 ns of margin.
 
 The ratio of full scale at trim code 31 to code 16 sits at the finger ratio
 96/81 (1.1852) at 27 C. It falls below it in every cold case (1.1832 at

@@ -135,10 +135,18 @@ have left it at 20 ns. The limit :math:`L` is the charge that the first turn-on
 onto OUTP after the operating point returns beyond a turn-on after one period
 off: unit 0 and the binary cells first reach OUTP from the operating point,
 where A sits at its DC level, while units 16 to 23 turn on at 320 ns one period
-after their turn-off. The group step's excess on OUTP at turn-on, divided by
-its 8 units, is that difference, so every pair's turn-on onto OUTP is raised by
-:math:`w L` to refer it to one period off, and the group step's turn-on excess
-on OUTP is zero by construction. The other three excesses stay as measured.
+after their turn-off. Without mismatch, the group step's excess on OUTP at
+turn-on, divided by its 8 units, is that difference. On the drawn array at tt
+it is 0.3506 fC against a tail charge :math:`q` of 0.2579 fC, so
+:math:`L = 1.36 q` (the dynamic_rtc run folder of the clean-clone CI run of
+commit af13756). Under mismatch the group's excess is the small difference of
+larger charges and read -0.38 to -0.83 fC a unit on three spectrum samples of
+that run, so each sample takes :math:`L = 1.36 q` with its own fitted
+:math:`q`. Every pair's turn-on onto OUTP is raised by :math:`w L` to refer it
+to one period off, the group step keeps its OUTP turn-on excess beyond
+:math:`8 L`, and the other three excesses stay as measured. On that drawn array
+:math:`t_0` fits at -8.6 ns without mismatch and -4.9 to -9.3 ns on the three
+samples, so the fit searches -19.5 to 5 ns.
 
 Return-to-zero mode
 -------------------
@@ -363,7 +371,8 @@ Dynamic bench
 The dynamic bench holds the model to the transistors on the same codes. It runs the whole DAC
 (``benches/dynamic.sp``: the function bench's harness, the encoder in Icarus, trim code 16, tt, no
 mismatch) on a coherent full-scale sine of 11 cycles in 128 samples, after 4 lead-in samples that are the
-record's last. Each coding and mode is a bench of its own in ``signoff/dynamic.toml``, which first runs the
+record's last. Each coding and mode is a bench of its own, the NRZ ones in ``signoff/dynamic.toml`` and the RTZ
+ones in ``dynamic/rtz.toml``, which ``make dynamic-rtz`` runs outside CI. Each first runs the
 mismatch, output curve and cell step decks for the model (the cell step in the bench's own mode) and then
 its transient:
 
@@ -411,7 +420,9 @@ periods read 0.31 LSB rms (the loose run in ``build/model_dev_rtc``, the tight o
 deck with only its option and tran lines changed, both at tt on 23 December 2026).
 
 The benches were run on 23 December 2026 with ``signoff sim signoff/dynamic.toml BENCH --corner tt -j 1
---schematic --out build/model_dyn_NAME``, after the RTZ driver's last change of that day:
+--schematic --out build/model_dyn_NAME`` (the RTZ bench from the same configuration before it moved to
+``dynamic/rtz.toml``), on the schematic cell array, with the RTZ driver of commit 825a416, whose RZ
+followed ISO's level alone, before commit 0bfb26e raised it from the logic as the RTZ phase opens. The clean-clone run's NRZ figures are in the README.
 
 =======================  ==========  ==========  ==========  ============  ============  ========
 Bench                    error_rms   sfdr_gap    hd3_gap     SFDR, trans-  SFDR, model   CPU
@@ -488,9 +499,10 @@ Limits of the model
 -------------------
 
 - The isolation tail follows one law for every pair, scaled by switch width,
-  and it is fitted to one output after one step of 15 units. Its limit is
-  the group step's excess on OUTP at turn-on, which also holds whatever that
-  group moves beyond its units' own charges at that edge.
+  and it is fitted to one output after one step of 15 units. Its limit is a
+  fixed multiple of its charge, taken from the group step without mismatch,
+  which also holds whatever that group moves beyond its units' own charges at
+  that edge. The six readings set the start :math:`t_0` only loosely.
 - In RTZ mode each cell's start and return are taken at mid-scale and in
   proportion to nothing else, so a data phase whose settling depends on the
   output level or on how many cell inputs move during it is not modelled.

@@ -128,6 +128,18 @@ period less their sum before the first code moves a switch, whose operating
 point leaves A settled. The model carries the tail into the following periods
 (``doc/model.rst``).
 
+Model
+-----
+
+The model takes the RTZ mode from the cell step deck run in RTZ mode, with
+each cell's charge in a period set by its state in that period alone, and it
+carries the isolation tail into the following periods in NRZ mode
+(``doc/model.rst``). The spectrum bench judges rtz_sfdr and rtz_rtc_gain with
+it. The dynamic benches hold the model to the transistors in NRZ mode in CI.
+In RTZ mode they run outside CI (``make dynamic-rtz``), and their first run
+missed its rows: the transistors show a third harmonic that the model lacks,
+which is not yet traced in the circuit (``signoff/pending``, dynamic-rtz).
+
 Design notes
 ------------
 

@@ -408,8 +408,9 @@ class Tail:
             raise ModelError(f"the tail holds {self.weights.size} weights, where the array has {PRODUCT.cells} pairs")
         if not (math.isfinite(self.charge_c) and self.charge_c > 0 and self.limit_c > 0):
             raise ModelError(f"a tail of {self.charge_c:.3e} C up to {self.limit_c:.3e} C is no drain recharging")
-        if not (math.isfinite(self.start_s) and -PRODUCT.period_s / 2 < self.start_s < PRODUCT.period_s / 2):
-            raise ModelError(f"the tail starts {self.start_s * 1e9:.3f} ns from its edge, outside half a period")
+        if not (math.isfinite(self.start_s) and -PRODUCT.period_s < self.start_s < PRODUCT.period_s / 2):
+            raise ModelError(f"the tail starts {self.start_s * 1e9:.3f} ns from its edge, outside a period before "
+                             f"it and half a period after")
 
     def drawn(self, periods):
         """Charge that a unit's side has drawn beyond its first period after that many periods off."""

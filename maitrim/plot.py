@@ -92,16 +92,21 @@ def spectrum_plot(bench_folder, output):
             lowest, chosen = sfdr, (folder.name, data)
     name, data = chosen
 
-    # Draw both codings
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5), sharex=True, sharey=True)
-    for axis, column, title in ((upper, 1, "RTC on"), (lower, 2, "plain thermometer coding")):
+    # Draw both codings in both modes
+    figure, axes = plt.subplots(2, 2, figsize=(9, 5), sharex=True, sharey=True)
+    panels = ((1, "NRZ, RTC on"), (2, "NRZ, plain thermometer"), (3, "RTZ, RTC on"), (4, "RTZ, plain thermometer"))
+    if data.shape[1] < 5:
+        raise ValueError(f"{name}: the spectrum record has no RTZ columns")
+    for axis, (column, title) in zip(axes.flat, panels):
         axis.plot(data[1:, 0] / 1e6, data[1:, column], linewidth=0.5)
-        axis.set_ylabel("dBc")
         axis.set_ylim(-140, 5)
         axis.grid(True)
-        axis.set_title(f"Model, {title}, {name.replace('_', ' ')}: 32 averaged periodograms of 8192",
-                       fontsize=9)
-    lower.set_xlabel("frequency (MHz)")
+        axis.set_title(f"Model, {title}", fontsize=9)
+    for axis in axes[:, 0]:
+        axis.set_ylabel("dBc")
+    for axis in axes[1, :]:
+        axis.set_xlabel("frequency (MHz)")
+    figure.suptitle(f"{name.replace('_', ' ')}: 32 averaged periodograms of 8192", fontsize=9)
     save(figure, output)
 
 
@@ -127,6 +132,29 @@ def step_plot(folder, output):
     save(figure, output)
 
 
+def rtz_step_plot(folder, output):
+    plt = pyplot()
+    data = measure.read_columns(Path(folder) / "step.txt", ["i(vsensep)", "i(vsensen)", "v(xh.xdac.iso)"])
+    time = data["time"]
+
+    # Draw the RTZ part of the record, from the mode change to its end, with ISO below
+    nrz, rtz = stimulus.step_codes(), stimulus.rtz_step_codes()
+    start, end = post.switch_edge(len(nrz)) - 5e-9, post.switch_edge(len(nrz) + len(rtz)) - 0.5e-9
+    window = (time >= start) & (time <= end)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 4.5), sharex=True, height_ratios=(3, 1))
+    for name, label in (("i(vsensep)", "OUTP"), ("i(vsensen)", "OUTN")):
+        upper.plot(time[window] * 1e9, data[name][window] * 1e6, label=label, linewidth=0.8)
+    upper.set_ylabel("current (uA)")
+    upper.set_title(f"RTZ mode, codes {', '.join(str(code) for code in rtz)}", fontsize=9)
+    upper.legend(loc="upper right", fontsize=8)
+    lower.plot(time[window] * 1e9, data["v(xh.xdac.iso)"][window], color="gray", linewidth=0.8)
+    lower.set_ylabel("ISO (V)")
+    lower.set_xlabel("time (ns)")
+    for axis in (upper, lower):
+        axis.grid(True)
+    save(figure, output)
+
+
 def trim_plot(bench_folder, output):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(6, 3.5))
@@ -149,6 +177,7 @@ def all_plots(run_folder, output_folder):
     linearity_plot(spec / "linearity", output / "linearity.png")
     spectrum_plot(spec / "spectrum", output / "spectrum.png")
     step_plot(spec / "step" / "tt", output / "step_tt.png")
+    rtz_step_plot(spec / "step" / "tt", output / "step_rtz_tt.png")
     trim_plot(spec / "trim", output / "trim.png")
     function_plot(spec / "function" / "tt", output / "function_tt.png")
 

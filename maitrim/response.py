@@ -48,7 +48,12 @@ DECK_SPANS = {
 # Isolation tail: OUTN at the ends of the periods from 40 to 240 ns, after the middle units left it at 20 ns
 TAIL_EDGE = 20e-9
 TAIL_READINGS = tuple(40e-9 + 40e-9 * k for k in range(6))
-TAIL_START_RANGE = (-5e-9, 5e-9)
+TAIL_START_RANGE = (-19.5e-9, 5e-9)
+
+# Tail's limit over its charge: the group step's OUTP turn-on excess a unit over the tail's charge, in the
+# cell step record of the drawn array without mismatch at tt (0.3506 over 0.2579 fC, the dynamic_rtc run
+# of the clean-clone CI run of commit af13756)
+TAIL_LIMIT_RATIO = 1.36
 
 # Each pair's share of a unit's drain capacitance, by the width of its switch
 PAIR_WEIGHTS = np.concatenate([np.ones(PRODUCT.units), [0.31 / 5, 0.31 / 5, 0.62 / 5, 1.26 / 5, 2.5 / 5]])
@@ -280,16 +285,22 @@ def fit_tail(time_s, outn, clock):
     return charge, start, math.sqrt(error / stops.size)
 
 
-def read_response(path):
-    """Read the cell step record: unit 0's step, each binary cell's step and every pair's gate crossings."""
-    columns = gate_columns()
+def read_finite(path, names):
+    """Read a cell step record's columns, every value a number."""
     try:
-        data = measure.read_columns(path, [OUTP, OUTN, CLOCK] + [name for pair in columns for name in pair])
+        data = measure.read_columns(path, names)
     except MeasureError as error:
         raise ModelError(str(error)) from None
     for name, values in data.items():
         if not np.all(np.isfinite(values)):
             raise ModelError(f"{path}: {name} holds a value that is not a number")
+    return data
+
+
+def read_response(path):
+    """Read the cell step record: unit 0's step, each binary cell's step and every pair's gate crossings."""
+    columns = gate_columns()
+    data = read_finite(path, [OUTP, OUTN, CLOCK] + [name for pair in columns for name in pair])
     time_s, outp, outn, clock = data["time"], data[OUTP], data[OUTN], data[CLOCK]
     if time_s[-1] < GROUP_EDGE + 2 * PRODUCT.period_s - LEVEL_GUARD:
         raise ModelError(f"{path}: the record ends at {time_s[-1] * 1e9:.3f} ns, before the last level")
@@ -392,16 +403,16 @@ def switching_from_step(step):
 
     # Refer every OUTP turn-on to one period off
     # Unit 0 and the binary cells first reach OUTP from the operating point, where drain A sits at its
-    # DC level and returns more than after one period off. The group's second turn-on comes one period
-    # after its turn-off, so its excess on OUTP is that difference, which also limits the tail.
-    limit = excess[0] / GROUP_UNITS
-    if not limit > 0:
-        raise ModelError(f"a turn-on onto OUTP after one period off takes {-limit * 1e15:.3f} fC a unit more than "
-                         f"one from the operating point, where a drain at its DC level returns more")
+    # DC level and returns more than after one period off. That difference also limits the tail. It is
+    # the tail's charge times TAIL_LIMIT_RATIO, taken from the group step without mismatch, where the
+    # group's second turn-on comes one period after its turn-off; under mismatch the group's excess is
+    # the difference of larger charges and read -0.38 to -0.83 fC a unit on three samples.
+    limit = TAIL_LIMIT_RATIO * step.tail.charge_c
     glitches = (glitches[0] + step.tail.weights * limit, *glitches[1:])
     tail = Tail(step.tail.charge_c, step.tail.start_s, limit, step.tail.weights)
-    return Switching(late_on, late_off, *glitches, group=(0.0, *excess[1:]), group_units=GROUP_UNITS,
-                     unit_a=unit.unit_a, tail=tail)
+    group = (excess[0] - GROUP_UNITS * limit, *excess[1:])
+    return Switching(late_on, late_off, *glitches, group=group, group_units=GROUP_UNITS, unit_a=unit.unit_a,
+                     tail=tail)
 
 
 def rtz_charges(time_s, value, edge):
@@ -480,13 +491,7 @@ def read_rtz_response(path):
 
     rtz_from_step takes the floors from the periods' charges against the model's settled currents.
     """
-    try:
-        data = measure.read_columns(path, [OUTP, OUTN, CLOCK])
-    except MeasureError as error:
-        raise ModelError(str(error)) from None
-    for name, values in data.items():
-        if not np.all(np.isfinite(values)):
-            raise ModelError(f"{path}: {name} holds a value that is not a number")
+    data = read_finite(path, [OUTP, OUTN, CLOCK])
     time_s, outp, outn, clock = data["time"], data[OUTP], data[OUTN], data[CLOCK]
     if time_s[-1] < UNIT_EDGE + 2 * PRODUCT.period_s:
         raise ModelError(f"{path}: the record ends at {time_s[-1] * 1e9:.3f} ns, before unit 0's return")

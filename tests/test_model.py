@@ -491,8 +491,10 @@ def test_broken_tails_fail():
     print("a tail of no charge, a start a whole period late, 36 weights")
     with pytest.raises(ModelError, match="no drain recharging"):
         model.Tail(0.0, 0.0, 1e-15, np.ones(37))
-    with pytest.raises(ModelError, match="outside half a period"):
+    with pytest.raises(ModelError, match="half a period after"):
         model.Tail(TAIL_C, PERIOD, 1e-15, np.ones(37))
+    with pytest.raises(ModelError, match="a period before"):
+        model.Tail(TAIL_C, -1.5 * PERIOD, 1e-15, np.ones(37))
     with pytest.raises(ModelError, match="36 weights"):
         model.Tail(TAIL_C, 0.0, 1e-15, np.ones(36))
 
@@ -506,15 +508,17 @@ def test_turn_on_onto_outp_is_referred_to_one_period_off():
     own = np.sum(plain.glitch_on_p_c[members] - UNIT * plain.late_on_s[members])
     step.group.charge_on_c = own + 8 * 1.2e-15
     switching = response.switching_from_step(step)
+    limit = response.TAIL_LIMIT_RATIO * step.tail.charge_c
     print(f"limit {switching.tail.limit_c * 1e15:.4f} fC, unit 0 turn-on {plain.glitch_on_p_c[0] * 1e15:.3f} -> "
           f"{switching.glitch_on_p_c[0] * 1e15:.3f} fC, group excess {switching.group}")
-    assert switching.tail.limit_c == pytest.approx(1.2e-15, abs=TIGHT)
-    assert switching.glitch_on_p_c[0] == pytest.approx(plain.glitch_on_p_c[0] + 1.2e-15, abs=TIGHT)
+    assert switching.tail.limit_c == pytest.approx(limit, abs=TIGHT)
+    assert switching.glitch_on_p_c[0] == pytest.approx(plain.glitch_on_p_c[0] + limit, abs=TIGHT)
     assert switching.glitch_on_p_c[33] == pytest.approx(plain.glitch_on_p_c[33], abs=TIGHT)
-    assert switching.group[0] == 0.0
-    step.group.charge_on_c = own - 8 * 0.1e-15
-    with pytest.raises(ModelError, match="returns more"):
-        response.switching_from_step(step)
+
+    # The group keeps what its turn-on moves beyond the referred one, the nominal case none
+    assert switching.group[0] == pytest.approx(8 * (1.2e-15 - limit), abs=TIGHT)
+    step.group.charge_on_c = own + 8 * limit
+    assert response.switching_from_step(step).group[0] == pytest.approx(0.0, abs=TIGHT)
 
 
 def cell_step_with_group(step):

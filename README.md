@@ -194,11 +194,10 @@ planted faults 169 s side by side, and the tests ran beside the sign-off.
 
 ## What is not done
 
-Everything that is not met is listed in `signoff/pending`, which CI prints. The stretch row rtc_gain is missed
-(`doc/model.rst`, RTC gain). The model still carries a small group term and the dynamic benches fit a step size
-term of +0.03 LSB per 10^4 codes squared, what is left after the S nets' coupling was cut in the layout
-(`doc/model.rst`). The routed encoder holds more cells than
-the plan's budget, because of the buffers that the flow adds. The noise estimate leaves out the reference's
-noise. The full-DAC benches were not run at the crossings of the ranges. The driver row, the return-to-zero
-mode and Maitrim-12 are not built, and the outputs still rise above AVDD at a full-scale step (peak_mv of the
-step bench). No package has been substituted.
+Everything that is not met is listed in `signoff/pending`, which CI prints. The stretch rows rtc_gain and
+rtz_rtc_gain are missed (`doc/model.rst`, RTC gain). The dynamic benches in RTZ mode run outside CI, and their
+first run missed its rows (`doc/model.rst`). Since the return-to-zero devices and the delayed latch clock, the
+function, step and spectrum benches take more CPU than the plan's budgets (bench-budgets in `signoff/pending`).
+The model still carries a small group term (`doc/model.rst`). The routed encoder holds more cells than the
+plan's budget, because of the buffers that the flow adds. The noise estimate leaves out the reference's noise.
+The driver row and Maitrim-12 are not built. No package has been substituted.

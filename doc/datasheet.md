@@ -152,14 +152,18 @@ Static DNL and INL of the sample with the largest INL, RTC off, before trim:
 
 ![DNL and INL](plots/linearity.png)
 
-Averaged spectrum of the model at tt, for the sample with the lowest SFDR with RTC on, with RTC on and with plain
-thermometer coding on the same seed:
+Averaged spectrum of the model at tt, for the sample with the lowest SFDR with RTC on in NRZ mode, with RTC on and
+with plain thermometer coding on the same seed, in NRZ mode (top) and RTZ mode (bottom):
 
 ![Spectrum](plots/spectrum.png)
 
 Major-carry and full-scale steps of the whole DAC at tt, extracted array, RTC off:
 
 ![Steps](plots/step_tt.png)
+
+The same record after RTZ_EN rises, in RTZ mode, with ISO at the far end of its line:
+
+![Steps in RTZ mode](plots/step_rtz_tt.png)
 
 Full scale at code 1023 against the trim code at the three corners:
 
