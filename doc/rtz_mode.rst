@@ -99,13 +99,12 @@ settle_full_ns, NRZ (step)             at most 10 ns     6.19    6.63    6.33
 s_min_v, both modes (step)             at least 0.9 V    1.92    1.57    2.27
 iso_fall_ns, 10% to 90% (step)                           0.10    0.12    0.10
 iso_rise_ns, 10% to 90% (step)                           1.58    1.95    1.42
-rtz_total_mw (power)                   at most 7 mW      4.54
+rtz_total_mw (power)                   at most 7 mW      4.56
 =====================================  ================  ======  ======  ======
 
-These figures come from ``signoff sim signoff/maitrim.toml step --corner
-CORNER`` and ``power --corner tt`` on the drawn and extracted cell array with
-schematic drivers, before the clean-clone run. The README and the datasheet
-give the figures of the clean-clone run.
+These figures come from the clean-clone CI run of commit 41789bf (24 December 2026) on the drawn and
+extracted cell array with schematic drivers. The step bench's figures are those of ``signoff sim
+signoff/maitrim.toml step --corner CORNER`` run before it, to every printed digit.
 
 The margin counts ISO at the cell array's port, the far end of its line, from
 its fall through half of AVDD to the first of the 74 switch gates that leaves

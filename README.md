@@ -70,59 +70,68 @@ and `make width-table`. The tester's trim procedure is `maitrim/trim.py`.
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone on 23 December 2026 of commit 3f94d32
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 41789bf on 24 December 2026
 (`signoff run` on each configuration, one ngspice thread a run, the three configurations side by side on one,
-two and seven cores), which exited 0 in 1294 s (21.6 minutes) on 8 cores with signoff/cell_array.toml,
-signoff/dynamic.toml and signoff/maitrim.toml each at SIGNOFF PASS and every planted fault caught. A second
-clean-clone run, of commit b94d3f8 (which changes only documents, the plots and the step plot's windows), gave
-the same verdicts and figures and exited 0 in 1574 s (26.2 minutes), its DAC spec phase taking 1319 s against
-1096 s on the same machine, so the run time varies by about a fifth from run to run. The cell
+two and seven cores), which exited 0 in 2875 s (47.9 minutes, over the 45 that the return-to-zero mode allows, `signoff/pending`, ci-time) on 8 cores with signoff/cell_array.toml,
+signoff/dynamic.toml and signoff/maitrim.toml each at SIGNOFF PASS and every planted fault caught. The cell
 array is its drawn layout, extracted by Magic with capacitance, in every full-DAC bench and in every block deck
-of the model. The bias mirror, latch drivers, load resistors and kit buffers are schematic transistors with
-junction areas and estimated wire loads. The mid trim code 16 was chosen at every corner. The datasheet
-(`doc/datasheet.md`) is filled from the same run. What stays unmet is listed, with its reason, in
-`signoff/pending`.
+of the model. The bias mirror, latch drivers, the RTZ driver, load resistors and kit buffers are schematic
+transistors with junction areas and estimated wire loads. The mid trim code 16 was chosen at every corner. The
+datasheet gives the same figures for the chip's users. Rows marked as own are the project's, not the
+specification's.
 
 | Row | Limit | tt | slow | fast | From |
 |---|---|---|---|---|---|
-| function_typical (error_lsb) | at most 2 LSB | 0.428 | | | extracted array, function bench |
-| function_corners (fit_error_lsb) | at most 2 LSB | 0.087 | 0.073 | 0.062 | extracted array, function bench |
-| fs_trimmed (fs_trimmed_error_pct) | -1 to 1 % | 0.031 | 0.158 | -0.108 | extracted array, trim bench |
+| function_typical (error_lsb) | at most 2 LSB | 0.306 |  |  | extracted array, function bench |
+| function_corners (fit_error_lsb) | at most 2 LSB | 0.091 | 0.092 | 0.100 | extracted array, function bench |
+| fs_trimmed (fs_trimmed_error_pct) | -1 to 1 % | 0.029 | 0.156 | -0.112 | extracted array, trim bench |
 | trim_reach_low (correctable_low_pct) | at most -15 % | -16.46 | -16.33 | -16.60 | extracted array, trim bench |
 | trim_reach_high (correctable_high_pct) | at least 15 % | 17.83 | 17.83 | 17.83 | extracted array, trim bench |
-| fs_untrimmed (stretch) | -5 to 5 % | 0.031 | 0.158 | -0.108 | extracted array, trim bench |
-| test_unit (unit_lsb, all 32 units) | 30.4 to 33.6 LSB | 32.01 | 32.05 | 31.96 | extracted array, testmode bench |
-| settling (settle_ns) | at most 15 ns | 2.38 | 2.73 | 2.20 | extracted array, step bench |
-| power (total_mw) | at most 12 mW | 3.98 | | | extracted array with the synthesised encoder, power bench |
-| dnl (dnl_lsb, worst of 20 samples) | at most 0.7 LSB | 0.274 | | | model from the extracted array's cell currents, linearity bench |
-| inl (inl_lsb, worst of 20 samples) | at most 1.0 LSB | 0.433 | | | model from the extracted array's cell currents, linearity bench |
-| sfdr (sfdr_db, worst of 20 samples) | at least 60 dB | 72.7 | | | model from extracted block runs, spectrum bench |
-| rtc_gain (stretch, worst of 20 samples) | at least 10 dB | -5.60, missed | | | model from extracted block runs, spectrum bench |
-| model_agreement (fs_error_pct) | at most 1 % | 0.0092 | 0.0004 | 0.0002 | model against the extracted DAC, agreement bench |
-| encoder_failures, encoder_checks, encoder_reset | 0, at least 1000, 0 | 0, 4326, 0 | | | Icarus, encoder bench |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 7.923, 0.101 | | | OpenROAD flow, worst of the slow and fast Liberty corners |
-| driver_delay (own row) | at most 1.5 ns | 0.61 | 0.86 | 0.52 | schematic, driver bench |
-| driver_crossing (own row) | at least 80 % | 94.9 | 93.7 | 95.9 | schematic, driver bench |
-| dynamic_error_rtc, dynamic_error_thermometer (own rows, error_rms_lsb) | at most 0.5 LSB | 0.232, 0.223 | | | model against the extracted DAC, dynamic benches (signoff/dynamic.toml) |
-| dynamic_sfdr_gap_rtc, dynamic_sfdr_gap_thermometer (own rows, sfdr_gap_db) | -3 to 3 dB | +0.58, +0.41 | | | model against the extracted DAC, dynamic benches |
-| dynamic_hd3_gap_rtc, dynamic_hd3_gap_thermometer (own rows, hd3_gap_db) | -3 to 3 dB | +1.55, +0.88 | | | model against the extracted DAC, dynamic benches |
-| unit_current (signoff/cell_array.toml) | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted array alone, array bench |
+| fs_untrimmed (stretch) | -5 to 5 % | 0.029 | 0.156 | -0.112 | extracted array, trim bench |
+| test_unit (unit_lsb, all 32 units, highest) | 30.4 to 33.6 LSB | 32.03 | 32.07 | 31.99 | extracted array, testmode bench |
+| settling (settle_ns) | at most 15 ns | 4.15 | 4.86 | 3.88 | extracted array, step bench |
+| power (total_mw) | at most 12 mW | 3.97 |  |  | extracted array with the synthesised encoder, power bench |
+| dnl (dnl_lsb, worst of 20 samples) | at most 0.7 LSB | 0.288 |  |  | model from the extracted array's cell currents, linearity bench |
+| inl (inl_lsb, worst of 20 samples) | at most 1.0 LSB | 0.332 |  |  | model from the extracted array's cell currents, linearity bench |
+| sfdr (sfdr_db, worst of 20 samples) | at least 60 dB | 71.9 |  |  | model from extracted block runs, spectrum bench |
+| rtc_gain (stretch, worst of 20 samples) | at least 10 dB | -7.02 |  |  | model from extracted block runs, spectrum bench |
+| model_agreement (fs_error_pct) | at most 1 % | 0.0002 | 0.0004 | 0.0000 | model against the extracted DAC, agreement bench |
+| dynamic_error_rtc, dynamic_error_thermometer (own rows, error_rms_lsb) | at most 0.5 LSB | 0.210, 0.110 | | | model against the extracted DAC, dynamic benches (signoff/dynamic.toml) |
+| dynamic_sfdr_gap_rtc, dynamic_sfdr_gap_thermometer (own rows, sfdr_gap_db) | -3 to 3 dB | +1.70, -0.13 | | | model against the extracted DAC, dynamic benches |
+| dynamic_hd3_gap_rtc, dynamic_hd3_gap_thermometer (own rows, hd3_gap_db) | -3 to 3 dB | -1.70, -0.21 | | | model against the extracted DAC, dynamic benches |
+| encoder_failures, encoder_checks, encoder_reset | 0, at least 1000, 0 | 0, 4879, 0 | | | Icarus, encoder bench |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 8.027, 0.105 | | | OpenROAD flow, worst of the slow and fast Liberty corners |
+| output_peak (own row, peak_mv, both modes) | at most 50 mV | 16.8 | 14.0 | 18.8 | extracted array, step bench |
+| settling_full (own row, NRZ full scale) | at most 10 ns | 6.19 | 6.63 | 6.33 | extracted array, step bench |
+| rtz_function (own row, rtz_error_lsb) | at most 2 LSB | 0.763 |  |  | extracted array, function bench after RTZ_EN rises |
+| rtz_function_fit (own row) | at most 2 LSB | 0.499 | 0.479 | 0.503 | extracted array, function bench |
+| rtz_settling (own row, rtz_settle_ns) | at most 5 ns | 4.90 | 4.24 | 4.06 | extracted array, step bench after RTZ_EN rises |
+| rtz_margin (own row, rtz_margin_ns) | at least 0.2 ns | 0.94 | 1.24 | 0.80 | extracted array, step bench |
+| rtz_power (own row, rtz_total_mw) | at most 7 mW | 4.56 |  |  | extracted array with the synthesised encoder, power bench |
+| rtz_sfdr (own row, worst of 20 samples) | at least 60 dB | 76.7 |  |  | model from extracted block runs, RTZ cell step, spectrum bench |
+| rtz_rtc_gain (own stretch row, worst of 20) | at least 10 dB | -0.05 |  |  | model, spectrum bench |
+| driver_delay (own row) | at most 1.5 ns | 0.59 | 0.83 | 0.50 | schematic, driver bench |
+| driver_crossing (own row) | at least 80 % | 96.9 | 96.2 | 97.4 | schematic, driver bench |
+| unit_current (signoff/cell_array.toml, highest) | 30.4 to 33.6 uA | 32.01 | 32.05 | 31.96 | extracted array alone, array bench |
 
-Other figures of the same run: the step bench gives settle_full_ns of 3.28, 3.66 and 3.20, s_min_v of 2.17,
-1.82 and 2.52 V (tt, slow, fast), against at least 0.9 V at slow, and a peak of the outputs above AVDD
-(peak_mv) of 110, 90 and 128 mV. The trim bench measures loads of 250.2, 272.1 and 228.9 ohm and chooses code
-16 after two readings at every corner. Against the ideal code, which only the typical row judges, the function
-bench reads 1.65 LSB at slow and 1.21 LSB at fast. The power bench gives 3.76 mW from AVDD and 0.21 mW from
-DVDD. Over the 20 samples the unit sigma is 0.141 to 0.226 %, against a Pelgrom estimate of 0.193 %. The cell
-array ends SIGNOFF PASS with no DRC error, an LVS match and 514 extracted transistors, and the capacitance
-between its S nets is 15.3 fF (`doc/layout.rst`). The spectrum bench gives an SFDR of 72.7 to 81.9 dB with RTC
-on and 67.9 to 81.7 dB with plain thermometer coding over the 20 samples, and a noise estimate of 77.4 to 77.8
-nA rms from .noise (an SNR of 79.4 dB). Every cell step run, the 20 of the spectrum bench and the two of the
-dynamic benches, solved under KLU. On the dynamic benches' record the transistors read an SFDR of 73.7 dB with
-RTC on and 73.7 dB without, the model 74.3 and 74.2 dB, and the third harmonic of the transistors less the
-model is -79.3 and -80.9 dBc. The agreement bench's other codes agree within 0.083 LSB (tt), 0.049 (slow) and
-0.036 (fast). The routed encoder holds 661 cells. Each planted fault was caught: the trim segment fault (trim_reach_high),
-the binary slot fault (dnl), the LFSR period fault (encoder_failures) and the layout's misrouted drain (LVS).
+Other figures of the same run: the step bench gives s_min_v of 1.92, 1.57 and 2.27 V (tt, slow, fast) in both
+modes, against at least 0.9 V, ISO falls in 0.10, 0.12 and 0.10 ns and rises in 1.58, 1.95 and 1.42 ns (10% to
+90%), and the outputs rise 4.2, 3.2 and 5.0 mV above AVDD in NRZ mode, against 110, 90 and 128 mV before the
+isolation devices. The function bench's isolation tail (tail_ua, both outputs together at the reading point of
+the worst NRZ period) is 0.161, 0.148 and 0.179 uA, and against the ideal code, which only the typical row
+judges, it reads 1.63 and 1.24 LSB at slow and fast in NRZ mode and 1.16 and 1.17 LSB in RTZ mode. The power
+bench gives 3.75 mW from AVDD and 0.22 mW from DVDD in NRZ mode, and 4.32 and 0.24 mW in RTZ mode. The trim
+bench measures loads of 250.2, 272.1 and 228.9 ohm and chooses code 16 after two readings at every corner.
+Over the 20 samples the unit sigma is 0.162 to 0.242 %, the SFDR is 71.9 to 79.0 dB with RTC on and 71.4 to
+82.1 dB with plain thermometer coding, and in RTZ mode 76.7 to 82.4 and 68.9 to 81.7 dB. The binary cells'
+data-phase charge in RTZ mode (rtz_binary_error_lsb) is 0.10 to 0.30 LSB over the samples, against the 0.1 LSB
+that the design review asks. The noise estimate is 77.4 to 77.7 nA rms from .noise (an SNR of 79.4 dB). On the
+dynamic benches' record the transistors read an SFDR of 72.0 dB with RTC on and 74.3 dB without, the model
+73.7 and 74.2 dB. The agreement bench's other codes agree within 0.077 LSB (tt), 0.072 (slow) and 0.083 (fast).
+The cell array ends SIGNOFF PASS with no DRC error, an LVS match and 590 extracted devices. The routed encoder
+holds 661 cells. Each planted fault was caught: the trim segment fault (trim_reach_high), the binary slot fault
+(dnl), the LFSR period fault (encoder_failures), the undelayed latch clock (rtz_margin) and the layout's
+misrouted drain (LVS).
 
 ## Using it
 
@@ -170,27 +179,28 @@ and the command benches in `maitrim/testmode.py`, `maitrim/power.py`, `maitrim/l
 `doc/bench_notes.rst` describes the shared harness, the simulator settings, the timing of a reading and the
 failures met. Every full-DAC bench and the linearity bench simulate the extracted cell array.
 
-| Bench | What it runs | CPU minutes of one run in the clean-clone run of 3f94d32, read as its wall time (one ngspice thread a run; ten runs shared eight cores for the first 8 minutes and nine until minute 13, which adds up to a fifth) |
+| Bench | What it runs | Minutes of one run in the clean-clone run of 41789bf: ngspice's own CPU count where the bench prints it, else the time between the first and last file of its run folder, which includes waits for a core (one ngspice thread a run, ten to twelve runs on eight cores) |
 |---|---|---|
-| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, trim code 16, the encoder in Icarus | 10.8 to 11.7 a corner |
-| step | 511 to 512 and back, then 0 to 1023 and back, RTC off | 1.9 to 2.4 a corner |
-| trim | static deck: the load and code 1023 at each trim code as two DC sweeps | 1.5 to 1.7 a corner |
-| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 4.2 to 4.5 a corner |
-| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine | 4.2 at tt |
-| linearity | the mismatch and output curve decks, then the model's DNL and INL | 0.24 to 0.55 a sample, 20 samples at tt |
-| spectrum | the mismatch, output curve, cell step (the DAC top) and noise decks, then the model's tone with RTC on and off | 1.7 to 2.4 a sample, 20 samples at tt (1.6 to 2.0 of it in ngspice, by its own count) |
-| agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 1.0 to 1.5 a corner |
-| dynamic_rtc, dynamic_thermometer | signoff/dynamic.toml: the model's block decks, then the whole DAC on a coherent sine, one bench each with RTC on and off | 13.3 and 13.1 at tt, 11.1 and 11.0 of CPU |
-| flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | 2.5, once |
+| function | 64 cycles of a ramp and 64 of a full-scale sine, RTC on, then 8 of a ramp and 8 of a sine in RTZ mode, trim code 16, the encoder in Icarus | 20.2 to 21.8 a corner (folder) |
+| step | 511 to 512 and back, then 0 to 1023 and back, RTC off, then five data phases in RTZ mode | 5.2 to 10.0 a corner (folder) |
+| trim | static deck: the load and code 1023 at each trim code as two DC sweeps | 1.3 to 1.4 a corner (folder) |
+| testmode | the trim deck and the tester's procedure, then each unit alone in test mode | 5.8 to 6.5 a corner (folder) |
+| power | the full DAC with the synthesised encoder on transistors, 4 cycles of the sine in NRZ and then in RTZ mode | 25.3 at tt (ngspice) |
+| linearity | the mismatch and output curve decks, then the model's DNL and INL | 0.20 to 0.36 a sample (ngspice), 20 samples at tt |
+| spectrum | the mismatch, output curve, cell step (NRZ and RTZ mode) and noise decks, then the model's tone with RTC on and off in both modes | 5.0 to 6.1 a sample (ngspice), 20 samples at tt |
+| agreement | the mismatch and output curve decks, then the whole DAC at code 1023 and four other codes | 1.6 to 2.8 a corner (folder) |
+| dynamic_rtc, dynamic_thermometer | signoff/dynamic.toml: the model's block decks, then the whole DAC on a coherent sine, one bench each with RTC on and off | 20.5 each at tt (the bench's own count) |
+| dynamic_rtz_rtc, dynamic_rtz_thermometer | dynamic/rtz.toml, outside CI (`make dynamic-rtz`): the same in RTZ mode | about 30 each (`doc/model.rst`) |
+| flow | the encoder through the kit's OpenROAD flow, then OpenSTA at the slow and fast Liberty corners | 2.4, once (folder) |
 | driver | one latch driver on its switch pair with the loads | 0.3 a corner |
 | bias | the bias mirror and source array, every trim code (no row, so outside `signoff run`) | about 1 |
 | encoder | cocotb on Icarus against maitrim/rtc.py, and the reset test | under 1 |
-| array | signoff/cell_array.toml on one core: each unit alone on the extracted array, with DRC and LVS | 1.6, 7.0 and 1.4 (tt, slow, fast), DRC 1.9 |
+| array | signoff/cell_array.toml on one core: each unit alone on the extracted array, with DRC, LVS and the planted fault | the configuration took about 20 minutes of the run |
 
-The times are read from the file times in each run folder; for a run of one ngspice thread the wall time is
-its CPU time, plus its waits on a machine with more runs than cores. The two DAC configurations take their
-leaf blocks, drawn core and simulator options from one file, `signoff/common/dac.toml`. In that run the DAC's spec phase took 1096 s and its three
-planted faults 169 s side by side, and the tests ran beside the sign-off.
+The two DAC configurations take their leaf blocks, drawn core and simulator options from one file,
+`signoff/common/dac.toml`. In that run the DAC's spec phase took 2345 s and its four planted faults 504 s side
+by side, and the tests ran beside the sign-off. The power bench's folder time was 27.7 minutes with its
+ngspice at 25.3 minutes of CPU, so it ran nearly alone on its core.
 
 ## What is not done
 
