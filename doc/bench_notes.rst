@@ -228,3 +228,23 @@ The following were measured here and differ from the figures that the plan assum
 - VBN carries about 40 pF rather than 26 pF, with a time constant of about 0.3 us.
 - With every bit toggling on every sample, the 37 latch drivers draw 0.21 mA from AVDD against a budget of
   0.15 mA, nearly all of it the charge of the switch gates. The power row still has a wide margin.
+
+Failures met with the isolation devices
+---------------------------------------
+
+The isolation devices' drains in the off cells are set by leakage alone, which the static decks met first.
+
+- The mismatch deck's repeated reading, from the last cell's state, landed within Newton's tolerance but 1.1 uV
+  away on VBN (OUTN 5 nA, 4.9e-6 of full scale, sample 1 at tt), against the 1e-6 that it must repeat within,
+  and 12 of its 40 operating points went through gmin or source stepping (86 s). The deck now takes 1 Tohm
+  from every node to ground, which moved the readings by at most 0.11 nA and cut it to 25 s, and it parses the
+  circuit again before the repeat, so that the repeat starts from the first reading's state.
+- The output curve deck's first operating point failed gmin and source stepping on mismatch samples 4 and 14
+  of the clean-clone run of commit af13756 and ended in a transient operating point, which the log check
+  refuses. It takes the same 1 Tohm shunt, and that sample's deck then solved without stepping.
+- In the same run the model's isolation tail fitted best at the end of its search range (a start 5 ns before
+  the edge) on the drawn array, whose drain node is smaller than the schematic's, so every spectrum sample and
+  both dynamic benches gave no figure. The fit now searches from 19.5 ns before the edge, and the tail's limit,
+  which the group step under mismatch could not give with the right sign, is a multiple of its charge taken
+  without mismatch (``doc/model.rst``, isolation tail).
+

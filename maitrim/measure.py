@@ -140,15 +140,20 @@ def correctable_range(gains, middle=16, tolerance=0.01):
     return low, high
 
 
+def level_crossings(time, value, level, rising):
+    """Times at which a record crosses a level in one direction, interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    below = value < level
+    starts = np.nonzero((below[:-1] & ~below[1:]) if rising else (~below[:-1] & below[1:]))[0]
+    step = value[starts + 1] - value[starts]
+    return time[starts] + (level - value[starts]) * (time[starts + 1] - time[starts]) / step
+
+
 def falling_edges(time, value, level=None):
     """Times at which a record falls through a level, its mid-swing by default, interpolated."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
     if level is None:
         level = (np.max(value) + np.min(value)) / 2
-    below = value < level
-    starts = np.nonzero(~below[:-1] & below[1:])[0]
-    fall = value[starts + 1] - value[starts]
-    return time[starts] + (level - value[starts]) * (time[starts + 1] - time[starts]) / fall
+    return level_crossings(time, value, level, rising=False)
 
 
 def edge_near(edges, nominal, window):

@@ -83,14 +83,12 @@ def gate_edges(time, gates, start, stop, least):
 
 def crossing(time, value, level, start, stop, rising):
     """First time in a window at which a record crosses a level in one direction, interpolated."""
-    inside = np.nonzero((time >= start) & (time <= stop))[0]
-    above = value[inside] > level
-    turns = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    if turns.size == 0:
+    inside = (time >= start) & (time <= stop)
+    times = measure.level_crossings(time[inside], value[inside], level, rising)
+    if times.size == 0:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} "
                            f"between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-    i = inside[turns[0]]
-    return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
+    return float(times[0])
 
 
 def step_figures(folder):
